@@ -1,0 +1,92 @@
+SHELL := bash
+.SHELLFLAGS := -euo pipefail -c
+.ONESHELL:
+.NOTPARALLEL:
+
+JOBS ?= $(shell nproc)
+BUILD := build
+CMAKE_TREE := $(BUILD)/cmake
+OPWEAR := $(CMAKE_TREE)/opwear
+FRESH := tt_025C_1v80
+AGED := tt_025C_1v80_aged tt_025C_1v80_aged_df90
+CORNERS := $(FRESH) $(AGED)
+
+# each recipe is one bash shell, so SECONDS is the stage's wall time
+stage = trap 'echo "stage $(1): $$SECONDS s"' EXIT
+
+.PHONY: lib check deps configure compile characterise derive $(addprefix derive-,$(AGED)) \
+        unit-tests signoff-run left-out
+
+lib: deps configure compile characterise derive
+
+check: lib unit-tests signoff-run left-out
+
+deps:
+	@$(call stage,deps)
+	bash scripts/deps
+
+configure: deps
+	@$(call stage,configure)
+	cmake -S . -B $(CMAKE_TREE) -G Ninja -DCMAKE_BUILD_TYPE=RelWithDebInfo
+
+compile: configure
+	@$(call stage,build)
+	cmake --build $(CMAKE_TREE) -j$(JOBS)
+
+characterise: compile
+	@$(call stage,characterise)
+	$(OPWEAR) characterise corners/$(FRESH).toml --jobs $(JOBS) --build $(BUILD)
+
+derive: $(addprefix derive-,$(AGED))
+
+$(addprefix derive-,$(AGED)): derive-%: characterise
+	@$(call stage,derive-$*)
+	$(OPWEAR) derive $(BUILD)/models/$(FRESH) corners/$*.toml --build $(BUILD)
+
+unit-tests: lib
+	@$(call stage,unit-tests)
+	ctest --test-dir $(CMAKE_TREE) --output-on-failure --no-tests=error -j$(JOBS)
+
+# OPEN exits 0 like PASS, so the verdict line is read as well as the exit status
+signoff-run: lib
+	@$(call stage,signoff)
+	mkdir -p $(BUILD)/report
+	signoff run signoff/opwear.toml 2>&1 | tee $(BUILD)/report/signoff.txt
+	verdict=$$(tail -n 1 $(BUILD)/report/signoff.txt)
+	if [[ $$verdict != "SIGNOFF PASS" && $$verdict != "SIGNOFF OPEN" ]]; then
+	  echo "signoff: last line is '$$verdict', not SIGNOFF PASS or SIGNOFF OPEN" >&2
+	  exit 1
+	fi
+
+# every arc left out of a library must stand on signoff/pending under a key
+# that holds its cell and its related pin
+left-out: lib
+	@$(call stage,left-out)
+	status=0
+	for corner in $(CORNERS); do
+	  report=$(BUILD)/report/$$corner.left_out.txt
+	  if [[ ! -f $$report ]]; then
+	    echo "left out: $$report is missing" >&2
+	    status=1
+	    continue
+	  fi
+	  awk -v report="$$report" '
+	    NR == FNR { if ($$1 != "" && $$1 !~ /^#/) keys[++count] = $$1; next }
+	    NF == 0 { next }
+	    {
+	      cell = $$1
+	      split($$2, ends, "->")
+	      pin = ends[1]
+	      listed = 0
+	      for (i = 1; i <= count; i++) {
+	        at = index(keys[i], cell)
+	        if (!at) continue
+	        rest = substr(keys[i], 1, at - 1) " " substr(keys[i], at + length(cell))
+	        if (rest ~ ("(^|[^A-Za-z0-9_])" pin "([^A-Za-z0-9_]|$$)")) listed = 1
+	      }
+	      if (!listed) { print "left out but not on signoff/pending (" report "): " $$0 > "/dev/stderr"; missed = 1 }
+	    }
+	    END { exit missed }
+	  ' signoff/pending "$$report" || status=1
+	done
+	exit $$status

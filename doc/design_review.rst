@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 16 come from the review of later changes. A part that is not built yet stands on ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - 1
+     - P̄c at ten years is 0.004 at DF 0, 0.134 at DF 0.01 and 0.351 at DF 0.05. The output pMOS of inputiso0n_1 sits at DF 0.01 at the DF 0.9 corner, where a DF grid of 0.05 interpolates 0.074 and gives μ = 3.7 mV in place of 6.7 mV.
+     - high
+     - P̄c is computed by direct quadrature at each device's duty factor, so no interpolation enters. The table with a node at 0 and geometric DF nodes from 1e-4 is not built yet.
+     - OccupancyMean.ReferenceValuesAtTenYears, at DF 0 and 0.01 among others. The table and its reference are pending as ``unbuilt:occupancy_table``.
+   * - 2
+     - An audit held to 1 µV cannot agree with an independent quadrature that may differ by 1e-3 in P̄c (50 µV of μ at the defaults), so it fails a clean build and leaves the faults nothing to turn.
+     - high
+     - Audit bound N_ot · η0 · 1e-3 on μ and σ. The planted faults move μ by 22 mV and 80 mV.
+     - Not built yet (``unbuilt:shift_audit``).
+   * - 3
+     - A CMake tree copied with the project still compiles the original sources, so a C++ fault escapes or its reconfigure stops on the cache path.
+     - high
+     - Each fault's build configures a fresh tree at a relative path inside the copy, with ccache, and regenerates only its case.
+     - Not built yet (``unbuilt:fault_duty_factor``, ``unbuilt:fault_factor_two``, ``unbuilt:fault_sign``).
+   * - 4
+     - The latch's setup and hold were timed against the closing SLEEP_B edge, which moves no Q edge, so a 10% degradation had nothing to measure, and the hold test passed on the failing outcome.
+     - high
+     - Setup passes when the D-to-Q delay is at most 10% above its large-separation value and Q holds after the close. Hold passes when Q keeps the stored value and any glitch stays within 10% of the swing. Both use a coarse scan and a bisection, limited by count.
+     - Not built yet (``unbuilt:latch_constraints``).
+   * - 5
+     - ``derive`` runs no simulation, so derived corners carried no latch constraints, and the budget counted two corners where there are three.
+     - medium
+     - ``derive`` bisects the latch constraints on each corner's mean-shifted netlist, and three corners are budgeted.
+     - Not built yet (``unbuilt:latch_constraints``).
+   * - 6
+     - With 20 sigma figures each inside its own 95% interval, a correct model passes all of them with probability 0.36, and a fixed seed makes the failure permanent.
+     - high
+     - A fixed list of m figures is gated on simultaneous 95% intervals (percentile bootstrap at 1 − 0.05/m). The single-figure intervals are reported as findings.
+     - Not built yet (``unbuilt:sigma_monte_carlo``).
+   * - 7
+     - At σ0 = 10 mV the factor-2 fault moves σ of a 1 µm pMOS by −16%, inside the interval, and no corner with a small σ0 was planned.
+     - medium
+     - A Monte Carlo corner at σ0 = 1 mV is derived from the same model and shares one deck per sample with the default corner.
+     - Not built yet (``unbuilt:sigma_monte_carlo``).
+   * - 8
+     - The duty-factor fault moves the pMOS μ by 22 mV, which is 1.1 ps (3.3%) at a 53 ps slew, inside 5% or 2 ps, so the Monte Carlo mean misses it there.
+     - medium
+     - The shift audit catches it, and the Monte Carlo points include the largest slew of every arc, where the fault moves the delay by 12.6%.
+     - Not built yet (``unbuilt:fault_duty_factor``).
+   * - 9
+     - With a 10 ps step the rise slope of clkinvkapwr_8 came out 4% low and its curvature changed sign, which left the predicted sigma 18% low at μ = 46 mV. A fixed 16 ns window at 1 ps cost 1.25 s per transient.
+     - high
+     - The window scales with the point, the step is 0.5 ps for output edges under 100 ps, and crossings are found by cubic interpolation. With linear crossings the rise-transition curvature of clkinvkapwr_8 moved 12% between steps of 1 ps and 0.5 ps, and at 1 ps the nMOS fall-delay curvature stayed 1% off its converged value.
+     - Session.SensitivityAtTwoStepSizes: S and H at 0.5 ps and 0.25 ps agree within 1%.
+   * - 10
+     - ngspice keeps every plot. 200 transients grew a session from 79 to 175 MB, and a latch worker would reach 6.5 to 16 GB.
+     - medium
+     - Only the measured vectors are saved, and ``destroy all`` follows every run.
+     - ``bench/session_memory``: 1,000 runs, with the resident memory printed near the start and at the end.
+   * - 11
+     - With POCV on, OpenSTA reports the mean plus 3σ and prints no sigma, so the ring period was biased and the path sigma could not be read.
+     - low
+     - Each path is timed at quantiles 0 and 1, and the sigma is the difference.
+     - Not built yet (``unbuilt:ring_correlation``).
+   * - 12
+     - At the plan's own unit costs CI took about 68 minutes on 2 cores.
+     - high
+     - The budget was redone at about 48 minutes: one deck set for both Monte Carlo corners, no Monte Carlo at DF 0.9, and ccache for the fault builds.
+     - Every stage of ``make`` and ``.ci/run`` prints its wall time in the CI log.
+   * - 13
+     - Latch constraints and switching energy were compared at one point only, and only closely enough to catch a factor of 2, so an error well inside that factor, or away from that point, passes.
+     - medium
+     - Not built yet. Rule: setup, hold, pulse width and energy get a gated check at fixed points off the grid in both axes at every corner, within 5% or 2 ps.
+     - Not built yet (``unbuilt:constraint_energy_unseen_points``).
+   * - 14
+     - The bound of 10% over whole timed paths was shown on a ring of one cell only, where the rise and fall errors of alternate stages cancel.
+     - high
+     - Not built yet. Rule: fixed mixed-cell paths that use all six cells, each edge timed separately, at the fresh and aged corners, within 10%.
+     - Not built yet (``unbuilt:mixed_cell_paths``).
+   * - 15
+     - A DF step of 0.05 above DF 0.1 misses the bound of 1e-3: linear interpolation at DF 0.125 between the nodes 0.10 and 0.15 is 3.4e-3 low at ten years.
+     - high
+     - Not built yet. Rule: the DF axis keeps the ratio of 1.15 until the step reaches 0.05 (near DF 0.33), and the reference checks the midpoint of every DF interval.
+     - Not built yet (``unbuilt:occupancy_table``).
+   * - 16
+     - An arc whose refinement midpoint still missed after the last added point was written into the library.
+     - high
+     - Such an arc is left out of the written library and listed with its error in ``build/report/CORNER.left_out.txt``.
+     - ``make check`` fails unless every left-out arc stands on ``signoff/pending`` by cell and related pin.

@@ -1,0 +1,15 @@
+Opwear
+======
+
+Opwear writes aged, workload-aware Liberty corners with LVF sigma for the sky130_fd_sc_hd lpflow cells. The commands, the corner file and the outputs are described in the README at the top of the repository. The manual has these pages:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - page
+     - contents
+   * - Method
+     - duty factors, threshold shifts, gate sources, device groups, sensitivities, aged tables, mean occupancy, transient runs, cache key and grid refinement
+   * - Design review
+     - cases that failed the plan, their fixes and the tests or runs that cover them

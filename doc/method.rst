@@ -1,0 +1,99 @@
+Method
+======
+
+Opwear ages a cell by shifting the threshold of each of its transistors. The shift of one transistor is a random variable whose mean and variance follow from the number of defects in its gate dielectric, the chance that a defect is occupied after the stress, and the mean impact of one occupied defect. The cell's delay and transition tables are characterised once at the kit corner together with their derivatives to each device's threshold, and an aged corner combines those derivatives with the shift statistics. The method is that of "Understanding the Impact of Transistor-Level BTI Variability", and the section of that paper is named where a formula comes from.
+
+Duty factors
+------------
+
+The duty factor of an input pin is the fraction of the stress time during which the pin is held low. A pMOS is stressed while its gate is low (NBTI), so its stress duty factor is the probability that its gate is low. An nMOS is stressed while its gate is high (PBTI), so its stress duty factor is one less that probability.
+
+Internal gate nets are not listed in the corner file. Their levels are read from an operating point of the transistor netlist at every input vector. The probability that an internal net is low is the summed probability of the input vectors that hold it low, with the inputs taken as independent. A stacked device is taken as stressed whenever its gate is at the stressing level, which is the usual simplification, and every written library states it.
+
+Threshold shifts
+----------------
+
+For a device of width W and length L in micrometres, with N_ot, η0 and σ0 of its polarity from the corner file:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - quantity
+     - formula
+     - paper
+   * - defects
+     - N = N_ot · W · L
+     - Section II.A
+   * - occupied defects
+     - N_c = N · P̄c(DF, t)
+     - Section III.A, eq. 7
+   * - mean impact of one defect
+     - η = η0 / (W · L)
+     - Section II.A
+   * - mean shift
+     - μ = N_c · η
+     - Section III.A, eq. 9
+   * - variance of the shift
+     - σ² = 2 · N_c · η² + σ0²
+     - Section III.A, eq. 10
+
+N_ot and η0 are stated assumptions of the project, not sky130 data. A fresh corner has N_c = 0, so its sigma is the σ0 mismatch term alone.
+
+Gate sources
+------------
+
+Each shift enters as a DC source in series with the gate. The gate of device ``X3`` is moved to a new node ``bti_X3``, and the line ``Vbti_X3 bti_X3 g DC v`` joins it to the original gate net ``g``. The value is v = −ΔV for an nMOS and v = +ΔV for a pMOS, where ΔV is the increase in threshold magnitude. A positive ΔV therefore slows both polarities.
+
+Device groups
+-------------
+
+Fingers of one device that share the model, W, L, gate, bulk and the unordered pair of source and drain nets form a group. A group is perturbed as a whole during characterisation, which keeps the number of transients proportional to the number of groups. Each finger still draws its own shift in the variance below.
+
+Sensitivities
+-------------
+
+For every table entry and every group g, the slope S_g and curvature H_g of the figure with respect to a common shift of all fingers of the group are found by central differences with steps of ±20 mV:
+
+  S_g = (D₊ − D₋) / (2 · 20 mV),   H_g = (D₊ − 2 · D₀ + D₋) / (20 mV)²
+
+The paper's delay model is the first-order expansion of Section II.C, eq. 6. The curvature term is kept because mean shifts reach tens of millivolts, where the slope alone leaves a second-order error in the mean.
+
+Aged tables
+-----------
+
+A group of k_g fingers with mean shift μ_g and sigma σ_g per finger gives the aged mean and variance of each table entry:
+
+  D = D₀ + Σ_g ( S_g · μ_g + H_g · μ_g² / 2 )
+
+  σ_D² = Σ_g k_g · ( (S_g + H_g · μ_g) / k_g )² · σ_g²
+
+The variance is the paper's Section III.A, eq. 12, taken at the mean shift and spread over independent fingers. The mean tables go into ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``, and σ_D into the matching ``ocv_sigma_*`` tables with ``sigma_type : "early_and_late"``.
+
+Mean occupancy
+--------------
+
+P̄c(DF, t) is the expectation of the single-trap occupancy of Section II.A, eqs. 2 to 4, over the joint density of the four time constants (Section II.B, eq. 5). The two relaxation constants τ_e,relax and τ_c,relax are log-uniform between the bounds in the corner file. The two stress constants are log-uniform about r · τ_e,relax, with r = 0.1 for τ_c,stress and r = 100 for τ_e,stress, and scatter uniformly over ±w decades. The paper gives only the means and a weak correlation, so this form and the value of w are stated assumptions.
+
+P̄c is evaluated for now by direct composite Gauss-Legendre quadrature over the logarithms of the time constants, with four nodes per decade, at each device's own duty factor. A stress time of 0 gives P̄c = 0.
+
+Transient runs
+--------------
+
+One transient applies a rising and then a falling edge at the related pin. Delay is measured between 50% crossings and transition between the 20% and 80% crossings, with the thresholds and slew derate of the kit's Liberty header. The window covers the input ramp and three times the expected delay plus transition, so it scales with the point.
+
+The maximum time step is 0.5 ps when the faster output edge is under 100 ps, and one two-hundredth of that edge above. Crossings are found by cubic interpolation through the neighbouring samples. A linear crossing or a coarser step biases the finite differences, and the curvature suffers most.
+
+Only the measured vectors are saved, and every run ends with ``destroy all`` to keep a session's memory flat.
+
+Cache
+-----
+
+Every run is cached in ``build/cache/results.sqlite``. The key is the SHA-256 of the canonical deck text after every alteration (including the transient line and the measurement definitions), the ngspice version, a hash of the model library and every file that it includes, and the simulator options. A changed deck, model file or option never reuses a stale result.
+
+Grid refinement
+---------------
+
+Each arc starts from the kit's index grid of that cell (slews from ``index_1``, loads from ``index_2``) and keeps its points. The geometric midpoint of every grid cell is simulated. Where bilinear interpolation of any of the four tables misses a midpoint by more than half of 5% or 2 ps, whichever is larger, the geometric midpoint of the worst interval is added on that axis. Each pass adds at most one point per axis, and at most four points are added per axis.
+
+An arc that still misses after that is left out of the written library and listed with its worst error in ``build/report/CORNER.left_out.txt``.

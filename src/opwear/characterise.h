@@ -1,0 +1,146 @@
+#pragma once
+
+#include <Eigen/Dense>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "opwear/cells.h"
+#include "opwear/corner.h"
+#include "opwear/liberty_reader.h"
+#include "opwear/netlist.h"
+#include "opwear/stress.h"
+
+namespace opwear {
+
+class Session;
+
+inline const std::vector<std::string> kTableNames = {"cell_rise", "cell_fall", "rise_transition",
+                                                     "fall_transition"};
+
+struct ArcSetup {
+  ArcDescription description;
+  std::map<std::string, bool> side_levels;  // other inputs at their sensitising level
+  bool output_follows = true;               // positive unate
+  KitGrid kit_grid;
+  std::map<std::string, std::vector<double>> kit_tables;  // only to size windows
+};
+
+struct CellSetup {
+  CellDescription description;
+  Subckt subckt;
+  std::vector<DeviceGroup> groups;
+  std::vector<ArcSetup> arcs;
+  KitConditions conditions;
+  std::string models_path;
+  std::string section;
+  std::string deck_template;
+  double area = 0;
+};
+
+CellSetup prepare_cell(const std::string& cell, const std::string& cells_dir,
+                       const LibertyGroup& kit_library, const Corner& corner,
+                       const std::string& deck_template);
+
+// one transient with a rising then a falling edge on the related pin
+struct RunSpec {
+  std::size_t arc = 0;
+  double slew_ns = 0;
+  double load_pf = 0;
+  int group = -1;        // perturbed group, -1 for none
+  double shift_v = 0;    // threshold increase of every finger of that group
+  double step_scale = 1; // tests only: scales the maximum time step
+};
+
+struct RunTiming {
+  double start_s = 0;
+  double ramp_s = 0;
+  double half_s = 0;
+  double step_s = 0;
+  double stop_s = 0;
+};
+
+RunTiming run_timing(const CellSetup& cell, const RunSpec& run);
+
+// deck text with this run's values in place, followed by the transient and the
+// measurement definition; its hash is the cache key
+std::string canonical_deck(const CellSetup& cell, const RunSpec& run);
+std::string deck_key(const std::string& canonical, const std::string& environment);
+
+// the deck as loaded once per cell in a worker, with zero shifts
+std::string base_deck(const CellSetup& cell);
+
+// cell_rise, cell_fall, rise_transition, fall_transition (ns),
+// rising and falling input charge (pC)
+constexpr std::size_t kRunFigures = 6;
+std::vector<double> run_point(Session& session, const CellSetup& cell, const RunSpec& run);
+
+// output and internal net levels at every input vector
+LevelTable run_levels(Session& session, const CellSetup& cell);
+
+struct TableModel {
+  Eigen::MatrixXd fresh;
+  std::vector<Eigen::MatrixXd> slope;      // per group, ns/V
+  std::vector<Eigen::MatrixXd> curvature;  // per group, ns/V^2
+};
+
+struct RefinementMiss {
+  std::string table;
+  double slew_ns = 0;
+  double load_pf = 0;
+  double simulated_ns = 0;
+  double interpolated_ns = 0;
+};
+
+struct ArcModel {
+  ArcDescription description;
+  std::map<std::string, bool> side_levels;
+  std::vector<double> index1;
+  std::vector<double> index2;
+  std::map<std::string, TableModel> tables;
+  std::vector<RefinementMiss> misses;
+};
+
+struct GroupModel {
+  std::string name;
+  std::vector<std::string> devices;
+  bool pmos = false;
+  std::string gate;
+  double width_um = 0;
+  double length_um = 0;
+};
+
+struct CellModel {
+  std::string cell;
+  std::string kit_corner;
+  double step_v = 0;
+  double area = 0;
+  std::vector<GroupModel> groups;
+  LevelTable levels;
+  std::map<std::string, std::pair<double, double>> capacitance;  // pin: rise, fall (pF)
+  std::map<std::string, double> max_transition;                 // input pin: ns
+  std::vector<ArcModel> arcs;
+};
+
+void save_model(const CellModel& model, const std::string& path);
+CellModel load_model(const std::string& path);
+
+struct CharacteriseOptions {
+  int jobs = 1;
+  std::string build_dir = "build";
+  std::string cells_dir = "cells";
+  std::string deck_path = "decks/arc.sp";
+  double step_v = 0.02;
+  int max_added_points = 4;
+};
+
+std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOptions& options);
+
+// the measured S and H of one group at one point, for tests
+struct Sensitivity {
+  std::vector<double> slope;
+  std::vector<double> curvature;
+};
+Sensitivity point_sensitivity(Session& session, const CellSetup& cell, RunSpec base, double step_v);
+
+}  // namespace opwear

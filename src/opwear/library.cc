@@ -1,0 +1,148 @@
+#include "opwear/library.h"
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <stdexcept>
+
+#include "opwear/ageing.h"
+#include "opwear/cells.h"
+#include "opwear/liberty_writer.h"
+#include "opwear/netlist.h"
+
+namespace opwear {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string format(double value) {
+  char text[40];
+  std::snprintf(text, sizeof text, "%.6g", value);
+  return text;
+}
+
+void write_file(const std::string& path, const std::string& text) {
+  fs::create_directories(fs::path(path).parent_path());
+  std::ofstream out(path);
+  out << text;
+  if (!out) throw std::runtime_error("cannot write " + path);
+}
+
+}  // namespace
+
+std::vector<CellModel> load_models(const std::string& model_dir, const Corner& corner) {
+  std::vector<CellModel> models;
+  for (const auto& cell : corner.cells) {
+    CellModel model = load_model((fs::path(model_dir) / (cell + ".json")).string());
+    if (model.cell != cell) throw std::runtime_error("model for " + cell + " names " + model.cell);
+    if (model.kit_corner != corner.kit_corner)
+      throw std::runtime_error("model for " + cell + " is of kit corner " + model.kit_corner + ", the corner asks for " +
+                               corner.kit_corner);
+    models.push_back(model);
+  }
+  return models;
+}
+
+LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& corner,
+                            const std::string& build_dir, const std::string& cells_dir,
+                            const std::string& command) {
+  LibraryOutputs outputs;
+  LibertyGroup kit_library = read_liberty(kit_liberty_path(corner.kit_corner));
+  std::vector<CellOut> cells;
+
+  for (const auto& model : models) {
+    CellDescription description = load_cell((fs::path(cells_dir) / (model.cell + ".toml")).string());
+    Subckt subckt = read_subckt(kit_spice_path(), model.cell);
+    std::vector<GroupShift> shifts = group_shifts(model, corner);
+
+    // netlist and shift table
+    std::map<std::string, double> mean_shift;
+    std::string table = "device,polarity,w_um,l_um,duty,occupancy,n_c,eta_mv,mu_mv,sigma_mv\n";
+    for (std::size_t g = 0; g < model.groups.size(); ++g)
+      for (const auto& device : model.groups[g].devices) {
+        const auto& figures = shifts[g].figures;
+        mean_shift[device] = figures.mean_v;
+        table += device + "," + (model.groups[g].pmos ? "pmos" : "nmos") + "," + format(model.groups[g].width_um) +
+                 "," + format(model.groups[g].length_um) + "," + format(shifts[g].duty) + "," +
+                 format(shifts[g].occupancy) + "," + format(figures.occupied) + "," + format(figures.eta_v * 1e3) +
+                 "," + format(figures.mean_v * 1e3) + "," + format(figures.sigma_v * 1e3) + "\n";
+      }
+    std::string netlist = build_dir + "/netlists/" + corner.name + "/" + model.cell + ".sp";
+    write_file(netlist, corner.aged() ? shifted_text(subckt, mean_shift) : plain_text(subckt));
+    outputs.netlists.push_back(netlist);
+    if (corner.aged()) {
+      std::string shifts_path = build_dir + "/models/" + corner.name + "/" + model.cell + ".shifts.csv";
+      write_file(shifts_path, table);
+      outputs.shift_tables.push_back(shifts_path);
+    }
+
+    // cell
+    CellOut cell;
+    cell.name = model.cell;
+    cell.area = model.area;
+    cell.pg_pins = description.pg_pins;
+    cell.attributes = description.attributes;
+    for (const auto& pin : description.pins) {
+      PinOut out;
+      out.description = pin;
+      if (pin.direction == "input") {
+        auto cap = model.capacitance.at(pin.name);
+        out.rise_capacitance = cap.first;
+        out.fall_capacitance = cap.second;
+        out.max_transition = model.max_transition.at(pin.name);
+      }
+      for (const auto& arc : model.arcs) {
+        if (arc.description.pin != pin.name) continue;
+        // a midpoint past the specification's 5% or 2 ps leaves the arc out
+        double worst = 0;
+        const RefinementMiss* at = nullptr;
+        for (const auto& miss : arc.misses) {
+          double error = std::fabs(miss.interpolated_ns - miss.simulated_ns);
+          double excess = error / std::max(0.05 * std::fabs(miss.simulated_ns), 0.002);
+          if (excess > 1 && excess >= worst) {
+            worst = excess;
+            at = &miss;
+          }
+        }
+        if (at) {
+          double error = std::fabs(at->interpolated_ns - at->simulated_ns);
+          outputs.left_out.push_back(model.cell + " " + arc.description.related_pin + "->" + arc.description.pin + " " +
+                                     at->table + " misses by " + format(error * 1e3) + " ps (" +
+                                     format(100 * error / std::fabs(at->simulated_ns)) + "%) at slew " +
+                                     format(at->slew_ns) + " ns load " + format(at->load_pf) + " pF");
+          continue;
+        }
+        TimingOut timing;
+        timing.related_pin = arc.description.related_pin;
+        timing.timing_sense = arc.description.timing_sense;
+        timing.timing_type = arc.description.timing_type;
+        for (const auto& name : kTableNames) {
+          AgedTable aged = age_table(arc.tables.at(name), arc.index1, arc.index2, model.groups, shifts);
+          timing.tables[name] = {aged.mean, aged.sigma};
+        }
+        out.max_capacitance = std::max(out.max_capacitance, arc.index2.back());
+        out.timing.push_back(timing);
+      }
+      cell.pins.push_back(out);
+    }
+    cells.push_back(cell);
+  }
+
+  std::vector<std::string> comment = {
+      "Generated by " + command + "; do not edit.",
+      corner.aged() ? "Threshold shifts after " + format(corner.stress_time_s) + " s of BTI stress at " +
+                          format(corner.stress_temperature_c) + " C, by the charge-trapping method."
+                    : "Fresh corner; ocv_sigma tables hold the sigma0 mismatch term alone.",
+      "N_ot and eta0 are stated assumptions, not sky130 data.",
+      "A stacked device is taken as stressed whenever its gate is at the stressing level."};
+  for (const auto& note : corner.notes) comment.push_back(note);
+  for (const auto& miss : outputs.left_out) comment.push_back("Left out: " + miss);
+
+  outputs.liberty = build_dir + "/lib/" + corner.library_name() + ".lib";
+  write_liberty(outputs.liberty, kit_library, corner.library_name(), comment, cells);
+  return outputs;
+}
+
+}  // namespace opwear

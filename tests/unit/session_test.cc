@@ -1,0 +1,154 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+#include "opwear/characterise.h"
+#include "opwear/liberty_reader.h"
+#include "opwear/session.h"
+
+namespace opwear {
+namespace {
+
+std::string source_dir() {
+  const char* dir = std::getenv("OPWEAR_SOURCE_DIR");
+  return dir ? dir : OPWEAR_SOURCE_DIR;
+}
+
+std::string read_text(const std::string& path) {
+  std::ifstream in(path);
+  std::stringstream buffer;
+  buffer << in.rdbuf();
+  return buffer.str();
+}
+
+const LibertyGroup& kit() {
+  static LibertyGroup library = read_liberty(kit_liberty_path("tt_025C_1v80"));
+  return library;
+}
+
+CellSetup setup(const std::string& cell) {
+  Corner corner = load_corner(source_dir() + "/corners/tt_025C_1v80.toml");
+  return prepare_cell(cell, source_dir() + "/cells", kit(), corner, read_text(source_dir() + "/decks/arc.sp"));
+}
+
+// ngspice allows one instance a process, so every test shares it
+Session& session() {
+  static Session instance;
+  return instance;
+}
+
+const char* kInverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8";
+const char* kIsolation = "sky130_fd_sc_hd__lpflow_inputiso0n_1";
+
+TEST(Session, PositiveShiftSlowsEachPolarity) {
+  CellSetup cell = setup(kInverter);
+  session().load(base_deck(cell));
+  RunSpec run{0, 0.0531329, 0.0070883, -1, 0, 1};
+  std::vector<double> fresh = run_point(session(), cell, run);
+  for (std::size_t g = 0; g < cell.groups.size(); ++g) {
+    run.group = static_cast<int>(g);
+    run.shift_v = 0.04;
+    std::vector<double> aged = run_point(session(), cell, run);
+    // a pMOS pulls the inverter's output up, an nMOS pulls it down
+    std::size_t slowed = cell.groups[g].pmos ? 0 : 1;
+    std::size_t other = 1 - slowed;
+    EXPECT_GT(aged[slowed], fresh[slowed] * 1.01) << cell.groups[g].name;
+    EXPECT_LT(std::fabs(aged[other] - fresh[other]), 0.2 * (aged[slowed] - fresh[slowed])) << cell.groups[g].name;
+  }
+}
+
+TEST(Session, BadAlterationFails) {
+  CellSetup cell = setup(kInverter);
+  session().load(base_deck(cell));
+  EXPECT_THROW(session().command("alter v.xdut.vbti_nosuch dc=0.02"), SessionError);
+  EXPECT_THROW(session().command("tran 1p"), SessionError);
+}
+
+TEST(Session, CanonicalDeckInBatchGivesSessionResult) {
+  CellSetup cell = setup(kIsolation);
+  session().load(base_deck(cell));
+  RunSpec run{0, 0.1224740, 0.0088993, 3, 0.02, 1};
+  std::vector<double> figures = run_point(session(), cell, run);
+
+  // the canonical text with a measurement section, run by a fresh ngspice process
+  RunTiming timing = run_timing(cell, run);
+  std::string deck = canonical_deck(cell, run);
+  deck = deck.substr(0, deck.find("\n.end\n") + 1);
+  double vdd = cell.conditions.voltage;
+  char control[1024];
+  std::snprintf(control, sizeof control,
+                ".control\nset num_threads=1\ntran %.9g %.9g 0 %.9g\n"
+                "meas tran rise_delay trig v(a) val=%g rise=1 targ v(x) val=%g rise=1\n"
+                "meas tran fall_delay trig v(a) val=%g fall=1 targ v(x) val=%g fall=1\n"
+                "meas tran rise_slew trig v(x) val=%g rise=1 targ v(x) val=%g rise=1\n"
+                "meas tran fall_slew trig v(x) val=%g fall=1 targ v(x) val=%g fall=1\n"
+                ".endc\n.end\n",
+                timing.step_s, timing.stop_s, timing.step_s, vdd / 2, vdd / 2, vdd / 2, vdd / 2, 0.2 * vdd,
+                0.8 * vdd, 0.8 * vdd, 0.2 * vdd);
+  deck += control;
+  std::string folder = testing::TempDir() + "opwear_batch";
+  std::filesystem::create_directories(folder);
+  std::ofstream(folder + "/deck.sp") << deck;
+  std::string command = "cd " + folder + " && ngspice -b deck.sp > out.txt 2>&1";
+  ASSERT_EQ(std::system(command.c_str()), 0);
+  std::string out = read_text(folder + "/out.txt");
+
+  auto value = [&](const std::string& name) {
+    std::smatch match;
+    std::regex pattern(name + R"(\s*=\s*([-+0-9.eE]+))");
+    if (!std::regex_search(out, match, pattern)) ADD_FAILURE() << name << " missing in batch output";
+    return std::stod(match[1]) * 1e9;
+  };
+  EXPECT_NEAR(figures[0], value("rise_delay"), 1e-4);
+  EXPECT_NEAR(figures[1], value("fall_delay"), 1e-4);
+  EXPECT_NEAR(figures[2], value("rise_slew"), 1e-4);
+  EXPECT_NEAR(figures[3], value("fall_slew"), 1e-4);
+}
+
+TEST(Session, SensitivityAtTwoStepSizes) {
+  CellSetup cell = setup(kInverter);
+  session().load(base_deck(cell));
+  RunSpec run{0, 0.0531329, 0.0266887, -1, 0, 1};
+  Sensitivity coarse = point_sensitivity(session(), cell, run, 0.02);
+  run.step_scale = 0.5;
+  Sensitivity fine = point_sensitivity(session(), cell, run, 0.02);
+  ASSERT_EQ(coarse.slope.size(), fine.slope.size());
+  // entries whose slope or curvature moves a figure by under 0.05 ps at 50 mV are noise
+  int compared = 0;
+  for (std::size_t k = 0; k < coarse.slope.size(); ++k) {
+    if (std::fabs(fine.slope[k]) * 0.05 > 5e-5) {
+      EXPECT_NEAR(coarse.slope[k], fine.slope[k], 0.01 * std::fabs(fine.slope[k])) << k;
+      ++compared;
+    }
+    if (std::fabs(fine.curvature[k]) * 0.05 * 0.05 > 5e-5) {
+      EXPECT_NEAR(coarse.curvature[k], fine.curvature[k], 0.01 * std::fabs(fine.curvature[k])) << k;
+      ++compared;
+    }
+  }
+  EXPECT_GE(compared, 6);
+}
+
+TEST(Session, LevelsFollowTheFunction) {
+  CellSetup cell = setup(kIsolation);
+  session().load(base_deck(cell));
+  LevelTable levels = run_levels(session(), cell);
+  ASSERT_EQ(levels.inputs, (std::vector<std::string>{"A", "SLEEP_B"}));
+  ASSERT_EQ(levels.high.size(), 4u);
+  ASSERT_EQ(levels.nets.front(), "X");
+  EXPECT_FALSE(levels.high[0][0]);
+  EXPECT_FALSE(levels.high[1][0]);
+  EXPECT_FALSE(levels.high[2][0]);
+  EXPECT_TRUE(levels.high[3][0]);
+  // the internal node is the NAND of both inputs
+  std::size_t internal = 1;
+  EXPECT_TRUE(levels.high[0][internal]);
+  EXPECT_FALSE(levels.high[3][internal]);
+}
+
+}  // namespace
+}  // namespace opwear

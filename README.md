@@ -1,0 +1,61 @@
+# Opwear
+
+Opwear writes aged, workload-aware Liberty corners with LVF sigma for the sky130_fd_sc_hd lpflow cells. It follows the charge-trapping method of "Understanding the Impact of Transistor-Level BTI Variability". Each transistor's threshold shift gets a mean and a variance from its own stress duty factor, and the shift enters the kit's transistor netlist as a DC source in series with the gate.
+
+Each cell is characterised once per kit corner in a libngspice session. The fresh delay and transition tables are stored together with the sensitivity S and curvature H of every table entry to the threshold of every device group. An aged corner is then derived from that stored model with no further simulation. The mean tables carry the shifted delays, and the `ocv_sigma_*` tables carry the spread that the shift variance gives. The method and its conventions are described in the reference manual under `doc/`.
+
+## Commands
+
+| command | does |
+| --- | --- |
+| `make lib` | installs missing packages, builds `opwear`, characterises `corners/tt_025C_1v80.toml` and derives the two aged corners |
+| `make check` | `make lib`, then the unit tests, `signoff run signoff/opwear.toml` and the check of left-out arcs against `signoff/pending` |
+
+`JOBS` sets the number of ngspice workers and compile jobs (default: the number of cores). Every stage prints its wall time as `stage NAME: N s`. Results of the ngspice runs are cached in `build/cache/results.sqlite`, so a second `make lib` with unchanged decks runs no simulation.
+
+The `opwear` binary can also be called directly:
+
+    build/cmake/opwear characterise corners/tt_025C_1v80.toml [--jobs N] [--build build]
+    build/cmake/opwear derive build/models/tt_025C_1v80 corners/tt_025C_1v80_aged.toml [--build build]
+
+## Corner file
+
+A corner file is TOML. A fresh corner has no `[stress]` table. See `corners/tt_025C_1v80_aged.toml` for the default aged corner.
+
+| key | unit | meaning |
+| --- | --- | --- |
+| `kit_corner` | | kit Liberty corner (`tt_025C_1v80`). Process, supply, temperature, thresholds, units and index grids are read from its header |
+| `cells` | | full cell names to characterise |
+| `[stress] time_s` | s | stress time |
+| `[stress] temperature_c` | °C | stress temperature. Values outside −40 to 125 °C are reported as model extrapolation |
+| `[stress.duty.CELL] PIN = DF` | | fraction of the stress time during which the pin is held low, for every input pin of the cell |
+| `[defects.nmos]`, `[defects.pmos]` `n_ot_per_um2` | µm⁻² | areal defect density N_ot |
+| `eta0_mv_um2` | mV·µm² | η0, the mean impact of one occupied defect is η0 / (W·L) |
+| `sigma0_mv` | mV | σ0, process mismatch of the threshold |
+| `[traps] emission_relax_decades` | log10 s | bounds of the log-uniform τ_e,relax |
+| `capture_relax_decades` | log10 s | bounds of the log-uniform τ_c,relax |
+| `capture_stress_ratio` | | ratio r of τ_c,stress to τ_e,relax (0.1) |
+| `emission_stress_ratio` | | ratio r of τ_e,stress to τ_e,relax (100) |
+| `half_width_decades` | decades | half-width w of the uniform scatter of the two stress constants about their means |
+
+N_ot and η0 are stated assumptions of the project, not sky130 data. Every written Liberty file says so in its header comment. The default corners use N_ot = 200 µm⁻² and η0 = 0.25 mV·µm² for both polarities, with σ0 = 10 mV.
+
+## Outputs
+
+| path | contents |
+| --- | --- |
+| `build/lib/sky130_fd_sc_hd__CORNER.lib` | Liberty library of the corner, with NLDM tables and `ocv_sigma_*` tables |
+| `build/models/tt_025C_1v80/CELL.json` | sensitivity model: fresh tables, S and H per device group, group sizes and grids |
+| `build/models/CORNER/CELL.shifts.csv` | every device's polarity, W, L, stress duty factor, mean occupancy, N_c, η, μ and σ at an aged corner |
+| `build/netlists/CORNER/CELL.sp` | the kit's cell netlist, with a gate source at the mean shift in series with every gate at an aged corner |
+| `build/report/CORNER.left_out.txt` | arcs left out of the library because a refinement midpoint still misses, one a line with its error (empty when none) |
+| `build/cmake/` | CMake tree with `opwear` and `opwear_tests` |
+| `build/signoff/opwear/` | the sign-off report (`report.json`) and each tool's log |
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine. `signoff run signoff/opwear.toml` reads every written library in OpenSTA and Yosys, compares the fresh corner with the kit's tables and simulates delay and slew against the written netlists at every corner. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which lists every part not built or not met yet with its reason. An arc that is left out of a library must stand on that list by name, and `make check` fails otherwise.
+
+## Dependencies
+
+`scripts/deps` installs the Debian packages that are missing: cmake, ninja-build, g++, libeigen3-dev, libgtest-dev, libtomlplusplus-dev (toml++), libcli11-dev (CLI11), libsqlite3-dev, libssl-dev (SHA-256 of the cache keys), nlohmann-json3-dev (the sensitivity model files), ccache and rsync. libngspice 45 is taken from `/usr/local`, and ngspice, OpenSTA (`sta`), Yosys and `signoff` must be on the PATH. The script stops with a message when any of these is missing, because none of them comes from a package.
