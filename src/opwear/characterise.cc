@@ -18,6 +18,7 @@
 #include "opwear/cache.h"
 #include "opwear/logic.h"
 #include "opwear/measure.h"
+#include "opwear/refine.h"
 #include "opwear/session.h"
 #include "opwear/table.h"
 
@@ -794,7 +795,7 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
             for (std::size_t t = 0; t < kTableNames.size(); ++t) {
               double interpolated = fresh[t].interpolate(run.slew_ns, run.load_pf);
               double error = std::fabs(interpolated - simulated[t]);
-              double allowed = 0.5 * std::max(0.05 * std::fabs(simulated[t]), 0.002);
+              double allowed = refinement_allowance(simulated[t]);
               if (error <= allowed) continue;
               misses[c][a].push_back({kTableNames[t], run.slew_ns, run.load_pf, simulated[t], interpolated});
               worst1[i] += error / allowed;
@@ -804,12 +805,10 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
         if (misses[c][a].empty() || pass == options.max_added_points) continue;
 
         // one point a pass on each axis, in the interval with the most missed tolerance
-        auto grow = [&](std::vector<double>& axis, const std::map<std::size_t, double>& worst, int& count) {
-          if (worst.empty() || count >= options.max_added_points) return;
-          auto largest = std::max_element(worst.begin(), worst.end(),
-                                          [](const auto& p, const auto& q) { return p.second < q.second; });
-          double point = geometric_mid(axis[largest->first], axis[largest->first + 1]);
-          axis.insert(axis.begin() + largest->first + 1, point);
+        auto grow = [&](std::vector<double>& axis, const std::map<std::size_t, double>& excess, int& count) {
+          auto split = interval_to_split(excess);
+          if (!split || count >= options.max_added_points) return;
+          axis.insert(axis.begin() + *split + 1, geometric_mid(axis[*split], axis[*split + 1]));
           ++count;
           refined = true;
         };

@@ -10,6 +10,7 @@
 #include "opwear/cells.h"
 #include "opwear/liberty_writer.h"
 #include "opwear/netlist.h"
+#include "opwear/refine.h"
 
 namespace opwear {
 
@@ -95,23 +96,13 @@ LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& 
       }
       for (const auto& arc : model.arcs) {
         if (arc.description.pin != pin.name) continue;
-        // a midpoint past the specification's 5% or 2 ps leaves the arc out
-        double worst = 0;
-        const RefinementMiss* at = nullptr;
-        for (const auto& miss : arc.misses) {
-          double error = std::fabs(miss.interpolated_ns - miss.simulated_ns);
-          double excess = error / std::max(0.05 * std::fabs(miss.simulated_ns), 0.002);
-          if (excess > 1 && excess >= worst) {
-            worst = excess;
-            at = &miss;
-          }
-        }
-        if (at) {
-          double error = std::fabs(at->interpolated_ns - at->simulated_ns);
+        // a midpoint past the specification's bound leaves the arc out
+        if (auto miss = worst_miss(arc.misses)) {
+          double error = std::fabs(miss->interpolated_ns - miss->simulated_ns);
           outputs.left_out.push_back(model.cell + " " + arc.description.related_pin + "->" + arc.description.pin + " " +
-                                     at->table + " misses by " + format(error * 1e3) + " ps (" +
-                                     format(100 * error / std::fabs(at->simulated_ns)) + "%) at slew " +
-                                     format(at->slew_ns) + " ns load " + format(at->load_pf) + " pF");
+                                     miss->table + " misses by " + format(error * 1e3) + " ps (" +
+                                     format(100 * error / std::fabs(miss->simulated_ns)) + "%) at slew " +
+                                     format(miss->slew_ns) + " ns load " + format(miss->load_pf) + " pF");
           continue;
         }
         TimingOut timing;

@@ -1,0 +1,172 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include "opwear/library.h"
+#include "opwear/liberty_reader.h"
+
+namespace opwear {
+namespace {
+
+namespace fs = std::filesystem;
+
+std::string source_dir() {
+  const char* dir = std::getenv("OPWEAR_SOURCE_DIR");
+  return dir ? dir : OPWEAR_SOURCE_DIR;
+}
+
+std::string scratch(const std::string& name) {
+  fs::path folder = fs::path(testing::TempDir()) / ("opwear_library_" + std::to_string(::getpid())) / name;
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder.string();
+}
+
+std::string read_text(const std::string& path) {
+  std::ifstream in(path);
+  std::stringstream buffer;
+  buffer << in.rdbuf();
+  return buffer.str();
+}
+
+const char* kCell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8";
+
+// two groups of the kit's netlist, tables whose entries all differ
+CellModel inverter_model() {
+  CellModel model;
+  model.cell = kCell;
+  model.kit_corner = "tt_025C_1v80";
+  model.step_v = 0.02;
+  model.area = 16.2656;
+  GroupModel pmos{"X0", {"X0", "X3", "X6", "X8", "X10", "X11", "X12", "X13", "X14", "X15", "X16", "X19"}, true, "A", 1.0, 0.15};
+  GroupModel nmos{"X1", {"X1", "X2", "X4", "X5", "X7", "X9", "X17", "X18"}, false, "A", 0.42, 0.15};
+  model.groups = {pmos, nmos};
+  model.levels.inputs = {"A"};
+  model.levels.nets = {"Y"};
+  model.levels.high = {{true}, {false}};
+  model.capacitance["A"] = {0.0180, 0.0179};
+  model.max_transition["A"] = 1.5;
+
+  ArcModel arc;
+  arc.description = {"Y", "A", "negative_unate", "combinational"};
+  arc.side_levels = {};
+  arc.index1 = {0.01, 0.1};
+  arc.index2 = {0.001, 0.01, 0.1};
+  for (std::size_t t = 0; t < kTableNames.size(); ++t) {
+    TableModel table;
+    table.fresh = Eigen::MatrixXd(2, 3);
+    table.fresh << 0.011, 0.023, 0.145, 0.032, 0.051, 0.187;
+    table.fresh.array() += 0.001 * t;
+    Eigen::MatrixXd slope = Eigen::MatrixXd::Constant(2, 3, 0.05 + 0.01 * t);
+    Eigen::MatrixXd curvature = Eigen::MatrixXd::Constant(2, 3, 0.1);
+    table.slope = {slope, slope * 0.2};
+    table.curvature = {curvature, curvature * 0.5};
+    arc.tables[kTableNames[t]] = table;
+  }
+  model.arcs.push_back(arc);
+  return model;
+}
+
+std::vector<double> table_values(const LibertyGroup& library, const std::string& table) {
+  return kit_table(library, kCell, "Y", "A", table);
+}
+
+std::vector<double> sigma_values(const LibertyGroup& library, const std::string& table) {
+  const LibertyGroup* cell = library.group("cell", kCell);
+  const LibertyGroup* pin = cell->group("pin", "Y");
+  const LibertyGroup* timing = pin->groups_of("timing").front();
+  const LibertyGroup* sigma = timing->groups_of("ocv_sigma_" + table).front();
+  std::string joined;
+  for (const auto& row : sigma->attribute("values")->args) joined += (joined.empty() ? "" : ",") + row;
+  return parse_numbers(joined);
+}
+
+TEST(Library, AgedTablesNetlistAndShiftTable) {
+  std::string build = scratch("aged");
+  Corner corner = load_corner(source_dir() + "/corners/tt_025C_1v80_aged_df90.toml");
+  corner.cells = {kCell};
+  LibraryOutputs outputs = write_corner({inverter_model()}, corner, build, source_dir() + "/cells", "test");
+  EXPECT_TRUE(outputs.left_out.empty());
+
+  // pMOS at DF 0.9 and nMOS at 0.1: 46.1164 and 23.7744 mV
+  double mu_p = 0.0461164, mu_n = 0.0237744;
+  std::string netlist = read_text(outputs.netlists.at(0));
+  EXPECT_NE(netlist.find("Vbti_X0 bti_X0 A DC 0.0461164"), std::string::npos) << netlist;
+  EXPECT_NE(netlist.find("Vbti_X18 bti_X18 A DC -0.0237744"), std::string::npos) << netlist;
+  std::string shifts = read_text(outputs.shift_tables.at(0));
+  EXPECT_NE(shifts.find("X19,pmos,1,0.15,0.9,0.922329,27.6699,1.66667,46.1164,15.9286"), std::string::npos) << shifts;
+
+  LibertyGroup library = read_liberty(outputs.liberty);
+  EXPECT_EQ(library.name(), "sky130_fd_sc_hd__tt_025C_1v80_aged_df90");
+  std::vector<double> rise = table_values(library, "cell_rise");
+  ASSERT_EQ(rise.size(), 6u);
+  double slope = 0.05, curvature = 0.1;
+  double expected = 0.011 + slope * mu_p + 0.5 * curvature * mu_p * mu_p + 0.2 * slope * mu_n +
+                    0.5 * 0.5 * curvature * mu_n * mu_n;
+  EXPECT_NEAR(rise[0], expected, 1e-8);  // the hand shifts carry six digits
+
+  // sigma per finger: k ((S + H mu) / k)^2 sigma^2 summed over both groups
+  double sigma_p = 0.0159286, sigma_n = 0.0169908;
+  double finger_p = (slope + curvature * mu_p) / 12, finger_n = (0.2 * slope + 0.5 * curvature * mu_n) / 8;
+  double variance = 12 * finger_p * finger_p * sigma_p * sigma_p + 8 * finger_n * finger_n * sigma_n * sigma_n;
+  EXPECT_NEAR(sigma_values(library, "cell_rise")[4], std::sqrt(variance), 2e-7);
+}
+
+TEST(Library, FreshCornerWritesThePlainNetlist) {
+  std::string build = scratch("fresh");
+  Corner corner = load_corner(source_dir() + "/corners/tt_025C_1v80.toml");
+  corner.cells = {kCell};
+  LibraryOutputs outputs = write_corner({inverter_model()}, corner, build, source_dir() + "/cells", "test");
+  std::string netlist = read_text(outputs.netlists.at(0));
+  EXPECT_EQ(netlist.find("Vbti"), std::string::npos);
+  EXPECT_NE(netlist.find("X0 Y A KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u"), std::string::npos);
+  EXPECT_TRUE(outputs.shift_tables.empty());
+  std::vector<double> rise = table_values(read_liberty(outputs.liberty), "cell_rise");
+  EXPECT_NEAR(rise[5], 0.187, 1e-12);
+}
+
+TEST(Library, ArcPastTheBoundIsLeftOut) {
+  Corner corner = load_corner(source_dir() + "/corners/tt_025C_1v80_aged.toml");
+  corner.cells = {kCell};
+  CellModel model = inverter_model();
+
+  // 4.9% at a 100 ps midpoint stays in, 5.1% leaves the arc out
+  model.arcs[0].misses = {{"cell_fall", 0.03, 0.003, 0.100, 0.1049}};
+  LibraryOutputs kept = write_corner({model}, corner, scratch("kept"), source_dir() + "/cells", "test");
+  EXPECT_TRUE(kept.left_out.empty());
+
+  model.arcs[0].misses.push_back({"cell_rise", 0.03, 0.003, 0.100, 0.1051});
+  LibraryOutputs dropped = write_corner({model}, corner, scratch("dropped"), source_dir() + "/cells", "test");
+  ASSERT_EQ(dropped.left_out.size(), 1u);
+  EXPECT_NE(dropped.left_out[0].find("sky130_fd_sc_hd__lpflow_clkinvkapwr_8 A->Y cell_rise misses by 5.1 ps"),
+            std::string::npos)
+      << dropped.left_out[0];
+  LibertyGroup library = read_liberty(dropped.liberty);
+  EXPECT_TRUE(library.group("cell", kCell)->group("pin", "Y")->groups_of("timing").empty());
+}
+
+TEST(Library, ModelRoundTripAndGarbledModel) {
+  std::string folder = scratch("model");
+  CellModel model = inverter_model();
+  save_model(model, folder + "/cell.json");
+  CellModel back = load_model(folder + "/cell.json");
+  EXPECT_EQ(back.groups.size(), 2u);
+  EXPECT_EQ(back.groups[0].devices.size(), 12u);
+  EXPECT_DOUBLE_EQ(back.arcs[0].tables.at("fall_transition").fresh(1, 2), 0.190);
+  EXPECT_DOUBLE_EQ(back.arcs[0].tables.at("cell_fall").slope[1](0, 0), 0.2 * 0.06);
+
+  std::ofstream(folder + "/garbled.json") << "{\"cell\": \"x\", \"groups\": [";
+  EXPECT_THROW(load_model(folder + "/garbled.json"), std::runtime_error);
+  EXPECT_THROW(load_model(folder + "/missing.json"), std::runtime_error);
+
+  std::string text = read_text(folder + "/cell.json");
+  text.replace(text.find("\"slope\""), 7, "\"slopes\"");
+  std::ofstream(folder + "/renamed.json") << text;
+  EXPECT_THROW(load_model(folder + "/renamed.json"), std::runtime_error);
+}
+
+}  // namespace
+}  // namespace opwear
