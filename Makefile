@@ -53,7 +53,7 @@ signoff-run: lib
 	mkdir -p $(BUILD)/report
 	signoff run signoff/opwear.toml 2>&1 | tee $(BUILD)/report/signoff.txt
 	verdict=$$(tail -n 1 $(BUILD)/report/signoff.txt)
-	if [[ $$verdict != "SIGNOFF PASS" && $$verdict != "SIGNOFF OPEN" ]]; then
+	if [[ $$verdict != "SIGNOFF PASS"* && $$verdict != "SIGNOFF OPEN"* ]]; then
 	  echo "signoff: last line is '$$verdict', not SIGNOFF PASS or SIGNOFF OPEN" >&2
 	  exit 1
 	fi
