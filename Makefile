@@ -41,7 +41,7 @@ derive: $(addprefix derive-,$(AGED))
 
 $(addprefix derive-,$(AGED)): derive-%: characterise
 	@$(call stage,derive-$*)
-	$(OPWEAR) derive $(BUILD)/models/$(FRESH) corners/$*.toml --build $(BUILD)
+	$(OPWEAR) derive $(BUILD)/models/$(FRESH) corners/$*.toml --jobs $(JOBS) --build $(BUILD)
 
 unit-tests: lib
 	@$(call stage,unit-tests)

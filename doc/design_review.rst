@@ -92,3 +92,18 @@ The plan was reviewed against the specification by working concrete cases throug
      - high
      - Such an arc is left out of the written library and listed with its error in ``build/report/CORNER.left_out.txt``.
      - ``make check`` fails unless every left-out arc stands on ``signoff/pending`` by cell and related pin.
+   * - 17
+     - Refinement judged only the fresh tables, and cross terms between groups were neglected. On clkinvkapwr_8 the pMOS and nMOS groups conduct together during a slow input edge, and shifting both moved the fall delay 1.95 ps more than the sum of the single shifts. The aged fall delay at slew 1.351 ns and load 3.65 fF came out 3.49 ps short of the direct run, and some grid points were 2 ps short, while the left-out lists stayed empty.
+     - high
+     - Mixed curvatures for every pair of groups in one channel-connected stage enter the aged mean and the slope at the mean. ``derive`` simulates every midpoint on the aged netlists and leaves out an arc past 5% or 2 ps.
+     - Ageing.CrossTermAgainstHandCalculation, Netlist.ChannelConnectedStages, and ``build/report/CORNER.midpoints.txt`` of every ``make lib``.
+   * - 18
+     - Rise and fall capacitance were the whole charge of a half period over the supply, so both edges got the same value (17.98 fF on clkinvkapwr_8 A). A kit inverter driving the pin matched its own delay with 12.96 fF on a falling and 19.56 fF on a rising A, and 17.98 fF put its fall delay 19% high.
+     - medium
+     - Charge up to the input's own 50% crossing, over the swing to that crossing, for each edge. The written values are now 19.6 fF and 13.2 fF.
+     - A second simulation against a driving inverter is not built yet. ``signoff`` compares capacitance within a factor of 1.35.
+   * - 19
+     - The cache key held no trace of the measurement code, so a changed crossing or charge method reused stale results (8% on one curvature), and a user's ``.spiceinit`` could change results without changing the key.
+     - low
+     - The measurement definitions in the key name the crossing, capacitance and step methods, and every run folder gets a fixed ``.spiceinit`` whose text is hashed into the key.
+     - Cache.ChangedModelFileMisses covers the model files. The measurement text is part of every canonical deck.

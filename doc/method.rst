@@ -59,16 +59,27 @@ For every table entry and every group g, the slope S_g and curvature H_g of the 
 
 The paper's delay model is the first-order expansion of Section II.C, eq. 6. The curvature term is kept because mean shifts reach tens of millivolts, where the slope alone leaves a second-order error in the mean.
 
+Cross terms
+-----------
+
+Groups in one channel-connected stage conduct at the same time during a slow input edge, so their shifts do not act independently. Devices joined through a source or drain net that is not a supply rail form a stage. For every pair of groups g and h in one stage, both groups are shifted together by +20 mV and by −20 mV, and the mixed curvature follows from
+
+  H_gh = ( D₊₊ + D₋₋ − 2 · D₀ ) / ( 2 · (20 mV)² ) − ( H_g + H_h ) / 2
+
+On clkinvkapwr_8 the pMOS and nMOS groups form one stage. Without the cross term the aged fall delay at slews of 0.8 ns and more and loads under 4 fF came out up to 3.5 ps short of the direct run on the mean-shifted netlist. Pairs in different stages are neglected.
+
 Aged tables
 -----------
 
 A group of k_g fingers with mean shift μ_g and sigma σ_g per finger gives the aged mean and variance of each table entry:
 
-  D = D₀ + Σ_g ( S_g · μ_g + H_g · μ_g² / 2 )
+  D = D₀ + Σ_g ( S_g · μ_g + H_g · μ_g² / 2 ) + Σ_pairs H_gh · μ_g · μ_h
 
-  σ_D² = Σ_g k_g · ( (S_g + H_g · μ_g) / k_g )² · σ_g²
+  s_g = S_g + H_g · μ_g + Σ_h H_gh · μ_h
 
-The variance is the paper's Section III.A, eq. 12, taken at the mean shift and spread over independent fingers. The mean tables go into ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``, and σ_D into the matching ``ocv_sigma_*`` tables with ``sigma_type : "early_and_late"``.
+  σ_D² = Σ_g k_g · ( s_g / k_g )² · σ_g²
+
+The variance is the paper's Section III.A, eq. 12, taken with the slope s_g at the mean shift and spread over independent fingers. The mean tables go into ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``, and σ_D into the matching ``ocv_sigma_*`` tables with ``sigma_type : "early_and_late"``.
 
 Mean occupancy
 --------------
@@ -82,18 +93,30 @@ Transient runs
 
 One transient applies a rising and then a falling edge at the related pin. Delay is measured between 50% crossings and transition between the 20% and 80% crossings, with the thresholds and slew derate of the kit's Liberty header. The window covers the input ramp and three times the expected delay plus transition, so it scales with the point.
 
-The maximum time step is 0.5 ps when the faster output edge is under 100 ps, and one two-hundredth of that edge above. Crossings are found by cubic interpolation through the neighbouring samples. A linear crossing or a coarser step biases the finite differences, and the curvature suffers most.
+The maximum time step is 0.5 ps when the faster output edge is under 100 ps, and one hundredth of that edge above. The expected delay and transition that size the window and the step are read from the kit's tables of the cell, which are used for nothing else. A run fails unless the output has settled within 5% of the supply at the end of each half. Crossings are found by cubic interpolation through the neighbouring samples. A linear crossing or a coarser step biases the finite differences, and the curvature suffers most.
 
 Only the measured vectors are saved, and every run ends with ``destroy all`` to keep a session's memory flat.
+
+Input capacitance
+-----------------
+
+The rise and fall capacitance of an input are the charge delivered by its source from the start of the input ramp to the input's own 50% crossing, divided by the voltage swing up to that crossing. That is the charge its driver must deliver before its output delay is measured, so charge that flows later through the Miller coupling does not count. The point is the smallest load and the middle slew of the arc's grid. For clkinvkapwr_8 this gives 19.6 fF on a rising and 13.2 fF on a falling A, and a kit inverter driving the cell's pin matches its own delay with lumped capacitors of 19.6 fF and 13.0 fF.
 
 Cache
 -----
 
-Every run is cached in ``build/cache/results.sqlite``. The key is the SHA-256 of the canonical deck text after every alteration (including the transient line and the measurement definitions), the ngspice version, a hash of the model library and every file that it includes, and the simulator options. A changed deck, model file or option never reuses a stale result.
+Every run is cached in ``build/cache/results.sqlite``. The key is the SHA-256 of the canonical deck text after every alteration (including the transient line and the measurement definitions with the crossing and capacitance methods and the step rule), a hash of the libngspice file, a hash of the model library and every file that it includes, the simulator options and the text of the ``.spiceinit`` that is written into every run folder, so that no user's ``.spiceinit`` is read. A changed deck, model file or option never reuses a stale result. A change to the measurement code must change the measurement definitions, or the cache must be cleared.
 
 Grid refinement
 ---------------
 
 Each arc starts from the kit's index grid of that cell (slews from ``index_1``, loads from ``index_2``) and keeps its points. The geometric midpoint of every grid cell is simulated. Where bilinear interpolation of any of the four tables misses a midpoint by more than half of 5% or 2 ps, whichever is larger, the geometric midpoint of the worst interval is added on that axis. Each pass adds at most one point per axis, and at most four points are added per axis.
 
-An arc that still misses after that is left out of the written library and listed with its worst error in ``build/report/CORNER.left_out.txt``.
+An arc whose midpoint still misses the specification's 5% or 2 ps after that is left out of the written library and listed with its worst error in ``build/report/CORNER.left_out.txt``.
+
+Refinement judges the fresh tables only. ``derive`` therefore simulates every grid-cell midpoint of every arc again on the aged corner's mean-shifted netlists and compares the interpolated aged mean tables with those runs. An arc past 5% or 2 ps there is left out of that corner's library in the same way, and the worst midpoint of every arc goes to ``build/report/CORNER.midpoints.txt``. These runs are cached like all others, and they are the only simulation that ``derive`` does.
+
+Workers
+-------
+
+A job is one cell and related pin, cut into chunks of about the total runs divided by the number of workers (at least 60 runs), because every chunk loads the models again. Each worker is a process with its own libngspice instance and its own run folder ``build/run/worker-N``, and every ngspice run is single-threaded. The split depends only on the runs and ``--jobs``, and every result is keyed by its deck, so the written files do not depend on the number of workers.

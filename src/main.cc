@@ -26,6 +26,28 @@ void report(const opwear::Corner& corner, const opwear::LibraryOutputs& outputs,
   std::cout << outputs.liberty << '\n';
 }
 
+// aged means against direct runs on the mean-shifted netlists at every midpoint;
+// an arc past the bound joins the left-out list through its misses
+void check_midpoints(std::vector<opwear::CellModel>& models, const opwear::Corner& corner,
+                     const opwear::CharacteriseOptions& options) {
+  opwear::AgedCheck check = opwear::check_aged_midpoints(models, corner, options);
+  std::string path = options.build_dir + "/report/" + corner.name + ".midpoints.txt";
+  fs::create_directories(fs::path(path).parent_path());
+  std::ofstream out(path);
+  out << "arc,points,worst_table,slew_ns,load_pf,ngspice_ns,table_ns,error_pct\n";
+  for (const auto& worst : check.worst) {
+    double error = 100 * std::fabs(worst.tabled_ns - worst.simulated_ns) / std::fabs(worst.simulated_ns);
+    out << worst.arc << ',' << worst.points << ',' << worst.table << ',' << worst.slew_ns << ',' << worst.load_pf
+        << ',' << worst.simulated_ns << ',' << worst.tabled_ns << ',' << error << '\n';
+    std::cerr << corner.name << " midpoints of " << worst.arc << ": worst " << worst.table << " "
+              << (worst.tabled_ns - worst.simulated_ns) * 1e3 << " ps (" << error << "%) of "
+              << worst.points << '\n';
+  }
+  for (std::size_t c = 0; c < models.size(); ++c)
+    for (std::size_t a = 0; a < models[c].arcs.size(); ++a)
+      for (const auto& miss : check.misses[c][a]) models[c].arcs[a].misses.push_back(miss);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -47,6 +69,8 @@ int main(int argc, char** argv) {
   derive->add_option("model_dir", model_dir, "sensitivity model folder")->required();
   derive->add_option("corner", corner_path, "corner file")->required()->check(CLI::ExistingFile);
   derive->add_option("--build", options.build_dir, "output folder");
+  derive->add_option("--jobs", options.jobs, "worker processes for the midpoint check (default: nproc)")
+      ->check(CLI::PositiveNumber);
 
   CLI11_PARSE(app, argc, argv);
 
@@ -62,6 +86,7 @@ int main(int argc, char** argv) {
     } else {
       models = opwear::load_models(model_dir, corner);
       command = "opwear derive " + model_dir + " " + corner_path;
+      if (corner.aged()) check_midpoints(models, corner, options);
     }
     auto outputs = opwear::write_corner(models, corner, options.build_dir, options.cells_dir, command);
     report(corner, outputs, options.build_dir);

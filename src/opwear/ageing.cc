@@ -42,20 +42,32 @@ AgedTable age_table(const TableModel& table, const std::vector<double>& index1,
   if (groups.size() != shifts.size() || table.slope.size() != groups.size() ||
       table.curvature.size() != groups.size())
     throw std::invalid_argument("groups, shifts and sensitivities differ in count");
+  for (const auto& term : table.cross)
+    if (term.first >= groups.size() || term.second >= groups.size())
+      throw std::invalid_argument("cross term names an unknown group");
   AgedTable aged{Table(index1, index2), Table(index1, index2)};
   for (std::size_t i = 0; i < index1.size(); ++i)
     for (std::size_t j = 0; j < index2.size(); ++j) {
       double mean = table.fresh(i, j);
+      std::vector<double> slope(groups.size());
+      for (std::size_t g = 0; g < groups.size(); ++g) {
+        double mu = shifts[g].figures.mean_v;
+        mean += table.slope[g](i, j) * mu + 0.5 * table.curvature[g](i, j) * mu * mu;
+        slope[g] = table.slope[g](i, j) + table.curvature[g](i, j) * mu;
+      }
+      for (const auto& term : table.cross) {
+        double mixed = term.curvature(i, j);
+        mean += mixed * shifts[term.first].figures.mean_v * shifts[term.second].figures.mean_v;
+        slope[term.first] += mixed * shifts[term.second].figures.mean_v;
+        slope[term.second] += mixed * shifts[term.first].figures.mean_v;
+      }
+
+      // each finger draws its own shift, so a group of k adds k (slope / k)^2 sigma^2
       double variance = 0;
       for (std::size_t g = 0; g < groups.size(); ++g) {
         double k = static_cast<double>(groups[g].devices.size());
-        double mu = shifts[g].figures.mean_v;
-        double sigma = shifts[g].figures.sigma_v;
-        double slope = table.slope[g](i, j);
-        double curvature = table.curvature[g](i, j);
-        mean += slope * mu + 0.5 * curvature * mu * mu;
-        double finger = (slope + curvature * mu) / k;
-        variance += k * finger * finger * sigma * sigma;
+        double finger = slope[g] / k;
+        variance += k * finger * finger * shifts[g].figures.sigma_v * shifts[g].figures.sigma_v;
       }
       aged.mean.values(i, j) = mean;
       aged.sigma.values(i, j) = std::sqrt(variance);

@@ -26,7 +26,8 @@ struct AgedTable {
   Table sigma;
 };
 
-// mean d0 + sum(S mu + H mu^2 / 2); variance sum(k ((S + H mu) / k)^2 sigma^2)
+// mean d0 + sum(S mu + H mu^2 / 2) + sum over stage pairs of Hgh mu_g mu_h;
+// variance sum(k (slope / k)^2 sigma^2) with the slope taken at the aged mean
 AgedTable age_table(const TableModel& table, const std::vector<double>& index1,
                     const std::vector<double>& index2, const std::vector<GroupModel>& groups,
                     const std::vector<GroupShift>& shifts);

@@ -15,6 +15,7 @@
 #include <set>
 #include <sstream>
 
+#include "opwear/ageing.h"
 #include "opwear/cache.h"
 #include "opwear/logic.h"
 #include "opwear/measure.h"
@@ -94,9 +95,17 @@ std::map<std::string, std::vector<std::pair<double, double>>> run_waveforms(cons
 
 std::map<std::string, double> run_shifts(const CellSetup& cell, const RunSpec& run) {
   std::map<std::string, double> shifts;
-  if (run.group >= 0)
-    for (std::size_t member : cell.groups.at(run.group).members)
-      shifts[cell.subckt.devices[member].name] = run.shift_v;
+  if (!run.mean_shift.empty()) {
+    if (run.mean_shift.size() != cell.groups.size())
+      throw std::runtime_error(cell.description.name + ": one mean shift a group is needed");
+    for (std::size_t g = 0; g < cell.groups.size(); ++g)
+      for (std::size_t member : cell.groups[g].members)
+        shifts[cell.subckt.devices[member].name] = run.mean_shift[g];
+  }
+  for (int group : {run.group, run.partner})
+    if (group >= 0)
+      for (std::size_t member : cell.groups.at(group).members)
+        shifts[cell.subckt.devices[member].name] += run.shift_v;
   return shifts;
 }
 
@@ -138,7 +147,7 @@ std::string measurement_definition(const CellSetup& cell, const RunSpec& run) {
          format(c.output_threshold_fall) + " " + format(c.slew_lower_rise) + " " +
          format(c.slew_upper_rise) + " " + format(c.slew_lower_fall) + " " + format(c.slew_upper_fall) +
          " derate " + format(c.slew_derate) + " sense " + (arc.output_follows ? "positive" : "negative") +
-         " settle 0.05\n";
+         " settle 0.05 crossings cubic charge to input threshold step 0.5ps or edge/100\n";
 }
 
 std::string ngspice_identity() {
@@ -149,6 +158,14 @@ std::string ngspice_identity() {
 }
 
 }  // namespace
+
+RunSpec fresh_point(std::size_t arc, double slew_ns, double load_pf) {
+  RunSpec run;
+  run.arc = arc;
+  run.slew_ns = slew_ns;
+  run.load_pf = load_pf;
+  return run;
+}
 
 RunTiming run_timing(const CellSetup& cell, const RunSpec& run) {
   const ArcSetup& arc = cell.arcs.at(run.arc);
@@ -168,7 +185,7 @@ RunTiming run_timing(const CellSetup& cell, const RunSpec& run) {
   // so a fast input on a slow output needs no fine step over the whole window.
   // 1 ps left the curvature of an nMOS fall delay 1% off its converged value.
   double edge = std::max(fastest_output, 1e-12);
-  timing.step_s = (edge < 100e-12 ? 0.5e-12 : edge / 200) * run.step_scale;
+  timing.step_s = (edge < 100e-12 ? 0.5e-12 : edge / 100) * run.step_scale;
   timing.stop_s = timing.start_s + 2 * timing.half_s;
   return timing;
 }
@@ -201,6 +218,13 @@ CellSetup prepare_cell(const std::string& cell, const std::string& cells_dir,
     throw std::runtime_error("cell description for " + cell + " names " + setup.description.name);
   setup.subckt = read_subckt(kit_spice_path(), cell);
   setup.groups = device_groups(setup.subckt);
+  std::vector<std::string> rails;
+  for (const auto& [name, type] : setup.description.pg_pins) rails.push_back(name);
+  std::vector<int> stages = channel_stages(setup.subckt, rails);
+  for (std::size_t g = 0; g < setup.groups.size(); ++g)
+    for (std::size_t h = g + 1; h < setup.groups.size(); ++h)
+      if (stages[setup.groups[g].members.front()] == stages[setup.groups[h].members.front()])
+        setup.pairs.push_back({g, h});
   setup.conditions = kit_conditions(kit_library);
   setup.models_path = kit_models_path();
   setup.section = corner.process_section();
@@ -283,9 +307,12 @@ std::vector<double> run_point(Session& session, const CellSetup& cell, const Run
   EdgeThresholds rise{c.input_threshold_rise, c.output_threshold_rise, c.slew_lower_rise, c.slew_upper_rise};
   EdgeThresholds fall{c.input_threshold_fall, c.output_threshold_fall, c.slew_lower_fall, c.slew_upper_fall};
   EdgeMeter meter(vdd, rise, fall, c.slew_derate);
+  // charge up to the input's own threshold crossing, which is what loads its driver
   double second = timing.start_s + timing.half_s;
-  ChargeIntegrator rising_charge(timing.start_s, second);
-  ChargeIntegrator falling_charge(second, timing.stop_s);
+  double rise_swing = c.input_threshold_rise * vdd;
+  double fall_swing = (1 - c.input_threshold_fall) * vdd;
+  ChargeIntegrator rising_charge(timing.start_s, timing.start_s + c.input_threshold_rise * timing.ramp_s);
+  ChargeIntegrator falling_charge(second, second + (1 - c.input_threshold_fall) * timing.ramp_s);
   double before_second = std::nan("");
 
   Session::Sink sink = [&](double time, const std::vector<double>& values) {
@@ -313,14 +340,14 @@ std::vector<double> run_point(Session& session, const CellSetup& cell, const Run
   const EdgeFigures& output_fall = arc.output_follows ? down : up;
 
   // the source's branch current is negative while it charges the pin
-  double charge_rise = -rising_charge.charge() * 1e12;
-  double charge_fall = falling_charge.charge() * 1e12;
+  double capacitance_rise = -rising_charge.charge() / rise_swing * 1e12;
+  double capacitance_fall = falling_charge.charge() / fall_swing * 1e12;
   std::vector<double> figures = {output_rise.delay * 1e9, output_fall.delay * 1e9,
                                  output_rise.transition * 1e9, output_fall.transition * 1e9,
-                                 charge_rise, charge_fall};
+                                 capacitance_rise, capacitance_fall};
   for (double value : figures)
     if (!std::isfinite(value)) throw MeasureError("non-finite figure");
-  if (!(charge_rise > 0) || !(charge_fall > 0)) throw MeasureError("input charge of the wrong sign");
+  if (!(capacitance_rise > 0) || !(capacitance_fall > 0)) throw MeasureError("input charge of the wrong sign");
   return figures;
 }
 
@@ -394,6 +421,11 @@ Sensitivity point_sensitivity(Session& session, const CellSetup& cell, RunSpec b
 
 namespace {
 
+constexpr std::size_t kChunkRuns = 60;
+
+// written into every run folder so that ngspice reads no user's .spiceinit
+const char* kSpiceInit = "* opwear worker: no user settings\n";
+
 struct Job {
   std::size_t cell = 0;
   bool levels = false;
@@ -462,6 +494,27 @@ std::map<std::string, std::vector<double>> execute(const std::vector<CellSetup>&
   std::map<std::string, std::vector<double>> results;
   if (jobs.empty()) return results;
 
+  // long jobs in chunks, so the cores share the largest arc; every chunk
+  // loads the models again, so chunks are no smaller than needed
+  std::size_t total = 0;
+  for (const auto& job : jobs) total += job.runs.size();
+  std::size_t chunk = std::max(kChunkRuns, (total + workers - 1) / std::max(1, workers));
+  std::vector<Job> chunks;
+  for (auto& job : jobs) {
+    if (job.levels || job.runs.size() <= chunk) {
+      chunks.push_back(std::move(job));
+      continue;
+    }
+    for (std::size_t from = 0; from < job.runs.size(); from += chunk) {
+      Job part;
+      part.cell = job.cell;
+      std::size_t to = std::min(job.runs.size(), from + chunk);
+      part.runs.assign(job.runs.begin() + from, job.runs.begin() + to);
+      chunks.push_back(std::move(part));
+    }
+  }
+  jobs = std::move(chunks);
+
   // largest jobs first onto the least loaded worker, so the split is fixed
   std::stable_sort(jobs.begin(), jobs.end(),
                    [](const Job& a, const Job& b) { return a.runs.size() > b.runs.size(); });
@@ -483,6 +536,7 @@ std::map<std::string, std::vector<double>> execute(const std::vector<CellSetup>&
     std::string folder = build_dir + "/run/worker-" + std::to_string(w);
     fs::create_directories(folder);
     fs::remove(folder + "/error.txt");
+    std::ofstream(folder + "/.spiceinit") << kSpiceInit;
     folders.push_back(folder);
     pid_t pid = fork();
     if (pid < 0) throw std::runtime_error("fork failed");
@@ -568,6 +622,9 @@ void save_model(const CellModel& model, const std::string& path) {
       entry["fresh"] = matrix_json(table.fresh);
       for (const auto& slope : table.slope) entry["slope"].push_back(matrix_json(slope));
       for (const auto& curvature : table.curvature) entry["curvature"].push_back(matrix_json(curvature));
+      entry["cross"] = nlohmann::json::array();
+      for (const auto& term : table.cross)
+        entry["cross"].push_back({{"groups", {term.first, term.second}}, {"curvature", matrix_json(term.curvature)}});
       item["tables"][name] = entry;
     }
     for (const auto& miss : arc.misses)
@@ -627,6 +684,15 @@ CellModel load_model(const std::string& path) {
           table.curvature.push_back(json_matrix(curvature, arc.index1.size(), arc.index2.size()));
         if (table.slope.size() != model.groups.size() || table.curvature.size() != model.groups.size())
           throw std::runtime_error("table " + name + " does not have one slope per group");
+        for (const auto& term : entry.at("cross")) {
+          CrossTerm cross;
+          cross.first = term.at("groups").at(0).get<std::size_t>();
+          cross.second = term.at("groups").at(1).get<std::size_t>();
+          if (cross.first >= model.groups.size() || cross.second >= model.groups.size() || cross.first == cross.second)
+            throw std::runtime_error("table " + name + " has a cross term of unknown groups");
+          cross.curvature = json_matrix(term.at("curvature"), arc.index1.size(), arc.index2.size());
+          table.cross.push_back(cross);
+        }
         arc.tables[name] = table;
       }
       if (item.contains("misses"))
@@ -645,6 +711,11 @@ CellModel load_model(const std::string& path) {
 // characterisation flow
 
 namespace {
+
+std::string run_environment() {
+  return "ngspice " + ngspice_identity() + "\nmodels " + model_hash(kit_models_path()) +
+         "\noptions num_threads=1\nspiceinit " + kSpiceInit;
+}
 
 double geometric_mid(double a, double b) { return a > 0 && b > 0 ? std::sqrt(a * b) : 0.5 * (a + b); }
 
@@ -683,11 +754,18 @@ struct Planner {
 
   void add_point(std::size_t cell, std::size_t arc, double slew, double load, Cache& cache,
                  std::map<std::string, std::vector<double>>& known) {
-    RunSpec run{arc, slew, load, -1, 0, 1};
+    RunSpec run = fresh_point(arc, slew, load);
     add(cell, run, cache, known);
     for (std::size_t g = 0; g < cells[cell].groups.size(); ++g)
       for (double sign : {1.0, -1.0}) {
         run.group = static_cast<int>(g);
+        run.shift_v = sign * step_v;
+        add(cell, run, cache, known);
+      }
+    for (const auto& [first, second] : cells[cell].pairs)
+      for (double sign : {1.0, -1.0}) {
+        run.group = static_cast<int>(first);
+        run.partner = static_cast<int>(second);
         run.shift_v = sign * step_v;
         add(cell, run, cache, known);
       }
@@ -723,8 +801,7 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
   for (const auto& name : corner.cells)
     cells.push_back(prepare_cell(name, options.cells_dir, kit_library, corner, deck_template));
 
-  std::string environment = "ngspice " + ngspice_identity() + "\nmodels " + model_hash(kit_models_path()) +
-                            "\noptions num_threads=1\n";
+  std::string environment = run_environment();
   Cache cache(options.build_dir + "/cache/results.sqlite");
   std::map<std::string, std::vector<double>> known;
   Planner planner{cells, environment, options.step_v, {}, {}};
@@ -767,8 +844,8 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
       for (std::size_t a = 0; a < cells[c].arcs.size(); ++a)
         for (std::size_t i = 0; i + 1 < axis1[c][a].size(); ++i)
           for (std::size_t j = 0; j + 1 < axis2[c][a].size(); ++j) {
-            RunSpec run{a, geometric_mid(axis1[c][a][i], axis1[c][a][i + 1]),
-                        geometric_mid(axis2[c][a][j], axis2[c][a][j + 1]), -1, 0, 1};
+            RunSpec run = fresh_point(a, geometric_mid(axis1[c][a][i], axis1[c][a][i + 1]),
+                        geometric_mid(axis2[c][a][j], axis2[c][a][j + 1]));
             planner.add(c, run, cache, known);
           }
     run_planned(planner, options, cache, known);
@@ -783,14 +860,14 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
           Table table(x1, x2);
           for (std::size_t i = 0; i < x1.size(); ++i)
             for (std::size_t j = 0; j < x2.size(); ++j)
-              table.values(i, j) = lookup(known, planner.key(c, RunSpec{a, x1[i], x2[j], -1, 0, 1}))[t];
+              table.values(i, j) = lookup(known, planner.key(c, fresh_point(a, x1[i], x2[j])))[t];
           fresh.push_back(table);
         }
         std::map<std::size_t, double> worst1, worst2;
         misses[c][a].clear();
         for (std::size_t i = 0; i + 1 < x1.size(); ++i)
           for (std::size_t j = 0; j + 1 < x2.size(); ++j) {
-            RunSpec run{a, geometric_mid(x1[i], x1[i + 1]), geometric_mid(x2[j], x2[j + 1]), -1, 0, 1};
+            RunSpec run = fresh_point(a, geometric_mid(x1[i], x1[i + 1]), geometric_mid(x2[j], x2[j + 1]));
             const auto& simulated = lookup(known, planner.key(c, run));
             for (std::size_t t = 0; t < kTableNames.size(); ++t) {
               double interpolated = fresh[t].interpolate(run.slew_ns, run.load_pf);
@@ -863,20 +940,35 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
         table.fresh = Eigen::MatrixXd(n1, n2);
         table.slope.assign(groups, Eigen::MatrixXd(n1, n2));
         table.curvature.assign(groups, Eigen::MatrixXd(n1, n2));
+        for (const auto& [first, second] : cell.pairs) table.cross.push_back({first, second, Eigen::MatrixXd(n1, n2)});
+        double h = options.step_v;
         for (std::size_t i = 0; i < n1; ++i)
           for (std::size_t j = 0; j < n2; ++j) {
-            RunSpec run{a, arc.index1[i], arc.index2[j], -1, 0, 1};
+            RunSpec run = fresh_point(a, arc.index1[i], arc.index2[j]);
             double fresh = lookup(known, planner.key(c, run))[t];
             table.fresh(i, j) = fresh;
             for (std::size_t g = 0; g < groups; ++g) {
               run.group = static_cast<int>(g);
-              run.shift_v = options.step_v;
+              run.shift_v = h;
               double plus = lookup(known, planner.key(c, run))[t];
-              run.shift_v = -options.step_v;
+              run.shift_v = -h;
               double minus = lookup(known, planner.key(c, run))[t];
-              table.slope[g](i, j) = (plus - minus) / (2 * options.step_v);
-              table.curvature[g](i, j) = (plus - 2 * fresh + minus) / (options.step_v * options.step_v);
+              table.slope[g](i, j) = (plus - minus) / (2 * h);
+              table.curvature[g](i, j) = (plus - 2 * fresh + minus) / (h * h);
             }
+
+            // both groups moved together: f(+,+) + f(-,-) - 2 f0 = h^2 (Hgg + Hhh + 2 Hgh)
+            for (auto& term : table.cross) {
+              run.group = static_cast<int>(term.first);
+              run.partner = static_cast<int>(term.second);
+              run.shift_v = h;
+              double plus = lookup(known, planner.key(c, run))[t];
+              run.shift_v = -h;
+              double minus = lookup(known, planner.key(c, run))[t];
+              term.curvature(i, j) = (plus + minus - 2 * fresh) / (2 * h * h) -
+                                     0.5 * (table.curvature[term.first](i, j) + table.curvature[term.second](i, j));
+            }
+            run.partner = -1;
           }
         arc.tables[kTableNames[t]] = table;
       }
@@ -884,9 +976,9 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
       // input capacitance at the smallest load and the middle slew of the arc's grid
       const std::string& pin = setup.description.related_pin;
       if (!model.capacitance.count(pin)) {
-        RunSpec run{a, arc.index1[arc.index1.size() / 2], arc.index2.front(), -1, 0, 1};
+        RunSpec run = fresh_point(a, arc.index1[arc.index1.size() / 2], arc.index2.front());
         const auto& figures = lookup(known, planner.key(c, run));
-        model.capacitance[pin] = {figures[4] / cell.conditions.voltage, figures[5] / cell.conditions.voltage};
+        model.capacitance[pin] = {figures[4], figures[5]};
         model.max_transition[pin] = arc.index1.back();
       }
       model.arcs.push_back(arc);
@@ -897,6 +989,79 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
     models.push_back(model);
   }
   return models;
+}
+
+AgedCheck check_aged_midpoints(const std::vector<CellModel>& models, const Corner& corner,
+                               const CharacteriseOptions& options) {
+  LibertyGroup kit_library = read_liberty(kit_liberty_path(corner.kit_corner));
+  std::string deck_template = read_text(options.deck_path);
+  std::vector<CellSetup> cells;
+  std::vector<std::vector<double>> means;
+  for (const auto& model : models) {
+    cells.push_back(prepare_cell(model.cell, options.cells_dir, kit_library, corner, deck_template));
+    const CellSetup& cell = cells.back();
+    if (cell.groups.size() != model.groups.size() || cell.arcs.size() != model.arcs.size())
+      throw std::runtime_error(model.cell + ": the sensitivity model does not match the netlist and description");
+    for (std::size_t g = 0; g < cell.groups.size(); ++g)
+      if (cell.subckt.devices[cell.groups[g].members.front()].name != model.groups[g].name)
+        throw std::runtime_error(model.cell + ": group " + model.groups[g].name + " is not in the netlist");
+    std::vector<double> mean;
+    for (const auto& shift : group_shifts(model, corner)) mean.push_back(shift.figures.mean_v);
+    means.push_back(mean);
+  }
+
+  Cache cache(options.build_dir + "/cache/results.sqlite");
+  std::map<std::string, std::vector<double>> known;
+  Planner planner{cells, run_environment(), options.step_v, {}, {}};
+  auto midpoint = [](const std::vector<double>& axis, std::size_t i) { return geometric_mid(axis[i], axis[i + 1]); };
+  for (std::size_t c = 0; c < models.size(); ++c)
+    for (std::size_t a = 0; a < models[c].arcs.size(); ++a) {
+      const ArcModel& arc = models[c].arcs[a];
+      for (std::size_t i = 0; i + 1 < arc.index1.size(); ++i)
+        for (std::size_t j = 0; j + 1 < arc.index2.size(); ++j) {
+          RunSpec run = fresh_point(a, midpoint(arc.index1, i), midpoint(arc.index2, j));
+          run.mean_shift = means[c];
+          planner.add(c, run, cache, known);
+        }
+    }
+  run_planned(planner, options, cache, known);
+
+  AgedCheck check;
+  for (std::size_t c = 0; c < models.size(); ++c) {
+    const CellModel& model = models[c];
+    std::vector<GroupShift> shifts = group_shifts(model, corner);
+    check.misses.emplace_back(model.arcs.size());
+    for (std::size_t a = 0; a < model.arcs.size(); ++a) {
+      const ArcModel& arc = model.arcs[a];
+      MidpointWorst worst;
+      worst.arc = model.cell + " " + arc.description.related_pin + "->" + arc.description.pin;
+      double largest = -1;
+      for (std::size_t t = 0; t < kTableNames.size(); ++t) {
+        AgedTable aged = age_table(arc.tables.at(kTableNames[t]), arc.index1, arc.index2, model.groups, shifts);
+        for (std::size_t i = 0; i + 1 < arc.index1.size(); ++i)
+          for (std::size_t j = 0; j + 1 < arc.index2.size(); ++j) {
+            RunSpec run = fresh_point(a, midpoint(arc.index1, i), midpoint(arc.index2, j));
+            run.mean_shift = means[c];
+            double simulated = lookup(known, planner.key(c, run))[t];
+            double tabled = aged.mean.interpolate(run.slew_ns, run.load_pf);
+            double ratio = std::fabs(tabled - simulated) / bound_allowance(simulated);
+            ++worst.points;
+            if (ratio > largest) {
+              largest = ratio;
+              worst.table = kTableNames[t];
+              worst.slew_ns = run.slew_ns;
+              worst.load_pf = run.load_pf;
+              worst.simulated_ns = simulated;
+              worst.tabled_ns = tabled;
+            }
+            if (ratio > 1)
+              check.misses[c][a].push_back({kTableNames[t], run.slew_ns, run.load_pf, simulated, tabled});
+          }
+      }
+      check.worst.push_back(worst);
+    }
+  }
+  return check;
 }
 
 }  // namespace opwear

@@ -30,6 +30,7 @@ struct CellSetup {
   CellDescription description;
   Subckt subckt;
   std::vector<DeviceGroup> groups;
+  std::vector<std::pair<std::size_t, std::size_t>> pairs;  // groups of one stage
   std::vector<ArcSetup> arcs;
   KitConditions conditions;
   std::string models_path;
@@ -50,7 +51,12 @@ struct RunSpec {
   int group = -1;        // perturbed group, -1 for none
   double shift_v = 0;    // threshold increase of every finger of that group
   double step_scale = 1; // tests only: scales the maximum time step
+  int partner = -1;      // a second group shifted with the first, for cross terms
+  std::vector<double> mean_shift;  // per group, for runs on an aged corner's netlist
 };
+
+// the unshifted run at one point of an arc
+RunSpec fresh_point(std::size_t arc, double slew_ns, double load_pf);
 
 struct RunTiming {
   double start_s = 0;
@@ -78,10 +84,17 @@ std::vector<double> run_point(Session& session, const CellSetup& cell, const Run
 // output and internal net levels at every input vector
 LevelTable run_levels(Session& session, const CellSetup& cell);
 
+struct CrossTerm {
+  std::size_t first = 0;
+  std::size_t second = 0;
+  Eigen::MatrixXd curvature;  // mixed second derivative, ns/V^2
+};
+
 struct TableModel {
   Eigen::MatrixXd fresh;
   std::vector<Eigen::MatrixXd> slope;      // per group, ns/V
   std::vector<Eigen::MatrixXd> curvature;  // per group, ns/V^2
+  std::vector<CrossTerm> cross;            // pairs of groups in one stage
 };
 
 struct RefinementMiss {
@@ -135,6 +148,25 @@ struct CharacteriseOptions {
 };
 
 std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOptions& options);
+
+// Every grid-cell midpoint of every arc simulated on the corner's mean-shifted
+// netlist and compared with the interpolated aged mean table. The returned
+// misses are past the specification's bound; every comparison goes to worst.
+struct MidpointWorst {
+  std::string arc;
+  std::string table;
+  double slew_ns = 0;
+  double load_pf = 0;
+  double simulated_ns = 0;
+  double tabled_ns = 0;
+  std::size_t points = 0;
+};
+struct AgedCheck {
+  std::vector<std::vector<std::vector<RefinementMiss>>> misses;  // [cell][arc]
+  std::vector<MidpointWorst> worst;                 // per cell and arc
+};
+AgedCheck check_aged_midpoints(const std::vector<CellModel>& models, const Corner& corner,
+                               const CharacteriseOptions& options);
 
 // the measured S and H of one group at one point, for tests
 struct Sensitivity {

@@ -305,4 +305,33 @@ std::string shifted_text(const Subckt& subckt, const std::map<std::string, doubl
   return text + ".ends\n";
 }
 
+std::vector<int> channel_stages(const Subckt& subckt, const std::vector<std::string>& rails) {
+  std::set<std::string> rail(rails.begin(), rails.end());
+  std::vector<int> parent(subckt.devices.size());
+  for (std::size_t i = 0; i < parent.size(); ++i) parent[i] = static_cast<int>(i);
+  auto root = [&](int i) {
+    while (parent[i] != i) i = parent[i] = parent[parent[i]];
+    return i;
+  };
+  std::map<std::string, int> owner;
+  for (std::size_t i = 0; i < subckt.devices.size(); ++i)
+    for (const auto& net : {subckt.devices[i].source, subckt.devices[i].drain}) {
+      if (rail.count(net)) continue;
+      auto found = owner.find(net);
+      if (found == owner.end())
+        owner[net] = static_cast<int>(i);
+      else
+        parent[root(static_cast<int>(i))] = root(found->second);
+    }
+
+  std::map<int, int> number;
+  std::vector<int> stages;
+  for (std::size_t i = 0; i < subckt.devices.size(); ++i) {
+    int r = root(static_cast<int>(i));
+    if (!number.count(r)) number[r] = static_cast<int>(number.size());
+    stages.push_back(number[r]);
+  }
+  return stages;
+}
+
 }  // namespace opwear

@@ -46,6 +46,10 @@ struct DeviceGroup {
 // fingers with the same model, W, L, gate, bulk and unordered source/drain pair
 std::vector<DeviceGroup> device_groups(const Subckt& subckt);
 
+// channel-connected stage of every device: devices joined through a source or
+// drain net that is not one of the rails share a stage
+std::vector<int> channel_stages(const Subckt& subckt, const std::vector<std::string>& rails);
+
 // name of the shift source of a device and of its new gate node
 std::string shift_source_name(const Device& device);
 std::string shift_node_name(const Device& device);

@@ -41,6 +41,32 @@ TEST(Ageing, TableAgainstHandCalculation) {
   EXPECT_THROW(age_table(table, {0.1, 0.2}, {0.01, 0.02}, groups, shifts), std::invalid_argument);
 }
 
+TEST(Ageing, CrossTermAgainstHandCalculation) {
+  TableModel table;
+  table.fresh = Eigen::MatrixXd::Constant(1, 2, 0.030);
+  table.slope = {Eigen::MatrixXd::Constant(1, 2, 0.05), Eigen::MatrixXd::Constant(1, 2, -0.02)};
+  table.curvature = {Eigen::MatrixXd::Zero(1, 2), Eigen::MatrixXd::Zero(1, 2)};
+  table.cross = {{0, 1, Eigen::MatrixXd::Constant(1, 2, 1.2)}};
+  std::vector<GroupModel> groups(2);
+  groups[0].devices = {"X0"};
+  groups[1].devices = {"X1", "X2"};
+  std::vector<GroupShift> shifts(2);
+  shifts[0].figures.mean_v = 0.04;
+  shifts[0].figures.sigma_v = 0.01;
+  shifts[1].figures.mean_v = 0.03;
+  shifts[1].figures.sigma_v = 0.02;
+
+  AgedTable aged = age_table(table, {0.1}, {0.01, 0.02}, groups, shifts);
+  // mean: 0.05*0.04 - 0.02*0.03 + 1.2*0.04*0.03 = 0.00284
+  EXPECT_NEAR(aged.mean.values(0, 1), 0.03284, 1e-12);
+  // slopes at the mean: 0.05 + 1.2*0.03 = 0.086 and -0.02 + 1.2*0.04 = 0.028
+  // variance: 0.086^2*0.01^2 + 2*(0.028/2)^2*0.02^2 = 7.396e-7 + 1.568e-7
+  EXPECT_NEAR(aged.sigma.values(0, 0), std::sqrt(8.964e-7), 1e-12);
+
+  table.cross[0].second = 2;
+  EXPECT_THROW(age_table(table, {0.1}, {0.01, 0.02}, groups, shifts), std::invalid_argument);
+}
+
 CellModel isolation_model() {
   CellModel model;
   model.cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1";

@@ -151,12 +151,17 @@ TEST(Library, ArcPastTheBoundIsLeftOut) {
 TEST(Library, ModelRoundTripAndGarbledModel) {
   std::string folder = scratch("model");
   CellModel model = inverter_model();
+  model.arcs[0].tables.at("cell_fall").cross = {{0, 1, Eigen::MatrixXd::Constant(2, 3, 1.25)}};
   save_model(model, folder + "/cell.json");
   CellModel back = load_model(folder + "/cell.json");
   EXPECT_EQ(back.groups.size(), 2u);
   EXPECT_EQ(back.groups[0].devices.size(), 12u);
   EXPECT_DOUBLE_EQ(back.arcs[0].tables.at("fall_transition").fresh(1, 2), 0.190);
   EXPECT_DOUBLE_EQ(back.arcs[0].tables.at("cell_fall").slope[1](0, 0), 0.2 * 0.06);
+  ASSERT_EQ(back.arcs[0].tables.at("cell_fall").cross.size(), 1u);
+  EXPECT_EQ(back.arcs[0].tables.at("cell_fall").cross[0].second, 1u);
+  EXPECT_DOUBLE_EQ(back.arcs[0].tables.at("cell_fall").cross[0].curvature(1, 2), 1.25);
+  EXPECT_TRUE(back.arcs[0].tables.at("cell_rise").cross.empty());
 
   std::ofstream(folder + "/garbled.json") << "{\"cell\": \"x\", \"groups\": [";
   EXPECT_THROW(load_model(folder + "/garbled.json"), std::runtime_error);

@@ -194,5 +194,21 @@ TEST(Netlist, GarbledDeviceThrowsNamingCell) {
   EXPECT_THROW(parse_subckt(head + ".ends\n", "bad"), std::runtime_error);
 }
 
+TEST(Netlist, ChannelConnectedStages) {
+  std::vector<std::string> rails = {"VPWR", "VGND", "VPB", "VNB", "KAPWR"};
+  Subckt inverter = read_subckt(kit_spice(), "sky130_fd_sc_hd__lpflow_clkinvkapwr_8");
+  for (int stage : channel_stages(inverter, rails)) EXPECT_EQ(stage, 0);
+
+  // the NAND stage (X1 to X4) and the output inverter (X0, X5)
+  Subckt isolation = read_subckt(kit_spice(), "sky130_fd_sc_hd__lpflow_inputiso0n_1");
+  std::vector<int> stages = channel_stages(isolation, rails);
+  ASSERT_EQ(stages.size(), 6u);
+  EXPECT_EQ(stages[0], stages[5]);
+  EXPECT_EQ(stages[1], stages[2]);
+  EXPECT_EQ(stages[1], stages[3]);
+  EXPECT_EQ(stages[1], stages[4]);
+  EXPECT_NE(stages[0], stages[1]);
+}
+
 }  // namespace
 }  // namespace opwear

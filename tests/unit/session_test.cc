@@ -48,7 +48,7 @@ const char* kIsolation = "sky130_fd_sc_hd__lpflow_inputiso0n_1";
 TEST(Session, PositiveShiftSlowsEachPolarity) {
   CellSetup cell = setup(kInverter);
   session().load(base_deck(cell));
-  RunSpec run{0, 0.0531329, 0.0070883, -1, 0, 1};
+  RunSpec run = fresh_point(0, 0.0531329, 0.0070883);
   std::vector<double> fresh = run_point(session(), cell, run);
   for (std::size_t g = 0; g < cell.groups.size(); ++g) {
     run.group = static_cast<int>(g);
@@ -72,7 +72,9 @@ TEST(Session, BadAlterationFails) {
 TEST(Session, CanonicalDeckInBatchGivesSessionResult) {
   CellSetup cell = setup(kIsolation);
   session().load(base_deck(cell));
-  RunSpec run{0, 0.1224740, 0.0088993, 3, 0.02, 1};
+  RunSpec run = fresh_point(0, 0.1224740, 0.0088993);
+  run.group = 3;
+  run.shift_v = 0.02;
   std::vector<double> figures = run_point(session(), cell, run);
 
   // the canonical text with a measurement section, run by a fresh ngspice process
@@ -113,7 +115,7 @@ TEST(Session, CanonicalDeckInBatchGivesSessionResult) {
 TEST(Session, SensitivityAtTwoStepSizes) {
   CellSetup cell = setup(kInverter);
   session().load(base_deck(cell));
-  RunSpec run{0, 0.0531329, 0.0266887, -1, 0, 1};
+  RunSpec run = fresh_point(0, 0.0531329, 0.0266887);
   Sensitivity coarse = point_sensitivity(session(), cell, run, 0.02);
   run.step_scale = 0.5;
   Sensitivity fine = point_sensitivity(session(), cell, run, 0.02);

@@ -2,7 +2,7 @@
 
 Opwear writes aged, workload-aware Liberty corners with LVF sigma for the sky130_fd_sc_hd lpflow cells. It follows the charge-trapping method of "Understanding the Impact of Transistor-Level BTI Variability". Each transistor's threshold shift gets a mean and a variance from its own stress duty factor, and the shift enters the kit's transistor netlist as a DC source in series with the gate.
 
-Each cell is characterised once per kit corner in a libngspice session. The fresh delay and transition tables are stored together with the sensitivity S and curvature H of every table entry to the threshold of every device group. An aged corner is then derived from that stored model with no further simulation. The mean tables carry the shifted delays, and the `ocv_sigma_*` tables carry the spread that the shift variance gives. The method and its conventions are described in the reference manual under `doc/`.
+Each cell is characterised once per kit corner in a libngspice session. The fresh delay and transition tables are stored together with the sensitivity S and curvature H of every table entry to the threshold of every device group. An aged corner is then derived from that stored model. Its only simulations are the direct runs at every grid-cell midpoint on the corner's mean-shifted netlists, which check the derived tables. The mean tables carry the shifted delays, and the `ocv_sigma_*` tables carry the spread that the shift variance gives. The method and its conventions are described in the reference manual under `doc/`.
 
 ## Commands
 
@@ -16,7 +16,7 @@ Each cell is characterised once per kit corner in a libngspice session. The fres
 The `opwear` binary can also be called directly:
 
     build/cmake/opwear characterise corners/tt_025C_1v80.toml [--jobs N] [--build build]
-    build/cmake/opwear derive build/models/tt_025C_1v80 corners/tt_025C_1v80_aged.toml [--build build]
+    build/cmake/opwear derive build/models/tt_025C_1v80 corners/tt_025C_1v80_aged.toml [--jobs N] [--build build]
 
 ## Corner file
 
@@ -48,7 +48,8 @@ N_ot and η0 are stated assumptions of the project, not sky130 data. Every writt
 | `build/models/tt_025C_1v80/CELL.json` | sensitivity model: fresh tables, S and H per device group, group sizes and grids |
 | `build/models/CORNER/CELL.shifts.csv` | every device's polarity, W, L, stress duty factor, mean occupancy, N_c, η, μ and σ at an aged corner |
 | `build/netlists/CORNER/CELL.sp` | the kit's cell netlist, with a gate source at the mean shift in series with every gate at an aged corner |
-| `build/report/CORNER.left_out.txt` | arcs left out of the library because a refinement midpoint still misses, one a line with its error (empty when none) |
+| `build/report/CORNER.left_out.txt` | arcs left out of the library because a midpoint misses the specification's 5% or 2 ps, one a line with its error (empty when none) |
+| `build/report/CORNER.midpoints.txt` | the worst grid-cell midpoint of every arc of an aged corner against a direct run on its mean-shifted netlist |
 | `build/cmake/` | CMake tree with `opwear` and `opwear_tests` |
 | `build/signoff/opwear/` | the sign-off report (`report.json`) and each tool's log |
 
