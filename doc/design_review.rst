@@ -100,8 +100,8 @@ The plan was reviewed against the specification by working concrete cases throug
    * - 18
      - Rise and fall capacitance were the whole charge of a half period over the supply, so both edges got the same value (17.98 fF on clkinvkapwr_8 A). A kit inverter driving the pin matched its own delay with 12.96 fF on a falling and 19.56 fF on a rising A, and 17.98 fF put its fall delay 19% high.
      - medium
-     - Charge up to the input's own 50% crossing, over the swing to that crossing, for each edge. The written values are now 19.6 fF and 13.2 fF.
-     - A second simulation against a driving inverter is not built yet. ``signoff`` compares capacitance within a factor of 1.35.
+     - Charge up to the input's own 50% crossing, over the swing to that crossing, for each edge. The written values are now 18.8 fF and 13.1 fF. ``signoff`` holds the whole charge of an edge, so the configuration declares the capacitance as differing.
+     - Capacitance.DriverSeesTheWrittenCapacitance: a kit inv_1 driving the pin and lumped capacitors of the written values give delays within 5%.
    * - 19
      - The cache key held no trace of the measurement code, so a changed crossing or charge method reused stale results (8% on one curvature), and a user's ``.spiceinit`` could change results without changing the key.
      - low

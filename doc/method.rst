@@ -100,7 +100,9 @@ Only the measured vectors are saved, and every run ends with ``destroy all`` to 
 Input capacitance
 -----------------
 
-The rise and fall capacitance of an input are the charge delivered by its source from the start of the input ramp to the input's own 50% crossing, divided by the voltage swing up to that crossing. That is the charge its driver must deliver before its output delay is measured, so charge that flows later through the Miller coupling does not count. The point is the smallest load and the middle slew of the arc's grid. For clkinvkapwr_8 this gives 19.6 fF on a rising and 13.2 fF on a falling A, and a kit inverter driving the cell's pin matches its own delay with lumped capacitors of 19.6 fF and 13.0 fF.
+The rise and fall capacitance of an input are the charge delivered by its source from the start of the input ramp to the input's own 50% crossing, divided by the voltage swing up to that crossing. That is the charge its driver must deliver before its output delay is measured, so charge that flows later through the Miller coupling does not count. The point is the smallest load and the middle slew of the kit's grid of the arc. For clkinvkapwr_8 this gives 18.8 fF on a rising and 13.1 fF on a falling A.
+
+``signoff`` compares pin capacitance only with the whole charge of an edge over the swing, within a factor of 1.35, and that definition gives both edges the same 18.0 fF. The configuration therefore declares the capacitance as differing, and the test Capacitance.DriverSeesTheWrittenCapacitance stands in. A kit inv_1 drives the pin of clkinvkapwr_8, and then lumped capacitors of the written values. The driver's delays agree within 5% (66.3 against 66.6 ps falling, 178.3 against 172.9 ps rising), while the swapped values move the falling delay by 28%.
 
 Cache
 -----

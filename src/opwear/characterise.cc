@@ -973,10 +973,11 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
         arc.tables[kTableNames[t]] = table;
       }
 
-      // input capacitance at the smallest load and the middle slew of the arc's grid
+      // input capacitance at the smallest load and the middle slew of the kit's grid
       const std::string& pin = setup.description.related_pin;
       if (!model.capacitance.count(pin)) {
-        RunSpec run = fresh_point(a, arc.index1[arc.index1.size() / 2], arc.index2.front());
+        const KitGrid& grid = setup.kit_grid;
+        RunSpec run = fresh_point(a, grid.index1[grid.index1.size() / 2], grid.index2.front());
         const auto& figures = lookup(known, planner.key(c, run));
         model.capacitance[pin] = {figures[4], figures[5]};
         model.max_transition[pin] = arc.index1.back();
@@ -1035,7 +1036,6 @@ AgedCheck check_aged_midpoints(const std::vector<CellModel>& models, const Corne
       const ArcModel& arc = model.arcs[a];
       MidpointWorst worst;
       worst.arc = model.cell + " " + arc.description.related_pin + "->" + arc.description.pin;
-      double largest = -1;
       for (std::size_t t = 0; t < kTableNames.size(); ++t) {
         AgedTable aged = age_table(arc.tables.at(kTableNames[t]), arc.index1, arc.index2, model.groups, shifts);
         for (std::size_t i = 0; i + 1 < arc.index1.size(); ++i)
@@ -1043,19 +1043,8 @@ AgedCheck check_aged_midpoints(const std::vector<CellModel>& models, const Corne
             RunSpec run = fresh_point(a, midpoint(arc.index1, i), midpoint(arc.index2, j));
             run.mean_shift = means[c];
             double simulated = lookup(known, planner.key(c, run))[t];
-            double tabled = aged.mean.interpolate(run.slew_ns, run.load_pf);
-            double ratio = std::fabs(tabled - simulated) / bound_allowance(simulated);
-            ++worst.points;
-            if (ratio > largest) {
-              largest = ratio;
-              worst.table = kTableNames[t];
-              worst.slew_ns = run.slew_ns;
-              worst.load_pf = run.load_pf;
-              worst.simulated_ns = simulated;
-              worst.tabled_ns = tabled;
-            }
-            if (ratio > 1)
-              check.misses[c][a].push_back({kTableNames[t], run.slew_ns, run.load_pf, simulated, tabled});
+            judge_midpoint(worst, check.misses[c][a], kTableNames[t], run.slew_ns, run.load_pf, simulated,
+                           aged.mean.interpolate(run.slew_ns, run.load_pf));
           }
       }
       check.worst.push_back(worst);

@@ -159,6 +159,7 @@ struct MidpointWorst {
   double load_pf = 0;
   double simulated_ns = 0;
   double tabled_ns = 0;
+  double ratio = -1;  // error over the specification's bound
   std::size_t points = 0;
 };
 struct AgedCheck {

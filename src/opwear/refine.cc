@@ -20,6 +20,21 @@ std::optional<std::size_t> interval_to_split(const std::map<std::size_t, double>
   return best;
 }
 
+void judge_midpoint(MidpointWorst& worst, std::vector<RefinementMiss>& misses, const std::string& table,
+                    double slew_ns, double load_pf, double simulated_ns, double tabled_ns) {
+  double ratio = std::fabs(tabled_ns - simulated_ns) / bound_allowance(simulated_ns);
+  ++worst.points;
+  if (ratio > worst.ratio) {
+    worst.ratio = ratio;
+    worst.table = table;
+    worst.slew_ns = slew_ns;
+    worst.load_pf = load_pf;
+    worst.simulated_ns = simulated_ns;
+    worst.tabled_ns = tabled_ns;
+  }
+  if (ratio > 1) misses.push_back({table, slew_ns, load_pf, simulated_ns, tabled_ns});
+}
+
 std::optional<RefinementMiss> worst_miss(const std::vector<RefinementMiss>& misses) {
   std::optional<RefinementMiss> worst;
   double largest = 1;

@@ -40,5 +40,35 @@ TEST(Refine, WorstMissInEitherOrder) {
   EXPECT_EQ(worst_miss({large, small})->table, "cell_fall");
 }
 
+TEST(Refine, AgedMidpointJustPastTheBound) {
+  MidpointWorst worst;
+  std::vector<RefinementMiss> misses;
+  judge_midpoint(worst, misses, "cell_fall", 1.35, 0.0037, 0.020, 0.02199);
+  EXPECT_TRUE(misses.empty());
+  judge_midpoint(worst, misses, "cell_fall", 1.35, 0.0037, 0.020, 0.02201);
+  ASSERT_EQ(misses.size(), 1u);
+  EXPECT_EQ(worst.points, 2u);
+  EXPECT_NEAR(worst.ratio, 1.005, 1e-9);
+}
+
+TEST(Refine, AgedMidpointWorstInEitherOrder) {
+  for (bool larger_first : {true, false}) {
+    MidpointWorst worst;
+    std::vector<RefinementMiss> misses;
+    auto larger = [&] { judge_midpoint(worst, misses, "cell_rise", 0.5, 0.01, 0.100, 0.104); };
+    auto smaller = [&] { judge_midpoint(worst, misses, "rise_transition", 0.2, 0.02, 0.100, 0.097); };
+    if (larger_first) {
+      larger();
+      smaller();
+    } else {
+      smaller();
+      larger();
+    }
+    EXPECT_EQ(worst.table, "cell_rise");
+    EXPECT_DOUBLE_EQ(worst.tabled_ns, 0.104);
+    EXPECT_TRUE(misses.empty());
+  }
+}
+
 }  // namespace
 }  // namespace opwear
