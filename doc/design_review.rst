@@ -61,7 +61,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - ngspice keeps every plot. 200 transients grew a session from 79 to 175 MB, and a latch worker would reach 6.5 to 16 GB.
      - medium
      - Only the measured vectors are saved, and ``destroy all`` follows every run.
-     - ``bench/session_memory``: 1,000 runs, with the resident memory printed near the start and at the end.
+     - ``bench/session_memory``: 1,000 runs, with the resident memory printed near the start and at the end. At commit abf0da5 it stayed at 112,636 KiB from the tenth run to the last.
    * - 11
      - With POCV on, OpenSTA reports the mean plus 3σ and prints no sigma, so the ring period was biased and the path sigma could not be read.
      - low

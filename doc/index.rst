@@ -13,3 +13,5 @@ Opwear writes aged, workload-aware Liberty corners with LVF sigma for the sky130
      - duty factors, threshold shifts, gate sources, device groups, sensitivities, aged tables, mean occupancy, transient runs, cache key and grid refinement
    * - Design review
      - cases that failed the plan, their fixes and the tests or runs that cover them
+   * - Results
+     - measured accuracy, grids, capacitances and run times, each with the run that made it

@@ -1,11 +1,14 @@
 Results
 =======
 
-The figures below come from the clean-clone run of ``bash .ci/run`` on commit
-439ce97 and its successors on 2026-12-19 (8 cores, empty HOME), read from
-``build/signoff/opwear/report.json`` and the CI log. The corners are the fresh
-tt_025C_1v80 corner and the two aged corners of ten years at every input DF 0.5
-and DF 0.9. N_ot and η0 are stated assumptions of the project, not sky130 data.
+The figures below come from ``make lib`` and ``signoff run signoff/opwear.toml``
+at commit 708a00b on 2026-12-19 (8 cores), read from
+``build/signoff/opwear/report.json``, ``build/report/*.midpoints.txt`` and the
+sensitivity models. The clean-clone ``bash .ci/run`` of the commit that adds this
+page rebuilt the same libraries from an empty cache, which the ``rebuilt`` check
+holds equal to ``doc/samples``. The corners are the fresh tt_025C_1v80 corner
+and the two aged corners of ten years with every input at DF 0.5 and at DF 0.9.
+N_ot and η0 are stated assumptions of the project, not sky130 data.
 
 Accuracy
 --------
@@ -19,19 +22,29 @@ Accuracy
    * - median error of delays and slews against the kit's tables, fresh corner (1,132 entries)
      - 14.8%
      - 25% (plain netlists)
-   * - worst delay or slew against a direct ngspice run, tt_025C_1v80 (24 items)
+   * - worst delay or slew of ``signoff`` against a direct run, tt_025C_1v80 (24 items)
      - 1.8% (6.7 ps), clkinvkapwr_8 fall slew between grid points
      - 5% or 2 ps
-   * - worst, tt_025C_1v80_aged (24 items)
-     - 1.6% (7.4 ps), clkinvkapwr_8 fall delay between grid points
+   * - the same, tt_025C_1v80_aged (24 items)
+     - 1.6% (5.9 ps), clkinvkapwr_8 fall slew between grid points
      - 5% or 2 ps
-   * - worst, tt_025C_1v80_aged_df90 (24 items)
-     - 2.4% (4.4 ps), clkinvkapwr_8 fall delay between grid points
+   * - the same, tt_025C_1v80_aged_df90 (24 items)
+     - 1.8% (1.3 ps), clkinvkapwr_8 rise slew between grid points
      - 5% or 2 ps
+   * - worst of all grid-cell midpoints of the aged tables against direct runs on the mean-shifted netlists, tt_025C_1v80_aged (912 figures)
+     - 1.86 ps (5.5%), clkinvkapwr_8 cell_fall at 1.35 ns and 3.7 fF
+     - 5% or 2 ps
+   * - the same, tt_025C_1v80_aged_df90 (912 figures)
+     - 1.73 ps (10.6%), clkinvkapwr_8 cell_fall at 1.35 ns and 3.7 fF
+     - 5% or 2 ps
+   * - driver delay with lumped pin capacitance against the pin of clkinvkapwr_8 (Capacitance.DriverSeesTheWrittenCapacitance)
+     - 0.4% falling, 3.0% rising
+     - 5%, own bound
 
-The worst errors are taken from the ``table_ps`` and ``ngspice_ps`` fields of
-the arcs items of ``signoff``. Input capacitance is compared by ``signoff`` only
-within a factor of 1.35, and no tighter check of it is built yet.
+The worst ``signoff`` errors are taken from the ``table_ps`` and ``ngspice_ps``
+fields of its arcs items. The midpoint figures are the project's own check in
+``derive``, and both of their worst cases sit at the smallest loads and a slow
+input edge, where the delay is short and the 2 ps floor applies.
 
 Characterisation
 ----------------
@@ -43,18 +56,37 @@ Characterisation
      - arc
      - grid after refinement
      - device groups
+     - cross terms
    * - lpflow_clkinvkapwr_8
      - A to Y
      - 11 × 11
      - 2 (12 pMOS, 8 nMOS fingers)
+     - 1
    * - lpflow_inputiso0n_1
      - A to X, SLEEP_B to X
      - 9 × 9 each
      - 6 single devices
+     - 7
 
-Every refinement midpoint lies within 5% or 2 ps of its direct run, so no arc
-is left out. Twelve midpoints of the clkinvkapwr_8 arc stay above the half
-tolerance that refinement aims at after four added points per axis.
+No arc is left out at any corner. Twelve refinement midpoints of the
+clkinvkapwr_8 arc stay above half of 5% or 2 ps after four added points per
+axis, and all of them lie within the bound itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - rise capacitance
+     - fall capacitance
+   * - clkinvkapwr_8 A
+     - 18.8 fF
+     - 13.1 fF
+   * - inputiso0n_1 A
+     - 0.94 fF
+     - 0.90 fF
+   * - inputiso0n_1 SLEEP_B
+     - 0.96 fF
+     - 0.91 fF
 
 At the DF 0.9 corner the output pMOS of inputiso0n_1 has a stress duty factor
 of 0.01 (its gate is the internal NAND node), P̄c = 0.1345 and μ = 6.72 mV. The
@@ -64,22 +96,10 @@ pMOS fingers of clkinvkapwr_8 have DF 0.9 and μ = 46.1 mV, its nMOS fingers DF
 Run time
 --------
 
-.. list-table::
-   :header-rows: 1
-
-   * - stage
-     - wall time (8 cores)
-   * - build
-     - 40 s
-   * - characterise, both cells from an empty cache
-     - 654 s
-   * - derive, each aged corner
-     - under 1 s
-   * - unit tests (115)
-     - 15 s
-   * - signoff
-     - 4 s
+The same run on 8 cores took 9.2 minutes of wall time and 31 minutes of CPU
+time for ``characterise`` from an empty cache and the two ``derive`` calls with
+their midpoint checks. Each ``derive`` from a warm cache takes under a second.
 
 The memory bench (``opwear_bench_memory``, 1,000 transients of clkinvkapwr_8 in
-one session) held the resident size at 112,636 KiB from the tenth run to the
-last.
+one session, commit abf0da5) held the resident size at 112,636 KiB from the
+tenth run to the last.
