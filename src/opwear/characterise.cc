@@ -567,6 +567,8 @@ std::map<std::string, std::vector<double>> execute(const std::vector<CellSetup>&
       std::vector<double> values;
       double value;
       while (words >> value) values.push_back(value);
+      if (key.size() != 64 || values.empty() || !words.eof())
+        throw std::runtime_error("garbled result line in " + folders[w] + "/results.txt: " + line.substr(0, 80));
       results[key] = values;
     }
   }
@@ -860,7 +862,7 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
           Table table(x1, x2);
           for (std::size_t i = 0; i < x1.size(); ++i)
             for (std::size_t j = 0; j < x2.size(); ++j)
-              table.values(i, j) = lookup(known, planner.key(c, fresh_point(a, x1[i], x2[j])))[t];
+              table.values(i, j) = lookup(known, planner.key(c, fresh_point(a, x1[i], x2[j]))).at(t);
           fresh.push_back(table);
         }
         std::map<std::size_t, double> worst1, worst2;
@@ -871,10 +873,10 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
             const auto& simulated = lookup(known, planner.key(c, run));
             for (std::size_t t = 0; t < kTableNames.size(); ++t) {
               double interpolated = fresh[t].interpolate(run.slew_ns, run.load_pf);
-              double error = std::fabs(interpolated - simulated[t]);
-              double allowed = refinement_allowance(simulated[t]);
+              double error = std::fabs(interpolated - simulated.at(t));
+              double allowed = refinement_allowance(simulated.at(t));
               if (error <= allowed) continue;
-              misses[c][a].push_back({kTableNames[t], run.slew_ns, run.load_pf, simulated[t], interpolated});
+              misses[c][a].push_back({kTableNames[t], run.slew_ns, run.load_pf, simulated.at(t), interpolated});
               worst1[i] += error / allowed;
               worst2[j] += error / allowed;
             }
@@ -945,14 +947,14 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
         for (std::size_t i = 0; i < n1; ++i)
           for (std::size_t j = 0; j < n2; ++j) {
             RunSpec run = fresh_point(a, arc.index1[i], arc.index2[j]);
-            double fresh = lookup(known, planner.key(c, run))[t];
+            double fresh = lookup(known, planner.key(c, run)).at(t);
             table.fresh(i, j) = fresh;
             for (std::size_t g = 0; g < groups; ++g) {
               run.group = static_cast<int>(g);
               run.shift_v = h;
-              double plus = lookup(known, planner.key(c, run))[t];
+              double plus = lookup(known, planner.key(c, run)).at(t);
               run.shift_v = -h;
-              double minus = lookup(known, planner.key(c, run))[t];
+              double minus = lookup(known, planner.key(c, run)).at(t);
               table.slope[g](i, j) = (plus - minus) / (2 * h);
               table.curvature[g](i, j) = (plus - 2 * fresh + minus) / (h * h);
             }
@@ -962,9 +964,9 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
               run.group = static_cast<int>(term.first);
               run.partner = static_cast<int>(term.second);
               run.shift_v = h;
-              double plus = lookup(known, planner.key(c, run))[t];
+              double plus = lookup(known, planner.key(c, run)).at(t);
               run.shift_v = -h;
-              double minus = lookup(known, planner.key(c, run))[t];
+              double minus = lookup(known, planner.key(c, run)).at(t);
               term.curvature(i, j) = (plus + minus - 2 * fresh) / (2 * h * h) -
                                      0.5 * (table.curvature[term.first](i, j) + table.curvature[term.second](i, j));
             }
@@ -979,7 +981,7 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
         const KitGrid& grid = setup.kit_grid;
         RunSpec run = fresh_point(a, grid.index1[grid.index1.size() / 2], grid.index2.front());
         const auto& figures = lookup(known, planner.key(c, run));
-        model.capacitance[pin] = {figures[4], figures[5]};
+        model.capacitance[pin] = {figures.at(4), figures.at(5)};
         model.max_transition[pin] = arc.index1.back();
       }
       model.arcs.push_back(arc);
@@ -1042,7 +1044,7 @@ AgedCheck check_aged_midpoints(const std::vector<CellModel>& models, const Corne
           for (std::size_t j = 0; j + 1 < arc.index2.size(); ++j) {
             RunSpec run = fresh_point(a, midpoint(arc.index1, i), midpoint(arc.index2, j));
             run.mean_shift = means[c];
-            double simulated = lookup(known, planner.key(c, run))[t];
+            double simulated = lookup(known, planner.key(c, run)).at(t);
             judge_midpoint(worst, check.misses[c][a], kTableNames[t], run.slew_ns, run.load_pf, simulated,
                            aged.mean.interpolate(run.slew_ns, run.load_pf));
           }
