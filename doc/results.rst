@@ -4,9 +4,9 @@ Results
 The figures below come from ``make lib`` and ``signoff run signoff/opwear.toml``
 at commit 708a00b on 2026-12-19 (8 cores), read from
 ``build/signoff/opwear/report.json``, ``build/report/*.midpoints.txt`` and the
-sensitivity models. The clean-clone ``bash .ci/run`` of the commit that adds this
-page rebuilt the same libraries from an empty cache, which the ``rebuilt`` check
-holds equal to ``doc/samples``. The corners are the fresh tt_025C_1v80 corner
+sensitivity models. The clean-clone ``bash .ci/run`` of commit c66c786 (empty HOME,
+empty cache) gave the same figures, and its ``rebuilt`` check held the libraries
+equal to ``doc/samples``. The corners are the fresh tt_025C_1v80 corner
 and the two aged corners of ten years with every input at DF 0.5 and at DF 0.9.
 N_ot and η0 are stated assumptions of the project, not sky130 data.
 
@@ -96,9 +96,29 @@ pMOS fingers of clkinvkapwr_8 have DF 0.9 and μ = 46.1 mV, its nMOS fingers DF
 Run time
 --------
 
-The same run on 8 cores took 9.2 minutes of wall time and 31 minutes of CPU
-time for ``characterise`` from an empty cache and the two ``derive`` calls with
-their midpoint checks. Each ``derive`` from a warm cache takes under a second.
+Stage times of the clean-clone ``bash .ci/run`` of commit c66c786 on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - wall time
+   * - deps and configure
+     - 1 s
+   * - build
+     - 33 s
+   * - characterise, both cells from an empty cache
+     - 468 s
+   * - derive with its midpoint check, DF 0.5 and DF 0.9 corners
+     - 24 s and 21 s
+   * - unit tests (120)
+     - 48 s
+   * - signoff
+     - 3 s
+   * - whole ``make check``
+     - 598 s
+
+Each ``derive`` from a warm cache takes under a second.
 
 The memory bench (``opwear_bench_memory``, 1,000 transients of clkinvkapwr_8 in
 one session, commit abf0da5) held the resident size at 112,636 KiB from the
