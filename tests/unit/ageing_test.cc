@@ -4,14 +4,12 @@
 
 #include "opwear/ageing.h"
 #include "opwear/occupancy.h"
+#include "support.h"
 
 namespace opwear {
 namespace {
 
-std::string source_dir() {
-  const char* dir = std::getenv("OPWEAR_SOURCE_DIR");
-  return dir ? dir : OPWEAR_SOURCE_DIR;
-}
+using support::source_dir;
 
 TEST(Ageing, TableAgainstHandCalculation) {
   TableModel table;

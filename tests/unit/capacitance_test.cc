@@ -8,26 +8,14 @@
 #include "opwear/characterise.h"
 #include "opwear/measure.h"
 #include "opwear/session.h"
+#include "support.h"
 
 namespace opwear {
 namespace {
 
-std::string source_dir() {
-  const char* dir = std::getenv("OPWEAR_SOURCE_DIR");
-  return dir ? dir : OPWEAR_SOURCE_DIR;
-}
-
-std::string read_text(const std::string& path) {
-  std::ifstream in(path);
-  std::stringstream buffer;
-  buffer << in.rdbuf();
-  return buffer.str();
-}
-
-Session& session() {
-  static Session instance;
-  return instance;
-}
+using support::read_text;
+using support::session;
+using support::source_dir;
 
 const char* kInverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8";
 

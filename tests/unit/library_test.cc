@@ -7,29 +7,21 @@
 
 #include "opwear/library.h"
 #include "opwear/liberty_reader.h"
+#include "support.h"
 
 namespace opwear {
 namespace {
 
-namespace fs = std::filesystem;
+using support::read_text;
+using support::source_dir;
 
-std::string source_dir() {
-  const char* dir = std::getenv("OPWEAR_SOURCE_DIR");
-  return dir ? dir : OPWEAR_SOURCE_DIR;
-}
+namespace fs = std::filesystem;
 
 std::string scratch(const std::string& name) {
   fs::path folder = fs::path(testing::TempDir()) / ("opwear_library_" + std::to_string(::getpid())) / name;
   fs::remove_all(folder);
   fs::create_directories(folder);
   return folder.string();
-}
-
-std::string read_text(const std::string& path) {
-  std::ifstream in(path);
-  std::stringstream buffer;
-  buffer << in.rdbuf();
-  return buffer.str();
 }
 
 const char* kCell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8";

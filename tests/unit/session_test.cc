@@ -10,21 +10,14 @@
 #include "opwear/characterise.h"
 #include "opwear/liberty_reader.h"
 #include "opwear/session.h"
+#include "support.h"
 
 namespace opwear {
 namespace {
 
-std::string source_dir() {
-  const char* dir = std::getenv("OPWEAR_SOURCE_DIR");
-  return dir ? dir : OPWEAR_SOURCE_DIR;
-}
-
-std::string read_text(const std::string& path) {
-  std::ifstream in(path);
-  std::stringstream buffer;
-  buffer << in.rdbuf();
-  return buffer.str();
-}
+using support::read_text;
+using support::session;
+using support::source_dir;
 
 const LibertyGroup& kit() {
   static LibertyGroup library = read_liberty(kit_liberty_path("tt_025C_1v80"));
@@ -34,12 +27,6 @@ const LibertyGroup& kit() {
 CellSetup setup(const std::string& cell) {
   Corner corner = load_corner(source_dir() + "/corners/tt_025C_1v80.toml");
   return prepare_cell(cell, source_dir() + "/cells", kit(), corner, read_text(source_dir() + "/decks/arc.sp"));
-}
-
-// ngspice allows one instance a process, so every test shares it
-Session& session() {
-  static Session instance;
-  return instance;
 }
 
 const char* kInverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8";
