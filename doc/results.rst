@@ -96,27 +96,40 @@ pMOS fingers of clkinvkapwr_8 have DF 0.9 and μ = 46.1 mV, its nMOS fingers DF
 Run time
 --------
 
-Stage times of the clean-clone ``bash .ci/run`` of commit c66c786 on 8 cores:
+Stage times of clean-clone ``bash .ci/run`` runs with an empty HOME and an
+empty cache, on 8 cores (commit c66c786) and held to 2 cores with
+``taskset -c 0,1`` (commit 99ad87d, the same code):
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - wall time
+     - 8 cores
+     - 2 cores
    * - deps and configure
+     - 1 s
      - 1 s
    * - build
      - 33 s
-   * - characterise, both cells from an empty cache
+     - 82 s
+   * - characterise, both cells
      - 468 s
-   * - derive with its midpoint check, DF 0.5 and DF 0.9 corners
-     - 24 s and 21 s
+     - 916 s
+   * - derive with its midpoint check, DF 0.5 corner
+     - 24 s
+     - 33 s
+   * - derive with its midpoint check, DF 0.9 corner
+     - 21 s
+     - 35 s
    * - unit tests (120)
      - 48 s
+     - 36 s
    * - signoff
      - 3 s
+     - 4 s
    * - whole ``make check``
      - 598 s
+     - 1,107 s
 
 Each ``derive`` from a warm cache takes under a second.
 
