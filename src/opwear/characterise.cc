@@ -719,6 +719,16 @@ std::string run_environment() {
          "\noptions num_threads=1\nspiceinit " + kSpiceInit;
 }
 
+std::vector<CellSetup> prepare_cells(const std::vector<std::string>& names, const Corner& corner,
+                                     const CharacteriseOptions& options) {
+  LibertyGroup kit_library = read_liberty(kit_liberty_path(corner.kit_corner));
+  std::string deck_template = read_text(options.deck_path);
+  std::vector<CellSetup> cells;
+  for (const auto& name : names)
+    cells.push_back(prepare_cell(name, options.cells_dir, kit_library, corner, deck_template));
+  return cells;
+}
+
 double geometric_mid(double a, double b) { return a > 0 && b > 0 ? std::sqrt(a * b) : 0.5 * (a + b); }
 
 struct Planner {
@@ -797,11 +807,7 @@ const std::vector<double>& lookup(const std::map<std::string, std::vector<double
 }  // namespace
 
 std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOptions& options) {
-  LibertyGroup kit_library = read_liberty(kit_liberty_path(corner.kit_corner));
-  std::string deck_template = read_text(options.deck_path);
-  std::vector<CellSetup> cells;
-  for (const auto& name : corner.cells)
-    cells.push_back(prepare_cell(name, options.cells_dir, kit_library, corner, deck_template));
+  std::vector<CellSetup> cells = prepare_cells(corner.cells, corner, options);
 
   std::string environment = run_environment();
   Cache cache(options.build_dir + "/cache/results.sqlite");
@@ -996,20 +1002,27 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
 
 AgedCheck check_aged_midpoints(const std::vector<CellModel>& models, const Corner& corner,
                                const CharacteriseOptions& options) {
-  LibertyGroup kit_library = read_liberty(kit_liberty_path(corner.kit_corner));
-  std::string deck_template = read_text(options.deck_path);
-  std::vector<CellSetup> cells;
+  std::vector<std::string> names;
+  for (const auto& model : models) names.push_back(model.cell);
+  std::vector<CellSetup> cells = prepare_cells(names, corner, options);
+  std::vector<std::vector<GroupShift>> shifts;
   std::vector<std::vector<double>> means;
-  for (const auto& model : models) {
-    cells.push_back(prepare_cell(model.cell, options.cells_dir, kit_library, corner, deck_template));
-    const CellSetup& cell = cells.back();
+  for (std::size_t c = 0; c < models.size(); ++c) {
+    const CellModel& model = models[c];
+    const CellSetup& cell = cells[c];
     if (cell.groups.size() != model.groups.size() || cell.arcs.size() != model.arcs.size())
       throw std::runtime_error(model.cell + ": the sensitivity model does not match the netlist and description");
     for (std::size_t g = 0; g < cell.groups.size(); ++g)
       if (cell.subckt.devices[cell.groups[g].members.front()].name != model.groups[g].name)
         throw std::runtime_error(model.cell + ": group " + model.groups[g].name + " is not in the netlist");
+    for (std::size_t a = 0; a < cell.arcs.size(); ++a)
+      if (cell.arcs[a].description.pin != model.arcs[a].description.pin ||
+          cell.arcs[a].description.related_pin != model.arcs[a].description.related_pin)
+        throw std::runtime_error(model.cell + ": arc " + model.arcs[a].description.related_pin + "->" +
+                                 model.arcs[a].description.pin + " is not the description's arc in that place");
+    shifts.push_back(group_shifts(model, corner));
     std::vector<double> mean;
-    for (const auto& shift : group_shifts(model, corner)) mean.push_back(shift.figures.mean_v);
+    for (const auto& shift : shifts.back()) mean.push_back(shift.figures.mean_v);
     means.push_back(mean);
   }
 
@@ -1032,14 +1045,13 @@ AgedCheck check_aged_midpoints(const std::vector<CellModel>& models, const Corne
   AgedCheck check;
   for (std::size_t c = 0; c < models.size(); ++c) {
     const CellModel& model = models[c];
-    std::vector<GroupShift> shifts = group_shifts(model, corner);
     check.misses.emplace_back(model.arcs.size());
     for (std::size_t a = 0; a < model.arcs.size(); ++a) {
       const ArcModel& arc = model.arcs[a];
       MidpointWorst worst;
       worst.arc = model.cell + " " + arc.description.related_pin + "->" + arc.description.pin;
       for (std::size_t t = 0; t < kTableNames.size(); ++t) {
-        AgedTable aged = age_table(arc.tables.at(kTableNames[t]), arc.index1, arc.index2, model.groups, shifts);
+        AgedTable aged = age_table(arc.tables.at(kTableNames[t]), arc.index1, arc.index2, model.groups, shifts[c]);
         for (std::size_t i = 0; i + 1 < arc.index1.size(); ++i)
           for (std::size_t j = 0; j + 1 < arc.index2.size(); ++j) {
             RunSpec run = fresh_point(a, midpoint(arc.index1, i), midpoint(arc.index2, j));
