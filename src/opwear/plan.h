@@ -1,0 +1,47 @@
+#pragma once
+
+#include <cstddef>
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "opwear/cache.h"
+#include "opwear/characterise.h"
+#include "opwear/corner.h"
+#include "opwear/pool.h"
+
+namespace opwear::detail {
+
+// simulator, kit models and worker settings that every deck key also covers
+std::string run_environment();
+
+std::vector<CellSetup> prepare_cells(const std::vector<std::string>& names, const Corner& corner,
+                                     const CharacteriseOptions& options);
+
+double geometric_mid(double a, double b);
+
+// runs not yet known or cached, one job per cell and arc
+struct Planner {
+  const std::vector<CellSetup>& cells;
+  std::string environment;
+  double step_v;
+  std::vector<Job> jobs;
+  std::map<std::pair<std::size_t, std::size_t>, std::size_t> job_of;  // (cell, arc) -> job
+
+  std::string key(std::size_t cell, const RunSpec& run) const;
+  std::string add(std::size_t cell, const RunSpec& run, Cache& cache,
+                  std::map<std::string, std::vector<double>>& known);
+
+  // the fresh run at one point with every shifted run that its S, H and cross terms need
+  void add_point(std::size_t cell, std::size_t arc, double slew, double load, Cache& cache,
+                 std::map<std::string, std::vector<double>>& known);
+};
+
+void run_planned(Planner& planner, const CharacteriseOptions& options, Cache& cache,
+                 std::map<std::string, std::vector<double>>& known);
+
+const std::vector<double>& lookup(const std::map<std::string, std::vector<double>>& known,
+                                  const std::string& key);
+
+}  // namespace opwear::detail
