@@ -10,16 +10,21 @@ OPWEAR := $(CMAKE_TREE)/opwear
 FRESH := tt_025C_1v80
 AGED := tt_025C_1v80_aged tt_025C_1v80_aged_df90
 CORNERS := $(FRESH) $(AGED)
+PYTHON := /usr/bin/python3
+
+# the sigma check's second corner: the default workload at sigma0 = 1 mV,
+# derived from the same model and not judged by signoff
+MONTE_CARLO_CORNER := tt_025C_1v80_aged_sigma1mv
 
 # each recipe is one bash shell, so SECONDS is the stage's wall time
 stage = trap 'echo "stage $(1): $$SECONDS s"' EXIT
 
 .PHONY: lib check deps configure compile characterise derive $(addprefix derive-,$(AGED)) \
-        unit-tests signoff-run left-out
+        derive-$(MONTE_CARLO_CORNER) unit-tests reference-tests monte-carlo signoff-run left-out
 
 lib: deps configure compile characterise derive
 
-check: lib unit-tests signoff-run left-out
+check: lib unit-tests reference-tests monte-carlo signoff-run left-out
 
 deps:
 	@$(call stage,deps)
@@ -39,9 +44,29 @@ characterise: compile
 
 derive: $(addprefix derive-,$(AGED))
 
+# an arc whose sigma misses the Monte Carlo stands on signoff/pending as
+# sigma:CORNER:CELL:PIN and is left out of that corner
 $(addprefix derive-,$(AGED)): derive-%: characterise
 	@$(call stage,derive-$*)
-	$(OPWEAR) derive $(BUILD)/models/$(FRESH) corners/$*.toml --jobs $(JOBS) --build $(BUILD)
+	$(OPWEAR) derive $(BUILD)/models/$(FRESH) corners/$*.toml --jobs $(JOBS) --build $(BUILD) \
+	  --pending signoff/pending
+
+# its library stays out of build/lib, which signoff compares with doc/samples;
+# the run cache is shared, so the midpoint check reuses the default corner's runs
+derive-$(MONTE_CARLO_CORNER): characterise
+	@$(call stage,derive-$(MONTE_CARLO_CORNER))
+	mkdir -p $(BUILD)/montecarlo
+	ln -sfn ../cache $(BUILD)/montecarlo/cache
+	$(OPWEAR) derive $(BUILD)/models/$(FRESH) tests/cases/corners/$(MONTE_CARLO_CORNER).toml \
+	  --jobs $(JOBS) --build $(BUILD)/montecarlo --pending signoff/pending
+
+monte-carlo: lib derive-$(MONTE_CARLO_CORNER)
+	@$(call stage,monte-carlo)
+	$(PYTHON) reference/montecarlo.py reference/montecarlo.toml --build $(BUILD) --jobs $(JOBS)
+
+reference-tests: deps
+	@$(call stage,reference-tests)
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/reference
 
 unit-tests: lib
 	@$(call stage,unit-tests)
@@ -60,11 +85,13 @@ signoff-run: lib
 
 # every arc left out of a library must stand on signoff/pending under a key
 # that holds its cell and its related pin
-left-out: lib
+LEFT_OUT_REPORTS := $(foreach corner,$(CORNERS),$(BUILD)/report/$(corner).left_out.txt) \
+                    $(BUILD)/montecarlo/report/$(MONTE_CARLO_CORNER).left_out.txt
+
+left-out: lib derive-$(MONTE_CARLO_CORNER)
 	@$(call stage,left-out)
 	status=0
-	for corner in $(CORNERS); do
-	  report=$(BUILD)/report/$$corner.left_out.txt
+	for report in $(LEFT_OUT_REPORTS); do
 	  if [[ ! -f $$report ]]; then
 	    echo "left out: $$report is missing" >&2
 	    status=1

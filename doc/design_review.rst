@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 16 come from the review of later changes. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, and rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,48 @@ The plan was reviewed against the specification by working concrete cases throug
      - low
      - The measurement definitions in the key name the crossing, capacitance and step methods, and every run folder gets a fixed ``.spiceinit`` whose text is hashed into the key.
      - Cache.ChangedModelFileMisses covers the model files. The measurement text is part of every canonical deck.
+   * - 20
+     - The aged transition sigma fell outside its 95% Monte Carlo interval at 11 of 16 figures (delays at 2 of 16). On clkinvkapwr_8 the rise_transition slope crosses zero near 0.429 ns and 100.5 fF, where the first-order sigma was 0.002 ps against a Monte Carlo sigma of 0.036 ps. Between grid points the interpolated sigma of inputiso0n_1 rise_transition at 1.43 ns and 1.0 fF was 0.420 ps against 0.366 ps computed at the point.
+     - high
+     - The variance is that of a quadratic in the per-finger shifts, with the measured curvature of one finger, and the slope at the aged mean comes from a cubic through −h, 0, h and 2h. A table that still misses the Monte Carlo leaves its arc out of that corner, listed on ``signoff/pending`` as ``sigma:CORNER:CELL:PIN`` with its error. The interpolation misses at the largest slew are not fixed (row 22).
+     - The Monte Carlo check of ``make check`` (``reference/montecarlo.py``) over its fixed list of figures at both Monte Carlo corners.
+   * - 21
+     - A second-order variance with only each finger's own curvature leaves out the pairs of fingers of one group, which share every net. For the 12 pMOS fingers of clkinvkapwr_8 the 66 pairs give about ten times the diagonal part, and that variance would have written 0.011 ps against the Monte Carlo's 0.036 ps.
+     - high
+     - Two fingers of one group share (H_g / k − F_g) / (k − 1), and fingers of two groups of one stage share H_gh / (k_g · k_h). The pair terms enter the variance.
+     - Ageing.VarianceOfTwoGroupQuadraticByHand, Ageing.VarianceAgainstSampledQuadratic, and the Monte Carlo check.
+   * - 22
+     - A sigma refinement on 3% relative error alone cannot converge at a minimum of the sigma table, and at σ0 = 0 the test is 0/0. The rule with a floor of 2% of the table's largest sigma was built and measured: it cannot see the interpolation misses at small sigma (inputiso0n_1 rise_transition at 1.5 ns and 6 fF, 0.96 ps written against 0.78 ps), because the table's largest sigma is 33 ps, and it cost about 8,400 transients for 2 of 60 figures.
+     - high
+     - Not kept, because the characterisation would not fit 60 minutes on 2 cores with it. A rule with a local floor waits for the cost of a transient to fall. The arcs that miss are left out and listed.
+     - The Monte Carlo check, and ``signoff/pending``.
+   * - 23
+     - 200 batch decks, each loading the models for about 10 s, take 16 minutes on 2 cores before any transient, and one deck holding every checked instance grows with every cell.
+     - high
+     - Every sample's deck text is written, hashed and cached, but a worker loads the models once and alters the shift sources, stimulus and load for each sample. One sample's deck text is also run as a fresh batch deck.
+     - tests/reference/test_deck.py, and the ``monte-carlo`` stage time of ``make check``.
+   * - 24
+     - The sensitivity model held no per-finger or third-order terms, so ``derive`` could not apply the new variance without simulation.
+     - medium
+     - The model stores the fresh tables, S, H, the third derivative, the cross terms and the finger curvature.
+     - Library.ModelRoundTripAndGarbledModel, and every aged corner of ``make lib`` derived from the stored model.
+   * - 25
+     - The Monte Carlo's maximum step of the larger of 1 ps and 0.008 of the edge put 1 ps on the 6.1 ps fall edge of clkinvkapwr_8 at 0.023 ns and 0.5 fF, and its sigma there came out 0.0195 ps against 0.0075 ps at a 0.02 ps step. A step study that only halves the step cannot see noise that both steps share.
+     - high
+     - The step is the smaller of 1 ps and a hundredth of the faster output edge.
+     - The step-noise comparison in the Monte Carlo manual page, and the Monte Carlo check.
+   * - 26
+     - The cubic term amplifies the noise of its four runs where a slope crosses zero. In the pMOS rise_transition table of clkinvkapwr_8 it reaches 22 and 34 ns/V³ at two points whose neighbours lie between 0.2 and 15, and there it moves the sigma from 0.087 to 0.020 ps and from 0.092 to 0.150 ps.
+     - medium
+     - Not fixed. A symmetric stencil with a run at −2h would tame it at one more run per group and point.
+     - The Monte Carlo check at the least-sigma points.
+   * - 27
+     - The Monte Carlo costs about 20 minutes held to 2 cores against the 13 minutes budgeted, and about 800 transients for every further arc, so six cells would fill the whole CI time.
+     - high
+     - Not fixed here. The cost of a transient is the next item of work.
+     - The ``monte-carlo`` stage time of ``make check``.
+   * - 28
+     - With ``make check`` stopping at the first failed stage, a Monte Carlo miss hid ``signoff`` and the left-out check, and the left-out check did not read the σ0 = 1 mV corner's report.
+     - medium
+     - CI runs ``make -k check``, and the left-out check reads the report of every corner that is written.
+     - ``.ci/run``.

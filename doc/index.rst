@@ -15,3 +15,5 @@ Opwear writes aged, workload-aware Liberty corners with LVF sigma for the sky130
      - cases that failed the plan, their fixes and the tests or runs that cover them
    * - Results
      - measured accuracy, grids, capacitances and run times, each with the run that made it
+   * - Monte Carlo check
+     - draws, checked figures, decks, workers, gate and outputs of the independent check of the written sigma

@@ -71,15 +71,33 @@ On clkinvkapwr_8 the pMOS and nMOS groups form one stage. Without the cross term
 Aged tables
 -----------
 
-A group of k_g fingers with mean shift μ_g and sigma σ_g per finger gives the aged mean and variance of each table entry:
+A group of k_g fingers with mean shift μ_g per finger gives the aged mean of each table entry:
 
   D = D₀ + Σ_g ( S_g · μ_g + H_g · μ_g² / 2 ) + Σ_pairs H_gh · μ_g · μ_h
 
-  s_g = S_g + H_g · μ_g + Σ_h H_gh · μ_h
+The mean is the paper's Section III.A, eq. 12, with the second-order terms added. The mean tables go into ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``.
 
-  σ_D² = Σ_g k_g · ( s_g / k_g )² · σ_g²
+Sigma
+-----
 
-The variance is the paper's Section III.A, eq. 12, taken with the slope s_g at the mean shift and spread over independent fingers. The mean tables go into ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``, and σ_D into the matching ``ocv_sigma_*`` tables with ``sigma_type : "early_and_late"``.
+Each finger i draws its own shift x_i about its mean, and the table entry is taken as a quadratic in those shifts, with slope b_i at the aged mean and curvature matrix F. Fingers of one group share every net, so every finger of group g has the slope and the diagonal curvature of the group. The slope is simulated at the aged mean, because mean shifts of 40 to 50 mV lie beyond the ±20 mV stencil and the slope extrapolated there as S_g + H_g · μ_g + Σ_h H_gh · μ_h missed by 10 to 20% at slow input edges. ``derive`` runs every grid point on the corner's mean-shifted netlist, D(μ), and once more with the fingers of each group a further 20 mV up, D(μ + h·e_g):
+
+  b_g = ( ( D(μ + h·e_g) − D(μ) ) / h − H_g · h / 2 ) / k_g
+
+  F_g is measured during characterisation by a pair of runs with one finger of the group shifted by ±20 mV
+
+Two fingers of one group share F_gg' = ( H_g / k_g − F_g ) / ( k_g − 1 ), because shifting the whole group gives H_g = k_g · F_g + k_g · ( k_g − 1 ) · F_gg'. A finger of g and a finger of h in one stage share H_gh / ( k_g · k_h ). Groups of one finger need no extra runs, since F_g = H_g there.
+
+The shift of one finger is a Poisson sum of exponential impacts plus the normal σ0 term, so its cumulants are κ_n = N_c · n! · ηⁿ, with σ0² added to κ_2. Its central moments are m2 = σ², m3 = 6 · N_c · η³ and m4 = 24 · N_c · η⁴ + 3 · m2². The variance of the quadratic is then exact:
+
+  σ_D² = Σ_g k_g · ( b_g² · m2 + b_g · F_g · m3 + ¼ · F_g² · ( m4 − m2² ) ) + Σ_g ½ · k_g · ( k_g − 1 ) · F_gg'² · m2² + Σ_pairs H_gh² · m2_g · m2_h / ( k_g · k_h )
+
+The first sum's first term is the paper's first-order variance of eq. 12 with the slope taken at the aged mean. The other terms carry the spread where the first-order slope vanishes (a transition whose slope changes sign over the grid) and the skew of the shift where the response bends over the spread of about 20 mV. For the 12 pMOS fingers of clkinvkapwr_8 the 66 pairs of one group dominate the second-order part. σ_D goes into the matching ``ocv_sigma_*`` table with ``sigma_type : "early_and_late"``. Pairs of groups in different stages are taken as independent here too.
+
+Sigma between grid points
+-------------------------
+
+The written sigma is read through bilinear interpolation, and it is not bilinear where the slope of a group changes fast. A sigma refinement was built to the plan: full sensitivities at every grid-cell midpoint, a point added where the midpoint sigma differs from the interpolated one by more than 3% of the larger and 2% of the table's largest sigma, at most two points per axis. On the Monte Carlo list it moved 2 of 60 figures inside their intervals, at about 8,400 more transients, which is some 23 minutes on 2 cores. It is not kept. The misses it left are interpolation errors at small sigma, which the 2% part of the rule cannot see, so a cheaper rule waits for the cost of a transient to fall.
 
 Mean occupancy
 --------------
@@ -116,7 +134,7 @@ Each arc starts from the kit's index grid of that cell (slews from ``index_1``, 
 
 An arc whose midpoint still misses the specification's 5% or 2 ps after that is left out of the written library and listed with its worst error in ``build/report/CORNER.left_out.txt``.
 
-Refinement judges the fresh tables only. ``derive`` therefore simulates every grid-cell midpoint of every arc again on the aged corner's mean-shifted netlists and compares the interpolated aged mean tables with those runs. An arc past 5% or 2 ps there is left out of that corner's library in the same way, and the worst midpoint of every arc goes to ``build/report/CORNER.midpoints.txt``. These runs are cached like all others, and they are the only simulation that ``derive`` does.
+Refinement judges the fresh tables only. ``derive`` therefore simulates every grid-cell midpoint of every arc again on the aged corner's mean-shifted netlists and compares the interpolated aged mean tables with those runs. An arc past 5% or 2 ps there is left out of that corner's library in the same way, and the worst midpoint of every arc goes to ``build/report/CORNER.midpoints.txt``. These runs and the slope runs of the sigma at the grid points are cached like all others, and they are the only simulation that ``derive`` does.
 
 Workers
 -------

@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <sstream>
 
 #include "opwear/characterise.h"
 #include "opwear/corner.h"
@@ -44,8 +45,10 @@ void check_midpoints(std::vector<opwear::CellModel>& models, const opwear::Corne
               << worst.points << '\n';
   }
   for (std::size_t c = 0; c < models.size(); ++c)
-    for (std::size_t a = 0; a < models[c].arcs.size(); ++a)
+    for (std::size_t a = 0; a < models[c].arcs.size(); ++a) {
       for (const auto& miss : check.misses[c][a]) models[c].arcs[a].misses.push_back(miss);
+      models[c].arcs[a].aged_slope = check.slopes[c][a];
+    }
 }
 
 }  // namespace
@@ -65,12 +68,15 @@ int main(int argc, char** argv) {
   characterise->add_option("--build", options.build_dir, "output folder");
 
   std::string model_dir;
-  auto* derive = app.add_subcommand("derive", "an aged corner from a stored sensitivity model, with no simulation");
+  auto* derive = app.add_subcommand("derive", "an aged corner from a stored sensitivity model and its own runs at the mean");
   derive->add_option("model_dir", model_dir, "sensitivity model folder")->required();
   derive->add_option("corner", corner_path, "corner file")->required()->check(CLI::ExistingFile);
   derive->add_option("--build", options.build_dir, "output folder");
   derive->add_option("--jobs", options.jobs, "worker processes for the midpoint check (default: nproc)")
       ->check(CLI::PositiveNumber);
+  std::string pending_path;
+  derive->add_option("--pending", pending_path, "list of unmet figures; an arc with a sigma:CORNER:CELL:PIN row is left out")
+      ->check(CLI::ExistingFile);
 
   CLI11_PARSE(app, argc, argv);
 
@@ -78,6 +84,7 @@ int main(int argc, char** argv) {
     opwear::Corner corner = opwear::load_corner(corner_path);
     std::string command;
     std::vector<opwear::CellModel> models;
+    std::vector<opwear::SigmaMiss> sigma_misses;
     if (*characterise) {
       models = opwear::characterise(corner, options);
       for (const auto& model : models)
@@ -87,8 +94,15 @@ int main(int argc, char** argv) {
       models = opwear::load_models(model_dir, corner);
       command = "opwear derive " + model_dir + " " + corner_path;
       if (corner.aged()) check_midpoints(models, corner, options);
+      if (!pending_path.empty()) {
+        std::ifstream in(pending_path);
+        std::stringstream text;
+        text << in.rdbuf();
+        if (!in) throw std::runtime_error("cannot read " + pending_path);
+        sigma_misses = opwear::sigma_misses_of(text.str(), corner.name);
+      }
     }
-    auto outputs = opwear::write_corner(models, corner, options.build_dir, options.cells_dir, command);
+    auto outputs = opwear::write_corner(models, corner, options.build_dir, options.cells_dir, command, sigma_misses);
     report(corner, outputs, options.build_dir);
   } catch (const std::exception& error) {
     std::cerr << "opwear: " << error.what() << '\n';

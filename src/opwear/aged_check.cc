@@ -53,6 +53,19 @@ AgedCheck check_aged_midpoints(const std::vector<CellModel>& models, const Corne
           run.mean_shift = means[c];
           planner.add(c, run, cache, known);
         }
+
+      // grid points at the mean, and each group a step beyond it
+      for (double slew : arc.index1)
+        for (double load : arc.index2) {
+          RunSpec run = fresh_point(a, slew, load);
+          run.mean_shift = means[c];
+          planner.add(c, run, cache, known);
+          for (std::size_t g = 0; g < cells[c].groups.size(); ++g) {
+            run.group = static_cast<int>(g);
+            run.shift_v = options.step_v;
+            planner.add(c, run, cache, known);
+          }
+        }
     }
   run_planned(planner, options, cache, known);
 
@@ -76,6 +89,34 @@ AgedCheck check_aged_midpoints(const std::vector<CellModel>& models, const Corne
           }
       }
       check.worst.push_back(worst);
+    }
+
+    // a forward step less half the model's curvature, so that one run a group
+    // serves where the central difference would need two
+    check.slopes.emplace_back();
+    for (std::size_t a = 0; a < model.arcs.size(); ++a) {
+      const ArcModel& arc = model.arcs[a];
+      GroupSlopes slopes;
+      double h = options.step_v;
+      for (std::size_t t = 0; t < kTableNames.size(); ++t) {
+        const TableModel& table = arc.tables.at(kTableNames[t]);
+        std::vector<Eigen::MatrixXd> per_group(model.groups.size(),
+                                               Eigen::MatrixXd(arc.index1.size(), arc.index2.size()));
+        for (std::size_t i = 0; i < arc.index1.size(); ++i)
+          for (std::size_t j = 0; j < arc.index2.size(); ++j) {
+            RunSpec run = fresh_point(a, arc.index1[i], arc.index2[j]);
+            run.mean_shift = means[c];
+            double at_mean = lookup(known, planner.key(c, run)).at(t);
+            for (std::size_t g = 0; g < model.groups.size(); ++g) {
+              run.group = static_cast<int>(g);
+              run.shift_v = h;
+              double beyond = lookup(known, planner.key(c, run)).at(t);
+              per_group[g](i, j) = forward_slope(at_mean, beyond, table.curvature[g](i, j), h);
+            }
+          }
+        slopes[kTableNames[t]] = per_group;
+      }
+      check.slopes.back().push_back(slopes);
     }
   }
   return check;

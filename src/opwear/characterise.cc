@@ -1,12 +1,15 @@
 #include "opwear/characterise.h"
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <map>
 #include <stdexcept>
 #include <string>
 #include <utility>
 #include <vector>
 
+#include "opwear/ageing.h"
 #include "opwear/cache.h"
 #include "opwear/plan.h"
 #include "opwear/pool.h"
@@ -16,6 +19,116 @@
 namespace opwear {
 
 using namespace detail;
+
+namespace {
+
+using Known = std::map<std::string, std::vector<double>>;
+
+std::vector<GroupModel> group_models(const CellSetup& cell) {
+  std::vector<GroupModel> groups;
+  for (const auto& group : cell.groups) {
+    GroupModel item{group.name, {}, group.pmos, group.gate, group.width_um, group.length_um};
+    for (std::size_t member : group.members) item.devices.push_back(cell.subckt.devices[member].name);
+    groups.push_back(item);
+  }
+  return groups;
+}
+
+// S, H, finger curvature and cross terms of the four tables over a grid of points
+std::map<std::string, TableModel> measured_tables(const Planner& planner, const Known& known, std::size_t c,
+                                                  std::size_t a, const std::vector<double>& x1,
+                                                  const std::vector<double>& x2, double h) {
+  const CellSetup& cell = planner.cells[c];
+  std::size_t n1 = x1.size(), n2 = x2.size(), groups = cell.groups.size();
+  std::map<std::string, TableModel> tables;
+  for (std::size_t t = 0; t < kTableNames.size(); ++t) {
+    TableModel table;
+    table.fresh = Eigen::MatrixXd(n1, n2);
+    table.slope.assign(groups, Eigen::MatrixXd(n1, n2));
+    table.curvature.assign(groups, Eigen::MatrixXd(n1, n2));
+    table.finger_curvature.assign(groups, Eigen::MatrixXd(n1, n2));
+    for (const auto& [first, second] : cell.pairs) table.cross.push_back({first, second, Eigen::MatrixXd(n1, n2)});
+    for (std::size_t i = 0; i < n1; ++i)
+      for (std::size_t j = 0; j < n2; ++j) {
+        RunSpec run = fresh_point(a, x1[i], x2[j]);
+        double fresh = lookup(known, planner.key(c, run)).at(t);
+        table.fresh(i, j) = fresh;
+        auto pair = [&](RunSpec shifted) {
+          shifted.shift_v = h;
+          double plus = lookup(known, planner.key(c, shifted)).at(t);
+          shifted.shift_v = -h;
+          return std::make_pair(plus, lookup(known, planner.key(c, shifted)).at(t));
+        };
+        for (std::size_t g = 0; g < groups; ++g) {
+          RunSpec shifted = run;
+          shifted.group = static_cast<int>(g);
+          auto [plus, minus] = pair(shifted);
+          table.slope[g](i, j) = (plus - minus) / (2 * h);
+          table.curvature[g](i, j) = (plus - 2 * fresh + minus) / (h * h);
+          table.finger_curvature[g](i, j) = table.curvature[g](i, j);
+          if (cell.groups[g].members.size() > 1) {
+            shifted.single_finger = true;
+            auto [one_plus, one_minus] = pair(shifted);
+            table.finger_curvature[g](i, j) = (one_plus - 2 * fresh + one_minus) / (h * h);
+          }
+        }
+
+        // both groups moved together: f(+,+) + f(-,-) - 2 f0 = h^2 (Hgg + Hhh + 2 Hgh)
+        for (auto& term : table.cross) {
+          RunSpec shifted = run;
+          shifted.group = static_cast<int>(term.first);
+          shifted.partner = static_cast<int>(term.second);
+          auto [plus, minus] = pair(shifted);
+          term.curvature(i, j) = (plus + minus - 2 * fresh) / (2 * h * h) -
+                                 0.5 * (table.curvature[term.first](i, j) + table.curvature[term.second](i, j));
+        }
+      }
+    tables[kTableNames[t]] = table;
+  }
+  return tables;
+}
+
+// fresh tables against every simulated midpoint; excess over the refinement
+// allowance is summed per interval
+std::vector<RefinementMiss> fresh_misses(const Planner& planner, const Known& known, std::size_t c, std::size_t a,
+                                         const std::vector<double>& x1, const std::vector<double>& x2,
+                                         std::map<std::size_t, double>& excess1,
+                                         std::map<std::size_t, double>& excess2) {
+  std::vector<Table> fresh;
+  for (std::size_t t = 0; t < kTableNames.size(); ++t) {
+    Table table(x1, x2);
+    for (std::size_t i = 0; i < x1.size(); ++i)
+      for (std::size_t j = 0; j < x2.size(); ++j)
+        table.values(i, j) = lookup(known, planner.key(c, fresh_point(a, x1[i], x2[j]))).at(t);
+    fresh.push_back(table);
+  }
+  std::vector<RefinementMiss> misses;
+  for (std::size_t i = 0; i + 1 < x1.size(); ++i)
+    for (std::size_t j = 0; j + 1 < x2.size(); ++j) {
+      RunSpec run = fresh_point(a, geometric_mid(x1[i], x1[i + 1]), geometric_mid(x2[j], x2[j + 1]));
+      const auto& simulated = lookup(known, planner.key(c, run));
+      for (std::size_t t = 0; t < kTableNames.size(); ++t) {
+        double interpolated = fresh[t].interpolate(run.slew_ns, run.load_pf);
+        double error = std::fabs(interpolated - simulated.at(t));
+        double allowed = refinement_allowance(simulated.at(t));
+        if (error <= allowed) continue;
+        misses.push_back({kTableNames[t], run.slew_ns, run.load_pf, simulated.at(t), interpolated});
+        excess1[i] += error / allowed;
+        excess2[j] += error / allowed;
+      }
+    }
+  return misses;
+}
+
+bool grow(std::vector<double>& axis, const std::map<std::size_t, double>& excess, int& count, int limit) {
+  auto split = interval_to_split(excess);
+  if (!split || count >= limit) return false;
+  axis.insert(axis.begin() + *split + 1, geometric_mid(axis[*split], axis[*split + 1]));
+  ++count;
+  return true;
+}
+
+}  // namespace
 
 std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOptions& options) {
   std::vector<CellSetup> cells = prepare_cells(corner.cells, corner, options);
@@ -72,44 +185,13 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
     bool refined = false;
     for (std::size_t c = 0; c < cells.size(); ++c)
       for (std::size_t a = 0; a < cells[c].arcs.size(); ++a) {
-        const auto& x1 = axis1[c][a];
-        const auto& x2 = axis2[c][a];
-        std::vector<Table> fresh;
-        for (std::size_t t = 0; t < kTableNames.size(); ++t) {
-          Table table(x1, x2);
-          for (std::size_t i = 0; i < x1.size(); ++i)
-            for (std::size_t j = 0; j < x2.size(); ++j)
-              table.values(i, j) = lookup(known, planner.key(c, fresh_point(a, x1[i], x2[j]))).at(t);
-          fresh.push_back(table);
-        }
         std::map<std::size_t, double> worst1, worst2;
-        misses[c][a].clear();
-        for (std::size_t i = 0; i + 1 < x1.size(); ++i)
-          for (std::size_t j = 0; j + 1 < x2.size(); ++j) {
-            RunSpec run = fresh_point(a, geometric_mid(x1[i], x1[i + 1]), geometric_mid(x2[j], x2[j + 1]));
-            const auto& simulated = lookup(known, planner.key(c, run));
-            for (std::size_t t = 0; t < kTableNames.size(); ++t) {
-              double interpolated = fresh[t].interpolate(run.slew_ns, run.load_pf);
-              double error = std::fabs(interpolated - simulated.at(t));
-              double allowed = refinement_allowance(simulated.at(t));
-              if (error <= allowed) continue;
-              misses[c][a].push_back({kTableNames[t], run.slew_ns, run.load_pf, simulated.at(t), interpolated});
-              worst1[i] += error / allowed;
-              worst2[j] += error / allowed;
-            }
-          }
+        misses[c][a] = fresh_misses(planner, known, c, a, axis1[c][a], axis2[c][a], worst1, worst2);
         if (misses[c][a].empty() || pass == options.max_added_points) continue;
 
         // one point a pass on each axis, in the interval with the most missed tolerance
-        auto grow = [&](std::vector<double>& axis, const std::map<std::size_t, double>& excess, int& count) {
-          auto split = interval_to_split(excess);
-          if (!split || count >= options.max_added_points) return;
-          axis.insert(axis.begin() + *split + 1, geometric_mid(axis[*split], axis[*split + 1]));
-          ++count;
-          refined = true;
-        };
-        grow(axis1[c][a], worst1, added[c][a].first);
-        grow(axis2[c][a], worst2, added[c][a].second);
+        refined |= grow(axis1[c][a], worst1, added[c][a].first, options.max_added_points);
+        refined |= grow(axis2[c][a], worst2, added[c][a].second, options.max_added_points);
         for (double slew : axis1[c][a])
           for (double load : axis2[c][a]) planner.add_point(c, a, slew, load, cache, known);
       }
@@ -117,6 +199,7 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
     run_planned(planner, options, cache, known);
   }
 
+  double h = options.step_v;
   // models
   std::vector<CellModel> models;
   for (std::size_t c = 0; c < cells.size(); ++c) {
@@ -126,11 +209,7 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
     model.kit_corner = corner.kit_corner;
     model.step_v = options.step_v;
     model.area = cell.area;
-    for (const auto& group : cell.groups) {
-      GroupModel item{group.name, {}, group.pmos, group.gate, group.width_um, group.length_um};
-      for (std::size_t member : group.members) item.devices.push_back(cell.subckt.devices[member].name);
-      model.groups.push_back(item);
-    }
+    model.groups = group_models(cell);
 
     model.levels.inputs = cell.description.inputs();
     for (const auto& pin : cell.description.outputs()) model.levels.nets.push_back(pin);
@@ -153,44 +232,7 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
       arc.index1 = axis1[c][a];
       arc.index2 = axis2[c][a];
       arc.misses = misses[c][a];
-      std::size_t n1 = arc.index1.size(), n2 = arc.index2.size(), groups = cell.groups.size();
-      for (std::size_t t = 0; t < kTableNames.size(); ++t) {
-        TableModel table;
-        table.fresh = Eigen::MatrixXd(n1, n2);
-        table.slope.assign(groups, Eigen::MatrixXd(n1, n2));
-        table.curvature.assign(groups, Eigen::MatrixXd(n1, n2));
-        for (const auto& [first, second] : cell.pairs) table.cross.push_back({first, second, Eigen::MatrixXd(n1, n2)});
-        double h = options.step_v;
-        for (std::size_t i = 0; i < n1; ++i)
-          for (std::size_t j = 0; j < n2; ++j) {
-            RunSpec run = fresh_point(a, arc.index1[i], arc.index2[j]);
-            double fresh = lookup(known, planner.key(c, run)).at(t);
-            table.fresh(i, j) = fresh;
-            for (std::size_t g = 0; g < groups; ++g) {
-              run.group = static_cast<int>(g);
-              run.shift_v = h;
-              double plus = lookup(known, planner.key(c, run)).at(t);
-              run.shift_v = -h;
-              double minus = lookup(known, planner.key(c, run)).at(t);
-              table.slope[g](i, j) = (plus - minus) / (2 * h);
-              table.curvature[g](i, j) = (plus - 2 * fresh + minus) / (h * h);
-            }
-
-            // both groups moved together: f(+,+) + f(-,-) - 2 f0 = h^2 (Hgg + Hhh + 2 Hgh)
-            for (auto& term : table.cross) {
-              run.group = static_cast<int>(term.first);
-              run.partner = static_cast<int>(term.second);
-              run.shift_v = h;
-              double plus = lookup(known, planner.key(c, run)).at(t);
-              run.shift_v = -h;
-              double minus = lookup(known, planner.key(c, run)).at(t);
-              term.curvature(i, j) = (plus + minus - 2 * fresh) / (2 * h * h) -
-                                     0.5 * (table.curvature[term.first](i, j) + table.curvature[term.second](i, j));
-            }
-            run.partner = -1;
-          }
-        arc.tables[kTableNames[t]] = table;
-      }
+      arc.tables = measured_tables(planner, known, c, a, arc.index1, arc.index2, h);
 
       // input capacitance at the smallest load and the middle slew of the kit's grid
       const std::string& pin = setup.description.related_pin;

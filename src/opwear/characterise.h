@@ -52,6 +52,7 @@ struct RunSpec {
   double shift_v = 0;    // threshold increase of every finger of that group
   double step_scale = 1; // tests only: scales the maximum time step
   int partner = -1;      // a second group shifted with the first, for cross terms
+  bool single_finger = false;      // only the group's first finger is shifted
   std::vector<double> mean_shift;  // per group, for runs on an aged corner's netlist
 };
 
@@ -94,8 +95,11 @@ struct TableModel {
   Eigen::MatrixXd fresh;
   std::vector<Eigen::MatrixXd> slope;      // per group, ns/V
   std::vector<Eigen::MatrixXd> curvature;  // per group, ns/V^2
+  std::vector<Eigen::MatrixXd> finger_curvature;  // per group, one finger alone, ns/V^2
   std::vector<CrossTerm> cross;            // pairs of groups in one stage
 };
+
+using GroupSlopes = std::map<std::string, std::vector<Eigen::MatrixXd>>;  // table: per group, ns/V
 
 struct RefinementMiss {
   std::string table;
@@ -112,6 +116,7 @@ struct ArcModel {
   std::vector<double> index2;
   std::map<std::string, TableModel> tables;
   std::vector<RefinementMiss> misses;
+  GroupSlopes aged_slope;  // simulated at an aged corner's mean; not stored in the model file
 };
 
 struct GroupModel {
@@ -162,9 +167,13 @@ struct MidpointWorst {
   double ratio = -1;  // error over the specification's bound
   std::size_t points = 0;
 };
+// The same pass simulates every grid point at the aged mean and with each
+// group moved a step further, for the slope at the aged mean that the sigma
+// needs.
 struct AgedCheck {
   std::vector<std::vector<std::vector<RefinementMiss>>> misses;  // [cell][arc]
   std::vector<MidpointWorst> worst;                 // per cell and arc
+  std::vector<std::vector<GroupSlopes>> slopes;     // [cell][arc]
 };
 AgedCheck check_aged_midpoints(const std::vector<CellModel>& models, const Corner& corner,
                                const CharacteriseOptions& options);

@@ -1,9 +1,11 @@
 #include "opwear/library.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <sstream>
 #include <stdexcept>
 
 #include "opwear/ageing.h"
@@ -33,6 +35,26 @@ void write_file(const std::string& path, const std::string& text) {
 
 }  // namespace
 
+std::vector<SigmaMiss> sigma_misses_of(const std::string& pending_text, const std::string& corner) {
+  std::vector<SigmaMiss> misses;
+  std::istringstream lines(pending_text);
+  std::string line;
+  while (std::getline(lines, line)) {
+    std::istringstream words(line);
+    std::string key;
+    if (!(words >> key) || key[0] == '#' || key.rfind("sigma:", 0) != 0) continue;
+    std::vector<std::string> fields;
+    std::istringstream parts(key);
+    for (std::string field; std::getline(parts, field, ':');) fields.push_back(field);
+    std::string reason;
+    std::getline(words >> std::ws, reason);
+    if (fields.size() != 4 || fields[1].empty() || fields[2].empty() || fields[3].empty() || reason.empty())
+      throw std::runtime_error("garbled sigma row, not sigma:CORNER:CELL:RELATED_PIN with a reason: " + line);
+    if (fields[1] == corner) misses.push_back({fields[2], fields[3], reason});
+  }
+  return misses;
+}
+
 std::vector<CellModel> load_models(const std::string& model_dir, const Corner& corner) {
   std::vector<CellModel> models;
   for (const auto& cell : corner.cells) {
@@ -48,7 +70,7 @@ std::vector<CellModel> load_models(const std::string& model_dir, const Corner& c
 
 LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& corner,
                             const std::string& build_dir, const std::string& cells_dir,
-                            const std::string& command) {
+                            const std::string& command, const std::vector<SigmaMiss>& sigma_misses) {
   LibraryOutputs outputs;
   LibertyGroup kit_library = read_liberty(kit_liberty_path(corner.kit_corner));
   std::vector<CellOut> cells;
@@ -105,12 +127,22 @@ LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& 
                                      format(miss->slew_ns) + " ns load " + format(miss->load_pf) + " pF");
           continue;
         }
+        auto listed = std::find_if(sigma_misses.begin(), sigma_misses.end(), [&](const SigmaMiss& miss) {
+          return miss.cell == model.cell && miss.related_pin == arc.description.related_pin;
+        });
+        if (listed != sigma_misses.end()) {
+          outputs.left_out.push_back(model.cell + " " + arc.description.related_pin + "->" + arc.description.pin + " " +
+                                     listed->reason);
+          continue;
+        }
         TimingOut timing;
         timing.related_pin = arc.description.related_pin;
         timing.timing_sense = arc.description.timing_sense;
         timing.timing_type = arc.description.timing_type;
         for (const auto& name : kTableNames) {
-          AgedTable aged = age_table(arc.tables.at(name), arc.index1, arc.index2, model.groups, shifts);
+          const std::vector<Eigen::MatrixXd>* slopes = nullptr;
+          if (!arc.aged_slope.empty()) slopes = &arc.aged_slope.at(name);
+          AgedTable aged = age_table(arc.tables.at(name), arc.index1, arc.index2, model.groups, shifts, slopes);
           timing.tables[name] = {aged.mean, aged.sigma};
         }
         out.max_capacitance = std::max(out.max_capacitance, arc.index2.back());

@@ -15,11 +15,20 @@ struct LibraryOutputs {
   std::vector<std::string> left_out;  // arcs with a refinement miss, with their error
 };
 
+// an arc whose sigma misses the Monte Carlo check, from a row
+// "sigma:CORNER:CELL:RELATED_PIN  reason" of the list of unmet figures
+struct SigmaMiss {
+  std::string cell;
+  std::string related_pin;
+  std::string reason;
+};
+std::vector<SigmaMiss> sigma_misses_of(const std::string& pending_text, const std::string& corner);
+
 // Liberty file, netlists and shift tables of a corner from stored sensitivity
-// models, with no simulation
+// models, with no simulation of its own
 LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& corner,
                             const std::string& build_dir, const std::string& cells_dir,
-                            const std::string& command);
+                            const std::string& command, const std::vector<SigmaMiss>& sigma_misses = {});
 
 std::vector<CellModel> load_models(const std::string& model_dir, const Corner& corner);
 

@@ -31,6 +31,40 @@ Eigen::MatrixXd json_matrix(const nlohmann::json& rows, std::size_t n1, std::siz
   return matrix;
 }
 
+nlohmann::json table_json(const TableModel& table) {
+  nlohmann::json entry;
+  entry["fresh"] = matrix_json(table.fresh);
+  for (const auto& slope : table.slope) entry["slope"].push_back(matrix_json(slope));
+  for (const auto& curvature : table.curvature) entry["curvature"].push_back(matrix_json(curvature));
+  for (const auto& curvature : table.finger_curvature) entry["finger_curvature"].push_back(matrix_json(curvature));
+  entry["cross"] = nlohmann::json::array();
+  for (const auto& term : table.cross)
+    entry["cross"].push_back({{"groups", {term.first, term.second}}, {"curvature", matrix_json(term.curvature)}});
+  return entry;
+}
+
+TableModel json_table(const nlohmann::json& entry, const std::string& name, std::size_t groups, std::size_t n1,
+                      std::size_t n2) {
+  TableModel table;
+  table.fresh = json_matrix(entry.at("fresh"), n1, n2);
+  for (const auto& slope : entry.at("slope")) table.slope.push_back(json_matrix(slope, n1, n2));
+  for (const auto& curvature : entry.at("curvature")) table.curvature.push_back(json_matrix(curvature, n1, n2));
+  for (const auto& curvature : entry.at("finger_curvature"))
+    table.finger_curvature.push_back(json_matrix(curvature, n1, n2));
+  if (table.slope.size() != groups || table.curvature.size() != groups || table.finger_curvature.size() != groups)
+    throw std::runtime_error("table " + name + " does not have one slope and curvature per group");
+  for (const auto& term : entry.at("cross")) {
+    CrossTerm cross;
+    cross.first = term.at("groups").at(0).get<std::size_t>();
+    cross.second = term.at("groups").at(1).get<std::size_t>();
+    if (cross.first >= groups || cross.second >= groups || cross.first == cross.second)
+      throw std::runtime_error("table " + name + " has a cross term of unknown groups");
+    cross.curvature = json_matrix(term.at("curvature"), n1, n2);
+    table.cross.push_back(cross);
+  }
+  return table;
+}
+
 }  // namespace
 
 void save_model(const CellModel& model, const std::string& path) {
@@ -54,16 +88,7 @@ void save_model(const CellModel& model, const std::string& path) {
     item["side_levels"] = arc.side_levels;
     item["index_1"] = arc.index1;
     item["index_2"] = arc.index2;
-    for (const auto& [name, table] : arc.tables) {
-      nlohmann::json entry;
-      entry["fresh"] = matrix_json(table.fresh);
-      for (const auto& slope : table.slope) entry["slope"].push_back(matrix_json(slope));
-      for (const auto& curvature : table.curvature) entry["curvature"].push_back(matrix_json(curvature));
-      entry["cross"] = nlohmann::json::array();
-      for (const auto& term : table.cross)
-        entry["cross"].push_back({{"groups", {term.first, term.second}}, {"curvature", matrix_json(term.curvature)}});
-      item["tables"][name] = entry;
-    }
+    for (const auto& [name, table] : arc.tables) item["tables"][name] = table_json(table);
     for (const auto& miss : arc.misses)
       item["misses"].push_back({{"table", miss.table}, {"slew_ns", miss.slew_ns}, {"load_pf", miss.load_pf},
                                 {"simulated_ns", miss.simulated_ns}, {"interpolated_ns", miss.interpolated_ns}});
@@ -111,26 +136,9 @@ CellModel load_model(const std::string& path) {
       arc.side_levels = item.at("side_levels").get<std::map<std::string, bool>>();
       arc.index1 = item.at("index_1").get<std::vector<double>>();
       arc.index2 = item.at("index_2").get<std::vector<double>>();
+      std::size_t n1 = arc.index1.size(), n2 = arc.index2.size(), groups = model.groups.size();
       for (const auto& name : kTableNames) {
-        const auto& entry = item.at("tables").at(name);
-        TableModel table;
-        table.fresh = json_matrix(entry.at("fresh"), arc.index1.size(), arc.index2.size());
-        for (const auto& slope : entry.at("slope"))
-          table.slope.push_back(json_matrix(slope, arc.index1.size(), arc.index2.size()));
-        for (const auto& curvature : entry.at("curvature"))
-          table.curvature.push_back(json_matrix(curvature, arc.index1.size(), arc.index2.size()));
-        if (table.slope.size() != model.groups.size() || table.curvature.size() != model.groups.size())
-          throw std::runtime_error("table " + name + " does not have one slope per group");
-        for (const auto& term : entry.at("cross")) {
-          CrossTerm cross;
-          cross.first = term.at("groups").at(0).get<std::size_t>();
-          cross.second = term.at("groups").at(1).get<std::size_t>();
-          if (cross.first >= model.groups.size() || cross.second >= model.groups.size() || cross.first == cross.second)
-            throw std::runtime_error("table " + name + " has a cross term of unknown groups");
-          cross.curvature = json_matrix(term.at("curvature"), arc.index1.size(), arc.index2.size());
-          table.cross.push_back(cross);
-        }
-        arc.tables[name] = table;
+        arc.tables[name] = json_table(item.at("tables").at(name), name, groups, n1, n2);
       }
       if (item.contains("misses"))
         for (const auto& miss : item.at("misses"))

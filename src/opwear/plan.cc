@@ -117,8 +117,6 @@ std::vector<CellSetup> prepare_cells(const std::vector<std::string>& names, cons
   return cells;
 }
 
-double geometric_mid(double a, double b) { return a > 0 && b > 0 ? std::sqrt(a * b) : 0.5 * (a + b); }
-
 std::string Planner::key(std::size_t cell, const RunSpec& run) const {
   return deck_key(canonical_deck(cells[cell], run), environment);
 }
@@ -155,6 +153,15 @@ void Planner::add_point(std::size_t cell, std::size_t arc, double slew, double l
       run.shift_v = sign * step_v;
       add(cell, run, cache, known);
     }
+  for (std::size_t g = 0; g < cells[cell].groups.size(); ++g)
+    if (cells[cell].groups[g].members.size() > 1)
+      for (double sign : {1.0, -1.0}) {
+        run.group = static_cast<int>(g);
+        run.single_finger = true;
+        run.shift_v = sign * step_v;
+        add(cell, run, cache, known);
+      }
+  run.single_finger = false;
   for (const auto& [first, second] : cells[cell].pairs)
     for (double sign : {1.0, -1.0}) {
       run.group = static_cast<int>(first);

@@ -19,8 +19,6 @@ std::string run_environment();
 std::vector<CellSetup> prepare_cells(const std::vector<std::string>& names, const Corner& corner,
                                      const CharacteriseOptions& options);
 
-double geometric_mid(double a, double b);
-
 // runs not yet known or cached, one job per cell and arc
 struct Planner {
   const std::vector<CellSetup>& cells;
@@ -33,7 +31,8 @@ struct Planner {
   std::string add(std::size_t cell, const RunSpec& run, Cache& cache,
                   std::map<std::string, std::vector<double>>& known);
 
-  // the fresh run at one point with every shifted run that its S, H and cross terms need
+  // the fresh run at one point with every shifted run that its S, H, finger
+  // curvature and cross terms need
   void add_point(std::size_t cell, std::size_t arc, double slew, double load, Cache& cache,
                  std::map<std::string, std::vector<double>>& known);
 };

@@ -26,7 +26,8 @@ std::string describe(const CellSetup& cell, const RunSpec& run) {
   const ArcSetup& arc = cell.arcs.at(run.arc);
   return cell.description.name + " " + arc.description.related_pin + "->" + arc.description.pin +
          " slew " + format(run.slew_ns) + " ns load " + format(run.load_pf) + " pF" +
-         (run.group >= 0 ? " group " + cell.groups[run.group].name + " shift " + format(run.shift_v) + " V"
+         (run.group >= 0 ? std::string(run.single_finger ? " one finger of" : "") + " group " +
+                               cell.groups[run.group].name + " shift " + format(run.shift_v) + " V"
                          : std::string());
 }
 

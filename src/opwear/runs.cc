@@ -80,9 +80,11 @@ std::map<std::string, double> run_shifts(const CellSetup& cell, const RunSpec& r
         shifts[cell.subckt.devices[member].name] = run.mean_shift[g];
   }
   for (int group : {run.group, run.partner})
-    if (group >= 0)
-      for (std::size_t member : cell.groups.at(group).members)
-        shifts[cell.subckt.devices[member].name] += run.shift_v;
+    if (group >= 0) {
+      const auto& members = cell.groups.at(group).members;
+      std::size_t shifted = run.single_finger ? 1 : members.size();
+      for (std::size_t m = 0; m < shifted; ++m) shifts[cell.subckt.devices[members[m]].name] += run.shift_v;
+    }
   return shifts;
 }
 

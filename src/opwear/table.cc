@@ -12,6 +12,8 @@ Table::Table(std::vector<double> first, std::vector<double> second)
                                  static_cast<Eigen::Index>(index2.size()));
 }
 
+double geometric_mid(double a, double b) { return a > 0 && b > 0 ? std::sqrt(a * b) : 0.5 * (a + b); }
+
 std::size_t interval(const std::vector<double>& axis, double x) {
   if (axis.size() < 2)
     throw std::invalid_argument("table axis needs at least 2 points, has " +

@@ -19,6 +19,9 @@ struct Table {
   double interpolate(double x1, double x2) const;
 };
 
+// the geometric midpoint of two index values
+double geometric_mid(double a, double b);
+
 // index of the interval [axis[k], axis[k+1]] used for x, clamped to the ends
 std::size_t interval(const std::vector<double>& axis, double x);
 

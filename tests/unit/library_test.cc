@@ -5,6 +5,7 @@
 #include <fstream>
 #include <sstream>
 
+#include "opwear/ageing.h"
 #include "opwear/library.h"
 #include "opwear/liberty_reader.h"
 #include "support.h"
@@ -56,7 +57,9 @@ CellModel inverter_model() {
     Eigen::MatrixXd curvature = Eigen::MatrixXd::Constant(2, 3, 0.1);
     table.slope = {slope, slope * 0.2};
     table.curvature = {curvature, curvature * 0.5};
+    table.finger_curvature = {curvature * 0.02, curvature * 0.05};
     arc.tables[kTableNames[t]] = table;
+
   }
   model.arcs.push_back(arc);
   return model;
@@ -100,11 +103,18 @@ TEST(Library, AgedTablesNetlistAndShiftTable) {
                     0.5 * 0.5 * curvature * mu_n * mu_n;
   EXPECT_NEAR(rise[0], expected, 1e-8);  // the hand shifts carry six digits
 
-  // sigma per finger: k ((S + H mu) / k)^2 sigma^2 summed over both groups
+  // first order per finger: k ((S + H mu) / k)^2 sigma^2 summed over both groups
   double sigma_p = 0.0159286, sigma_n = 0.0169908;
   double finger_p = (slope + curvature * mu_p) / 12, finger_n = (0.2 * slope + 0.5 * curvature * mu_n) / 8;
   double variance = 12 * finger_p * finger_p * sigma_p * sigma_p + 8 * finger_n * finger_n * sigma_n * sigma_n;
-  EXPECT_NEAR(sigma_values(library, "cell_rise")[4], std::sqrt(variance), 2e-7);
+  EntryTerms terms;
+  terms.slope = {slope + curvature * mu_p, 0.2 * slope + 0.5 * curvature * mu_n};
+  terms.whole = {curvature, 0.5 * curvature};
+  terms.finger = {0.02 * curvature, 0.05 * curvature};
+  VarianceParts parts = entry_variance(terms, inverter_model().groups, group_shifts(inverter_model(), corner));
+  EXPECT_NEAR(parts.first, variance, 1e-12);
+  EXPECT_GT(parts.second, 0);
+  EXPECT_NEAR(sigma_values(library, "cell_rise")[4], std::sqrt(variance + parts.second), 2e-7);
 }
 
 TEST(Library, FreshCornerWritesThePlainNetlist) {
@@ -140,6 +150,38 @@ TEST(Library, ArcPastTheBoundIsLeftOut) {
   EXPECT_TRUE(library.group("cell", kCell)->group("pin", "Y")->groups_of("timing").empty());
 }
 
+TEST(Library, SigmaRowsOfTheUnmetList) {
+  std::string text =
+      "# comment\n"
+      "unbuilt:shift_audit  not built yet\n"
+      "sigma:tt_025C_1v80_aged:sky130_fd_sc_hd__lpflow_clkinvkapwr_8:A  rise_transition 23% high\n"
+      "sigma:tt_025C_1v80_aged_df90:sky130_fd_sc_hd__lpflow_clkinvkapwr_8:A  other corner\n";
+  std::vector<SigmaMiss> misses = sigma_misses_of(text, "tt_025C_1v80_aged");
+  ASSERT_EQ(misses.size(), 1u);
+  EXPECT_EQ(misses[0].cell, kCell);
+  EXPECT_EQ(misses[0].related_pin, "A");
+  EXPECT_EQ(misses[0].reason, "rise_transition 23% high");
+  EXPECT_TRUE(sigma_misses_of(text, "tt_025C_1v80").empty());
+
+  EXPECT_THROW(sigma_misses_of("sigma:tt_025C_1v80_aged:A  no cell\n", "tt_025C_1v80_aged"), std::runtime_error);
+  EXPECT_THROW(sigma_misses_of("sigma:tt_025C_1v80_aged:" + std::string(kCell) + ":A\n", "tt_025C_1v80_aged"),
+               std::runtime_error);
+}
+
+TEST(Library, ArcWithASigmaMissIsLeftOut) {
+  Corner corner = load_corner(source_dir() + "/corners/tt_025C_1v80_aged.toml");
+  corner.cells = {kCell};
+  LibraryOutputs outputs = write_corner({inverter_model()}, corner, scratch("sigma"), source_dir() + "/cells", "test",
+                                        {{kCell, "A", "rise_transition 23% high"}});
+  ASSERT_EQ(outputs.left_out.size(), 1u);
+  EXPECT_EQ(outputs.left_out[0], std::string(kCell) + " A->Y rise_transition 23% high");
+  EXPECT_TRUE(read_liberty(outputs.liberty).group("cell", kCell)->group("pin", "Y")->groups_of("timing").empty());
+
+  LibraryOutputs other = write_corner({inverter_model()}, corner, scratch("sigma_other"), source_dir() + "/cells",
+                                      "test", {{kCell, "B", "no such arc"}});
+  EXPECT_TRUE(other.left_out.empty());
+}
+
 TEST(Library, ModelRoundTripAndGarbledModel) {
   std::string folder = scratch("model");
   CellModel model = inverter_model();
@@ -154,6 +196,7 @@ TEST(Library, ModelRoundTripAndGarbledModel) {
   EXPECT_EQ(back.arcs[0].tables.at("cell_fall").cross[0].second, 1u);
   EXPECT_DOUBLE_EQ(back.arcs[0].tables.at("cell_fall").cross[0].curvature(1, 2), 1.25);
   EXPECT_TRUE(back.arcs[0].tables.at("cell_rise").cross.empty());
+  EXPECT_DOUBLE_EQ(back.arcs[0].tables.at("cell_rise").finger_curvature[1](1, 1), 0.1 * 0.05);
 
   std::ofstream(folder + "/garbled.json") << "{\"cell\": \"x\", \"groups\": [";
   EXPECT_THROW(load_model(folder + "/garbled.json"), std::runtime_error);
@@ -163,6 +206,12 @@ TEST(Library, ModelRoundTripAndGarbledModel) {
   text.replace(text.find("\"slope\""), 7, "\"slopes\"");
   std::ofstream(folder + "/renamed.json") << text;
   EXPECT_THROW(load_model(folder + "/renamed.json"), std::runtime_error);
+
+  // a model without the per-finger curvature is refused
+  text = read_text(folder + "/cell.json");
+  text.replace(text.find("\"finger_curvature\""), 18, "\"finger_curvatures\"");
+  std::ofstream(folder + "/fingerless.json") << text;
+  EXPECT_THROW(load_model(folder + "/fingerless.json"), std::runtime_error);
 }
 
 }  // namespace

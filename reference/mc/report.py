@@ -1,0 +1,107 @@
+import csv
+from pathlib import Path
+
+import numpy as np
+
+ASSUMPTION = "N_ot and eta0 are stated assumptions of the project, not sky130 data."
+
+COLUMNS = ["corner", "cell", "arc", "edge", "table", "why_chosen", "slew_ns", "load_pf", "liberty_mean_ps",
+           "monte_carlo_mean_ps", "written_sigma_ps", "monte_carlo_sigma_ps", "ratio", "simultaneous_low_ps",
+           "simultaneous_high_ps", "interval95_low_ps", "interval95_high_ps", "sigma_pass", "mean_pass", "pass"]
+
+
+def row_values(row):
+    figure = row["figure"]
+    return [figure.corner_name, figure.cell, figure.arc_name, figure.edge, figure.table, figure.reason,
+            f"{figure.slew_ns:.6g}", f"{figure.load_pf:.6g}", f"{row['liberty_mean']:.4f}",
+            f"{row['mean']:.4f}", f"{row['written_sigma']:.5f}", f"{row['sigma']:.5f}", f"{row['ratio']:.4f}",
+            f"{row['simultaneous'][0]:.5f}", f"{row['simultaneous'][1]:.5f}", f"{row['interval95'][0]:.5f}",
+            f"{row['interval95'][1]:.5f}", "yes" if row["sigma_pass"] else "no",
+            "yes" if row["mean_pass"] else "no", "yes" if row["pass"] else "no"]
+
+
+def write_csv(path, rows):
+    with open(path, "w", newline="", encoding="utf-8") as handle:
+        handle.write(f"# {ASSUMPTION}\n")
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for row in rows:
+            writer.writerow(row_values(row))
+
+
+def spread(values):
+    values = np.asarray(values)
+    return f"median {np.median(values):.1f}%, least {values.min():.1f}%, greatest {values.max():.1f}%"
+
+
+def write_text(path, rows, summary):
+    failing = [row for row in rows if not row["pass"]]
+    simultaneous = [100 * (row["simultaneous"][1] - row["simultaneous"][0]) / 2 / row["sigma"] for row in rows]
+    single = [100 * (row["interval95"][1] - row["interval95"][0]) / 2 / row["sigma"] for row in rows]
+    lines = ["Monte Carlo check of the written sigma",
+             "",
+             ASSUMPTION,
+             "",
+             f"corners: {', '.join(summary['corners'])}",
+             f"figures gated (m): {len(rows)}",
+             f"samples: {summary['samples']}, seed {summary['seed']}",
+             f"bootstrap: {summary['resamples']} percentile resamples, seed {summary['bootstrap_seed']}",
+             f"simultaneous level: 1 - {summary['alpha']:g}/m = {1 - summary['alpha'] / len(rows):.6f}",
+             f"half-width of the simultaneous interval, as % of the Monte Carlo sigma: {spread(simultaneous)}",
+             f"half-width of the per-figure 95% interval, as % of the Monte Carlo sigma: {spread(single)}",
+             f"mean gate: within {100 * summary['mean_relative']:g}% or {summary['mean_absolute_ps']:g} ps, "
+             "whichever is larger",
+             f"transients: {summary['transients']} in the check, {summary['simulated']} simulated in this run",
+             f"sigma inside the simultaneous interval: {sum(row['sigma_pass'] for row in rows)} of {len(rows)}",
+             f"sigma inside the per-figure 95% interval (finding, not gated): "
+             f"{sum(row['interval95'][0] <= row['written_sigma'] <= row['interval95'][1] for row in rows)} "
+             f"of {len(rows)}",
+             f"mean within the bound: {sum(row['mean_pass'] for row in rows)} of {len(rows)}",
+             ""]
+    for corner, cell, related_pin in summary.get("left_out", []):
+        lines.append(f"left out of {corner} by its library, not checked: {cell} {related_pin}")
+    if summary.get("left_out"):
+        lines.append("")
+    if failing:
+        lines.append("failing figures (ps):")
+        lines.append("corner | cell | arc | table | why chosen | slew ns | load pF | written sigma | Monte Carlo "
+                     "sigma [simultaneous] | Liberty mean | Monte Carlo mean | misses")
+        for row in failing:
+            figure = row["figure"]
+            misses = [name for name, ok in (("sigma", row["sigma_pass"]), ("mean", row["mean_pass"])) if not ok]
+            lines.append(f"{figure.corner_name} | {figure.cell} | {figure.arc_name} | {figure.table} | "
+                         f"{figure.reason} | {figure.slew_ns:.6g} | {figure.load_pf:.6g} | "
+                         f"{row['written_sigma']:.4f} | {row['sigma']:.4f} [{row['simultaneous'][0]:.4f}, "
+                         f"{row['simultaneous'][1]:.4f}] | {row['liberty_mean']:.3f} | {row['mean']:.3f} | "
+                         f"{' and '.join(misses)}")
+        lines.append("")
+        lines.append(f"MONTECARLO FAIL: {len(failing)} of {len(rows)} figures miss")
+    else:
+        lines.append(f"MONTECARLO PASS: {len(rows)} of {len(rows)} figures")
+    Path(path).write_text("\n".join(lines) + "\n", encoding="utf-8")
+    return lines[-1]
+
+
+def write_plots(folder, rows):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    corners = list(dict.fromkeys(row["figure"].corner_name for row in rows))
+    for name, title, value, label in (
+            ("montecarlo_sigma_ratio.png", "Written sigma over Monte Carlo sigma",
+             lambda row: row["ratio"], "written sigma / Monte Carlo sigma"),
+            ("montecarlo_mean_error.png", "Liberty mean against Monte Carlo mean",
+             lambda row: 100 * (row["liberty_mean"] - row["mean"]) / abs(row["mean"]),
+             "(Liberty mean - Monte Carlo mean) / |Monte Carlo mean|, %")):
+        figure, axes = plt.subplots(figsize=(7, 4.5))
+        data = [[value(row) for row in rows if row["figure"].corner_name == corner] for corner in corners]
+        axes.hist(data, bins=30, stacked=True, label=corners)
+        axes.set_xlabel(label)
+        axes.set_ylabel("figures")
+        axes.set_title(f"{title} ({len(rows)} figures)")
+        axes.legend(fontsize="small")
+        figure.text(0.01, 0.01, ASSUMPTION, fontsize="x-small")
+        figure.tight_layout(rect=(0, 0.04, 1, 1))
+        figure.savefig(Path(folder) / name, dpi=120)
+        plt.close(figure)

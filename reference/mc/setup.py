@@ -1,0 +1,346 @@
+import math
+import os
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import liberty
+from .decks import SPICEINIT
+from .liberty import LibertyError
+from .netlist import NetlistError, read_shifts, read_subckt
+
+
+class InputError(Exception):
+    pass
+
+
+# a configured off-grid point must sit this far inside its grid interval, as a
+# fraction of the interval, on both axes
+OFF_GRID = 0.2
+
+
+@dataclass
+class Environment:
+    models: str
+    section: str
+    temperature: float
+    voltage: float
+    thresholds: dict
+    slew_derate: float
+    identity: str
+
+
+@dataclass
+class Corner:
+    name: str
+    kit_corner: str
+    sigma0_v: dict
+    library: liberty.Library
+
+
+@dataclass
+class Arc:
+    cell: str
+    related_pin: str
+    pin: str
+    sense: str
+    side_levels: dict
+    liberty: list
+    slew_ns: float
+    load_pf: float
+
+
+@dataclass
+class Cell:
+    name: str
+    subckt: object
+    inputs: list
+    outputs: list
+    pg_levels: dict
+    n_c: np.ndarray
+    eta_v: np.ndarray
+    sigma0_v: np.ndarray
+    arcs: list
+
+
+@dataclass
+class Config:
+    path: Path
+    samples: int
+    seed: int
+    resamples: int
+    bootstrap_seed: int
+    alpha: float
+    mean_relative: float
+    mean_absolute_ps: float
+    transient: dict
+    corners: list
+    arcs: list
+
+
+def table_keys(table, where, required, optional=()):
+    if not isinstance(table, dict):
+        raise InputError(f"{where} is not a table")
+    unknown = set(table) - set(required) - set(optional)
+    if unknown:
+        raise InputError(f"{where}: unknown keys {sorted(unknown)}")
+    missing = [key for key in required if key not in table]
+    if missing:
+        raise InputError(f"{where}: missing keys {missing}")
+
+
+def positive(value, where, integer=False):
+    kinds = (int,) if integer else (int, float)
+    if isinstance(value, bool) or not isinstance(value, kinds) or not math.isfinite(value) or value <= 0:
+        raise InputError(f"{where} must be a positive {'integer' if integer else 'number'}, not {value!r}")
+    return value
+
+
+def resolve(text, build, where):
+    if not isinstance(text, str) or not text:
+        raise InputError(f"{where} must be a path")
+    return Path(text.replace("{build}", str(build)))
+
+
+def read_toml(path, what):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise InputError(f"cannot read {what} {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{what} {path}: {error}") from None
+
+
+def load_config(path, build):
+    data = read_toml(path, "configuration")
+    table_keys(data, str(path), ["samples", "seed", "bootstrap", "gate", "transient", "corner", "arc"])
+    samples = positive(data["samples"], "samples", integer=True)
+    if samples < 3:
+        raise InputError("samples must be 3 or more")
+    seed = data["seed"]
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
+        raise InputError("seed must be a non-negative integer")
+
+    bootstrap = data["bootstrap"]
+    table_keys(bootstrap, "bootstrap", ["resamples", "seed"])
+    resamples = positive(bootstrap["resamples"], "bootstrap.resamples", integer=True)
+    if isinstance(bootstrap["seed"], bool) or not isinstance(bootstrap["seed"], int) or bootstrap["seed"] < 0:
+        raise InputError("bootstrap.seed must be a non-negative integer")
+
+    gate = data["gate"]
+    table_keys(gate, "gate", ["alpha", "mean_relative", "mean_absolute_ps"])
+    alpha = positive(gate["alpha"], "gate.alpha")
+    if alpha >= 1:
+        raise InputError("gate.alpha must lie below 1")
+
+    transient = data["transient"]
+    table_keys(transient, "transient", ["start_ps", "margin", "floor_ps", "step_ps", "edge_fraction"])
+    for key in transient:
+        positive(transient[key], f"transient.{key}")
+
+    corners = data["corner"]
+    if not isinstance(corners, list) or len(corners) != 2:
+        raise InputError("the configuration needs exactly two [[corner]] tables")
+    corner_entries = []
+    for number, corner in enumerate(corners):
+        where = f"corner {number + 1}"
+        table_keys(corner, where, ["name", "corner_file", "liberty", "shifts"])
+        corner_entries.append({"name": corner["name"],
+                               "corner_file": resolve(corner["corner_file"], build, where + " corner_file"),
+                               "liberty": resolve(corner["liberty"], build, where + " liberty"),
+                               "shifts": resolve(corner["shifts"], build, where + " shifts")})
+    if corner_entries[0]["name"] == corner_entries[1]["name"]:
+        raise InputError("the two corners must have different names")
+
+    arcs = data["arc"]
+    if not isinstance(arcs, list) or not arcs:
+        raise InputError("the configuration needs [[arc]] tables")
+    arc_entries = []
+    for number, arc in enumerate(arcs):
+        where = f"arc {number + 1}"
+        table_keys(arc, where, ["cell", "related_pin", "slew_ns", "load_pf"])
+        arc_entries.append({"cell": arc["cell"], "related_pin": arc["related_pin"],
+                            "slew_ns": positive(arc["slew_ns"], where + " slew_ns"),
+                            "load_pf": positive(arc["load_pf"], where + " load_pf")})
+    pairs = [(arc["cell"], arc["related_pin"]) for arc in arc_entries]
+    if len(set(pairs)) != len(pairs):
+        raise InputError("an arc is configured twice")
+
+    return Config(Path(path), samples, seed, resamples, bootstrap["seed"], alpha, positive(gate["mean_relative"],
+                  "gate.mean_relative"), positive(gate["mean_absolute_ps"], "gate.mean_absolute_ps"),
+                  transient, corner_entries, arc_entries)
+
+
+def read_corner_file(path):
+    data = read_toml(path, "corner file")
+    try:
+        kit_corner = data["kit_corner"]
+        sigma0 = {polarity: data["defects"][polarity]["sigma0_mv"] for polarity in ("nmos", "pmos")}
+    except (KeyError, TypeError):
+        raise InputError(f"corner file {path}: needs kit_corner and [defects.nmos] and [defects.pmos] "
+                         "sigma0_mv") from None
+    if not isinstance(kit_corner, str) or "_" not in kit_corner:
+        raise InputError(f"corner file {path}: kit_corner '{kit_corner}' is not a kit corner name")
+    for polarity, value in sigma0.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise InputError(f"corner file {path}: defects.{polarity}.sigma0_mv must be a number >= 0")
+    return kit_corner, {polarity: value * 1e-3 for polarity, value in sigma0.items()}
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT") or "/opt/pdk"
+    return Path(root) / "sky130A"
+
+
+def ngspice_identity():
+    try:
+        done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise InputError(f"ngspice cannot be run: {error}") from None
+    lines = [line.strip() for line in done.stdout.splitlines() if "ngspice-" in line]
+    if done.returncode != 0 or not lines:
+        raise InputError("ngspice --version gave no version line")
+    return lines[0]
+
+
+# fraction of the way through its grid interval, None outside the axis
+def position(axis, value):
+    if not (axis[0] < value < axis[-1]):
+        return None
+    k = int(np.searchsorted(axis, value, side="right")) - 1
+    return (value - axis[k]) / (axis[k + 1] - axis[k])
+
+
+def check_off_grid(arc, corner_name, liberty_arc):
+    for kind in liberty.TABLES:
+        for table in (liberty_arc.tables[kind], liberty_arc.sigma[kind]):
+            for axis, value, name in ((table.index1, arc["slew_ns"], "slew"), (table.index2, arc["load_pf"], "load")):
+                where = position(axis, value)
+                if where is None or not (OFF_GRID <= where <= 1 - OFF_GRID):
+                    raise InputError(f"{arc['cell']} {arc['related_pin']}: the {name} {value} of the off-grid "
+                                     f"point is not inside a grid interval of {kind} at {corner_name}, "
+                                     f"{OFF_GRID:g} of the interval away from its ends")
+
+
+def same(first, second):
+    return all(math.isclose(first[key], second[key], rel_tol=1e-12, abs_tol=1e-15) for key in first)
+
+
+def prepare(config, identity=None):
+    corners = []
+    kit_corners = set()
+    for entry in config.corners:
+        kit_corner, sigma0 = read_corner_file(entry["corner_file"])
+        kit_corners.add(kit_corner)
+        try:
+            library = liberty.read_library(entry["liberty"])
+        except LibertyError as error:
+            raise InputError(str(error)) from None
+        corners.append(Corner(entry["name"], kit_corner, sigma0, library))
+    if len(kit_corners) != 1:
+        raise InputError("both corners must use one kit corner, because they share a deck")
+    first, second = corners[0].library, corners[1].library
+    header = {"nom_voltage": first.voltage, "nom_temperature": first.temperature,
+              "slew_derate": first.slew_derate, **first.thresholds}
+    other = {"nom_voltage": second.voltage, "nom_temperature": second.temperature,
+             "slew_derate": second.slew_derate, **second.thresholds}
+    if not same(header, other):
+        raise InputError("the two Liberty files differ in voltage, temperature, thresholds or slew derate")
+    if not (first.voltage > 0 and first.slew_derate > 0):
+        raise InputError("nom_voltage and slew_derate_from_library must be positive")
+    for edge in ("rise", "fall"):
+        if not (first.thresholds[f"slew_upper_threshold_pct_{edge}"] > first.thresholds[f"slew_lower_threshold_pct_{edge}"]):
+            raise InputError(f"slew thresholds of the {edge} edge are not in order")
+
+    root = kit_root()
+    models = root / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not models.is_file():
+        raise InputError(f"no model library at {models}")
+    environment = Environment(str(models), kit_corners.pop().split("_")[0], first.temperature, first.voltage,
+                              first.thresholds, first.slew_derate, "")
+    if identity is None:
+        identity = ngspice_identity()
+    environment.identity = f"{identity}\nmodels {models}\nspiceinit {SPICEINIT}"
+
+    # a configured arc may be missing from a corner only where the library
+    # names it as left out
+    configured = {(arc["cell"], arc["related_pin"]): arc for arc in config.arcs}
+    for corner in corners:
+        present = {(cell.name, arc.related_pin) for cell in corner.library.cells.values() for arc in cell.arcs}
+        missing = set(configured) - present
+        if present - set(configured) or missing - corner.library.left_out:
+            raise InputError(f"{corner.name}: the Liberty arcs {sorted(present)} differ from the configured arcs "
+                             f"{sorted(configured)}, and the difference is not listed as left out")
+
+    netlist_path = root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    cells = []
+    for name in dict.fromkeys(arc["cell"] for arc in config.arcs):
+        cells.append(prepare_cell(name, corners, config, configured, netlist_path))
+    return environment, corners, cells
+
+
+def prepare_cell(name, corners, config, configured, netlist_path):
+    described = [corner.library.cells[name] for corner in corners]
+    reference = described[0]
+    for other in described[1:]:
+        if (other.pg_pins, other.inputs, other.functions) != (reference.pg_pins, reference.inputs, reference.functions):
+            raise InputError(f"{name}: pins differ between the Liberty files")
+    try:
+        subckt = read_subckt(netlist_path, name)
+    except NetlistError as error:
+        raise InputError(str(error)) from None
+    pins = set(reference.pg_pins) | set(reference.inputs) | set(reference.functions)
+    if pins != set(subckt.ports):
+        raise InputError(f"{name}: Liberty pins {sorted(pins)} differ from the netlist ports {sorted(subckt.ports)}")
+
+    tables = []
+    for corner, entry in zip(corners, config.corners):
+        try:
+            tables.append(read_shifts(entry["shifts"] / f"{name}.shifts.csv", subckt))
+        except NetlistError as error:
+            raise InputError(str(error)) from None
+    n_c = np.array([shift.n_c for shift in tables[0]])
+    eta_v = np.array([shift.eta_v for shift in tables[0]])
+    for other in tables[1:]:
+        if not (np.allclose([shift.n_c for shift in other], n_c, rtol=1e-9, atol=0)
+                and np.allclose([shift.eta_v for shift in other], eta_v, rtol=1e-9, atol=0)):
+            raise InputError(f"{name}: N_c or eta differ between the corners, so they cannot share the BTI draw")
+    sigma0_v = np.array([[corner.sigma0_v["pmos" if device.pmos else "nmos"] for device in subckt.devices]
+                         for corner in corners])
+    try:
+        pg_levels = {pin: liberty.supply_level(kind, corners[0].library.voltage)
+                     for pin, kind in reference.pg_pins.items()}
+    except LibertyError as error:
+        raise InputError(f"{name}: {error}") from None
+
+    arcs = []
+    for key, entry in configured.items():
+        if key[0] != name:
+            continue
+        per_corner = []
+        for corner in corners:
+            matches = [arc for arc in corner.library.cells[name].arcs if arc.related_pin == key[1]]
+            if len(matches) > 1:
+                raise InputError(f"{name} {key[1]}: more than one arc in {corner.name}")
+            per_corner.append(matches[0] if matches else None)
+            if matches:
+                check_off_grid(entry, corner.name, matches[0])
+        written = [arc for arc in per_corner if arc is not None]
+        if not written:
+            continue
+        liberty_arc = written[0]
+        if any(arc.pin != liberty_arc.pin or arc.timing_sense != liberty_arc.timing_sense for arc in written):
+            raise InputError(f"{name} {key[1]}: the arc differs between the Liberty files")
+        try:
+            levels = liberty.side_levels(reference.functions[liberty_arc.pin], reference.inputs,
+                                         liberty_arc.related_pin, liberty_arc.timing_sense)
+        except LibertyError as error:
+            raise InputError(f"{name}: {error}") from None
+        arcs.append(Arc(name, liberty_arc.related_pin, liberty_arc.pin, liberty_arc.timing_sense, levels,
+                        per_corner, entry["slew_ns"], entry["load_pf"]))
+    return Cell(name, subckt, reference.inputs, list(reference.functions), pg_levels, n_c, eta_v, sigma0_v, arcs)
+

@@ -1,0 +1,72 @@
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from mc.figures import FigureError, checked_figures, least_against_neighbours
+
+
+def table_with_dips(first, second):
+    values = np.full((5, 6), 1.0)
+    values[1, 2] = first
+    values[3, 4] = second
+    return values
+
+
+def test_deeper_dip_wins_in_either_order():
+    assert least_against_neighbours(table_with_dips(0.2, 0.5)) == (1, 2)
+    assert least_against_neighbours(table_with_dips(0.5, 0.2)) == (3, 4)
+
+
+def test_ratio_to_neighbours_decides_not_the_value():
+    values = np.array([[1.0, 2.0, 3.0],
+                       [2.0, 1.2, 4.0],
+                       [3.0, 4.0, 5.0]])
+    # 1.2 over a neighbour mean of 3 lies below 1.0 over a neighbour mean of 2
+    assert least_against_neighbours(values) == (1, 1)
+
+
+def test_ties_go_to_the_lower_index_1_then_index_2():
+    values = np.full((4, 4), 1.0)
+    values[2, 1] = 0.5
+    values[1, 2] = 0.5
+    assert least_against_neighbours(values) == (1, 2)
+    values = np.full((3, 5), 1.0)
+    values[1, 1] = 0.5
+    values[1, 3] = 0.5
+    assert least_against_neighbours(values) == (1, 1)
+
+
+def test_zero_neighbours_fail():
+    with pytest.raises(FigureError):
+        least_against_neighbours(np.array([[1.0, 0.0], [0.0, 1.0]]))
+
+
+def written_arc():
+    index = np.array([0.1, 0.3, 0.7])
+    tables = {kind: SimpleNamespace(index1=index, index2=index / 10) for kind in
+              ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    sigma = np.full((3, 3), 1.0)
+    sigma[1, 1] = 0.2
+    sigmas = {kind: SimpleNamespace(index1=index, index2=index / 10, values=sigma)
+              for kind in ("rise_transition", "fall_transition")}
+    return SimpleNamespace(tables=tables, sigma=sigmas)
+
+
+def cells_with(liberty):
+    arc = SimpleNamespace(related_pin="A", pin="Y", slew_ns=0.2, load_pf=0.02, liberty=liberty)
+    return [SimpleNamespace(name="inv", arcs=[arc])]
+
+
+def test_a_corner_that_left_the_arc_out_has_no_figures():
+    corners = [SimpleNamespace(name="first"), SimpleNamespace(name="second")]
+    figures = checked_figures(corners, cells_with([written_arc(), None]))
+    assert len(figures) == 10
+    assert {figure.corner_name for figure in figures} == {"first"}
+    assert len(checked_figures(corners, cells_with([written_arc(), written_arc()]))) == 20
+
+
+def test_no_figure_left_fails():
+    corners = [SimpleNamespace(name="first"), SimpleNamespace(name="second")]
+    with pytest.raises(FigureError):
+        checked_figures(corners, cells_with([None, None]))

@@ -1,0 +1,62 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import montecarlo
+from mc.liberty import TABLES, Arc, Table
+from mc.setup import InputError, check_off_grid, load_config
+
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG = ROOT / "reference" / "montecarlo.toml"
+
+
+def liberty_arc():
+    table = Table(np.array([0.1, 0.3, 0.7]), np.array([0.01, 0.02, 0.05]), np.ones((3, 3)))
+    return Arc("inv", "Y", "A", "negative_unate", {kind: table for kind in TABLES}, {kind: table for kind in TABLES})
+
+
+@pytest.mark.parametrize("slew, load, accepted", [
+    (0.2, 0.015, True),
+    (0.5, 0.035, True),
+    (0.3, 0.015, False),      # on a slew grid line
+    (0.2, 0.0201, False),     # next to a load grid line
+    (0.11, 0.015, False),
+    (0.8, 0.015, False),      # outside the table
+    (0.2, 0.005, False),
+])
+def test_off_grid_point_must_sit_inside_a_grid_interval(slew, load, accepted):
+    arc = {"cell": "inv", "related_pin": "A", "slew_ns": slew, "load_pf": load}
+    if accepted:
+        check_off_grid(arc, "corner", liberty_arc())
+    else:
+        with pytest.raises(InputError):
+            check_off_grid(arc, "corner", liberty_arc())
+
+
+def test_project_configuration_reads():
+    config = load_config(CONFIG, Path("build"))
+    assert config.samples == 200
+    assert len(config.corners) == 2 and len(config.arcs) == 3
+    assert str(config.corners[0]["liberty"]).startswith("build/lib/")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("samples = 200", "samples = 200.5"),
+    lambda text: text.replace("samples = 200", ""),
+    lambda text: text.replace("seed = 130", "seed = 130\ncolour = 1"),
+    lambda text: text.replace("margin = 2.0", "margin = -2.0"),
+    lambda text: text.replace("load_pf = 0.02", "load_pf = \"small\""),
+    lambda text: text.replace("[[arc]]", "[arc", 1),
+])
+def test_garbled_configuration_fails(tmp_path, edit):
+    path = tmp_path / "montecarlo.toml"
+    path.write_text(edit(CONFIG.read_text()))
+    with pytest.raises(InputError):
+        load_config(path, Path("build"))
+
+
+def test_missing_liberty_stops_the_check_with_status_2(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert montecarlo.main([str(CONFIG), "--build", str(tmp_path / "build")]) == 2
+    assert not (tmp_path / "build" / "report").exists()

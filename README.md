@@ -2,21 +2,23 @@
 
 Opwear writes aged, workload-aware Liberty corners with LVF sigma for the sky130_fd_sc_hd lpflow cells. It follows the charge-trapping method of "Understanding the Impact of Transistor-Level BTI Variability". Each transistor's threshold shift gets a mean and a variance from its own stress duty factor, and the shift enters the kit's transistor netlist as a DC source in series with the gate.
 
-Each cell is characterised once per kit corner in a libngspice session. The fresh delay and transition tables are stored together with the sensitivity S and curvature H of every table entry to the threshold of every device group. An aged corner is then derived from that stored model. Its only simulations are the direct runs at every grid-cell midpoint on the corner's mean-shifted netlists, which check the derived tables. The mean tables carry the shifted delays, and the `ocv_sigma_*` tables carry the spread that the shift variance gives. The method and its conventions are described in the reference manual under `doc/`.
+Each cell is characterised once per kit corner in a libngspice session. The fresh delay and transition tables are stored together with the sensitivity S and curvature H of every table entry to the threshold of every device group. An aged corner is then derived from that stored model. Its only simulations run on the corner's mean-shifted netlists: every grid-cell midpoint, which checks the derived mean tables, and every grid point with each group a step further, which gives the slope at the aged mean that the sigma needs. The mean tables carry the shifted delays, and the `ocv_sigma_*` tables carry the spread that the shift variance gives, including the terms of second order in the per-finger shifts. The method and its conventions are described in the reference manual under `doc/`.
 
 ## Commands
 
 | command | does |
 | --- | --- |
 | `make lib` | installs missing packages, builds `opwear`, characterises `corners/tt_025C_1v80.toml` and derives the two aged corners |
-| `make check` | `make lib`, then the unit tests, `signoff run signoff/opwear.toml` and the check of left-out arcs against `signoff/pending` |
+| `make check` | `make lib`, then the unit tests, the reference tests, the Monte Carlo sigma check, `signoff run signoff/opwear.toml` and the check of left-out arcs against `signoff/pending` |
 
 `JOBS` sets the number of ngspice workers and compile jobs (default: the number of cores). Every stage prints its wall time as `stage NAME: N s`. Results of the ngspice runs are cached in `build/cache/results.sqlite`, so a second `make lib` with unchanged decks runs no simulation.
 
 The `opwear` binary can also be called directly:
 
     build/cmake/opwear characterise corners/tt_025C_1v80.toml [--jobs N] [--build build]
-    build/cmake/opwear derive build/models/tt_025C_1v80 corners/tt_025C_1v80_aged.toml [--jobs N] [--build build]
+    build/cmake/opwear derive build/models/tt_025C_1v80 corners/tt_025C_1v80_aged.toml [--jobs N] [--build build] [--pending signoff/pending]
+
+With `--pending`, an arc that stands on the list as `sigma:CORNER:CELL:PIN` is left out of that corner, because its sigma misses the Monte Carlo check.
 
 ## Corner file
 
@@ -50,8 +52,15 @@ N_ot and η0 are stated assumptions of the project, not sky130 data. Every writt
 | `build/netlists/CORNER/CELL.sp` | the kit's cell netlist, with a gate source at the mean shift in series with every gate at an aged corner |
 | `build/report/CORNER.left_out.txt` | arcs left out of the library because a midpoint misses the specification's 5% or 2 ps, one a line with its error (empty when none) |
 | `build/report/CORNER.midpoints.txt` | the worst grid-cell midpoint of every arc of an aged corner against a direct run on its mean-shifted netlist |
+| `build/report/montecarlo.txt`, `montecarlo.csv` | the Monte Carlo sigma check: every checked figure with its written and Monte Carlo sigma and mean, both intervals and the verdict |
+| `build/report/montecarlo_sigma_ratio.png`, `montecarlo_mean_error.png` | histograms of written over Monte Carlo sigma and of the mean error over the checked figures |
+| `build/montecarlo/` | the σ0 = 1 mV corner of the Monte Carlo (library, netlists, shift tables) and the Monte Carlo's decks, run folders and result cache |
 | `build/cmake/` | CMake tree with `opwear` and `opwear_tests` |
 | `build/signoff/opwear/` | the sign-off report (`report.json`) and each tool's log |
+
+## Monte Carlo sigma check
+
+`reference/montecarlo.py reference/montecarlo.toml` draws 200 samples of the exact per-finger shifts (a Poisson count of exponential impacts plus the σ0 term) for the default aged corner and for the same workload at σ0 = 1 mV (`tests/cases/corners/tt_025C_1v80_aged_sigma1mv.toml`), simulates them in batch ngspice and compares the spread with the written `ocv_sigma_*` tables. Every checked figure must lie inside its simultaneous 95% bootstrap interval, and every Monte Carlo mean within 5% or 2 ps of the Liberty mean. It is written in Python with numpy and shares no code with the characteriser. The method is described in `doc/montecarlo.rst`.
 
 ## Sign-off
 
@@ -59,4 +68,4 @@ The project needs the `signoff` command, which is installed on the machine. `sig
 
 ## Dependencies
 
-`scripts/deps` installs the Debian packages that are missing: cmake, ninja-build, g++, libeigen3-dev, libgtest-dev, libtomlplusplus-dev (toml++), libcli11-dev (CLI11), libsqlite3-dev, libssl-dev (SHA-256 of the cache keys), nlohmann-json3-dev (the sensitivity model files), ccache and rsync. libngspice 45 is taken from `/usr/local`, and ngspice, OpenSTA (`sta`), Yosys and `signoff` must be on the PATH. The script stops with a message when any of these is missing, because none of them comes from a package.
+`scripts/deps` installs the Debian packages that are missing: cmake, ninja-build, g++, libeigen3-dev, libgtest-dev, libtomlplusplus-dev (toml++), libcli11-dev (CLI11), libsqlite3-dev, libssl-dev (SHA-256 of the cache keys), nlohmann-json3-dev (the sensitivity model files), ccache, rsync, and python3-numpy, python3-matplotlib and python3-pytest for the Python references, which run under `/usr/bin/python3`. libngspice 45 is taken from `/usr/local`, and ngspice, OpenSTA (`sta`), Yosys and `signoff` must be on the PATH. The script stops with a message when any of these is missing, because none of them comes from a package.
