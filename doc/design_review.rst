@@ -110,7 +110,7 @@ The plan was reviewed against the specification by working concrete cases throug
    * - 20
      - The aged transition sigma fell outside its 95% Monte Carlo interval at 11 of 16 figures (delays at 2 of 16). On clkinvkapwr_8 the rise_transition slope crosses zero near 0.429 ns and 100.5 fF, where the first-order sigma was 0.002 ps against a Monte Carlo sigma of 0.036 ps. Between grid points the interpolated sigma of inputiso0n_1 rise_transition at 1.43 ns and 1.0 fF was 0.420 ps against 0.366 ps computed at the point.
      - high
-     - The variance is that of a quadratic in the per-finger shifts, with the measured curvature of one finger, and the slope at the aged mean comes from a cubic through −h, 0, h and 2h. A table that still misses the Monte Carlo leaves its arc out of that corner, listed on ``signoff/pending`` as ``sigma:CORNER:CELL:PIN`` with its error. The interpolation misses at the largest slew are not fixed (row 22).
+     - The variance is that of a quadratic in the per-finger shifts, with the measured curvature of one finger, and ``derive`` simulates the slope at the aged mean at every grid point. On the list of 60 figures this took the count inside the simultaneous interval from 48 to 55. A table that still misses leaves its arc out of that corner, listed on ``signoff/pending`` as ``sigma:CORNER:CELL:PIN`` with its figures: clkinvkapwr_8 at both Monte Carlo corners and inputiso0n_1 A at σ0 = 1 mV.
      - The Monte Carlo check of ``make check`` (``reference/montecarlo.py``) over its fixed list of figures at both Monte Carlo corners.
    * - 21
      - A second-order variance with only each finger's own curvature leaves out the pairs of fingers of one group, which share every net. For the 12 pMOS fingers of clkinvkapwr_8 the 66 pairs give about ten times the diagonal part, and that variance would have written 0.011 ps against the Monte Carlo's 0.036 ps.
@@ -128,9 +128,9 @@ The plan was reviewed against the specification by working concrete cases throug
      - Every sample's deck text is written, hashed and cached, but a worker loads the models once and alters the shift sources, stimulus and load for each sample. One sample's deck text is also run as a fresh batch deck.
      - tests/reference/test_deck.py, and the ``monte-carlo`` stage time of ``make check``.
    * - 24
-     - The sensitivity model held no per-finger or third-order terms, so ``derive`` could not apply the new variance without simulation.
+     - The sensitivity model held no per-finger terms, so ``derive`` could not apply the new variance without simulation.
      - medium
-     - The model stores the fresh tables, S, H, the third derivative, the cross terms and the finger curvature.
+     - The model stores the fresh tables, S, H, the cross terms and the finger curvature. The slope at the aged mean depends on the workload and is simulated by ``derive``, which costs 1,497 transients a corner for the two built cells.
      - Library.ModelRoundTripAndGarbledModel, and every aged corner of ``make lib`` derived from the stored model.
    * - 25
      - The Monte Carlo's maximum step of the larger of 1 ps and 0.008 of the edge put 1 ps on the 6.1 ps fall edge of clkinvkapwr_8 at 0.023 ns and 0.5 fF, and its sigma there came out 0.0195 ps against 0.0075 ps at a 0.02 ps step. A step study that only halves the step cannot see noise that both steps share.
@@ -138,14 +138,14 @@ The plan was reviewed against the specification by working concrete cases throug
      - The step is the smaller of 1 ps and a hundredth of the faster output edge.
      - The step-noise comparison in the Monte Carlo manual page, and the Monte Carlo check.
    * - 26
-     - The cubic term amplifies the noise of its four runs where a slope crosses zero. In the pMOS rise_transition table of clkinvkapwr_8 it reaches 22 and 34 ns/V³ at two points whose neighbours lie between 0.2 and 15, and there it moves the sigma from 0.087 to 0.020 ps and from 0.092 to 0.150 ps.
+     - A cubic term from one more run at +2h, tried for the slope at the aged mean, amplifies the noise of its four runs where a slope crosses zero. In the pMOS rise_transition table of clkinvkapwr_8 it reached 22 and 34 ns/V³ at two points whose neighbours lie between 0.2 and 15, and there it moved the sigma from 0.087 to 0.020 ps and from 0.092 to 0.150 ps.
      - medium
-     - Not fixed. A symmetric stencil with a run at −2h would tame it at one more run per group and point.
-     - The Monte Carlo check at the least-sigma points.
+     - The cubic term is not kept. The slope is simulated at the aged mean instead, which took the Monte Carlo count from 52 to 55 of 60.
+     - The Monte Carlo check.
    * - 27
-     - The Monte Carlo costs about 20 minutes held to 2 cores against the 13 minutes budgeted, and about 800 transients for every further arc, so six cells would fill the whole CI time.
+     - The Monte Carlo costs about 20 minutes held to 2 cores against the 13 minutes budgeted, and about 800 transients for every further arc, so six cells would fill the whole CI time. Its finer step at fast edges adds about a third.
      - high
-     - Not fixed here. The cost of a transient is the next item of work.
+     - Not fixed here. An arc left out of both Monte Carlo corners is not simulated, which leaves 1,600 transients today. The cost of a transient is the next item of work.
      - The ``monte-carlo`` stage time of ``make check``.
    * - 28
      - With ``make check`` stopping at the first failed stage, a Monte Carlo miss hid ``signoff`` and the left-out check, and the left-out check did not read the σ0 = 1 mV corner's report.

@@ -80,9 +80,11 @@ The mean is the paper's Section III.A, eq. 12, with the second-order terms added
 Sigma
 -----
 
-Each finger i draws its own shift x_i about its mean, and the table entry is taken as a quadratic in those shifts, with slope b_i at the aged mean and curvature matrix F. Fingers of one group share every net, so every finger of group g has the slope and the diagonal curvature of the group. The slope is simulated at the aged mean, because mean shifts of 40 to 50 mV lie beyond the ±20 mV stencil and the slope extrapolated there as S_g + H_g · μ_g + Σ_h H_gh · μ_h missed by 10 to 20% at slow input edges. ``derive`` runs every grid point on the corner's mean-shifted netlist, D(μ), and once more with the fingers of each group a further 20 mV up, D(μ + h·e_g):
+Each finger i draws its own shift x_i about its mean, and the table entry is taken as a quadratic in those shifts, with slope b_i at the aged mean and curvature matrix F. Fingers of one group share every net, so every finger of group g has the slope and the diagonal curvature of the group. The slope is simulated at the aged mean, because mean shifts of 40 to 50 mV lie beyond the ±20 mV stencil and the slope extrapolated there as S_g + H_g · μ_g + Σ_h H_gh · μ_h missed by 10 to 20% at slow input edges. ``derive`` runs every grid point on the corner's mean-shifted netlist, D(μ), and once more with the fingers of each group a further 20 mV up, D(μ + h·e_g), and corrects the forward step with the curvature H_g from characterisation:
 
   b_g = ( ( D(μ + h·e_g) − D(μ) ) / h − H_g · h / 2 ) / k_g
+
+Central steps about the mean, with one more run a group and point, took the Monte Carlo count from 55 to 58 of 60 (Results), but the two built cells would then not fit 60 minutes on 2 cores, so they wait for the cost of a transient to fall.
 
   F_g is measured during characterisation by a pair of runs with one finger of the group shifted by ±20 mV
 
@@ -97,7 +99,7 @@ The first sum's first term is the paper's first-order variance of eq. 12 with th
 Sigma between grid points
 -------------------------
 
-The written sigma is read through bilinear interpolation, and it is not bilinear where the slope of a group changes fast. A sigma refinement was built to the plan: full sensitivities at every grid-cell midpoint, a point added where the midpoint sigma differs from the interpolated one by more than 3% of the larger and 2% of the table's largest sigma, at most two points per axis. On the Monte Carlo list it moved 2 of 60 figures inside their intervals, at about 8,400 more transients, which is some 23 minutes on 2 cores. It is not kept. The misses it left are interpolation errors at small sigma, which the 2% part of the rule cannot see, so a cheaper rule waits for the cost of a transient to fall.
+The written sigma is read through bilinear interpolation, and it is not bilinear where the slope of a group changes fast. A sigma refinement was built to the plan: full sensitivities at every grid-cell midpoint, a point added where the midpoint sigma differs from the interpolated one by more than 3% of the larger and 2% of the table's largest sigma, at most two points per axis. On the Monte Carlo list it moved 2 of 60 figures inside their intervals, at about 8,400 more transients, which is some 23 minutes on 2 cores. It is not kept. Part of what it left is interpolation at small sigma, which the 2% part of the rule cannot see, so a rule with a local floor waits for the cost of a transient to fall.
 
 Mean occupancy
 --------------

@@ -1,12 +1,10 @@
 Results
 =======
 
-The figures below come from ``make lib`` and ``signoff run signoff/opwear.toml``
-at commit 708a00b on 2026-12-19 (8 cores), read from
-``build/signoff/opwear/report.json``, ``build/report/*.midpoints.txt`` and the
-sensitivity models. The clean-clone ``bash .ci/run`` of commit c66c786 (empty HOME,
-empty cache) gave the same figures, and its ``rebuilt`` check held the libraries
-equal to ``doc/samples``. The corners are the fresh tt_025C_1v80 corner
+The figures below come from ``make lib``, the Monte Carlo check and
+``signoff run signoff/opwear.toml`` at commit 039d92d on 2026-12-20 (8 cores),
+read from ``build/signoff/opwear/report.json``, ``build/report/*.midpoints.txt``,
+``build/report/montecarlo.txt`` and the sensitivity models. The corners are the fresh tt_025C_1v80 corner
 and the two aged corners of ten years with every input at DF 0.5 and at DF 0.9.
 N_ot and η0 are stated assumptions of the project, not sky130 data.
 
@@ -25,8 +23,8 @@ Accuracy
    * - worst delay or slew of ``signoff`` against a direct run, tt_025C_1v80 (24 items)
      - 1.8% (6.7 ps), clkinvkapwr_8 fall slew between grid points
      - 5% or 2 ps
-   * - the same, tt_025C_1v80_aged (24 items)
-     - 1.6% (5.9 ps), clkinvkapwr_8 fall slew between grid points
+   * - the same, tt_025C_1v80_aged (16 items, clkinvkapwr_8 left out there)
+     - 0.8% (0.51 ps), inputiso0n_1 fall slew of A to X at 0.651 ns and 8.9 fF
      - 5% or 2 ps
    * - the same, tt_025C_1v80_aged_df90 (24 items)
      - 1.8% (1.3 ps), clkinvkapwr_8 rise slew between grid points
@@ -92,6 +90,73 @@ At the DF 0.9 corner the output pMOS of inputiso0n_1 has a stress duty factor
 of 0.01 (its gate is the internal NAND node), P̄c = 0.1345 and μ = 6.72 mV. The
 pMOS fingers of clkinvkapwr_8 have DF 0.9 and μ = 46.1 mV, its nMOS fingers DF
 0.1 and μ = 23.8 mV (``build/models/tt_025C_1v80_aged_df90/*.shifts.csv``).
+
+Sigma against the Monte Carlo
+-----------------------------
+
+The Monte Carlo check (``reference/montecarlo.py reference/montecarlo.toml``, 200 samples, seed 130, bootstrap seed 131) was run on the libraries of each step of the sigma work, all with the check's final settings and the same list rule. With every arc written the list holds m = 60 figures over the default aged corner and the σ0 = 1 mV corner, and the simultaneous interval is about ±17% of the Monte Carlo sigma. The least-sigma points follow each library's own tables, so they differ between rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - inside the simultaneous interval
+     - written over Monte Carlo sigma
+   * - first-order variance, slope S + H·μ + Σ H_gh·μ_h (commit c22daa8)
+     - 47 of 60
+     - 0.06 to 1.31
+   * - variance of the quadratic in the per-finger shifts, same slope
+     - 48 of 60
+     - 0.05 to 1.32
+   * - the same with a cubic term from a run at +2h (not kept)
+     - 52 of 60
+     - not kept
+   * - the same variance with the slope simulated at the aged mean by a forward step (commit 039d92d, kept)
+     - 55 of 60
+     - 0.79 to 1.37
+   * - the same with central steps about the aged mean (not kept)
+     - 58 of 60
+     - not kept
+
+Every Monte Carlo mean lay within 5% or 2 ps of the Liberty mean in every row. Central steps left only the two σ0 = 1 mV misses of the table below (clkinvkapwr_8 rise_transition off grid, 0.0697 ps written, and inputiso0n_1 rise_transition at the largest slew, 0.684 ps written), so clkinvkapwr_8 would stay at the default aged corner. They cost 930 more transients a corner, which the CI time on 2 cores does not hold yet. A maximum step of a thirtieth of the edge in place of a hundredth gave the same 58 of 60 and the same cost (1.15 s of one core a transient against 1.19 s), because the long windows at 1 ps dominate. The sigma refinement of the plan was measured with an earlier setting of the check (a step of at least 0.5 ps): it moved 47 to 49 of 60 figures inside their intervals at about 8,400 more transients, and it is not kept.
+
+Five figures of the last row miss, and their arcs are left out of that corner and stand on ``signoff/pending`` with the figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - arc
+     - figure
+     - written
+     - Monte Carlo [simultaneous interval]
+   * - tt_025C_1v80_aged
+     - clkinvkapwr_8 A to Y
+     - rise_transition at 0.651 ns and 195 fF, least sigma
+     - 0.0825 ps
+     - 0.0602 ps [0.0481, 0.0720]
+   * - tt_025C_1v80_aged
+     - clkinvkapwr_8 A to Y
+     - fall_transition at 0.053 ns and 13.8 fF, least sigma
+     - 0.0056 ps
+     - 0.0071 ps [0.0057, 0.0085]
+   * - σ0 = 1 mV
+     - clkinvkapwr_8 A to Y
+     - rise_transition at 0.35 ns and 20 fF, off grid
+     - 0.0700 ps
+     - 0.0579 ps [0.0477, 0.0676]
+   * - σ0 = 1 mV
+     - clkinvkapwr_8 A to Y
+     - fall_transition at 0.053 ns and 13.8 fF, least sigma
+     - 0.0043 ps
+     - 0.0053 ps [0.0044, 0.0062]
+   * - σ0 = 1 mV
+     - inputiso0n_1 A to X
+     - rise_transition at 1.5 ns and 6 fF, largest slew
+     - 0.680 ps
+     - 0.563 ps [0.467, 0.668]
+
+With those arcs left out, ``make check`` gates m = 30 figures (the two inputiso0n_1 arcs at the default corner and SLEEP_B to X at σ0 = 1 mV). All 30 lie inside their simultaneous intervals (half-width 14.1 to 20.1% of the Monte Carlo sigma, median 16.4%), 27 inside their single 95% intervals, and the written sigma lies between 0.93 and 1.14 times the Monte Carlo sigma. The worst mean error is 1.8%. The DF 0.9 corner has no Monte Carlo of its own and keeps every arc. Four of the five misses are least-sigma points of clkinvkapwr_8 and lie at transition sigmas of 0.004 to 0.08 ps, where the first-order slope vanishes and the second-order terms from steps of ±20 mV carry the whole sigma. The inputiso0n_1 miss lies in the load interval from 3.4 to 8.9 fF, over which the written sigma at 1.5 ns rises about threefold, so bilinear interpolation is coarse there.
 
 Run time
 --------

@@ -2,7 +2,7 @@
 
 Opwear writes aged, workload-aware Liberty corners with LVF sigma for the sky130_fd_sc_hd lpflow cells. It follows the charge-trapping method of "Understanding the Impact of Transistor-Level BTI Variability". Each transistor's threshold shift gets a mean and a variance from its own stress duty factor, and the shift enters the kit's transistor netlist as a DC source in series with the gate.
 
-Each cell is characterised once per kit corner in a libngspice session. The fresh delay and transition tables are stored together with the sensitivity S and curvature H of every table entry to the threshold of every device group. An aged corner is then derived from that stored model. Its only simulations run on the corner's mean-shifted netlists: every grid-cell midpoint, which checks the derived mean tables, and every grid point with each group a step further, which gives the slope at the aged mean that the sigma needs. The mean tables carry the shifted delays, and the `ocv_sigma_*` tables carry the spread that the shift variance gives, including the terms of second order in the per-finger shifts. The method and its conventions are described in the reference manual under `doc/`.
+Each cell is characterised once per kit corner in a libngspice session. The fresh delay and transition tables are stored together with the sensitivity S and curvature H of every table entry to the threshold of every device group. An aged corner is then derived from that stored model. Its only simulations run on the corner's mean-shifted netlists: every grid-cell midpoint, which checks the derived mean tables, and every grid point at the mean and with each group a step further, which gives the slope at the aged mean that the sigma needs. The mean tables carry the shifted delays, and the `ocv_sigma_*` tables carry the spread that the shift variance gives, including the terms of second order in the per-finger shifts. The method and its conventions are described in the reference manual under `doc/`.
 
 ## Commands
 
