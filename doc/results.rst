@@ -162,41 +162,50 @@ Run time
 --------
 
 Stage times of clean-clone ``bash .ci/run`` runs with an empty HOME and an
-empty cache, on 8 cores (commit c66c786) and held to 2 cores with
-``taskset -c 0,1`` (commit 99ad87d, the same code):
+empty cache. The first column is commit c66c786 on 8 cores. The second is
+commit 40c0005 held to 6 cores with ``taskset -c 2-7``, while a run held to the
+other 2 cores shared the machine.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - 8 cores
-     - 2 cores
+     - c66c786, 8 cores
+     - 40c0005, 6 cores
    * - deps and configure
      - 1 s
      - 1 s
    * - build
      - 33 s
-     - 82 s
+     - 83 s
    * - characterise, both cells
      - 468 s
-     - 916 s
-   * - derive with its midpoint check, DF 0.5 corner
+     - 786 s
+   * - derive with its midpoint check and slopes at the mean, DF 0.5 corner
      - 24 s
-     - 33 s
-   * - derive with its midpoint check, DF 0.9 corner
+     - 185 s
+   * - the same, DF 0.9 corner
      - 21 s
-     - 35 s
-   * - unit tests (120)
-     - 48 s
-     - 36 s
+     - 209 s
+   * - derive of the σ0 = 1 mV corner (runs cached)
+     - not built
+     - 2 s
+   * - unit tests
+     - 48 s (120)
+     - 82 s (128)
+   * - Monte Carlo check, 1,600 transients
+     - not built
+     - 300 s
    * - signoff
      - 3 s
-     - 4 s
+     - 5 s
    * - whole ``make check``
      - 598 s
-     - 1,107 s
+     - 1,673 s
 
-Each ``derive`` from a warm cache takes under a second.
+The Monte Carlo costs about 1.2 s of one core a transient, because each holds
+both corners' instances and the windows at the largest slew are long. The slope
+runs of ``derive`` cost 1,497 transients a corner.
 
 The memory bench (``opwear_bench_memory``, 1,000 transients of clkinvkapwr_8 in
 one session, commit abf0da5) held the resident size at 112,636 KiB from the
