@@ -120,7 +120,7 @@ The Monte Carlo check (``reference/montecarlo.py reference/montecarlo.toml``, 20
 
 Every Monte Carlo mean lay within 5% or 2 ps of the Liberty mean in every row. Central steps left only the two σ0 = 1 mV misses of the table below (clkinvkapwr_8 rise_transition off grid, 0.0697 ps written, and inputiso0n_1 rise_transition at the largest slew, 0.684 ps written), so clkinvkapwr_8 would stay at the default aged corner. They cost 930 more transients a corner, which the CI time on 2 cores does not hold yet. A maximum step of a thirtieth of the edge in place of a hundredth gave the same 58 of 60 and the same cost (1.15 s of one core a transient against 1.19 s), because the long windows at 1 ps dominate. The sigma refinement of the plan was measured with an earlier setting of the check (a step of at least 0.5 ps): it moved 47 to 49 of 60 figures inside their intervals at about 8,400 more transients, and it is not kept.
 
-Five figures of the last row miss, and their arcs are left out of that corner and stand on ``signoff/pending`` with the figures:
+Five figures of the kept row miss, and their arcs are left out of that corner and stand on ``signoff/pending`` with the figures:
 
 .. list-table::
    :header-rows: 1
