@@ -16,15 +16,25 @@ PYTHON := /usr/bin/python3
 # derived from the same model and not judged by signoff
 MONTE_CARLO_CORNER := tt_025C_1v80_aged_sigma1mv
 
+# the shift audit's own case, the corner of the planted duty-factor fault;
+# only its netlists and shift tables are written
+AUDIT_CASE := clkinvkapwr_8_df90
+
+# a fault's fresh CMake tree sits beside this one at the same depth, so ccache
+# finds the same relative paths in both
+export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_NOHASHDIR := true
+
 # each recipe is one bash shell, so SECONDS is the stage's wall time
 stage = trap 'echo "stage $(1): $$SECONDS s"' EXIT
 
 .PHONY: lib check deps configure compile characterise derive $(addprefix derive-,$(AGED)) \
-        derive-$(MONTE_CARLO_CORNER) unit-tests reference-tests monte-carlo signoff-run left-out
+        derive-$(MONTE_CARLO_CORNER) audit-case unit-tests reference-tests monte-carlo audit report \
+        signoff-run left-out
 
 lib: deps configure compile characterise derive
 
-check: lib unit-tests reference-tests monte-carlo signoff-run left-out
+check: lib unit-tests reference-tests monte-carlo audit signoff-run report left-out
 
 deps:
 	@$(call stage,deps)
@@ -64,6 +74,19 @@ monte-carlo: lib derive-$(MONTE_CARLO_CORNER)
 	@$(call stage,monte-carlo)
 	$(PYTHON) reference/montecarlo.py reference/montecarlo.toml --build $(BUILD) --jobs $(JOBS)
 
+audit-case: characterise
+	@$(call stage,audit-case)
+	$(OPWEAR) shifts $(BUILD)/models/$(FRESH) tests/cases/corners/$(AUDIT_CASE).toml --build $(BUILD)/cases
+
+audit: lib derive-$(MONTE_CARLO_CORNER) audit-case
+	@$(call stage,audit)
+	$(PYTHON) reference/shift_audit.py reference/audit.toml --build $(BUILD)
+
+# reads signoff's report and reference tables, the midpoint errors and the audit
+report: lib
+	@$(call stage,report)
+	$(PYTHON) reference/report.py --build $(BUILD)
+
 reference-tests: deps
 	@$(call stage,reference-tests)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/reference
@@ -73,7 +96,10 @@ unit-tests: lib
 	ctest --test-dir $(CMAKE_TREE) --output-on-failure --no-tests=error -j$(JOBS)
 
 # OPEN exits 0 like PASS, so the verdict line is read as well as the exit status
-signoff-run: lib
+# the planted faults' commands read the audit case and the Monte Carlo's
+# corner; check runs the Monte Carlo first, so its cache is warm, and a
+# Monte Carlo miss still leaves signoff to run
+signoff-run: lib derive-$(MONTE_CARLO_CORNER) audit-case
 	@$(call stage,signoff)
 	mkdir -p $(BUILD)/report
 	signoff run signoff/opwear.toml 2>&1 | tee $(BUILD)/report/signoff.txt

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, and rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, and rows 29 to 35 from a fresh review of the shift audit and the planted faults. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed against the specification by working concrete cases throug
      - An audit held to 1 µV cannot agree with an independent quadrature that may differ by 1e-3 in P̄c (50 µV of μ at the defaults), so it fails a clean build and leaves the faults nothing to turn.
      - high
      - Audit bound N_ot · η0 · 1e-3 on μ and σ. The planted faults move μ by 22 mV and 80 mV.
-     - Not built yet (``unbuilt:shift_audit``).
+     - tests/reference/test_audit.py, with cases just inside and just past the bound on each side, and ``make audit``, which passes a clean build with its worst difference at 0.09% of the bound.
    * - 3
      - A CMake tree copied with the project still compiles the original sources, so a C++ fault escapes or its reconfigure stops on the cache path.
      - high
      - Each fault's build configures a fresh tree at a relative path inside the copy, with ccache, and regenerates only its case.
-     - Not built yet (``unbuilt:fault_duty_factor``, ``unbuilt:fault_factor_two``, ``unbuilt:fault_sign``).
+     - The four ``[[fault]]`` entries of ``signoff/opwear.toml``, run by the ``faults`` check of ``signoff run``.
    * - 4
      - The latch's setup and hold were timed against the closing SLEEP_B edge, which moves no Q edge, so a 10% degradation had nothing to measure, and the hold test passed on the failing outcome.
      - high
@@ -41,17 +41,17 @@ The plan was reviewed against the specification by working concrete cases throug
      - With 20 sigma figures each inside its own 95% interval, a correct model passes all of them with probability 0.36, and a fixed seed makes the failure permanent.
      - high
      - A fixed list of m figures is gated on simultaneous 95% intervals (percentile bootstrap at 1 − 0.05/m). The single-figure intervals are reported as findings.
-     - Not built yet (``unbuilt:sigma_monte_carlo``).
+     - tests/reference/test_gate.py, and the Monte Carlo check of ``make check``.
    * - 7
      - At σ0 = 10 mV the factor-2 fault moves σ of a 1 µm pMOS by −16%, inside the interval, and no corner with a small σ0 was planned.
      - medium
      - A Monte Carlo corner at σ0 = 1 mV is derived from the same model and shares one deck per sample with the default corner.
-     - Not built yet (``unbuilt:sigma_monte_carlo``).
+     - The ``factor_two`` fault entry, which the Monte Carlo check catches at all 10 gated figures of that corner.
    * - 8
      - The duty-factor fault moves the pMOS μ by 22 mV, which is 1.1 ps (3.3%) at a 53 ps slew, inside 5% or 2 ps, so the Monte Carlo mean misses it there.
      - medium
      - The shift audit catches it, and the Monte Carlo points include the largest slew of every arc, where the fault moves the delay by 12.6%.
-     - Not built yet (``unbuilt:fault_duty_factor``).
+     - The ``duty_factor_on_pmos`` fault entry, which the shift audit catches at μ of every pMOS of clkinvkapwr_8.
    * - 9
      - With a 10 ps step the rise slope of clkinvkapwr_8 came out 4% low and its curvature changed sign, which left the predicted sigma 18% low at μ = 46 mV. A fixed 16 ns window at 1 ps cost 1.25 s per transient.
      - high
@@ -152,3 +152,33 @@ The plan was reviewed against the specification by working concrete cases throug
      - medium
      - CI runs ``make -k check``, and the left-out check reads the report of every corner that is written.
      - ``.ci/run``.
+   * - 29
+     - The Monte Carlo check draws its shifts from N_c and η of the shift table, which the audit did not compare. A table with N = N_ot · W · L in place of N_c passed the audit, and it would raise the drawn σ by 7% at σ0 = 10 mV and 12% at σ0 = 1 mV, both inside the simultaneous interval.
+     - medium
+     - The audit also compares the duty factor, P̄c, N_c and η of every row, each as the mean shift that it gives, within the same bound.
+     - tests/reference/test_audit.py (the bound on each side for N_c, η and P̄c, and the duty factor against its mean shift).
+   * - 30
+     - The fault commands read the audit's case, the σ0 = 1 mV corner and the Monte Carlo cache, but ``signoff-run`` depended only on ``make lib``. On such a build the audit of the clean copy could not run, so ``signoff`` rejected every fault.
+     - medium
+     - ``signoff-run`` depends on the σ0 = 1 mV corner and the case, and ``make check`` runs the Monte Carlo before it, so its cache is warm. A Monte Carlo miss still lets ``signoff`` run, and its clean copy then fails the fault check, which is the right verdict.
+     - The order of ``make check``.
+   * - 31
+     - The bound of 50 µV passes any error smaller than that. Collapsing τ_c,relax to its middle decade moves μ by −40 µV at DF 0.5.
+     - low
+     - None. The occupancy table may differ from the audit's quadrature by 1e-3 in P̄c by design, so a tighter bound would have to be widened when the table is built. That example moves μ by −119 µV and −180 µV on the devices at DF 0.1 and 0.01 of the DF 0.9 corners, which the audit reads.
+     - ``make audit`` on the DF 0.9 corner and its case.
+   * - 32
+     - The Monte Carlo check at σ0 = 1 mV gates only the arcs that are not left out there (inputiso0n_1 SLEEP_B to X today). If that arc also missed, the factor-2 fault would find no figure at that corner and escape.
+     - low
+     - The factor-2 patch is planted a second time with the shift audit as its command, which sees σ of every device.
+     - The ``factor_two_audit`` fault entry.
+   * - 33
+     - A ``build/fault`` left in the project by a run of ``tests/faults/rebuild`` is copied with it, and configuring the copy stops because the tree was configured elsewhere. Every fault then fails in its build, which is no catch.
+     - low
+     - The build step deletes ``build/fault`` before it configures.
+     - ``tests/faults/rebuild``.
+   * - 34
+     - The Monte Carlo's deck text, which is hashed for its cache, holds the point's index. A fault that moves one least-sigma point renumbers the later points, whose samples are then simulated again in the copy (about 200 transients a point).
+     - low
+     - Not changed. In the ``factor_two`` copy all 1,600 transients came from the cache, because the least-sigma points did not move.
+     - The ``factor_two`` fault's log, ``1600 cached, 0 to simulate``.

@@ -17,3 +17,5 @@ Opwear writes aged, workload-aware Liberty corners with LVF sigma for the sky130
      - measured accuracy, grids, capacitances and run times, each with the run that made it
    * - Monte Carlo check
      - draws, checked figures, decks, workers, gate and outputs of the independent check of the written sigma
+   * - Shift audit and planted faults
+     - the independent recomputation of every threshold shift, and the deliberate bugs that it and the Monte Carlo check must catch

@@ -158,6 +158,57 @@ Five figures of the kept row miss, and their arcs are left out of that corner an
 
 With those arcs left out, ``make check`` gates m = 30 figures (the two inputiso0n_1 arcs at the default corner and SLEEP_B to X at σ0 = 1 mV). All 30 lie inside their simultaneous intervals (half-width 14.1 to 20.1% of the Monte Carlo sigma, median 16.4%), 27 inside their single 95% intervals, and the written sigma lies between 0.93 and 1.14 times the Monte Carlo sigma. The worst mean error is 1.8%. The DF 0.9 corner has no Monte Carlo of its own and keeps every arc. Four of the five misses are least-sigma points of clkinvkapwr_8 and lie at transition sigmas of 0.004 to 0.08 ps, where the first-order slope vanishes and the second-order terms from steps of ±20 mV carry the whole sigma. The inputiso0n_1 miss lies in the load interval from 3.4 to 8.9 fF, over which the written sigma at 1.5 ns rises about threefold, so bilinear interpolation is coarse there.
 
+Shift audit and planted faults
+------------------------------
+
+``make audit`` (``reference/shift_audit.py reference/audit.toml``) on the build of ``make lib`` at the commit of this section compared 686 items over 98 devices of four corners (the two aged corners, the σ0 = 1 mV corner and the case clkinvkapwr_8_df90) and passed all of them. The worst differences lie far inside the bound of 50 µV:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 20 20
+
+   * - item
+     - where
+     - written
+     - difference
+   * - gate source
+     - tt_025C_1v80_aged, clkinvkapwr_8 X0
+     - 39.956180 mV
+     - −0.021 µV
+   * - μ
+     - tt_025C_1v80_aged_df90, clkinvkapwr_8 X0
+     - 46.1164 mV
+     - −0.038 µV
+   * - σ
+     - tt_025C_1v80_aged_df90, inputiso0n_1 X5
+     - 11.0639 mV
+     - −0.044 µV
+   * - N_c, as N_c · η
+     - tt_025C_1v80_aged_df90, inputiso0n_1 X1
+     - 46.1163 mV
+     - −0.168 µV
+
+Every difference comes from the six significant digits of the shift table, and the worst is 0.34% of the bound. The audit's own P̄c at ten years is 0.004016 at DF 0, 0.1345 at DF 0.01, 0.3513 at DF 0.05 and 0.9223 at DF 0.9.
+
+``signoff run signoff/opwear.toml --only faults`` ran the four fault entries in 42 s on 8 cores, and each turned its check from pass to fail:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - fault
+     - figure that catches it
+   * - duty_factor_on_pmos
+     - μ of the pMOS fingers of clkinvkapwr_8 at A = DF 0.9 written 23.7744 mV against 46.1164 mV, with σ, the duty factor and P̄c of the same rows (73 items past the bound)
+   * - factor_two
+     - all 10 gated figures of the σ0 = 1 mV corner miss their simultaneous intervals, with written over Monte Carlo sigma from 0.69 to 0.82 (cell_rise off grid 6.72 ps against 9.46 ps [7.71, 11.35]). All 1,600 transients came from the cache
+   * - factor_two_audit
+     - σ of every device of the σ0 = 1 mV corner (27 items, clkinvkapwr_8 X0 written 8.2215 mV against 11.5839 mV)
+   * - sign_of_one_shift
+     - the gate source of X0 of each cell at the default aged corner, clkinvkapwr_8 X0 written −39.956 mV against +39.956 mV
+
+Each fault's fresh CMake tree took about 5 s to configure and build with 21 of 22 compilations served by ccache, measured on a copy of the project.
+
 Run time
 --------
 

@@ -1,6 +1,7 @@
 #include <unistd.h>
 
 #include <CLI/CLI.hpp>
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -36,6 +37,13 @@ void check_midpoints(std::vector<opwear::CellModel>& models, const opwear::Corne
   fs::create_directories(fs::path(path).parent_path());
   std::ofstream out(path);
   out << "arc,points,worst_table,slew_ns,load_pf,ngspice_ns,table_ns,error_pct\n";
+  std::ofstream all(options.build_dir + "/report/" + corner.name + ".midpoint_errors.csv");
+  all << "cell,arc,table,slew_ns,load_pf,ngspice_ns,table_ns,error_pct\n";
+  for (const auto& point : check.points)
+    all << point.cell << ',' << point.arc << ',' << point.table << ',' << point.slew_ns << ',' << point.load_pf << ','
+        << point.simulated_ns << ',' << point.tabled_ns << ','
+        << 100 * (point.tabled_ns - point.simulated_ns) / std::fabs(point.simulated_ns) << '\n';
+  if (!all) throw std::runtime_error("cannot write the midpoint errors of " + corner.name);
   for (const auto& worst : check.worst) {
     double error = 100 * std::fabs(worst.tabled_ns - worst.simulated_ns) / std::fabs(worst.simulated_ns);
     out << worst.arc << ',' << worst.points << ',' << worst.table << ',' << worst.slew_ns << ',' << worst.load_pf
@@ -78,6 +86,11 @@ int main(int argc, char** argv) {
   derive->add_option("--pending", pending_path, "list of unmet figures; an arc with a sigma:CORNER:CELL:PIN row is left out")
       ->check(CLI::ExistingFile);
 
+  auto* shifts = app.add_subcommand("shifts", "mean-shifted netlists and shift tables of an aged corner, with no simulation");
+  shifts->add_option("model_dir", model_dir, "sensitivity model folder")->required();
+  shifts->add_option("corner", corner_path, "corner file")->required()->check(CLI::ExistingFile);
+  shifts->add_option("--build", options.build_dir, "output folder");
+
   CLI11_PARSE(app, argc, argv);
 
   try {
@@ -85,6 +98,14 @@ int main(int argc, char** argv) {
     std::string command;
     std::vector<opwear::CellModel> models;
     std::vector<opwear::SigmaMiss> sigma_misses;
+    if (*shifts) {
+      if (!corner.aged()) throw std::runtime_error(corner_path + " is a fresh corner, which has no shifts");
+      opwear::LibraryOutputs outputs;
+      opwear::write_shifts(opwear::load_models(model_dir, corner), corner, options.build_dir, outputs);
+      for (const auto& path : outputs.netlists) std::cout << path << '\n';
+      for (const auto& path : outputs.shift_tables) std::cout << path << '\n';
+      return 0;
+    }
     if (*characterise) {
       models = opwear::characterise(corner, options);
       for (const auto& model : models)

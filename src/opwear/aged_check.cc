@@ -84,8 +84,10 @@ AgedCheck check_aged_midpoints(const std::vector<CellModel>& models, const Corne
             RunSpec run = fresh_point(a, midpoint(arc.index1, i), midpoint(arc.index2, j));
             run.mean_shift = means[c];
             double simulated = lookup(known, planner.key(c, run)).at(t);
-            judge_midpoint(worst, check.misses[c][a], kTableNames[t], run.slew_ns, run.load_pf, simulated,
-                           aged.mean.interpolate(run.slew_ns, run.load_pf));
+            double tabled = aged.mean.interpolate(run.slew_ns, run.load_pf);
+            judge_midpoint(worst, check.misses[c][a], kTableNames[t], run.slew_ns, run.load_pf, simulated, tabled);
+            check.points.push_back({model.cell, arc.description.related_pin + "->" + arc.description.pin,
+                                    kTableNames[t], run.slew_ns, run.load_pf, simulated, tabled});
           }
       }
       check.worst.push_back(worst);

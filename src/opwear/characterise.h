@@ -170,9 +170,19 @@ struct MidpointWorst {
 // The same pass simulates every grid point at the aged mean and with each
 // group moved a step further, for the slope at the aged mean that the sigma
 // needs.
+struct MidpointPoint {
+  std::string cell;
+  std::string arc;
+  std::string table;
+  double slew_ns = 0;
+  double load_pf = 0;
+  double simulated_ns = 0;
+  double tabled_ns = 0;
+};
 struct AgedCheck {
   std::vector<std::vector<std::vector<RefinementMiss>>> misses;  // [cell][arc]
   std::vector<MidpointWorst> worst;                 // per cell and arc
+  std::vector<MidpointPoint> points;                // every midpoint, for the report
   std::vector<std::vector<GroupSlopes>> slopes;     // [cell][arc]
 };
 AgedCheck check_aged_midpoints(const std::vector<CellModel>& models, const Corner& corner,

@@ -68,15 +68,9 @@ std::vector<CellModel> load_models(const std::string& model_dir, const Corner& c
   return models;
 }
 
-LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& corner,
-                            const std::string& build_dir, const std::string& cells_dir,
-                            const std::string& command, const std::vector<SigmaMiss>& sigma_misses) {
-  LibraryOutputs outputs;
-  LibertyGroup kit_library = read_liberty(kit_liberty_path(corner.kit_corner));
-  std::vector<CellOut> cells;
-
+void write_shifts(const std::vector<CellModel>& models, const Corner& corner, const std::string& build_dir,
+                  LibraryOutputs& outputs) {
   for (const auto& model : models) {
-    CellDescription description = load_cell((fs::path(cells_dir) / (model.cell + ".toml")).string());
     Subckt subckt = read_subckt(kit_spice_path(), model.cell);
     std::vector<GroupShift> shifts = group_shifts(model, corner);
 
@@ -100,6 +94,20 @@ LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& 
       write_file(shifts_path, table);
       outputs.shift_tables.push_back(shifts_path);
     }
+  }
+}
+
+LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& corner,
+                            const std::string& build_dir, const std::string& cells_dir,
+                            const std::string& command, const std::vector<SigmaMiss>& sigma_misses) {
+  LibraryOutputs outputs;
+  LibertyGroup kit_library = read_liberty(kit_liberty_path(corner.kit_corner));
+  write_shifts(models, corner, build_dir, outputs);
+  std::vector<CellOut> cells;
+
+  for (const auto& model : models) {
+    CellDescription description = load_cell((fs::path(cells_dir) / (model.cell + ".toml")).string());
+    std::vector<GroupShift> shifts = group_shifts(model, corner);
 
     // cell
     CellOut cell;

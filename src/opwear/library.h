@@ -24,6 +24,11 @@ struct SigmaMiss {
 };
 std::vector<SigmaMiss> sigma_misses_of(const std::string& pending_text, const std::string& corner);
 
+// mean-shifted netlists and shift tables of a corner, into LibraryOutputs'
+// netlists and shift_tables
+void write_shifts(const std::vector<CellModel>& models, const Corner& corner, const std::string& build_dir,
+                  LibraryOutputs& outputs);
+
 // Liberty file, netlists and shift tables of a corner from stored sensitivity
 // models, with no simulation of its own
 LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& corner,

@@ -117,6 +117,21 @@ TEST(Library, AgedTablesNetlistAndShiftTable) {
   EXPECT_NEAR(sigma_values(library, "cell_rise")[4], std::sqrt(variance + parts.second), 2e-7);
 }
 
+TEST(Library, ShiftsAloneMatchTheCornersNetlistAndTable) {
+  Corner corner = load_corner(source_dir() + "/corners/tt_025C_1v80_aged_df90.toml");
+  corner.cells = {kCell};
+  LibraryOutputs whole = write_corner({inverter_model()}, corner, scratch("whole"), source_dir() + "/cells", "test");
+  LibraryOutputs shifts;
+  std::string build = scratch("shifts_alone");
+  write_shifts({inverter_model()}, corner, build, shifts);
+  ASSERT_EQ(shifts.netlists.size(), 1u);
+  ASSERT_EQ(shifts.shift_tables.size(), 1u);
+  EXPECT_EQ(read_text(shifts.netlists[0]), read_text(whole.netlists.at(0)));
+  EXPECT_EQ(read_text(shifts.shift_tables[0]), read_text(whole.shift_tables.at(0)));
+  EXPECT_TRUE(shifts.liberty.empty());
+  EXPECT_FALSE(std::filesystem::exists(build + "/lib"));
+}
+
 TEST(Library, FreshCornerWritesThePlainNetlist) {
   std::string build = scratch("fresh");
   Corner corner = load_corner(source_dir() + "/corners/tt_025C_1v80.toml");

@@ -9,7 +9,7 @@ Each cell is characterised once per kit corner in a libngspice session. The fres
 | command | does |
 | --- | --- |
 | `make lib` | installs missing packages, builds `opwear`, characterises `corners/tt_025C_1v80.toml` and derives the two aged corners |
-| `make check` | `make lib`, then the unit tests, the reference tests, the Monte Carlo sigma check, `signoff run signoff/opwear.toml` and the check of left-out arcs against `signoff/pending` |
+| `make check` | `make lib`, then the unit tests, the reference tests, the Monte Carlo sigma check, the shift audit, `signoff run signoff/opwear.toml` with its planted faults, the report and the check of left-out arcs against `signoff/pending` |
 
 `JOBS` sets the number of ngspice workers and compile jobs (default: the number of cores). Every stage prints its wall time as `stage NAME: N s`. Results of the ngspice runs are cached in `build/cache/results.sqlite`, so a second `make lib` with unchanged decks runs no simulation.
 
@@ -17,8 +17,9 @@ The `opwear` binary can also be called directly:
 
     build/cmake/opwear characterise corners/tt_025C_1v80.toml [--jobs N] [--build build]
     build/cmake/opwear derive build/models/tt_025C_1v80 corners/tt_025C_1v80_aged.toml [--jobs N] [--build build] [--pending signoff/pending]
+    build/cmake/opwear shifts build/models/tt_025C_1v80 corners/tt_025C_1v80_aged.toml [--build build]
 
-With `--pending`, an arc that stands on the list as `sigma:CORNER:CELL:PIN` is left out of that corner, because its sigma misses the Monte Carlo check.
+`shifts` writes only the mean-shifted netlists and shift tables of an aged corner, with no simulation. With `--pending`, an arc that stands on the list as `sigma:CORNER:CELL:PIN` is left out of that corner, because its sigma misses the Monte Carlo check.
 
 ## Corner file
 
@@ -54,6 +55,9 @@ N_ot and η0 are stated assumptions of the project, not sky130 data. Every writt
 | `build/report/CORNER.midpoints.txt` | the worst grid-cell midpoint of every arc of an aged corner against a direct run on its mean-shifted netlist |
 | `build/report/montecarlo.txt`, `montecarlo.csv` | the Monte Carlo sigma check: every checked figure with its written and Monte Carlo sigma and mean, both intervals and the verdict |
 | `build/report/montecarlo_sigma_ratio.png`, `montecarlo_mean_error.png` | histograms of written over Monte Carlo sigma and of the mean error over the checked figures |
+| `build/report/CORNER.midpoint_errors.csv` | every grid-cell midpoint of an aged corner with its direct run, table value and error |
+| `build/report/audit.txt`, `audit.csv` | the shift audit: the worst difference of every kind of item, every item past the bound, and the verdict; every compared item |
+| `build/cases/` | netlists and shift tables of the shift audit's own case, `tests/cases/corners/clkinvkapwr_8_df90.toml` |
 | `build/montecarlo/` | the σ0 = 1 mV corner of the Monte Carlo (library, netlists, shift tables) and the Monte Carlo's decks, run folders and result cache |
 | `build/cmake/` | CMake tree with `opwear` and `opwear_tests` |
 | `build/signoff/opwear/` | the sign-off report (`report.json`) and each tool's log |
@@ -62,10 +66,14 @@ N_ot and η0 are stated assumptions of the project, not sky130 data. Every writt
 
 `reference/montecarlo.py reference/montecarlo.toml` draws 200 samples of the exact per-finger shifts (a Poisson count of exponential impacts plus the σ0 term) for the default aged corner and for the same workload at σ0 = 1 mV (`tests/cases/corners/tt_025C_1v80_aged_sigma1mv.toml`), simulates them in batch ngspice and compares the spread with the written `ocv_sigma_*` tables. Every checked figure must lie inside its simultaneous 95% bootstrap interval, and every Monte Carlo mean within 5% or 2 ps of the Liberty mean. It is written in Python with numpy and shares no code with the characteriser. The method is described in `doc/montecarlo.rst`.
 
+## Shift audit
+
+`reference/shift_audit.py reference/audit.toml` recomputes the duty factor, mean occupancy, N_c, η, μ and σ of every device of every aged corner from the corner file and the kit netlist alone, with its own scipy quadrature and its own ngspice operating points. Every gate source in the written netlists and every μ and σ in the shift tables must agree within N_ot · η0 · 1e-3 (50 µV at the defaults). Three planted faults, patches in `tests/faults/`, must each turn the audit or the Monte Carlo check from pass to fail in `signoff run`. Both are described in `doc/audit.rst`.
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine. `signoff run signoff/opwear.toml` reads every written library in OpenSTA and Yosys, compares the fresh corner with the kit's tables and simulates delay and slew against the written netlists at every corner. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which lists every part not built or not met yet with its reason. An arc that is left out of a library must stand on that list by name, and `make check` fails otherwise.
 
 ## Dependencies
 
-`scripts/deps` installs the Debian packages that are missing: cmake, ninja-build, g++, libeigen3-dev, libgtest-dev, libtomlplusplus-dev (toml++), libcli11-dev (CLI11), libsqlite3-dev, libssl-dev (SHA-256 of the cache keys), nlohmann-json3-dev (the sensitivity model files), ccache, rsync, and python3-numpy, python3-matplotlib and python3-pytest for the Python references, which run under `/usr/bin/python3`. libngspice 45 is taken from `/usr/local`, and ngspice, OpenSTA (`sta`), Yosys and `signoff` must be on the PATH. The script stops with a message when any of these is missing, because none of them comes from a package.
+`scripts/deps` installs the Debian packages that are missing: cmake, ninja-build, g++, libeigen3-dev, libgtest-dev, libtomlplusplus-dev (toml++), libcli11-dev (CLI11), libsqlite3-dev, libssl-dev (SHA-256 of the cache keys), nlohmann-json3-dev (the sensitivity model files), ccache, rsync, and python3-numpy, python3-scipy, python3-matplotlib and python3-pytest for the Python references, which run under `/usr/bin/python3`. libngspice 45 is taken from `/usr/local`, and ngspice, OpenSTA (`sta`), Yosys and `signoff` must be on the PATH. The script stops with a message when any of these is missing, because none of them comes from a package.
