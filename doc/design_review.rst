@@ -182,3 +182,8 @@ The plan was reviewed against the specification by working concrete cases throug
      - low
      - Not changed. In the ``factor_two`` copy all 1,600 transients came from the cache, because the least-sigma points did not move.
      - The ``factor_two`` fault's log, ``1600 cached, 0 to simulate``.
+   * - 35
+     - The last 2-core CI before this change took 65 minutes, and the audit, the four fault copies and the report add about 1.5 minutes, so CI stays over the 60 minutes on 2 cores. Held to 2 cores beside a 6-core run, commit 64c4f54 took 70 minutes.
+     - high
+     - Not fixed here. The characterisation and the derived corners take about 50 of the 70 minutes, and cutting the cost of a transient is the next item of work on the budget. The fault builds take about 5 s each with ccache and reuse every cached run.
+     - The stage times of ``.ci/run`` in the Results page.

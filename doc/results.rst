@@ -161,7 +161,7 @@ With those arcs left out, ``make check`` gates m = 30 figures (the two inputiso0
 Shift audit and planted faults
 ------------------------------
 
-``make audit`` (``reference/shift_audit.py reference/audit.toml``) on the build of ``make lib`` at the commit of this section compared 686 items over 98 devices of four corners (the two aged corners, the σ0 = 1 mV corner and the case clkinvkapwr_8_df90) and passed all of them. The worst differences lie far inside the bound of 50 µV:
+``make audit`` (``reference/shift_audit.py reference/audit.toml``) on the build of ``make lib`` at commit 64c4f54 compared 686 items over 98 devices of four corners (the two aged corners, the σ0 = 1 mV corner and the case clkinvkapwr_8_df90) and passed all of them. The worst differences lie far inside the bound of 50 µV:
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ Shift audit and planted faults
 
 Every difference comes from the six significant digits of the shift table, and the worst is 0.34% of the bound. The audit's own P̄c at ten years is 0.004016 at DF 0, 0.1345 at DF 0.01, 0.3513 at DF 0.05 and 0.9223 at DF 0.9.
 
-``signoff run signoff/opwear.toml --only faults`` ran the four fault entries in 42 s on 8 cores, and each turned its check from pass to fail:
+``signoff run signoff/opwear.toml --only faults`` ran the four fault entries in 42 s on 8 cores (41 s inside the 6-core run of commit 64c4f54), and each turned its check from pass to fail:
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +201,7 @@ Every difference comes from the six significant digits of the shift table, and t
    * - duty_factor_on_pmos
      - μ of the pMOS fingers of clkinvkapwr_8 at A = DF 0.9 written 23.7744 mV against 46.1164 mV, with σ, the duty factor and P̄c of the same rows (73 items past the bound)
    * - factor_two
-     - all 10 gated figures of the σ0 = 1 mV corner miss their simultaneous intervals, with written over Monte Carlo sigma from 0.69 to 0.82 (cell_rise off grid 6.72 ps against 9.46 ps [7.71, 11.35]). All 1,600 transients came from the cache
+     - all 10 gated figures of the σ0 = 1 mV corner miss their simultaneous intervals, with written over Monte Carlo sigma from 0.69 to 0.82 (cell_rise off grid 6.72 ps against 9.46 ps [7.71, 11.35]). All 1,600 transients came from the cache. These figures were read from ``montecarlo.txt`` of a copy patched and rebuilt by hand with the entry's build step and command, because signoff removes its copies
    * - factor_two_audit
      - σ of every device of the σ0 = 1 mV corner (27 items, clkinvkapwr_8 X0 written 8.2215 mV against 11.5839 mV)
    * - sign_of_one_shift
@@ -209,13 +209,56 @@ Every difference comes from the six significant digits of the shift table, and t
 
 Each fault's fresh CMake tree took about 5 s to configure and build with 21 of 22 compilations served by ccache, measured on a copy of the project.
 
+Error histograms
+----------------
+
+``reference/report.py`` writes ``fresh_vs_kit.png``, ``aged_vs_direct.png`` and ``audit_differences.png`` with ``report.txt`` to ``build/report/``. From the clean-clone ``.ci/run`` of commit 64c4f54 on 6 cores:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 12 44
+
+   * - histogram
+     - figures
+     - median of the error
+     - worst
+   * - fresh corner against the kit's tables (``models/reference.tt_025C_1v80.csv`` of signoff)
+     - 1,132
+     - 14.8%
+     - −222% (−42.2 ps), clkinvkapwr_8 cell_fall at the largest slew and least load, where the table holds −23.2 ps against the kit's +19.0 ps
+   * - signoff arcs items, DF 0.5 corner
+     - 16
+     - 0.43%
+     - −0.99% (−0.28 ps), inputiso0n_1 SLEEP_B fall slew
+   * - signoff arcs items, DF 0.9 corner
+     - 24
+     - 0.47%
+     - −1.84% (−1.32 ps), clkinvkapwr_8 rise slew between grid points
+   * - midpoint check, DF 0.5 corner
+     - 912
+     - 0.49%
+     - +8.9% (+0.45 ps), clkinvkapwr_8 fall_transition at 0.0152 ns and 0.97 fF, inside 2 ps
+   * - midpoint check, DF 0.9 corner
+     - 912
+     - 0.52%
+     - −10.6% (−1.73 ps), clkinvkapwr_8 cell_fall at 1.35 ns and 3.65 fF, inside 2 ps
+   * - shift audit, difference over the bound
+     - 686
+     - 0.0004
+     - 0.0034, N_c of inputiso0n_1 X1 at the DF 0.9 corner
+
+Every stress and kit corner temperature is 25 °C, inside −40 to 125 °C, so the report flags no extrapolation.
+
 Run time
 --------
 
 Stage times of clean-clone ``bash .ci/run`` runs with an empty HOME and an
 empty cache. The first column is commit c66c786 on 8 cores. The second is
 commit 40c0005 held to 6 cores with ``taskset -c 2-7``, while a run held to the
-other 2 cores shared the machine.
+other 2 cores shared the machine. The last two are commit 64c4f54, held to
+6 cores with ``taskset -c 2-7`` and to 2 cores with ``taskset -c 0,1``, run at
+the same time. Sharing the machine slows both, so the 2-core figures of the
+characterisation and the derived corners are high by an amount not measured.
 
 .. list-table::
    :header-rows: 1
@@ -223,36 +266,78 @@ other 2 cores shared the machine.
    * - stage
      - c66c786, 8 cores
      - 40c0005, 6 cores
+     - 64c4f54, 6 cores
+     - 64c4f54, 2 cores
    * - deps and configure
      - 1 s
      - 1 s
+     - 2 s
+     - 2 s
    * - build
      - 33 s
      - 83 s
+     - 85 s
+     - 217 s
    * - characterise, both cells
      - 468 s
      - 786 s
+     - 1,026 s
+     - 1,948 s
    * - derive with its midpoint check and slopes at the mean, DF 0.5 corner
      - 24 s
      - 185 s
+     - 259 s
+     - 485 s
    * - the same, DF 0.9 corner
      - 21 s
      - 209 s
+     - 281 s
+     - 572 s
    * - derive of the σ0 = 1 mV corner (runs cached)
      - not built
      - 2 s
+     - 2 s
+     - 1 s
    * - unit tests
      - 48 s (120)
      - 82 s (128)
+     - 85 s (129)
+     - 81 s (129)
+   * - reference tests
+     - not built
+     - not timed
+     - 50 s (209)
+     - 40 s (209)
    * - Monte Carlo check, 1,600 transients
      - not built
      - 300 s
-   * - signoff
+     - 337 s
+     - 775 s
+   * - shift audit and its case
+     - not built
+     - not built
+     - 14 s
+     - 14 s
+   * - signoff, with the four faults
      - 3 s
      - 5 s
+     - 46 s (faults 41 s)
+     - 60 s (faults 54 s)
+   * - report
+     - not built
+     - not built
+     - 8 s
+     - 6 s
    * - whole ``make check``
      - 598 s
      - 1,673 s
+     - 2,196 s
+     - 4,201 s
+
+The 2-core run took 70 minutes, over the 60 minutes that CI allows on 2 cores.
+The shift audit, the faults and the report add about 1.5 minutes of it, and
+the characterisation and the two derived corners take 50 minutes. Cutting the
+cost of a transient is the next item of work on the budget.
 
 The Monte Carlo costs about 1.2 s of one core a transient, because each holds
 both corners' instances and the windows at the largest slew are long. The slope

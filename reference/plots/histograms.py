@@ -9,8 +9,12 @@ def histogram(path, title, label, figures):
     import matplotlib.pyplot as plt
 
     panels = list(dict.fromkeys(figure.panel for figure in figures))
-    figure, axes = plt.subplots(1, len(panels), figsize=(1 + 5.5 * len(panels), 4.5), squeeze=False)
-    for plot, panel in zip(axes[0], panels):
+    columns = min(3, len(panels))
+    rows = -(-len(panels) // columns)
+    figure, axes = plt.subplots(rows, columns, figsize=(1 + 5.5 * columns, 0.5 + 4 * rows), squeeze=False)
+    for plot in axes.flat[len(panels):]:
+        plot.set_visible(False)
+    for plot, panel in zip(axes.flat, panels):
         chosen = [item for item in figures if item.panel == panel]
         groups = list(dict.fromkeys(item.group for item in chosen))
         data = [[item.error for item in chosen if item.group == group] for group in groups]
@@ -21,6 +25,6 @@ def histogram(path, title, label, figures):
         plot.legend(fontsize="small")
     figure.suptitle(title)
     figure.text(0.01, 0.01, ASSUMPTION, fontsize="x-small")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.tight_layout(rect=(0, 0.04, 1, 0.96))
     figure.savefig(Path(path), dpi=120)
     plt.close(figure)
