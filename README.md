@@ -57,6 +57,7 @@ N_ot and η0 are stated assumptions of the project, not sky130 data. Every writt
 | `build/report/montecarlo_sigma_ratio.png`, `montecarlo_mean_error.png` | histograms of written over Monte Carlo sigma and of the mean error over the checked figures |
 | `build/report/CORNER.midpoint_errors.csv` | every grid-cell midpoint of an aged corner with its direct run, table value and error |
 | `build/report/audit.txt`, `audit.csv` | the shift audit: the worst difference of every kind of item, every item past the bound, and the verdict; every compared item |
+| `build/report/report.txt`, `fresh_vs_kit.png`, `aged_vs_direct.png`, `audit_differences.png` | error histograms of the fresh corner against the kit's tables, of the aged tables against signoff's direct runs and the midpoint check, and of the shift audit, with their medians and worst cases (`reference/report.py`) |
 | `build/cases/` | netlists and shift tables of the shift audit's own case, `tests/cases/corners/clkinvkapwr_8_df90.toml` |
 | `build/montecarlo/` | the σ0 = 1 mV corner of the Monte Carlo (library, netlists, shift tables) and the Monte Carlo's decks, run folders and result cache |
 | `build/cmake/` | CMake tree with `opwear` and `opwear_tests` |
