@@ -3,14 +3,13 @@ import csv
 import os
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from audit import levels  # noqa: E402
 from audit.compare import compare_cell, device_figures, worst  # noqa: E402
-from audit.corner import CornerError, kit_temperature, read_corner  # noqa: E402
+from audit.corner import CornerError, read_corner, read_toml  # noqa: E402
 from audit.levels import LevelError  # noqa: E402
 from audit.occupancy import OccupancyError  # noqa: E402
 from audit.written import WrittenError  # noqa: E402
@@ -28,13 +27,7 @@ class ConfigError(Exception):
 
 
 def load_config(path, build):
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except OSError as error:
-        raise ConfigError(f"cannot read configuration {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"configuration {path}: {error}") from None
+    data = read_toml(path, "configuration", ConfigError)
     if set(data) != {"corner"} or not isinstance(data["corner"], list) or not data["corner"]:
         raise ConfigError(f"configuration {path}: needs [[corner]] tables and nothing else")
     entries = []
@@ -60,7 +53,7 @@ def temperature_lines(corners):
     lines = []
     for corner in corners:
         for what, value in (("stress temperature", corner.temperature_c),
-                            ("kit corner temperature", kit_temperature(corner.kit_corner))):
+                            ("kit corner temperature", levels.kit_conditions(corner.kit_corner)[1])):
             inside = MODEL_LOW_C <= value <= MODEL_HIGH_C
             lines.append(f"{corner.name}: {what} {value:g} C "
                          + ("lies inside -40 to 125 C" if inside else
@@ -68,7 +61,7 @@ def temperature_lines(corners):
     return lines
 
 
-def audit(entries, build, stream):
+def audit(entries, build):
     models, kit_netlist = kit_paths()
     corners = [read_corner(entry["file"]) for entry in entries]
     names = [corner.name for corner in corners]
@@ -157,7 +150,7 @@ def main(argv=None):
     started = time.monotonic()
     try:
         entries = load_config(options.config, options.build)
-        corners, rows = audit(entries, options.build, sys.stderr)
+        corners, rows = audit(entries, options.build)
         lines, failing = write_reports(Path(options.build) / "report", corners, rows)
     except (ConfigError, CornerError, LevelError, OccupancyError, WrittenError, NetlistError, OSError) as error:
         print(f"audit: {error}", file=sys.stderr)

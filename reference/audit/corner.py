@@ -62,14 +62,18 @@ def decade_range(value, where):
     return low, high
 
 
-def read_corner(path):
+def read_toml(path, what, error_type=CornerError):
     try:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as error:
-        raise CornerError(f"cannot read corner file {path}: {error.strerror}") from None
+        raise error_type(f"cannot read {what} {path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"corner file {path}: {error}") from None
+        raise error_type(f"{what} {path}: {error}") from None
+
+
+def read_corner(path):
+    data = read_toml(path, "corner file")
     where = f"corner file {path}"
     if "stress" not in data:
         raise CornerError(f"{where} is a fresh corner, which has no threshold shifts to audit")
@@ -123,14 +127,3 @@ def read_corner(path):
     name = str(path).rsplit("/", 1)[-1].removesuffix(".toml")
     return Corner(str(path), name, kit_corner, cells, time_s, temperature, duty, defects, trap_figures)
 
-
-# the kit corner name ends in its temperature and supply, as in tt_025C_1v80
-def kit_temperature(kit_corner):
-    parts = kit_corner.split("_")
-    if len(parts) < 3 or not parts[1].endswith("C"):
-        raise CornerError(f"kit corner '{kit_corner}' does not name a temperature as in tt_025C_1v80")
-    text = parts[1][:-1].replace("n", "-")
-    try:
-        return float(text)
-    except ValueError:
-        raise CornerError(f"kit corner '{kit_corner}' does not name a temperature as in tt_025C_1v80") from None

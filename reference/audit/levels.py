@@ -164,12 +164,8 @@ def low_probability(subckt, inputs, duty, voltages, cell_index, voltage):
     for gate in gates:
         if gate in inputs:
             probability[gate] = duty[gate]
-        elif gate in GROUNDS:
-            probability[gate] = 1.0
-        elif gate in SUPPLIES:
-            probability[gate] = 0.0
         else:
-            probability[gate] = 0.0
+            probability[gate] = 1.0 if gate in GROUNDS else 0.0
     for number, vector in enumerate(vectors(inputs)):
         weight = 1.0
         for pin, high in zip(inputs, vector):

@@ -167,9 +167,6 @@ struct MidpointWorst {
   double ratio = -1;  // error over the specification's bound
   std::size_t points = 0;
 };
-// The same pass simulates every grid point at the aged mean and with each
-// group moved a step further, for the slope at the aged mean that the sigma
-// needs.
 struct MidpointPoint {
   std::string cell;
   std::string arc;
@@ -179,6 +176,9 @@ struct MidpointPoint {
   double simulated_ns = 0;
   double tabled_ns = 0;
 };
+// The same pass simulates every grid point at the aged mean and with each
+// group moved a step further, for the slope at the aged mean that the sigma
+// needs.
 struct AgedCheck {
   std::vector<std::vector<std::vector<RefinementMiss>>> misses;  // [cell][arc]
   std::vector<MidpointWorst> worst;                 // per cell and arc

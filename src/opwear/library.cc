@@ -68,11 +68,12 @@ std::vector<CellModel> load_models(const std::string& model_dir, const Corner& c
   return models;
 }
 
-void write_shifts(const std::vector<CellModel>& models, const Corner& corner, const std::string& build_dir,
-                  LibraryOutputs& outputs) {
+std::vector<std::vector<GroupShift>> write_shifts(const std::vector<CellModel>& models, const Corner& corner,
+                                                  const std::string& build_dir, LibraryOutputs& outputs) {
+  std::vector<std::vector<GroupShift>> all_shifts;
   for (const auto& model : models) {
     Subckt subckt = read_subckt(kit_spice_path(), model.cell);
-    std::vector<GroupShift> shifts = group_shifts(model, corner);
+    const std::vector<GroupShift>& shifts = all_shifts.emplace_back(group_shifts(model, corner));
 
     // netlist and shift table
     std::map<std::string, double> mean_shift;
@@ -95,6 +96,7 @@ void write_shifts(const std::vector<CellModel>& models, const Corner& corner, co
       outputs.shift_tables.push_back(shifts_path);
     }
   }
+  return all_shifts;
 }
 
 LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& corner,
@@ -102,12 +104,13 @@ LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& 
                             const std::string& command, const std::vector<SigmaMiss>& sigma_misses) {
   LibraryOutputs outputs;
   LibertyGroup kit_library = read_liberty(kit_liberty_path(corner.kit_corner));
-  write_shifts(models, corner, build_dir, outputs);
+  std::vector<std::vector<GroupShift>> all_shifts = write_shifts(models, corner, build_dir, outputs);
   std::vector<CellOut> cells;
 
-  for (const auto& model : models) {
+  for (std::size_t m = 0; m < models.size(); ++m) {
+    const CellModel& model = models[m];
+    const std::vector<GroupShift>& shifts = all_shifts[m];
     CellDescription description = load_cell((fs::path(cells_dir) / (model.cell + ".toml")).string());
-    std::vector<GroupShift> shifts = group_shifts(model, corner);
 
     // cell
     CellOut cell;

@@ -3,6 +3,7 @@
 #include <string>
 #include <vector>
 
+#include "opwear/ageing.h"
 #include "opwear/characterise.h"
 #include "opwear/corner.h"
 
@@ -25,8 +26,8 @@ struct SigmaMiss {
 std::vector<SigmaMiss> sigma_misses_of(const std::string& pending_text, const std::string& corner);
 
 // mean-shifted netlists and shift tables of a corner, into LibraryOutputs'
-// netlists and shift_tables
-void write_shifts(const std::vector<CellModel>& models, const Corner& corner, const std::string& build_dir,
+// netlists and shift_tables; returns the group shifts of every model
+std::vector<std::vector<GroupShift>> write_shifts(const std::vector<CellModel>& models, const Corner& corner, const std::string& build_dir,
                   LibraryOutputs& outputs);
 
 // Liberty file, netlists and shift tables of a corner from stored sensitivity

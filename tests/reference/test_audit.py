@@ -6,7 +6,7 @@ import pytest
 
 from audit import levels
 from audit.compare import Row, compare_cell, device_figures, worst
-from audit.corner import CornerError, kit_temperature, read_corner
+from audit.corner import CornerError, read_corner
 from audit.levels import LevelError
 from audit.occupancy import OccupancyError, mean_occupancy
 from audit.written import WrittenError
@@ -95,17 +95,11 @@ def test_bound_is_n_ot_eta0_over_a_thousand():
     assert DEFAULT.bound_mv("pmos") == pytest.approx(0.05)
 
 
-def test_kit_corner_temperature():
-    assert kit_temperature("tt_025C_1v80") == 25.0
-    assert kit_temperature("ss_n40C_1v60") == -40.0
-    with pytest.raises(CornerError):
-        kit_temperature("nokit")
-
-
 # levels
 
 def test_kit_conditions():
     assert levels.kit_conditions("tt_025C_1v80") == ("tt", 25.0, 1.8)
+    assert levels.kit_conditions("ss_n40C_1v60") == ("ss", -40.0, 1.6)
     with pytest.raises(LevelError):
         levels.kit_conditions("nokit")
 
