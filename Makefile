@@ -29,12 +29,12 @@ export CCACHE_NOHASHDIR := true
 stage = trap 'echo "stage $(1): $$SECONDS s"' EXIT
 
 .PHONY: lib check deps configure compile characterise derive $(addprefix derive-,$(AGED)) \
-        derive-$(MONTE_CARLO_CORNER) audit-case unit-tests reference-tests monte-carlo audit report \
-        signoff-run left-out
+        derive-$(MONTE_CARLO_CORNER) audit-case unit-tests beside-kit same-library reference-tests monte-carlo \
+        audit report signoff-run left-out
 
 lib: deps configure compile characterise derive
 
-check: lib unit-tests reference-tests monte-carlo audit signoff-run report left-out
+check: lib unit-tests beside-kit same-library reference-tests monte-carlo audit signoff-run report left-out
 
 deps:
 	@$(call stage,deps)
@@ -94,6 +94,54 @@ reference-tests: deps
 unit-tests: lib
 	@$(call stage,unit-tests)
 	ctest --test-dir $(CMAKE_TREE) --output-on-failure --no-tests=error -j$(JOBS)
+
+# every written library is read after the kit's in one sta session; sta takes
+# no script arguments, so the library's path goes in through the environment
+beside-kit: lib
+	@$(call stage,beside-kit)
+	shopt -s nullglob
+	libraries=($(BUILD)/lib/*.lib)
+	if ((!$${#libraries[@]})); then
+	  echo "beside kit: no library in $(BUILD)/lib" >&2
+	  exit 1
+	fi
+	status=0
+	for library in "$${libraries[@]}"; do
+	  code=0
+	  output=$$(WRITTEN_LIBRARY=$$library sta -no_init -no_splash -exit tests/sta/read_beside_kit.tcl 2>&1) || code=$$?
+	  if ((code == 0)) && ! grep -qE 'Warning|Error' <<< "$$output" && grep -q '^libraries ' <<< "$$output"; then
+	    echo "beside kit: $$library PASS"
+	  else
+	    echo "beside kit: $$library FAIL (sta exit status $$code)"
+	    sed 's/^/  /' <<< "$$output" >&2
+	    status=1
+	  fi
+	done
+	exit $$status
+
+# the DF 0.9 corner derived again in two other folders with one and with three
+# workers must be the library of build/lib byte for byte; the runs come from
+# the shared cache, and Pool.FiguresDoNotDependOnTheWorkerCount covers the runs
+SAME_CORNER := tt_025C_1v80_aged_df90
+
+same-library: lib
+	@$(call stage,same-library)
+	status=0
+	for jobs in 1 3; do
+	  folder=$(BUILD)/same-library/jobs-$$jobs
+	  rm -rf $$folder
+	  mkdir -p $$folder
+	  ln -sfn ../../cache $$folder/cache
+	  $(OPWEAR) derive $(BUILD)/models/$(FRESH) corners/$(SAME_CORNER).toml --jobs $$jobs --build $$folder \
+	    --pending signoff/pending > $$folder/derive.log 2>&1
+	  if cmp $(BUILD)/lib/opwear_sky130_fd_sc_hd__$(SAME_CORNER).lib $$folder/lib/opwear_sky130_fd_sc_hd__$(SAME_CORNER).lib; then
+	    echo "same library with --jobs $$jobs: PASS"
+	  else
+	    echo "same library with --jobs $$jobs: FAIL" >&2
+	    status=1
+	  fi
+	done
+	exit $$status
 
 # OPEN exits 0 like PASS, so the verdict line is read as well as the exit status
 # the planted faults' commands read the audit case and the Monte Carlo's

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, and rows 29 to 35 from a fresh review of the shift audit and the planted faults. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, and rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,18 @@ The plan was reviewed against the specification by working concrete cases throug
      - high
      - Not fixed here. The characterisation and the derived corners take about 50 of the 70 minutes, and cutting the cost of a transient is the next item of work on the budget. The fault builds take about 5 s each with ccache and reuse every cached run.
      - The stage times of ``.ci/run`` in the Results page.
+   * - 36
+     - The fresh library had the kit library's name, so OpenSTA warned (1140, library already exists) when a design read both and linked the cells to the last one read. The DF 0.5 and DF 0.9 headers differed only in the command line, and related_bias_pin, physical_connection, clock and the output max_transition were missing against the kit cell.
+     - medium
+     - Every library is named ``opwear_sky130_fd_sc_hd__CORNER``. The header comment states the kit corner, the stress, every pin duty factor, the defect figures of each polarity and the four distributions, and names the command without its job count or paths. Structural attributes are taken from the kit cell, and output max_transition and max_capacitance from the largest characterised index.
+     - ``make beside-kit`` (OpenSTA reads the kit's and each written library in one session with no warning), Library.HeaderStatesTheWorkloadOfTheDf90Corner, Library.KitStructureCarriedOver, ``make same-library`` and Pool.FiguresDoNotDependOnTheWorkerCount.
+   * - 37
+     - The lumped fall capacitance of clkinvkapwr_8 (13.05 fF, charge to the pin's 50% crossing) gives a driving kit inv_1 its delay (66.6 ps against 66.3 ps into the pin) but not its transition (57.6 ps against 85.7 ps, 33% short).
+     - medium
+     - Not fixed. An NLDM pin has one capacitance per edge, which cannot give both figures, so the definition that gives the delay is kept and declared to ``signoff``. A receiver model with capacitance over the edge (CCS) would carry the transition, and is not built.
+     - Capacitance.DriverSeesTheWrittenCapacitance prints the transition error of every pin and edge, and the Results page lists them.
+   * - 38
+     - A cell whose every arc was left out stayed in the library with no timing group, so a design timed through it as through a wire, and OpenSTA warned (1111, timing group not found) when the kit's library was read too. It happened to clkinvkapwr_8 at the default aged corner.
+     - medium
+     - A cell with no arc left is left out of that corner whole and stands on ``signoff/pending`` as not present, beside the row that holds the arc's error.
+     - Library.ArcPastTheBoundIsLeftOut, Library.ArcWithASigmaMissIsLeftOut and ``make beside-kit``.

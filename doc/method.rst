@@ -141,4 +141,13 @@ Refinement judges the fresh tables only. ``derive`` therefore simulates every gr
 Workers
 -------
 
-A job is one cell and related pin, cut into chunks of about the total runs divided by the number of workers (at least 60 runs), because every chunk loads the models again. Each worker is a process with its own libngspice instance and its own run folder ``build/run/worker-N``, and every ngspice run is single-threaded. The split depends only on the runs and ``--jobs``, and every result is keyed by its deck, so the written files do not depend on the number of workers.
+A job is one cell and related pin, cut into chunks of about the total runs divided by the number of workers (at least 60 runs), because every chunk loads the models again. Each worker is a process with its own libngspice instance and its own run folder ``build/run/worker-N``, and every ngspice run is single-threaded. The split depends only on the runs and ``--jobs``, and every result is keyed by its deck, so the written files do not depend on the number of workers. The test Pool.FiguresDoNotDependOnTheWorkerCount and ``make same-library`` check that.
+
+Liberty output
+--------------
+
+Each corner's library is named ``opwear_sky130_fd_sc_hd__CORNER`` and written to ``build/lib/opwear_sky130_fd_sc_hd__CORNER.lib``. The name differs from every kit library, because OpenSTA warns when a second library of an existing name is read and then links cells to the last one. Cells keep the kit's names, so a design can be linked to the kit's library or to a written one. The header carries the kit header's units, thresholds, slew derate, voltage map, operating conditions, templates and driver waveform. Wire-load tables are not written.
+
+The comment at the top of the file states the whole workload: the kit corner, the stress time and temperature, the duty factor of every input pin of every cell, N_ot, η0 and σ0 of each polarity, and the four trap time-constant distributions. It names the command that wrote the file by its subcommand, the model folder's name and the corner file's name, without the job count or any path, so two builds in different folders or with different ``--jobs`` write the same file. Arcs left out of the corner are listed there with their reason. A cell whose every arc is left out is left out of that corner whole, because a design would otherwise time through it as through a wire.
+
+Attributes of the kit cell that no simulation gives are taken from the kit's Liberty as they stand there: ``cell_footprint``, ``always_on``, ``is_isolation_cell``, ``dont_touch``, ``dont_use`` and the driver waveform names on the cell, ``related_bias_pin`` and ``physical_connection`` on the pg_pins, and ``clock``, the isolation pin flags and ``power_down_function`` on the pins. Where a cell description in ``cells/`` gives one of them too, the two must agree, and a pg_pin must have the kit's ``pg_type``, or the library is not written. An output pin's ``max_transition`` and ``max_capacitance`` are the largest slew and load index of its characterised arcs, so a timing tool flags a net that would read the tables beyond their range. An input's ``max_transition`` is the largest slew index of the arcs that it starts.

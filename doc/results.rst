@@ -35,14 +35,94 @@ Accuracy
    * - the same, tt_025C_1v80_aged_df90 (912 figures)
      - 1.73 ps (10.6%), clkinvkapwr_8 cell_fall at 1.35 ns and 3.7 fF
      - 5% or 2 ps
-   * - driver delay with lumped pin capacitance against the pin of clkinvkapwr_8 (Capacitance.DriverSeesTheWrittenCapacitance)
-     - 0.4% falling, 3.0% rising
+   * - driver delay with lumped pin capacitance against the pin, every input of both cells (Capacitance.DriverSeesTheWrittenCapacitance)
+     - 3.0% (5.4 ps), clkinvkapwr_8 A rising
      - 5%, own bound
 
 The worst ``signoff`` errors are taken from the ``table_ps`` and ``ngspice_ps``
 fields of its arcs items. The midpoint figures are the project's own check in
 ``derive``, and both of their worst cases sit at the smallest loads and a slow
 input edge, where the delay is short and the 2 ps floor applies.
+
+The driver test loads a kit inv_1 with each input pin of the two cells, and
+then with a capacitor that holds the written capacitance of the same edge. The
+other input of inputiso0n_1 is held at its sensitising level, so the cell's
+output switches. The inv_1 input has a 50 ps slew, and transitions are taken
+between 20% and 80% of the swing. The edge is that of the driven node, and the
+error is the capacitor's figure less the pin's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - edge
+     - delay into pin
+     - delay into lumped C
+     - transition into pin
+     - transition into lumped C
+     - transition error
+   * - clkinvkapwr_8
+     - A
+     - fall
+     - 66.3 ps
+     - 66.6 ps
+     - 85.7 ps
+     - 57.6 ps
+     - −28.1 ps (−32.8%)
+   * - clkinvkapwr_8
+     - A
+     - rise
+     - 178.3 ps
+     - 172.9 ps
+     - 208.4 ps
+     - 203.5 ps
+     - −5.0 ps (−2.4%)
+   * - inputiso0n_1
+     - A
+     - fall
+     - 20.5 ps
+     - 20.9 ps
+     - 13.5 ps
+     - 13.1 ps
+     - −0.5 ps (−3.4%)
+   * - inputiso0n_1
+     - A
+     - rise
+     - 38.0 ps
+     - 38.5 ps
+     - 19.7 ps
+     - 20.0 ps
+     - +0.3 ps (+1.4%)
+   * - inputiso0n_1
+     - SLEEP_B
+     - fall
+     - 20.8 ps
+     - 21.0 ps
+     - 13.3 ps
+     - 13.1 ps
+     - −0.2 ps (−1.6%)
+   * - inputiso0n_1
+     - SLEEP_B
+     - rise
+     - 38.1 ps
+     - 38.7 ps
+     - 21.2 ps
+     - 20.2 ps
+     - −1.0 ps (−4.7%)
+
+The lumped capacitance gives the driver's delay within 3.0% on every pin, but
+not its transition. Into the clkinvkapwr_8 pin the falling edge takes 28.1 ps
+(33%) longer than into its written 13.05 fF, because the pin's Miller and gate
+charge arrive late in the edge, after the 50% crossing up to which the
+capacitance is taken. The figures are printed by the test
+Capacitance.DriverSeesTheWrittenCapacitance, which bounds the delays only
+(``build/cmake/opwear_tests --gtest_filter='Capacitance.*'``).
+
+Beside the kit's library
+------------------------
+
+``make beside-kit`` reads the kit's tt_025C_1v80 library and then one written library in an OpenSTA session, once for each file of ``build/lib``. In the ``make check`` run that wrote ``doc/samples``, all three written libraries read with no warning or error, and each session held two libraries of different names. A copy of the fresh library renamed to the kit's name gives warning 1140 (library already exists), and the default aged corner with the arc-less clkinvkapwr_8 still in it gave warning 1111 (timing group not found) twice. ``make same-library`` derived the DF 0.9 corner again into two other folders with ``--jobs 1`` and ``--jobs 3``, and both files were equal byte for byte to the one of ``build/lib``. Pool.FiguresDoNotDependOnTheWorkerCount ran 12 transients of clkinvkapwr_8 with one and with three workers, and every figure was equal exactly.
 
 Characterisation
 ----------------
@@ -156,7 +236,7 @@ Five figures of the kept row miss, and their arcs are left out of that corner an
      - 0.680 ps
      - 0.563 ps [0.467, 0.668]
 
-With those arcs left out, ``make check`` gates m = 30 figures (the two inputiso0n_1 arcs at the default corner and SLEEP_B to X at σ0 = 1 mV). All 30 lie inside their simultaneous intervals (half-width 14.1 to 20.1% of the Monte Carlo sigma, median 16.4%), 27 inside their single 95% intervals, and the written sigma lies between 0.93 and 1.14 times the Monte Carlo sigma. The worst mean error is 1.8%. The DF 0.9 corner has no Monte Carlo of its own and keeps every arc. Four of the five misses are least-sigma points of clkinvkapwr_8 and lie at transition sigmas of 0.004 to 0.08 ps, where the first-order slope vanishes and the second-order terms from steps of ±20 mV carry the whole sigma. The inputiso0n_1 miss lies in the load interval from 3.4 to 8.9 fF, over which the written sigma at 1.5 ns rises about threefold, so bilinear interpolation is coarse there.
+With those arcs left out, ``make check`` gates m = 30 figures (the two inputiso0n_1 arcs at the default corner and SLEEP_B to X at σ0 = 1 mV). All 30 lie inside their simultaneous intervals (half-width 14.1 to 20.1% of the Monte Carlo sigma, median 16.4%), 27 inside their single 95% intervals, and the written sigma lies between 0.93 and 1.14 times the Monte Carlo sigma. The worst mean error is 1.8%. The DF 0.9 corner has no Monte Carlo of its own and keeps every arc. The clkinvkapwr_8 arc is the cell's only one, so the cell is left out of the default aged corner whole (design review row 38). Four of the five misses are least-sigma points of clkinvkapwr_8 and lie at transition sigmas of 0.004 to 0.08 ps, where the first-order slope vanishes and the second-order terms from steps of ±20 mV carry the whole sigma. The inputiso0n_1 miss lies in the load interval from 3.4 to 8.9 fF, over which the written sigma at 1.5 ns rises about threefold, so bilinear interpolation is coarse there.
 
 Shift audit and planted faults
 ------------------------------

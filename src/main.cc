@@ -59,6 +59,13 @@ void check_midpoints(std::vector<opwear::CellModel>& models, const opwear::Corne
     }
 }
 
+// the library names no folder, so it does not depend on where it was built
+std::string file_name(const std::string& path) {
+  fs::path normal = fs::path(path).lexically_normal();
+  if (normal.filename().empty()) normal = normal.parent_path();
+  return normal.filename().string();
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -110,10 +117,10 @@ int main(int argc, char** argv) {
       models = opwear::characterise(corner, options);
       for (const auto& model : models)
         opwear::save_model(model, options.build_dir + "/models/" + corner.kit_corner + "/" + model.cell + ".json");
-      command = "opwear characterise " + corner_path;
+      command = "opwear characterise " + file_name(corner_path);
     } else {
       models = opwear::load_models(model_dir, corner);
-      command = "opwear derive " + model_dir + " " + corner_path;
+      command = "opwear derive " + file_name(model_dir) + " " + file_name(corner_path);
       if (corner.aged()) check_midpoints(models, corner, options);
       if (!pending_path.empty()) {
         std::ifstream in(pending_path);

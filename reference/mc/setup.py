@@ -279,12 +279,24 @@ def prepare(config, identity=None):
     netlist_path = root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
     cells = []
     for name in dict.fromkeys(arc["cell"] for arc in config.arcs):
-        cells.append(prepare_cell(name, corners, config, configured, netlist_path))
+        if any(name in corner.library.cells for corner in corners):
+            cells.append(prepare_cell(name, corners, config, configured, netlist_path))
     return environment, corners, cells
 
 
+def written_cells(name, corners):
+    """The cell in each corner's library, None where every arc of it is left out."""
+    written = []
+    for corner in corners:
+        cell = corner.library.cells.get(name)
+        if cell is None and not any(cell_name == name for cell_name, _ in corner.library.left_out):
+            raise InputError(f"{name} is not in the Liberty file of {corner.name}, which lists no arc of it as left out")
+        written.append(cell)
+    return written
+
+
 def prepare_cell(name, corners, config, configured, netlist_path):
-    described = [corner.library.cells[name] for corner in corners]
+    described = [cell for cell in written_cells(name, corners) if cell is not None]
     reference = described[0]
     for other in described[1:]:
         if (other.pg_pins, other.inputs, other.functions) != (reference.pg_pins, reference.inputs, reference.functions):
@@ -323,7 +335,8 @@ def prepare_cell(name, corners, config, configured, netlist_path):
             continue
         per_corner = []
         for corner in corners:
-            matches = [arc for arc in corner.library.cells[name].arcs if arc.related_pin == key[1]]
+            cell = corner.library.cells.get(name)
+            matches = [arc for arc in cell.arcs if arc.related_pin == key[1]] if cell else []
             if len(matches) > 1:
                 raise InputError(f"{name} {key[1]}: more than one arc in {corner.name}")
             per_corner.append(matches[0] if matches else None)

@@ -42,7 +42,8 @@ struct Corner {
   std::vector<std::string> notes;
 
   bool aged() const { return stress_time_s > 0; }
-  std::string library_name() const { return "sky130_fd_sc_hd__" + name; }
+  // apart from every kit library, which OpenSTA may read in the same session
+  std::string library_name() const { return "opwear_sky130_fd_sc_hd__" + name; }
   std::string process_section() const;
   const DefectParameters& defects(bool pmos_device) const { return pmos_device ? pmos : nmos; }
 };

@@ -153,10 +153,16 @@ class Writer {
     open("cell", {cell.name});
     simple("area", number(cell.area), false);
     for (const auto& [name, value] : cell.attributes) simple(name, value, !is_number(value));
+    for (const auto& [name, attributes] : cell.pg_pin_attributes)
+      if (std::none_of(cell.pg_pins.begin(), cell.pg_pins.end(), [&](const auto& pg) { return pg.first == name; }))
+        throw LibertyError("liberty writer: " + cell.name + " has attributes for an unknown pg_pin " + name);
     for (const auto& [name, type] : cell.pg_pins) {
       open("pg_pin", {name});
       simple("pg_type", type, true);
       simple("voltage_name", name, true);
+      auto attributes = cell.pg_pin_attributes.find(name);
+      if (attributes != cell.pg_pin_attributes.end())
+        for (const auto& [attribute, value] : attributes->second) simple(attribute, value, !is_number(value));
       close();
     }
     for (const PinOut& pin : cell.pins) this->pin(pin, cell.name);

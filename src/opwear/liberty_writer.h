@@ -39,6 +39,7 @@ struct CellOut {
   std::string name;
   double area = 0;
   std::vector<std::pair<std::string, std::string>> pg_pins;  // name, pg_type
+  std::map<std::string, std::vector<std::pair<std::string, std::string>>> pg_pin_attributes;
   std::vector<std::pair<std::string, std::string>> attributes;
   std::vector<PinOut> pins;
 };

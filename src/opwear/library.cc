@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -33,7 +34,90 @@ void write_file(const std::string& path, const std::string& text) {
   if (!out) throw std::runtime_error("cannot write " + path);
 }
 
+using Attributes = std::vector<std::pair<std::string, std::string>>;
+
+// structural attributes that no simulation gives, taken as the kit cell has them
+const std::set<std::string> kCellStructure = {"cell_footprint", "always_on", "is_isolation_cell", "dont_touch",
+                                              "dont_use", "driver_waveform_rise", "driver_waveform_fall"};
+const std::set<std::string> kPgPinStructure = {"related_bias_pin", "physical_connection"};
+const std::set<std::string> kPinStructure = {"clock", "isolation_cell_data_pin", "isolation_cell_enable_pin",
+                                             "power_down_function"};
+
+void carry(const LibertyGroup& kit, const std::set<std::string>& names, Attributes& into, const std::string& where) {
+  for (const LibertyAttribute& attribute : kit.attributes) {
+    if (attribute.complex || !names.count(attribute.name)) continue;
+    auto given = std::find_if(into.begin(), into.end(), [&](const auto& item) { return item.first == attribute.name; });
+    if (given == into.end())
+      into.emplace_back(attribute.name, attribute.value);
+    else if (given->second != attribute.value)
+      throw std::runtime_error(where + " has " + attribute.name + " " + given->second + " in its description and " +
+                               attribute.value + " in the kit");
+  }
+}
+
+void carry_structure(const LibertyGroup& kit_library, CellOut& cell) {
+  const LibertyGroup* kit_cell = kit_library.group("cell", cell.name);
+  if (!kit_cell) throw std::runtime_error(cell.name + " is not in the kit library");
+  carry(*kit_cell, kCellStructure, cell.attributes, cell.name);
+
+  for (const auto& [name, type] : cell.pg_pins) {
+    const LibertyGroup* kit_pin = kit_cell->group("pg_pin", name);
+    const LibertyAttribute* kit_type = kit_pin ? kit_pin->attribute("pg_type") : nullptr;
+    if (!kit_type || kit_type->value != type)
+      throw std::runtime_error(cell.name + " pg_pin " + name + " is " + type + " in its description and " +
+                               (kit_type ? kit_type->value : std::string("missing")) + " in the kit");
+    carry(*kit_pin, kPgPinStructure, cell.pg_pin_attributes[name], cell.name + " pg_pin " + name);
+  }
+
+  for (PinOut& pin : cell.pins) {
+    const LibertyGroup* kit_pin = kit_cell->group("pin", pin.description.name);
+    if (!kit_pin) throw std::runtime_error(cell.name + " pin " + pin.description.name + " is not in the kit cell");
+    carry(*kit_pin, kPinStructure, pin.description.attributes, cell.name + " pin " + pin.description.name);
+  }
+}
+
+std::string pin_duties(const Corner& corner, const std::string& cell) {
+  std::string text;
+  auto found = corner.duty.find(cell);
+  if (found == corner.duty.end()) return " none given";
+  for (const auto& [pin, duty] : found->second) text += " " + pin + " " + format(duty);
+  return text;
+}
+
+std::string defects(const DefectParameters& parameters) {
+  return "N_ot " + format(parameters.n_ot_per_um2) + " /um2, eta0 " + format(parameters.eta0_v_um2 * 1e3) +
+         " mV um2, sigma0 " + format(parameters.sigma0_v * 1e3) + " mV";
+}
+
 }  // namespace
+
+std::vector<std::string> header_comment(const Corner& corner, const std::string& command) {
+  const TrapDistributions& traps = corner.traps;
+  std::vector<std::string> lines = {"Written by " + command + "; do not edit.", "Kit corner " + corner.kit_corner + "."};
+  if (corner.aged()) {
+    lines.push_back("BTI stress of " + format(corner.stress_time_s) + " s (" +
+                    format(corner.stress_time_s / 31557600.0) + " years of 365.25 days) at " +
+                    format(corner.stress_temperature_c) + " C, by the charge-trapping method.");
+    for (const auto& cell : corner.cells)
+      lines.push_back("Duty factors (share of the stress time held low) of " + cell + ":" + pin_duties(corner, cell));
+    lines.push_back("Internal duty factors follow from these through each cell's logic, as the shift tables list.");
+  } else {
+    lines.push_back("Fresh corner, with no BTI stress; the ocv_sigma tables hold the sigma0 mismatch term alone.");
+  }
+  lines.push_back("nmos: " + defects(corner.nmos) + "; pmos: " + defects(corner.pmos) + ".");
+  lines.push_back("N_ot and eta0 are stated assumptions, not sky130 data.");
+  lines.push_back("Trap time constants in decades of seconds: log10 tau_e,relax uniform on [" +
+                  format(traps.emission_relax_low) + ", " + format(traps.emission_relax_high) +
+                  "], log10 tau_c,relax uniform on [" + format(traps.capture_relax_low) + ", " +
+                  format(traps.capture_relax_high) + "], log10 tau_c,stress = log10 tau_e,relax + log10 " +
+                  format(traps.capture_stress_ratio) + " + u, log10 tau_e,stress = log10 tau_e,relax + log10 " +
+                  format(traps.emission_stress_ratio) + " + v, u and v independent and uniform on [-" +
+                  format(traps.half_width) + ", " + format(traps.half_width) + "].");
+  if (corner.aged())
+    lines.push_back("A stacked device is taken as stressed whenever its gate is at the stressing level.");
+  for (const auto& note : corner.notes) lines.push_back(note);
+  return lines;
+}
 
 std::vector<SigmaMiss> sigma_misses_of(const std::string& pending_text, const std::string& corner) {
   std::vector<SigmaMiss> misses;
@@ -106,6 +190,7 @@ LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& 
   LibertyGroup kit_library = read_liberty(kit_liberty_path(corner.kit_corner));
   std::vector<std::vector<GroupShift>> all_shifts = write_shifts(models, corner, build_dir, outputs);
   std::vector<CellOut> cells;
+  std::vector<std::string> cells_left_out;
 
   for (std::size_t m = 0; m < models.size(); ++m) {
     const CellModel& model = models[m];
@@ -157,22 +242,25 @@ LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& 
           timing.tables[name] = {aged.mean, aged.sigma};
         }
         out.max_capacitance = std::max(out.max_capacitance, arc.index2.back());
+        out.max_transition = std::max(out.max_transition, arc.index1.back());
         out.timing.push_back(timing);
       }
       cell.pins.push_back(out);
     }
-    cells.push_back(cell);
+    carry_structure(kit_library, cell);
+
+    // a cell with no arc left would time as a wire, and OpenSTA warns when it
+    // meets the kit's cell of that name, so it goes out whole
+    bool timed = std::any_of(cell.pins.begin(), cell.pins.end(), [](const PinOut& pin) { return !pin.timing.empty(); });
+    if (!timed && !model.arcs.empty())
+      cells_left_out.push_back(model.cell);
+    else
+      cells.push_back(cell);
   }
 
-  std::vector<std::string> comment = {
-      "Generated by " + command + "; do not edit.",
-      corner.aged() ? "Threshold shifts after " + format(corner.stress_time_s) + " s of BTI stress at " +
-                          format(corner.stress_temperature_c) + " C, by the charge-trapping method."
-                    : "Fresh corner; ocv_sigma tables hold the sigma0 mismatch term alone.",
-      "N_ot and eta0 are stated assumptions, not sky130 data.",
-      "A stacked device is taken as stressed whenever its gate is at the stressing level."};
-  for (const auto& note : corner.notes) comment.push_back(note);
+  std::vector<std::string> comment = header_comment(corner, command);
   for (const auto& miss : outputs.left_out) comment.push_back("Left out: " + miss);
+  for (const auto& name : cells_left_out) comment.push_back("Left out: cell " + name + ", as every arc of it is.");
 
   outputs.liberty = build_dir + "/lib/" + corner.library_name() + ".lib";
   write_liberty(outputs.liberty, kit_library, corner.library_name(), comment, cells);

@@ -36,6 +36,10 @@ LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& 
                             const std::string& build_dir, const std::string& cells_dir,
                             const std::string& command, const std::vector<SigmaMiss>& sigma_misses = {});
 
+// header comment of a corner's library: the whole workload and the command
+// without its job count or paths, so the file depends on neither
+std::vector<std::string> header_comment(const Corner& corner, const std::string& command);
+
 std::vector<CellModel> load_models(const std::string& model_dir, const Corner& corner);
 
 }  // namespace opwear

@@ -71,6 +71,7 @@ void work(const std::vector<CellSetup>& cells, const std::vector<Job>& jobs, con
   } catch (const std::exception& error) {
     std::ofstream failure(folder + "/error.txt");
     failure << current << ": " << error.what() << '\n';
+    failure.close();
     out.close();
     std::_Exit(3);
   }

@@ -5,7 +5,9 @@ import pytest
 
 import montecarlo
 from mc.liberty import TABLES, Arc, Table
-from mc.setup import InputError, check_off_grid, load_config
+from types import SimpleNamespace
+
+from mc.setup import InputError, check_off_grid, load_config, written_cells
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "reference" / "montecarlo.toml"
@@ -60,3 +62,19 @@ def test_missing_liberty_stops_the_check_with_status_2(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     assert montecarlo.main([str(CONFIG), "--build", str(tmp_path / "build")]) == 2
     assert not (tmp_path / "build" / "report").exists()
+
+
+def corner_of(name, cells, left_out):
+    return SimpleNamespace(name=name, library=SimpleNamespace(cells=cells, left_out=left_out))
+
+
+def test_a_cell_may_be_missing_only_where_its_arcs_are_left_out():
+    inverter = object()
+    fresh = corner_of("fresh", {"inv": inverter}, set())
+    aged = corner_of("aged", {}, {("inv", "A")})
+    assert written_cells("inv", [fresh, aged]) == [inverter, None]
+    assert written_cells("inv", [aged, fresh]) == [None, inverter]
+
+    unlisted = corner_of("aged", {}, {("nand", "A")})
+    with pytest.raises(InputError, match="lists no arc of it as left out"):
+        written_cells("inv", [fresh, unlisted])

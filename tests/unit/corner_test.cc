@@ -89,7 +89,7 @@ void expect_mentions(const std::optional<std::string>& message, const std::strin
 TEST(CornerShipped, FreshCorner) {
   Corner corner = load_corner(shipped("tt_025C_1v80"));
   EXPECT_EQ(corner.name, "tt_025C_1v80");
-  EXPECT_EQ(corner.library_name(), "sky130_fd_sc_hd__tt_025C_1v80");
+  EXPECT_EQ(corner.library_name(), "opwear_sky130_fd_sc_hd__tt_025C_1v80");
   EXPECT_EQ(corner.kit_corner, "tt_025C_1v80");
   EXPECT_EQ(corner.process_section(), "tt");
   EXPECT_EQ(corner.source_path, shipped("tt_025C_1v80"));

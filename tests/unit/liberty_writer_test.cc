@@ -15,7 +15,7 @@ namespace {
 
 const std::string kit_path = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 const std::string cell_name = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8";
-const std::string library_name = "sky130_fd_sc_hd__tt_025C_1v80_aged";
+const std::string library_name = "opwear_sky130_fd_sc_hd__tt_025C_1v80_aged";
 const char* const kinds[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 
 const LibertyGroup& kit() {
@@ -211,6 +211,19 @@ TEST(LibertyWriter, BadTablesThrow) {
 
   cell = inverter();
   cell.pins[1].timing[0].tables["rise_constraint"] = cell.pins[1].timing[0].tables.at("cell_rise");
+  EXPECT_THROW(liberty_text(kit(), library_name, {}, {cell}), LibertyError);
+}
+
+TEST(LibertyWriter, PgPinAttributes) {
+  CellOut cell = inverter();
+  cell.pg_pin_attributes["VGND"] = {{"related_bias_pin", "VNB"}};
+  const std::string text = liberty_text(kit(), library_name, {}, {cell});
+  EXPECT_NE(text.find("pg_pin (\"VGND\") {\n            pg_type : \"primary_ground\";\n            voltage_name : \"VGND\";\n"
+                      "            related_bias_pin : \"VNB\";\n        }"),
+            std::string::npos)
+      << text;
+
+  cell.pg_pin_attributes["VSUB"] = {{"physical_connection", "device_layer"}};
   EXPECT_THROW(liberty_text(kit(), library_name, {}, {cell}), LibertyError);
 }
 

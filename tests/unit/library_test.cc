@@ -95,7 +95,7 @@ TEST(Library, AgedTablesNetlistAndShiftTable) {
   EXPECT_NE(shifts.find("X19,pmos,1,0.15,0.9,0.922329,27.6699,1.66667,46.1164,15.9286"), std::string::npos) << shifts;
 
   LibertyGroup library = read_liberty(outputs.liberty);
-  EXPECT_EQ(library.name(), "sky130_fd_sc_hd__tt_025C_1v80_aged_df90");
+  EXPECT_EQ(library.name(), "opwear_sky130_fd_sc_hd__tt_025C_1v80_aged_df90");
   std::vector<double> rise = table_values(library, "cell_rise");
   ASSERT_EQ(rise.size(), 6u);
   double slope = 0.05, curvature = 0.1;
@@ -161,8 +161,9 @@ TEST(Library, ArcPastTheBoundIsLeftOut) {
   EXPECT_NE(dropped.left_out[0].find("sky130_fd_sc_hd__lpflow_clkinvkapwr_8 A->Y cell_rise misses by 5.1 ps"),
             std::string::npos)
       << dropped.left_out[0];
-  LibertyGroup library = read_liberty(dropped.liberty);
-  EXPECT_TRUE(library.group("cell", kCell)->group("pin", "Y")->groups_of("timing").empty());
+  EXPECT_EQ(read_liberty(dropped.liberty).group("cell", kCell), nullptr);
+  EXPECT_NE(read_text(dropped.liberty).find("/* Left out: cell " + std::string(kCell) + ", as every arc of it is. */"),
+            std::string::npos);
 }
 
 TEST(Library, SigmaRowsOfTheUnmetList) {
@@ -190,11 +191,100 @@ TEST(Library, ArcWithASigmaMissIsLeftOut) {
                                         {{kCell, "A", "rise_transition 23% high"}});
   ASSERT_EQ(outputs.left_out.size(), 1u);
   EXPECT_EQ(outputs.left_out[0], std::string(kCell) + " A->Y rise_transition 23% high");
-  EXPECT_TRUE(read_liberty(outputs.liberty).group("cell", kCell)->group("pin", "Y")->groups_of("timing").empty());
+  EXPECT_EQ(read_liberty(outputs.liberty).group("cell", kCell), nullptr);
 
   LibraryOutputs other = write_corner({inverter_model()}, corner, scratch("sigma_other"), source_dir() + "/cells",
                                       "test", {{kCell, "B", "no such arc"}});
   EXPECT_TRUE(other.left_out.empty());
+}
+
+std::string attribute(const LibertyGroup* group, const std::string& name) {
+  if (!group) return "no group";
+  const LibertyAttribute* found = group->attribute(name);
+  return found ? found->value : "absent";
+}
+
+TEST(Library, KitStructureCarriedOver) {
+  Corner corner = load_corner(source_dir() + "/corners/tt_025C_1v80.toml");
+  corner.cells = {kCell};
+  LibraryOutputs outputs = write_corner({inverter_model()}, corner, scratch("structure"), source_dir() + "/cells", "test");
+  LibertyGroup library = read_liberty(outputs.liberty);
+  const LibertyGroup* cell = library.group("cell", kCell);
+  ASSERT_NE(cell, nullptr);
+
+  EXPECT_EQ(attribute(cell->group("pg_pin", "VGND"), "related_bias_pin"), "VNB");
+  EXPECT_EQ(attribute(cell->group("pg_pin", "VPWR"), "related_bias_pin"), "VPB");
+  EXPECT_EQ(attribute(cell->group("pg_pin", "VNB"), "physical_connection"), "device_layer");
+  EXPECT_EQ(attribute(cell->group("pg_pin", "VPB"), "physical_connection"), "device_layer");
+  EXPECT_EQ(attribute(cell->group("pg_pin", "KAPWR"), "related_bias_pin"), "absent");
+  EXPECT_EQ(attribute(cell->group("pin", "A"), "clock"), "false");
+  EXPECT_EQ(attribute(cell, "driver_waveform_rise"), "ramp");
+  EXPECT_EQ(attribute(cell, "cell_footprint"), "sky130_fd_sc_hd__clkinvkapwr");
+
+  // the largest characterised slew and load, not the kit's figures
+  EXPECT_EQ(attribute(cell->group("pin", "Y"), "max_transition"), "0.1");
+  EXPECT_EQ(attribute(cell->group("pin", "Y"), "max_capacitance"), "0.1");
+  EXPECT_EQ(attribute(cell->group("pin", "A"), "max_transition"), "1.5");
+}
+
+TEST(Library, DescriptionAgainstTheKitCellFails) {
+  Corner corner = load_corner(source_dir() + "/corners/tt_025C_1v80.toml");
+  corner.cells = {kCell};
+  std::string description = read_text(source_dir() + "/cells/" + kCell + ".toml");
+  auto written = [&](const std::string& from, const std::string& to) {
+    std::string text = description;
+    std::size_t at = text.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    text.replace(at, from.size(), to);
+    std::string cells = scratch("cells");
+    std::ofstream(cells + "/" + kCell + ".toml") << text;
+    return write_corner({inverter_model()}, corner, scratch("against_kit"), cells, "test");
+  };
+  EXPECT_NO_THROW(written("[\"VNB\", \"pwell\"]", "[\"VNB\", \"pwell\"]"));
+  EXPECT_THROW(written("[\"VNB\", \"pwell\"]", "[\"VNB\", \"nwell\"]"), std::runtime_error);
+  EXPECT_THROW(written("[\"VNB\", \"pwell\"]", "[\"VSUB\", \"pwell\"]"), std::runtime_error);
+  EXPECT_THROW(written("sky130_fd_sc_hd__clkinvkapwr\"", "sky130_fd_sc_hd__clkinv\""), std::runtime_error);
+}
+
+TEST(Library, HeaderStatesTheWorkloadOfTheDf90Corner) {
+  Corner corner = load_corner(source_dir() + "/corners/tt_025C_1v80_aged_df90.toml");
+  std::vector<std::string> header = header_comment(corner, "opwear derive tt_025C_1v80 tt_025C_1v80_aged_df90.toml");
+  std::string text;
+  for (const auto& line : header) text += line + "\n";
+
+  for (const std::string expected :
+       {"Written by opwear derive tt_025C_1v80 tt_025C_1v80_aged_df90.toml; do not edit.\n",
+        "Kit corner tt_025C_1v80.\n", "BTI stress of 3.15576e+08 s (10 years of 365.25 days) at 25 C",
+        "Duty factors (share of the stress time held low) of sky130_fd_sc_hd__lpflow_clkinvkapwr_8: A 0.9\n",
+        "Duty factors (share of the stress time held low) of sky130_fd_sc_hd__lpflow_inputiso0n_1: A 0.9 SLEEP_B 0.9\n",
+        "nmos: N_ot 200 /um2, eta0 0.25 mV um2, sigma0 10 mV; pmos: N_ot 200 /um2, eta0 0.25 mV um2, sigma0 10 mV.",
+        "log10 tau_e,relax uniform on [1, 10], log10 tau_c,relax uniform on [9, 15]",
+        "log10 tau_c,stress = log10 tau_e,relax + log10 0.1 + u", "log10 tau_e,stress = log10 tau_e,relax + log10 100 + v",
+        "uniform on [-1, 1]"})
+    EXPECT_NE(text.find(expected), std::string::npos) << expected << " in\n" << text;
+
+  // the default workload differs in more than the command
+  Corner half = load_corner(source_dir() + "/corners/tt_025C_1v80_aged.toml");
+  std::string half_text;
+  for (const auto& line : header_comment(half, "opwear derive tt_025C_1v80 tt_025C_1v80_aged_df90.toml"))
+    half_text += line + "\n";
+  EXPECT_NE(half_text.find("inputiso0n_1: A 0.5 SLEEP_B 0.5\n"), std::string::npos) << half_text;
+  EXPECT_NE(half_text, text);
+
+  // a changed defect or trap figure shows in the header
+  Corner other = corner;
+  other.pmos.sigma0_v = 1e-3;
+  other.traps.half_width = 0.5;
+  std::string other_text;
+  for (const auto& line : header_comment(other, "x")) other_text += line + "\n";
+  EXPECT_NE(other_text.find("pmos: N_ot 200 /um2, eta0 0.25 mV um2, sigma0 1 mV."), std::string::npos) << other_text;
+  EXPECT_NE(other_text.find("uniform on [-0.5, 0.5]"), std::string::npos) << other_text;
+
+  Corner fresh = load_corner(source_dir() + "/corners/tt_025C_1v80.toml");
+  std::string fresh_text;
+  for (const auto& line : header_comment(fresh, "opwear characterise tt_025C_1v80.toml")) fresh_text += line + "\n";
+  EXPECT_EQ(fresh_text.find("Duty factors"), std::string::npos) << fresh_text;
+  EXPECT_NE(fresh_text.find("Fresh corner"), std::string::npos) << fresh_text;
 }
 
 TEST(Library, ModelRoundTripAndGarbledModel) {

@@ -9,7 +9,7 @@ Each cell is characterised once per kit corner in a libngspice session. The fres
 | command | does |
 | --- | --- |
 | `make lib` | installs missing packages, builds `opwear`, characterises `corners/tt_025C_1v80.toml` and derives the two aged corners |
-| `make check` | `make lib`, then the unit tests, the reference tests, the Monte Carlo sigma check, the shift audit, `signoff run signoff/opwear.toml` with its planted faults, the report and the check of left-out arcs against `signoff/pending` |
+| `make check` | `make lib`, then the unit tests, OpenSTA reading the kit's library beside each written one, the DF 0.9 corner derived again with one and three workers and compared byte for byte, the reference tests, the Monte Carlo sigma check, the shift audit, `signoff run signoff/opwear.toml` with its planted faults, the report and the check of left-out arcs against `signoff/pending` |
 
 `JOBS` sets the number of ngspice workers and compile jobs (default: the number of cores). Every stage prints its wall time as `stage NAME: N s`. Results of the ngspice runs are cached in `build/cache/results.sqlite`, so a second `make lib` with unchanged decks runs no simulation.
 
@@ -41,13 +41,13 @@ A corner file is TOML. A fresh corner has no `[stress]` table. See `corners/tt_0
 | `emission_stress_ratio` | | ratio r of τ_e,stress to τ_e,relax (100) |
 | `half_width_decades` | decades | half-width w of the uniform scatter of the two stress constants about their means |
 
-N_ot and η0 are stated assumptions of the project, not sky130 data. Every written Liberty file says so in its header comment. The default corners use N_ot = 200 µm⁻² and η0 = 0.25 mV·µm² for both polarities, with σ0 = 10 mV.
+N_ot and η0 are stated assumptions of the project, not sky130 data. Every written Liberty file says so in its header comment, which also states the corner's whole workload. The libraries are named `opwear_sky130_fd_sc_hd__CORNER`, apart from the kit's, so a design can read both, and the cells keep the kit's names. The default corners use N_ot = 200 µm⁻² and η0 = 0.25 mV·µm² for both polarities, with σ0 = 10 mV.
 
 ## Outputs
 
 | path | contents |
 | --- | --- |
-| `build/lib/sky130_fd_sc_hd__CORNER.lib` | Liberty library of the corner, with NLDM tables and `ocv_sigma_*` tables |
+| `build/lib/opwear_sky130_fd_sc_hd__CORNER.lib` | Liberty library of the corner, named apart from the kit's, with NLDM tables and `ocv_sigma_*` tables |
 | `build/models/tt_025C_1v80/CELL.json` | sensitivity model: fresh tables, S and H per device group, group sizes and grids |
 | `build/models/CORNER/CELL.shifts.csv` | every device's polarity, W, L, stress duty factor, mean occupancy, N_c, η, μ and σ at an aged corner |
 | `build/netlists/CORNER/CELL.sp` | the kit's cell netlist, with a gate source at the mean shift in series with every gate at an aged corner |
