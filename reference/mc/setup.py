@@ -266,15 +266,8 @@ def prepare(config, identity=None):
         identity = ngspice_identity()
     environment.identity = f"{identity}\nmodels {models}\nspiceinit {SPICEINIT}"
 
-    # a configured arc may be missing from a corner only where the library
-    # names it as left out
     configured = {(arc["cell"], arc["related_pin"]): arc for arc in config.arcs}
-    for corner in corners:
-        present = {(cell.name, arc.related_pin) for cell in corner.library.cells.values() for arc in cell.arcs}
-        missing = set(configured) - present
-        if present - set(configured) or missing - corner.library.left_out:
-            raise InputError(f"{corner.name}: the Liberty arcs {sorted(present)} differ from the configured arcs "
-                             f"{sorted(configured)}, and the difference is not listed as left out")
+    check_written_arcs(corners, configured)
 
     netlist_path = root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
     cells = []
@@ -284,19 +277,19 @@ def prepare(config, identity=None):
     return environment, corners, cells
 
 
-def written_cells(name, corners):
-    """The cell in each corner's library, None where every arc of it is left out."""
-    written = []
+def check_written_arcs(corners, configured):
+    """A configured arc, or a whole cell, may be missing from a corner only
+    where the library names the arc as left out."""
     for corner in corners:
-        cell = corner.library.cells.get(name)
-        if cell is None and not any(cell_name == name for cell_name, _ in corner.library.left_out):
-            raise InputError(f"{name} is not in the Liberty file of {corner.name}, which lists no arc of it as left out")
-        written.append(cell)
-    return written
+        present = {(cell.name, arc.related_pin) for cell in corner.library.cells.values() for arc in cell.arcs}
+        missing = set(configured) - present
+        if present - set(configured) or missing - corner.library.left_out:
+            raise InputError(f"{corner.name}: the Liberty arcs {sorted(present)} differ from the configured arcs "
+                             f"{sorted(configured)}, and the difference is not listed as left out")
 
 
 def prepare_cell(name, corners, config, configured, netlist_path):
-    described = [cell for cell in written_cells(name, corners) if cell is not None]
+    described = [corner.library.cells[name] for corner in corners if name in corner.library.cells]
     reference = described[0]
     for other in described[1:]:
         if (other.pg_pins, other.inputs, other.functions) != (reference.pg_pins, reference.inputs, reference.functions):

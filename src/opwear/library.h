@@ -27,8 +27,8 @@ std::vector<SigmaMiss> sigma_misses_of(const std::string& pending_text, const st
 
 // mean-shifted netlists and shift tables of a corner, into LibraryOutputs'
 // netlists and shift_tables; returns the group shifts of every model
-std::vector<std::vector<GroupShift>> write_shifts(const std::vector<CellModel>& models, const Corner& corner, const std::string& build_dir,
-                  LibraryOutputs& outputs);
+std::vector<std::vector<GroupShift>> write_shifts(const std::vector<CellModel>& models, const Corner& corner,
+                                                  const std::string& build_dir, LibraryOutputs& outputs);
 
 // Liberty file, netlists and shift tables of a corner from stored sensitivity
 // models, with no simulation of its own

@@ -7,7 +7,7 @@ import montecarlo
 from mc.liberty import TABLES, Arc, Table
 from types import SimpleNamespace
 
-from mc.setup import InputError, check_off_grid, load_config, written_cells
+from mc.setup import InputError, check_off_grid, load_config, check_written_arcs
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "reference" / "montecarlo.toml"
@@ -64,17 +64,25 @@ def test_missing_liberty_stops_the_check_with_status_2(tmp_path, monkeypatch):
     assert not (tmp_path / "build" / "report").exists()
 
 
-def corner_of(name, cells, left_out):
+def corner_of(name, arcs, left_out):
+    cells = {}
+    for cell, pin in arcs:
+        cells.setdefault(cell, SimpleNamespace(name=cell, arcs=[]))
+        cells[cell].arcs.append(SimpleNamespace(related_pin=pin))
     return SimpleNamespace(name=name, library=SimpleNamespace(cells=cells, left_out=left_out))
 
 
-def test_a_cell_may_be_missing_only_where_its_arcs_are_left_out():
-    inverter = object()
-    fresh = corner_of("fresh", {"inv": inverter}, set())
-    aged = corner_of("aged", {}, {("inv", "A")})
-    assert written_cells("inv", [fresh, aged]) == [inverter, None]
-    assert written_cells("inv", [aged, fresh]) == [None, inverter]
+def test_an_arc_or_a_cell_may_be_missing_only_where_it_is_left_out():
+    configured = {("inv", "A"): {}, ("and", "A"): {}, ("and", "B"): {}}
+    whole = corner_of("fresh", configured, set())
+    without_inverter = corner_of("aged", [("and", "A"), ("and", "B")], {("inv", "A")})
+    without_one_arc = corner_of("aged", [("inv", "A"), ("and", "B")], {("and", "A")})
+    check_written_arcs([whole, without_inverter, without_one_arc], configured)
+    check_written_arcs([without_one_arc, whole], configured)
 
-    unlisted = corner_of("aged", {}, {("nand", "A")})
-    with pytest.raises(InputError, match="lists no arc of it as left out"):
-        written_cells("inv", [fresh, unlisted])
+    unlisted = corner_of("aged", [("and", "A"), ("and", "B")], {("nand", "A")})
+    with pytest.raises(InputError, match="not listed as left out"):
+        check_written_arcs([whole, unlisted], configured)
+    extra = corner_of("aged", list(configured) + [("and", "C")], set())
+    with pytest.raises(InputError, match="not listed as left out"):
+        check_written_arcs([extra], configured)
