@@ -68,6 +68,8 @@ Groups in one channel-connected stage conduct at the same time during a slow inp
 
 On clkinvkapwr_8 the pMOS and nMOS groups form one stage. Without the cross term the aged fall delay at slews of 0.8 ns and more and loads under 4 fF came out up to 3.5 ps short of the direct run on the mean-shifted netlist. Pairs in different stages are neglected.
 
+A pair with a group whose gate is a side input held at the level that turns the group off (the SLEEP_B pMOS of inputiso0n_1 in its A arc, and the A pMOS in its SLEEP_B arc) is not run, and its cross term is written as zero. Such a group conducts no current during the arc. Over the benchmark's points the largest cross term left out this way moves a figure by the amount given under Results at 50 mV.
+
 Aged tables
 -----------
 
@@ -111,11 +113,32 @@ P̄c is evaluated for now by direct composite Gauss-Legendre quadrature over the
 Transient runs
 --------------
 
-One transient applies a rising and then a falling edge at the related pin. Delay is measured between 50% crossings and transition between the 20% and 80% crossings, with the thresholds and slew derate of the kit's Liberty header. The window covers the input ramp and three times the expected delay plus transition, so it scales with the point.
+One transient applies a rising and then a falling edge at the related pin. Delay is measured between 50% crossings and transition between the 20% and 80% crossings, with the thresholds and slew derate of the kit's Liberty header. The window covers the input ramp and three times the expected delay plus transition, so it scales with the point. A run fails unless the output has settled within 5% of the supply at the end of each half, so a window that is too short gives an error, never a value.
 
-The maximum time step is 0.5 ps when the faster output edge is under 100 ps, and one hundredth of that edge above. The expected delay and transition that size the window and the step are read from the kit's tables of the cell, which are used for nothing else. A run fails unless the output has settled within 5% of the supply at the end of each half. Crossings are found by cubic interpolation through the neighbouring samples. A linear crossing or a coarser step biases the finite differences, and the curvature suffers most.
+The time step is set through ngspice's synchronisation callback, which may shorten any step that ngspice proposes. The output and every internal gate net of the cell are watched:
 
-Only the measured vectors are saved, and every run ends with ``destroy all`` to keep a session's memory flat.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - condition
+     - largest step
+   * - the output within 1% of the supply of a rail for the last 10 time points
+     - 20 ps, and no more than half of 1% of the supply of change in any watched node at its last rate
+   * - the output off its rails
+     - the fine step, landing on multiples of it
+   * - an internal gate net off its rails
+     - 0.5 ps, landing on multiples of it
+   * - within an input ramp
+     - one thirty-second of the ramp
+
+The fine step is 0.5 ps when the faster output edge is under 100 ps and one hundredth of that edge above. An internal net drives one gate inside the cell, so its edge stays fast whatever the load. The step within an input ramp is small enough for the input charge to its 50% crossing (one eighth of the ramp left five current samples there and took 0.8% off the fall capacitance of clkinvkapwr_8). ngspice's own truncation-error control with its default tolerances chooses every step below these limits.
+
+Runs of one point differ only in small shifts, so their edges land on the same multiples of the fine step, as they did when the whole window ran at the fine step. The finite differences therefore see the shift and not a change in the time grid. The expected delay and transition that size the window and the fine step are read from the kit's tables of the cell, which are used for nothing else. Crossings are found by cubic interpolation through the neighbouring samples. A linear crossing or a coarser step biases the finite differences, and the curvature suffers most.
+
+With synchronisation on, ngspice cuts a step that passes the final time to 1.1 minimum steps short of it, and the step after that fails as too small. The last step is therefore ended a few ulps before the final time, which ngspice counts as reaching it.
+
+Only the measured and watched vectors are saved, and every run ends with ``destroy all`` to keep a session's memory flat.
 
 Input capacitance
 -----------------

@@ -75,6 +75,10 @@ std::map<std::string, TableModel> measured_tables(const Planner& planner, const 
 
         // both groups moved together: f(+,+) + f(-,-) - 2 f0 = h^2 (Hgg + Hhh + 2 Hgh)
         for (auto& term : table.cross) {
+          if (pair_held_off(cell, a, term.first, term.second)) {
+            term.curvature(i, j) = 0;
+            continue;
+          }
           RunSpec shifted = run;
           shifted.group = static_cast<int>(term.first);
           shifted.partner = static_cast<int>(term.second);

@@ -24,6 +24,7 @@ struct ArcSetup {
   bool output_follows = true;               // positive unate
   KitGrid kit_grid;
   std::map<std::string, std::vector<double>> kit_tables;  // only to size windows
+  std::vector<bool> off_groups;  // gate held at the level that turns the group off
 };
 
 struct CellSetup {
@@ -50,7 +51,9 @@ struct RunSpec {
   double load_pf = 0;
   int group = -1;        // perturbed group, -1 for none
   double shift_v = 0;    // threshold increase of every finger of that group
-  double step_scale = 1; // tests only: scales the maximum time step
+  double step_scale = 1; // tests only: scales the fine time step
+  double window_scale = 1; // tests only: scales the settling time after each edge
+  bool fixed_step = false; // the whole window at the fine step, for references and the benchmark
   int partner = -1;      // a second group shifted with the first, for cross terms
   bool single_finger = false;      // only the group's first finger is shifted
   std::vector<double> mean_shift;  // per group, for runs on an aged corner's netlist
@@ -59,11 +62,21 @@ struct RunSpec {
 // the unshifted run at one point of an arc
 RunSpec fresh_point(std::size_t arc, double slew_ns, double load_pf);
 
+// the fresh run at one point with every shifted run that its S, H, finger
+// curvature and cross terms need; a pair with a group that the arc holds off
+// is left out unless every pair is asked for
+std::vector<RunSpec> point_runs(const CellSetup& cell, std::size_t arc, double slew_ns, double load_pf,
+                                double step_v, bool every_pair = false);
+
+// a cross term that the arc's side inputs hold at zero
+bool pair_held_off(const CellSetup& cell, std::size_t arc, std::size_t first, std::size_t second);
+
 struct RunTiming {
   double start_s = 0;
   double ramp_s = 0;
   double half_s = 0;
-  double step_s = 0;
+  double step_s = 0;    // fine step, across every edge
+  double coarse_s = 0;  // largest step where nothing moves
   double stop_s = 0;
 };
 

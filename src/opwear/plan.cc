@@ -80,6 +80,11 @@ CellSetup prepare_cell(const std::string& cell, const std::string& cells_dir,
       throw std::runtime_error(where + ": function gives " + sense + ", description says " +
                                arc_description.timing_sense);
 
+    for (const auto& group : setup.groups) {
+      auto level = arc.side_levels.find(group.gate);
+      arc.off_groups.push_back(level != arc.side_levels.end() && level->second == group.pmos);
+    }
+
     arc.kit_grid = kit_grid(kit_library, cell, arc_description.pin, arc_description.related_pin);
     for (const auto& table : kTableNames)
       arc.kit_tables[table] = kit_table(kit_library, cell, arc_description.pin, arc_description.related_pin, table);
@@ -87,6 +92,43 @@ CellSetup prepare_cell(const std::string& cell, const std::string& cells_dir,
   }
   if (setup.arcs.empty()) throw std::runtime_error(cell + " has no arcs");
   return setup;
+}
+
+bool pair_held_off(const CellSetup& cell, std::size_t arc, std::size_t first, std::size_t second) {
+  const auto& off = cell.arcs.at(arc).off_groups;
+  return off.at(first) || off.at(second);
+}
+
+std::vector<RunSpec> point_runs(const CellSetup& cell, std::size_t arc, double slew, double load, double step_v,
+                                bool every_pair) {
+  std::vector<RunSpec> runs;
+  RunSpec run = fresh_point(arc, slew, load);
+  runs.push_back(run);
+  for (std::size_t g = 0; g < cell.groups.size(); ++g)
+    for (double sign : {1.0, -1.0}) {
+      run.group = static_cast<int>(g);
+      run.shift_v = sign * step_v;
+      runs.push_back(run);
+    }
+  for (std::size_t g = 0; g < cell.groups.size(); ++g)
+    if (cell.groups[g].members.size() > 1)
+      for (double sign : {1.0, -1.0}) {
+        run.group = static_cast<int>(g);
+        run.single_finger = true;
+        run.shift_v = sign * step_v;
+        runs.push_back(run);
+      }
+  run.single_finger = false;
+  for (const auto& [first, second] : cell.pairs) {
+    if (!every_pair && pair_held_off(cell, arc, first, second)) continue;
+    for (double sign : {1.0, -1.0}) {
+      run.group = static_cast<int>(first);
+      run.partner = static_cast<int>(second);
+      run.shift_v = sign * step_v;
+      runs.push_back(run);
+    }
+  }
+  return runs;
 }
 
 namespace detail {
@@ -145,30 +187,7 @@ std::string Planner::add(std::size_t cell, const RunSpec& run, Cache& cache,
 
 void Planner::add_point(std::size_t cell, std::size_t arc, double slew, double load, Cache& cache,
                         std::map<std::string, std::vector<double>>& known) {
-  RunSpec run = fresh_point(arc, slew, load);
-  add(cell, run, cache, known);
-  for (std::size_t g = 0; g < cells[cell].groups.size(); ++g)
-    for (double sign : {1.0, -1.0}) {
-      run.group = static_cast<int>(g);
-      run.shift_v = sign * step_v;
-      add(cell, run, cache, known);
-    }
-  for (std::size_t g = 0; g < cells[cell].groups.size(); ++g)
-    if (cells[cell].groups[g].members.size() > 1)
-      for (double sign : {1.0, -1.0}) {
-        run.group = static_cast<int>(g);
-        run.single_finger = true;
-        run.shift_v = sign * step_v;
-        add(cell, run, cache, known);
-      }
-  run.single_finger = false;
-  for (const auto& [first, second] : cells[cell].pairs)
-    for (double sign : {1.0, -1.0}) {
-      run.group = static_cast<int>(first);
-      run.partner = static_cast<int>(second);
-      run.shift_v = sign * step_v;
-      add(cell, run, cache, known);
-    }
+  for (const auto& run : point_runs(cells[cell], arc, slew, load, step_v)) add(cell, run, cache, known);
 }
 
 void run_planned(Planner& planner, const CharacteriseOptions& options, Cache& cache,

@@ -43,6 +43,15 @@ double kit_estimate(const ArcSetup& arc, const std::string& table, double slew_n
 
 std::string input_source(const std::string& pin) { return "Vin_" + pin; }
 
+// Where nothing moves the step may grow to the coarse step. A step scaled
+// with a slow output edge instead went over the start of that edge and took
+// up to 48% off a slope.
+constexpr double kFastEdgeStep = 0.5e-12;
+constexpr double kCoarseStep = 20e-12;
+constexpr double kMovingMargin = 0.01;
+constexpr double kRampSteps = 32;
+constexpr std::size_t kQuietPoints = 10;
+
 std::string pwl_points(const std::vector<std::pair<double, double>>& points) {
   std::string text;
   for (const auto& [time, value] : points) text += format(time) + " " + format(value) + " ";
@@ -126,7 +135,35 @@ std::string measurement_definition(const CellSetup& cell, const RunSpec& run) {
          format(c.output_threshold_fall) + " " + format(c.slew_lower_rise) + " " +
          format(c.slew_upper_rise) + " " + format(c.slew_lower_fall) + " " + format(c.slew_upper_fall) +
          " derate " + format(c.slew_derate) + " sense " + (arc.output_follows ? "positive" : "negative") +
-         " settle 0.05 crossings cubic charge to input threshold step 0.5ps or edge/100\n";
+         " settle 0.05 crossings cubic charge to input threshold step 0.5ps or edge/100" +
+         (run.fixed_step ? std::string(" fixed")
+                         : " on a lattice while the output or an internal gate net is " + format(kMovingMargin) +
+                               " of the supply off its rails or was within " + std::to_string(kQuietPoints) + " points, internal nets at " +
+                               format(kFastEdgeStep) + ", at most " + format(kCoarseStep) +
+                               " or half the margin a step elsewhere and ramp/" + format(kRampSteps) +
+                               " on input ramps") +
+         "\n";
+}
+
+StepPlan step_plan(const CellSetup& cell, const RunSpec& run, const RunTiming& timing) {
+  StepPlan plan = StepPlan::fixed(timing.step_s);
+  if (run.fixed_step) return plan;
+  double vdd = cell.conditions.voltage;
+  plan.coarse_s = timing.coarse_s;
+  plan.high_v = vdd;
+  plan.margin_v = kMovingMargin * vdd;
+  plan.quiet_points = kQuietPoints;
+  // an internal net drives one gate inside the cell, so its edge stays fast
+  // whatever the load
+  plan.watched.push_back({"v(" + cell.arcs.at(run.arc).description.pin + ")", timing.step_s});
+  double internal_step = std::min(timing.step_s, kFastEdgeStep * run.step_scale);
+  for (const auto& net : cell.subckt.internal_gate_nets())
+    plan.watched.push_back({"v(xdut." + net + ")", internal_step});
+  double ramp_step = std::max(timing.step_s, timing.ramp_s / kRampSteps);
+  double second = timing.start_s + timing.half_s;
+  plan.intervals = {{timing.start_s, timing.start_s + timing.ramp_s, ramp_step},
+                    {second, second + timing.ramp_s, ramp_step}};
+  return plan;
 }
 
 }  // namespace
@@ -152,12 +189,13 @@ RunTiming run_timing(const CellSetup& cell, const RunSpec& run) {
   RunTiming timing;
   timing.start_s = 20e-12;
   timing.ramp_s = run.slew_ns * 1e-9 * c.slew_derate / (c.slew_upper_rise - c.slew_lower_rise);
-  timing.half_s = timing.ramp_s + 3 * (delay + transition) + 50e-12;
+  timing.half_s = timing.ramp_s + (3 * (delay + transition) + 50e-12) * run.window_scale;
   // The step follows the output edge. The input ramp's corners are breakpoints,
   // so a fast input on a slow output needs no fine step over the whole window.
   // 1 ps left the curvature of an nMOS fall delay 1% off its converged value.
   double edge = std::max(fastest_output, 1e-12);
-  timing.step_s = (edge < 100e-12 ? 0.5e-12 : edge / 100) * run.step_scale;
+  timing.step_s = (edge < 100e-12 ? kFastEdgeStep : edge / 100) * run.step_scale;
+  timing.coarse_s = run.fixed_step ? timing.step_s : std::max(timing.step_s, kCoarseStep);
   timing.stop_s = timing.start_s + 2 * timing.half_s;
   return timing;
 }
@@ -165,7 +203,7 @@ RunTiming run_timing(const CellSetup& cell, const RunSpec& run) {
 std::string canonical_deck(const CellSetup& cell, const RunSpec& run) {
   RunTiming timing = run_timing(cell, run);
   std::string text = render(cell, run);
-  text += "* tran " + format(timing.step_s) + " " + format(timing.stop_s) + " 0 " + format(timing.step_s) + "\n";
+  text += "* tran " + format(timing.step_s) + " " + format(timing.stop_s) + " 0 " + format(timing.coarse_s) + "\n";
   text += measurement_definition(cell, run);
   return text;
 }
@@ -220,7 +258,7 @@ std::vector<double> run_point(Session& session, const CellSetup& cell, const Run
     falling_charge.feed(time, values[2]);
     if (time <= second) before_second = values[1];
   };
-  session.transient(timing.step_s, timing.stop_s,
+  session.transient(step_plan(cell, run, timing), timing.stop_s,
                     {"v(" + arc.description.related_pin + ")", "v(" + arc.description.pin + ")",
                      "i(" + input_source(arc.description.related_pin) + ")"},
                     sink);

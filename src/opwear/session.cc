@@ -31,6 +31,11 @@ int send_data(pvecvaluesall values, int count, int, void*) {
   return 0;
 }
 
+int send_sync(double time, double* delta, double, int, int, int, void*) {
+  if (active) active->on_sync(time, delta);
+  return 0;
+}
+
 int send_init_data(pvecinfoall info, int, void*) {
   if (!active || !info) return 0;
   std::vector<std::string> names;
@@ -65,6 +70,7 @@ Session::Session() {
     active = nullptr;
     throw SessionError("ngSpice_Init failed");
   }
+  ngSpice_Init_Sync(nullptr, nullptr, send_sync, nullptr, nullptr);
   command("set num_threads=1");
 }
 
@@ -112,12 +118,60 @@ void Session::on_data_raw(int, void* raw) {
   if (!sink_) return;
   auto* values = static_cast<pvecvaluesall>(raw);
   if (time_column_ < 0) return;
-  row_.resize(columns_.size());
-  for (std::size_t k = 0; k < columns_.size(); ++k) {
-    if (columns_[k] < 0 || columns_[k] >= values->veccount) return;
-    row_[k] = values->vecsa[columns_[k]]->creal;
+  ++steps_;
+  for (int column : columns_)
+    if (column < 0 || column >= values->veccount) return;
+  row_.resize(sink_width_);
+  for (std::size_t k = 0; k < sink_width_; ++k) row_[k] = values->vecsa[columns_[k]]->creal;
+
+  // a watched node off its rails keeps the fine step, and so does one that
+  // left them within the last few points
+  if (plan_) {
+    double time = values->vecsa[time_column_]->creal;
+    moving_step_ = 0;
+    rate_ = 0;
+    for (std::size_t k = sink_width_; k < columns_.size(); ++k) {
+      double v = values->vecsa[columns_[k]]->creal;
+      std::size_t& quiet = watched_quiet_[k - sink_width_];
+      quiet = plan_->off_rails(v) ? 0 : quiet + 1;
+      double step = plan_->watched[k - sink_width_].step_s;
+      if (quiet < plan_->quiet_points && (moving_step_ == 0 || step < moving_step_)) moving_step_ = step;
+      double& last = watched_last_[k - sink_width_];
+      if (std::isfinite(last) && time > last_time_) rate_ = std::max(rate_, std::fabs(v - last) / (time - last_time_));
+      last = v;
+    }
+    last_time_ = time;
   }
   (*sink_)(values->vecsa[time_column_]->creal, row_);
+}
+
+void Session::on_sync(double time, double* delta) {
+  if (!delta || !sink_) return;
+
+  // With synchronisation on, ngspice cuts any step that passes the final time
+  // to 1.1 minimum steps short of it, and the step after that fails as too
+  // small. The last step therefore ends a few ulps before the final time,
+  // which ngspice counts as reaching it.
+  double end = final_time_ * (1 - 1e-14);
+  if (time + *delta > end) *delta = end - time;
+
+  if (plan_) *delta = plan_->limit(time, *delta, moving_step_, rate_);
+}
+
+bool StepPlan::off_rails(double v) const { return std::min(std::fabs(v - low_v), std::fabs(v - high_v)) > margin_v; }
+
+double StepPlan::limit(double time, double proposed, double lattice_s, double rate_v_per_s) const {
+  double step = std::min(proposed, coarse_s);
+  if (lattice_s <= 0 && rate_v_per_s > 0) step = std::min(step, std::max(fine_s, 0.5 * margin_v / rate_v_per_s));
+  for (const auto& interval : intervals)
+    if (time < interval.to_s && time + step > interval.from_s) step = std::min(step, interval.step_s);
+  if (lattice_s > 0) {
+    // next lattice point, at least a quarter step ahead
+    double ahead = (std::floor(time / lattice_s + 1e-9) + 1) * lattice_s - time;
+    if (ahead < 0.25 * lattice_s) ahead += lattice_s;
+    step = std::min(step, ahead);
+  }
+  return step;
 }
 
 void Session::check(const std::string& what) {
@@ -161,28 +215,59 @@ void Session::load(const std::string& deck) {
   check("load deck");
 }
 
+StepPlan StepPlan::fixed(double step_s) {
+  StepPlan plan;
+  plan.fine_s = plan.coarse_s = step_s;
+  return plan;
+}
+
 void Session::transient(double step_s, double stop_s, const std::vector<std::string>& vectors,
                         const Sink& sink) {
+  transient(StepPlan::fixed(step_s), stop_s, vectors, sink);
+}
+
+void Session::transient(const StepPlan& plan, double stop_s, const std::vector<std::string>& vectors,
+                        const Sink& sink) {
+  if (!(plan.fine_s > 0) || !(plan.coarse_s >= plan.fine_s) || !(stop_s > 0))
+    throw SessionError("transient needs 0 < fine step <= coarse step and a positive stop time");
+  std::vector<std::string> probes = vectors;
+  for (const auto& watch : plan.watched) {
+    if (!(watch.step_s > 0)) throw SessionError("watched node " + watch.probe + " has no fine step");
+    probes.push_back(watch.probe);
+  }
   wanted_.clear();
-  for (const auto& probe : vectors) wanted_.push_back(vector_name(probe));
+  for (const auto& probe : probes) wanted_.push_back(vector_name(probe));
   std::string save = "save";
-  for (const auto& probe : vectors) save += " " + probe;
+  for (const auto& probe : probes) save += " " + probe;
   command("delete all");
   command(save);
 
   char line[160];
-  std::snprintf(line, sizeof line, "tran %.6g %.6g 0 %.6g", step_s, stop_s, step_s);
+  std::snprintf(line, sizeof line, "tran %.6g %.6g 0 %.6g", plan.fine_s, stop_s, plan.coarse_s);
+  char stop_text[40];
+  std::snprintf(stop_text, sizeof stop_text, "%.6g", stop_s);
+  final_time_ = std::strtod(stop_text, nullptr);
   sink_ = &sink;
+  sink_width_ = vectors.size();
+  steps_ = 0;
+  moving_step_ = 0;
+  watched_quiet_.assign(plan.watched.size(), plan.quiet_points);
+  watched_last_.assign(plan.watched.size(), std::nan(""));
+  last_time_ = 0;
+  rate_ = 0;
+  plan_ = plan.watched.empty() && plan.intervals.empty() ? nullptr : &plan;
   try {
     command(line);
   } catch (...) {
     sink_ = nullptr;
+    plan_ = nullptr;
     ngSpice_Command(const_cast<char*>("destroy all"));
     throw;
   }
   sink_ = nullptr;
+  plan_ = nullptr;
   for (std::size_t k = 0; k < columns_.size(); ++k)
-    if (columns_[k] < 0) throw SessionError("vector " + vectors[k] + " was not in the run");
+    if (columns_[k] < 0) throw SessionError("vector " + probes[k] + " was not in the run");
   command("destroy all");
 }
 

@@ -9,6 +9,7 @@
 
 #include "opwear/characterise.h"
 #include "opwear/liberty_reader.h"
+#include "opwear/measure.h"
 #include "opwear/session.h"
 #include "support.h"
 
@@ -56,6 +57,64 @@ TEST(Session, BadAlterationFails) {
   EXPECT_THROW(session().command("tran 1p"), SessionError);
 }
 
+// an RC node of 10 ps behind a 10 ps ramp that starts at 100 ps
+const char* kRamp =
+    "* step plan\nVin in 0 PWL(0 0 100p 0 110p 1.8)\nR1 in out 1k\nC1 out 0 10f\n.end\n";
+
+std::vector<double> step_times(const StepPlan& plan) {
+  session().load(kRamp);
+  std::vector<double> times;
+  session().transient(plan, 400e-12, {"v(out)"}, [&](double time, const std::vector<double>&) {
+    times.push_back(time);
+  });
+  return times;
+}
+
+StepPlan ramp_plan(double margin_v) {
+  StepPlan plan;
+  plan.fine_s = 0.5e-12;
+  plan.coarse_s = 20e-12;
+  plan.high_v = 1.8;
+  plan.margin_v = margin_v;
+  plan.watched = {{"v(out)", 0.5e-12}};
+  return plan;
+}
+
+TEST(Session, StepPlanHoldsTheLatticeWhileANodeMoves) {
+  std::vector<double> times = step_times(ramp_plan(0.018));
+  ASSERT_GT(times.size(), 10u);
+  EXPECT_NEAR(times.back(), 400e-12, 1e-15);
+
+  // out is off its rails from about 100.1 ps to 160 ps
+  int on_lattice = 0, coarse = 0;
+  for (std::size_t k = 1; k < times.size(); ++k) {
+    double step = times[k] - times[k - 1];
+    if (times[k - 1] > 112e-12 && times[k] < 150e-12) {
+      EXPECT_LE(step, 0.5e-12 * (1 + 1e-9)) << times[k];
+      double lattice = times[k] / 0.5e-12;
+      if (std::fabs(lattice - std::round(lattice)) < 1e-6) ++on_lattice;
+    }
+    if (step > 5e-12) ++coarse;
+    EXPECT_LE(step, 20e-12 * (1 + 1e-9));
+  }
+  EXPECT_GE(on_lattice, 60);
+  EXPECT_GE(coarse, 5);
+}
+
+TEST(Session, StepPlanWithoutAFineStepFails) {
+  session().load(kRamp);
+  auto sink = [](double, const std::vector<double>&) {};
+  StepPlan plan = ramp_plan(0.018);
+  plan.fine_s = 0;
+  EXPECT_THROW(session().transient(plan, 400e-12, {"v(out)"}, sink), SessionError);
+  plan = ramp_plan(0.018);
+  plan.coarse_s = 0.25e-12;
+  EXPECT_THROW(session().transient(plan, 400e-12, {"v(out)"}, sink), SessionError);
+  plan = ramp_plan(0.018);
+  plan.watched[0].step_s = 0;
+  EXPECT_THROW(session().transient(plan, 400e-12, {"v(out)"}, sink), SessionError);
+}
+
 TEST(Session, CanonicalDeckInBatchGivesSessionResult) {
   CellSetup cell = setup(kIsolation);
   session().load(base_deck(cell));
@@ -99,27 +158,52 @@ TEST(Session, CanonicalDeckInBatchGivesSessionResult) {
   EXPECT_NEAR(figures[3], value("fall_slew"), 1e-4);
 }
 
-TEST(Session, SensitivityAtTwoStepSizes) {
-  CellSetup cell = setup(kInverter);
-  session().load(base_deck(cell));
-  RunSpec run = fresh_point(0, 0.0531329, 0.0266887);
-  Sensitivity coarse = point_sensitivity(session(), cell, run, 0.02);
-  run.step_scale = 0.5;
-  Sensitivity fine = point_sensitivity(session(), cell, run, 0.02);
-  ASSERT_EQ(coarse.slope.size(), fine.slope.size());
-  // entries whose slope or curvature moves a figure by under 0.05 ps at 50 mV are noise
+// S and H with the run settings against a fifth of the fine step over the
+// whole window; entries whose slope or curvature moves a figure by under
+// 0.05 ps at 50 mV are noise
+void expect_converged(const CellSetup& cell, RunSpec run) {
+  Sensitivity used = point_sensitivity(session(), cell, run, 0.02);
+  run.fixed_step = true;
+  run.step_scale = 0.2;
+  Sensitivity reference = point_sensitivity(session(), cell, run, 0.02);
+  ASSERT_EQ(used.slope.size(), reference.slope.size());
   int compared = 0;
-  for (std::size_t k = 0; k < coarse.slope.size(); ++k) {
-    if (std::fabs(fine.slope[k]) * 0.05 > 5e-5) {
-      EXPECT_NEAR(coarse.slope[k], fine.slope[k], 0.01 * std::fabs(fine.slope[k])) << k;
+  for (std::size_t k = 0; k < used.slope.size(); ++k) {
+    if (std::fabs(reference.slope[k]) * 0.05 > 5e-5) {
+      EXPECT_NEAR(used.slope[k], reference.slope[k], 0.01 * std::fabs(reference.slope[k])) << k;
       ++compared;
     }
-    if (std::fabs(fine.curvature[k]) * 0.05 * 0.05 > 5e-5) {
-      EXPECT_NEAR(coarse.curvature[k], fine.curvature[k], 0.01 * std::fabs(fine.curvature[k])) << k;
+    if (std::fabs(reference.curvature[k]) * 0.05 * 0.05 > 5e-5) {
+      EXPECT_NEAR(used.curvature[k], reference.curvature[k], 0.01 * std::fabs(reference.curvature[k])) << k;
       ++compared;
     }
   }
-  EXPECT_GE(compared, 6);
+  EXPECT_GE(compared, 4);
+}
+
+TEST(Session, SensitivityConvergedAtAFastSlew) {
+  CellSetup cell = setup(kInverter);
+  session().load(base_deck(cell));
+  const KitGrid& grid = cell.arcs[0].kit_grid;
+  expect_converged(cell, fresh_point(0, grid.index1.front(), grid.index2.front()));
+}
+
+TEST(Session, SensitivityConvergedAtASlowSlew) {
+  CellSetup cell = setup(kInverter);
+  session().load(base_deck(cell));
+  const KitGrid& grid = cell.arcs[0].kit_grid;
+  expect_converged(cell, fresh_point(0, grid.index1.back(), grid.index2.front()));
+}
+
+TEST(Session, WindowTooShortFails) {
+  CellSetup cell = setup(kInverter);
+  session().load(base_deck(cell));
+  const KitGrid& grid = cell.arcs[0].kit_grid;
+  RunSpec run = fresh_point(0, grid.index1.front(), grid.index2.back());
+  run.window_scale = 0.1;
+  EXPECT_THROW(run_point(session(), cell, run), MeasureError);
+  run.window_scale = 1;
+  EXPECT_EQ(run_point(session(), cell, run).size(), kRunFigures);
 }
 
 TEST(Session, LevelsFollowTheFunction) {
