@@ -115,24 +115,26 @@ Transient runs
 
 One transient applies a rising and then a falling edge at the related pin. Delay is measured between 50% crossings and transition between the 20% and 80% crossings, with the thresholds and slew derate of the kit's Liberty header. The window covers the input ramp and three times the expected delay plus transition, so it scales with the point. A run fails unless the output has settled within 5% of the supply at the end of each half, so a window that is too short gives an error, never a value.
 
-The time step is set through ngspice's synchronisation callback, which may shorten any step that ngspice proposes. The output and every internal gate net of the cell are watched:
+The time step is set through ngspice's synchronisation callback, which may shorten any step that ngspice proposes. Every run of a point (the fresh run and its shifted runs) takes the same lattice windows, in which the step lands on multiples of a fine step:
 
 .. list-table::
    :header-rows: 1
    :widths: 40 60
 
-   * - condition
+   * - where
      - largest step
-   * - the output within 1% of the supply of a rail for the last 10 time points
-     - 20 ps, and no more than half of 1% of the supply of change in any watched node at its last rate
-   * - the output off its rails
+   * - in a lattice window of the output
      - the fine step, landing on multiples of it
-   * - an internal gate net off its rails
-     - 0.5 ps, landing on multiples of it
+   * - in a lattice window of an internal gate net
+     - the larger of 0.5 ps and one two-hundredth of the input ramp, no more than the fine step, landing on multiples of it
    * - within an input ramp
      - one thirty-second of the ramp
+   * - elsewhere
+     - 20 ps, and no more than lets any watched node change by half of 1% of the supply at its last rate
 
-The fine step is 0.5 ps when the faster output edge is under 100 ps and one hundredth of that edge above. An internal net drives one gate inside the cell, so its edge stays fast whatever the load. The step within an input ramp is small enough for the input charge to its 50% crossing (one eighth of the ramp left five current samples there and took 0.8% off the fall capacitance of clkinvkapwr_8). ngspice's own truncation-error control with its default tolerances chooses every step below these limits.
+The fine step is 0.5 ps when the faster output edge is under 100 ps and one hundredth of that edge above. An internal net drives one gate inside the cell, so its edge stays fast whatever the load, but it follows a slow input ramp. The step within an input ramp is small enough for the input charge to its 50% crossing (one eighth of the ramp left five current samples there and took 0.8% off the fall capacitance of clkinvkapwr_8). ngspice's own truncation-error control with its default tolerances chooses every step below these limits.
+
+The lattice windows come from one extra run of the point's unshifted deck at four times the lattice steps. The output and every internal gate net are watched in it, and a window covers a node from the accepted point before it moved more than 1% of the supply off its rails to the point at which it had stayed on them for 10 points. Each window is widened by 20 of its steps and a tenth of its length on each side and ends on its lattice, so an edge moved by a shift of a few tens of millivolts stays inside. A watched node that moves outside every window takes its own lattice there. A decision taken in each run from its own waveform would split the runs of a point onto different grids wherever a node lies near the margin. On inputiso0n_1 that took one curvature 127% and one slope 256% off their converged values.
 
 Runs of one point differ only in small shifts, so their edges land on the same multiples of the fine step, as they did when the whole window ran at the fine step. The finite differences therefore see the shift and not a change in the time grid. The expected delay and transition that size the window and the fine step are read from the kit's tables of the cell, which are used for nothing else. Crossings are found by cubic interpolation through the neighbouring samples. A linear crossing or a coarser step biases the finite differences, and the curvature suffers most.
 

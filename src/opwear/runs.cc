@@ -5,6 +5,7 @@
 #include <map>
 #include <stdexcept>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "opwear/cache.h"
@@ -51,6 +52,10 @@ constexpr double kCoarseStep = 20e-12;
 constexpr double kMovingMargin = 0.01;
 constexpr double kRampSteps = 32;
 constexpr std::size_t kQuietPoints = 10;
+constexpr double kInternalRampSteps = 200;
+constexpr double kDiscoveryScale = 4;
+constexpr double kLatticePadSteps = 20;
+constexpr double kLatticePadShare = 0.1;
 
 std::string pwl_points(const std::vector<std::pair<double, double>>& points) {
   std::string text;
@@ -139,9 +144,12 @@ std::string measurement_definition(const CellSetup& cell, const RunSpec& run) {
          (run.fixed_step ? std::string(" fixed")
                          : " on a lattice while the output or an internal gate net is " + format(kMovingMargin) +
                                " of the supply off its rails or was within " + std::to_string(kQuietPoints) + " points, internal nets at " +
-                               format(kFastEdgeStep) + ", at most " + format(kCoarseStep) +
+                               format(kFastEdgeStep) + " or ramp/" + format(kInternalRampSteps) + ", at most " +
+                               format(kCoarseStep) +
                                " or half the margin a step elsewhere and ramp/" + format(kRampSteps) +
-                               " on input ramps") +
+                               " on input ramps; lattice windows from the unshifted run at " + format(kDiscoveryScale) +
+                               " times the lattice, widened by " +
+                               format(kLatticePadSteps) + " steps and " + format(kLatticePadShare) + " of their length") +
          "\n";
 }
 
@@ -153,10 +161,11 @@ StepPlan step_plan(const CellSetup& cell, const RunSpec& run, const RunTiming& t
   plan.high_v = vdd;
   plan.margin_v = kMovingMargin * vdd;
   plan.quiet_points = kQuietPoints;
-  // an internal net drives one gate inside the cell, so its edge stays fast
-  // whatever the load
+  // An internal net drives one gate inside the cell, so its edge stays fast
+  // whatever the load, but follows a slow input ramp.
   plan.watched.push_back({"v(" + cell.arcs.at(run.arc).description.pin + ")", timing.step_s});
-  double internal_step = std::min(timing.step_s, kFastEdgeStep * run.step_scale);
+  double internal_step =
+      std::min(timing.step_s, std::max(kFastEdgeStep, timing.ramp_s / kInternalRampSteps) * run.step_scale);
   for (const auto& net : cell.subckt.internal_gate_nets())
     plan.watched.push_back({"v(xdut." + net + ")", internal_step});
   double ramp_step = std::max(timing.step_s, timing.ramp_s / kRampSteps);
@@ -164,6 +173,66 @@ StepPlan step_plan(const CellSetup& cell, const RunSpec& run, const RunTiming& t
   plan.intervals = {{timing.start_s, timing.start_s + timing.ramp_s, ramp_step},
                     {second, second + timing.ramp_s, ramp_step}};
   return plan;
+}
+
+void alter(Session& session, const CellSetup& cell, const RunSpec& run) {
+  for (const auto& [pin, points] : run_waveforms(cell, run)) {
+    std::string values;
+    for (const auto& [time, value] : points) values += format(time) + " " + format(value) + " ";
+    std::string source = input_source(pin);
+    for (auto& ch : source) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
+    session.command("alter @" + source + "[pwl] = [ " + values + "]");
+  }
+  session.command("alter cload " + format(run.load_pf * 1e-12));
+  std::map<std::string, double> shifts = run_shifts(cell, run);
+  for (const auto& device : cell.subckt.devices) {
+    auto found = shifts.find(device.name);
+    double value = source_value(device, found == shifts.end() ? 0.0 : found->second);
+    session.command("alter v.xdut." + shift_source_name(device) + " dc=" + format(value));
+  }
+}
+
+// Lattice windows of a point: where the watched nodes of the point's
+// unshifted run moved, widened so that the edges of a run shifted by a few
+// tens of millivolts stay inside. Every run of the point then takes the same
+// lattice at the same times, where a decision of each run's own would split
+// the runs whose node lies near the margin onto different grids.
+std::vector<StepPlan::Interval> point_lattices(Session& session, const CellSetup& cell, const RunSpec& run) {
+  RunSpec base = run;
+  base.group = base.partner = -1;
+  base.shift_v = 0;
+  base.single_finger = false;
+  std::string key = sha256_hex(canonical_deck(cell, base));
+  static std::map<std::string, std::vector<StepPlan::Interval>> known;
+  if (auto found = known.find(key); found != known.end()) return found->second;
+
+  // only where the nodes move is wanted, so the lattices are coarser here
+  RunTiming timing = run_timing(cell, base);
+  StepPlan discovery = step_plan(cell, base, timing);
+  discovery.fine_s *= kDiscoveryScale;
+  discovery.coarse_s = std::max(discovery.coarse_s, discovery.fine_s);
+  for (auto& watch : discovery.watched) watch.step_s *= kDiscoveryScale;
+  alter(session, cell, base);
+  session.transient(discovery, timing.stop_s, {"v(" + cell.arcs.at(run.arc).description.pin + ")"},
+                    [](double, const std::vector<double>&) {});
+
+  std::vector<StepPlan::Interval> windows;
+  for (auto window : session.moving()) {
+    window.step_s /= kDiscoveryScale;
+    double pad = kLatticePadSteps * window.step_s + kLatticePadShare * (window.to_s - window.from_s);
+    window.from_s = std::max(0.0, std::floor((window.from_s - pad) / window.step_s) * window.step_s);
+    window.to_s = std::ceil((window.to_s + pad) / window.step_s) * window.step_s;
+    windows.push_back(window);
+  }
+  std::sort(windows.begin(), windows.end(),
+            [](const auto& a, const auto& b) { return std::tie(a.step_s, a.from_s) < std::tie(b.step_s, b.from_s); });
+  std::vector<StepPlan::Interval> merged;
+  for (const auto& window : windows)
+    if (!merged.empty() && merged.back().step_s == window.step_s && window.from_s <= merged.back().to_s)
+      merged.back().to_s = std::max(merged.back().to_s, window.to_s);
+    else
+      merged.push_back(window);
+  return known[key] = merged;
 }
 
 }  // namespace
@@ -225,21 +294,9 @@ std::vector<double> run_point(Session& session, const CellSetup& cell, const Run
   RunTiming timing = run_timing(cell, run);
   double vdd = c.voltage;
 
-  // alterations
-  for (const auto& [pin, points] : run_waveforms(cell, run)) {
-    std::string values;
-    for (const auto& [time, value] : points) values += format(time) + " " + format(value) + " ";
-    std::string source = input_source(pin);
-    for (auto& ch : source) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
-    session.command("alter @" + source + "[pwl] = [ " + values + "]");
-  }
-  session.command("alter cload " + format(run.load_pf * 1e-12));
-  std::map<std::string, double> shifts = run_shifts(cell, run);
-  for (const auto& device : cell.subckt.devices) {
-    auto found = shifts.find(device.name);
-    double value = source_value(device, found == shifts.end() ? 0.0 : found->second);
-    session.command("alter v.xdut." + shift_source_name(device) + " dc=" + format(value));
-  }
+  StepPlan plan = step_plan(cell, run, timing);
+  if (!run.fixed_step) plan.lattices = point_lattices(session, cell, run);
+  alter(session, cell, run);
 
   EdgeThresholds rise{c.input_threshold_rise, c.output_threshold_rise, c.slew_lower_rise, c.slew_upper_rise};
   EdgeThresholds fall{c.input_threshold_fall, c.output_threshold_fall, c.slew_lower_fall, c.slew_upper_fall};
@@ -258,7 +315,7 @@ std::vector<double> run_point(Session& session, const CellSetup& cell, const Run
     falling_charge.feed(time, values[2]);
     if (time <= second) before_second = values[1];
   };
-  session.transient(step_plan(cell, run, timing), timing.stop_s,
+  session.transient(plan, timing.stop_s,
                     {"v(" + arc.description.related_pin + ")", "v(" + arc.description.pin + ")",
                      "i(" + input_source(arc.description.related_pin) + ")"},
                     sink);

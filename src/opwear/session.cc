@@ -131,12 +131,18 @@ void Session::on_data_raw(int, void* raw) {
     moving_step_ = 0;
     rate_ = 0;
     for (std::size_t k = sink_width_; k < columns_.size(); ++k) {
+      std::size_t w = k - sink_width_;
       double v = values->vecsa[columns_[k]]->creal;
-      std::size_t& quiet = watched_quiet_[k - sink_width_];
-      quiet = plan_->off_rails(v) ? 0 : quiet + 1;
-      double step = plan_->watched[k - sink_width_].step_s;
+      std::size_t& quiet = watched_quiet_[w];
+      double step = plan_->watched[w].step_s;
+      if (plan_->off_rails(v)) {
+        if (quiet >= plan_->quiet_points) watched_start_[w] = last_time_;
+        quiet = 0;
+      } else if (++quiet == plan_->quiet_points) {
+        moving_.push_back({watched_start_[w], time, step});
+      }
       if (quiet < plan_->quiet_points && (moving_step_ == 0 || step < moving_step_)) moving_step_ = step;
-      double& last = watched_last_[k - sink_width_];
+      double& last = watched_last_[w];
       if (std::isfinite(last) && time > last_time_) rate_ = std::max(rate_, std::fabs(v - last) / (time - last_time_));
       last = v;
     }
@@ -162,6 +168,19 @@ bool StepPlan::off_rails(double v) const { return std::min(std::fabs(v - low_v),
 
 double StepPlan::limit(double time, double proposed, double lattice_s, double rate_v_per_s) const {
   double step = std::min(proposed, coarse_s);
+
+  // a lattice window sets the lattice where it holds, and a step that would
+  // pass its start lands on it
+  double window_lattice = 0;
+  for (const auto& window : lattices) {
+    if (time >= window.from_s - 1e-6 * window.step_s && time < window.to_s) {
+      if (window_lattice == 0 || window.step_s < window_lattice) window_lattice = window.step_s;
+    } else if (time < window.from_s && time + step > window.from_s) {
+      step = window.from_s - time;
+    }
+  }
+  if (window_lattice > 0) lattice_s = window_lattice;
+
   if (lattice_s <= 0 && rate_v_per_s > 0) step = std::min(step, std::max(fine_s, 0.5 * margin_v / rate_v_per_s));
   for (const auto& interval : intervals)
     if (time < interval.to_s && time + step > interval.from_s) step = std::min(step, interval.step_s);
@@ -253,9 +272,11 @@ void Session::transient(const StepPlan& plan, double stop_s, const std::vector<s
   moving_step_ = 0;
   watched_quiet_.assign(plan.watched.size(), plan.quiet_points);
   watched_last_.assign(plan.watched.size(), std::nan(""));
+  watched_start_.assign(plan.watched.size(), std::nan(""));
+  moving_.clear();
   last_time_ = 0;
   rate_ = 0;
-  plan_ = plan.watched.empty() && plan.intervals.empty() ? nullptr : &plan;
+  plan_ = plan.watched.empty() && plan.intervals.empty() && plan.lattices.empty() ? nullptr : &plan;
   try {
     command(line);
   } catch (...) {
@@ -265,6 +286,8 @@ void Session::transient(const StepPlan& plan, double stop_s, const std::vector<s
     throw;
   }
   sink_ = nullptr;
+  for (std::size_t w = 0; w < plan.watched.size(); ++w)
+    if (watched_quiet_[w] < plan.quiet_points) moving_.push_back({watched_start_[w], last_time_, plan.watched[w].step_s});
   plan_ = nullptr;
   for (std::size_t k = 0; k < columns_.size(); ++k)
     if (columns_[k] < 0) throw SessionError("vector " + probes[k] + " was not in the run");

@@ -13,11 +13,12 @@ struct SessionError : std::runtime_error {
 };
 
 // Limits on the time step of one transient, applied through ngspice's
-// synchronisation callback. While a watched node is more than the margin away
-// from both rails the step lands on a lattice of the fine step, so runs that
-// differ only in a shift share their time points across the edge. Elsewhere
-// ngspice's truncation-error control sets the step, up to the coarse step, and
-// within a listed interval up to that interval's step.
+// synchronisation callback. Within a lattice window the step lands on
+// multiples of the window's step, so runs that differ only in a shift share
+// their time points across the edge. Outside every window a watched node that
+// is more than the margin away from both rails also holds its own lattice.
+// Elsewhere ngspice's truncation-error control sets the step, up to the coarse
+// step, and within a listed interval up to that interval's step.
 struct StepPlan {
   struct Interval {
     double from_s = 0;
@@ -36,6 +37,7 @@ struct StepPlan {
   std::size_t quiet_points = 10;  // accepted points on its rails before a node counts as settled
   std::vector<Watch> watched;
   std::vector<Interval> intervals;
+  std::vector<Interval> lattices;  // lattice windows, each with its step
 
   // the whole window at one step, as the first characteriser ran it
   static StepPlan fixed(double step_s);
@@ -68,8 +70,12 @@ class Session {
   void transient(const StepPlan& plan, double stop_s, const std::vector<std::string>& vectors,
                  const Sink& sink);
 
-  // accepted and rejected time points of the last transient
+  // accepted time points of the last transient
   std::size_t steps() const { return steps_; }
+
+  // where each watched node of the last transient was off its rails, from the
+  // accepted point before it left them to the point at which it had settled
+  const std::vector<StepPlan::Interval>& moving() const { return moving_; }
 
   std::map<std::string, double> operating_point(const std::vector<std::string>& nodes);
 
@@ -101,6 +107,8 @@ class Session {
   std::size_t sink_width_ = 0;
   std::vector<std::size_t> watched_quiet_;
   std::vector<double> watched_last_;
+  std::vector<double> watched_start_;  // start of the open movement, or NaN
+  std::vector<StepPlan::Interval> moving_;
   double last_time_ = 0;
   double rate_ = 0;
   double moving_step_ = 0;  // lattice step while a watched node moves, else 0
