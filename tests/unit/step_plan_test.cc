@@ -63,5 +63,27 @@ TEST(StepPlan, IntervalLimitsTheStepsThatReachIt) {
   EXPECT_DOUBLE_EQ(p.limit(110e-12, 15e-12, 0, 0), 15e-12);
 }
 
+TEST(StepPlan, LatticeWindowSetsTheLattice) {
+  StepPlan p = plan();
+  p.lattices = {{100e-12, 110e-12, 2e-12}};
+  // a step that would pass the window's start lands on it
+  EXPECT_NEAR(p.limit(95e-12, 15e-12, 0, 0), 5e-12, 1e-20);
+  EXPECT_NEAR(p.limit(94.9e-12, 5e-12, 0, 0), 5e-12, 1e-20);
+  // inside, the window's lattice stands for a moving node's own
+  EXPECT_NEAR(p.limit(100e-12, 15e-12, 0, 0), 2e-12, 1e-20);
+  EXPECT_NEAR(p.limit(101e-12, 15e-12, 0.5e-12, 1e12), 1e-12, 1e-20);
+  // after it, a moving node's own lattice and the rate rule come back
+  EXPECT_NEAR(p.limit(110e-12, 15e-12, 0.5e-12, 0), 0.5e-12, 1e-20);
+  EXPECT_NEAR(p.limit(110e-12, 15e-12, 0, 1e9), 9e-12, 1e-20);
+}
+
+TEST(StepPlan, SmallestLatticeWhereWindowsOverlap) {
+  StepPlan p = plan();
+  p.lattices = {{100e-12, 110e-12, 2e-12}, {104e-12, 106e-12, 0.5e-12}};
+  EXPECT_NEAR(p.limit(102e-12, 15e-12, 0, 0), 2e-12, 1e-20);
+  EXPECT_NEAR(p.limit(104e-12, 15e-12, 0, 0), 0.5e-12, 1e-20);
+  EXPECT_NEAR(p.limit(106e-12, 15e-12, 0, 0), 2e-12, 1e-20);
+}
+
 }  // namespace
 }  // namespace opwear
