@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, and rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, and rows 39 to 47 from the benchmark of the cost of a transient and a fresh review of its step control. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - With a 10 ps step the rise slope of clkinvkapwr_8 came out 4% low and its curvature changed sign, which left the predicted sigma 18% low at μ = 46 mV. A fixed 16 ns window at 1 ps cost 1.25 s per transient.
      - high
      - The window scales with the point, the step is 0.5 ps for output edges under 100 ps, and crossings are found by cubic interpolation. With linear crossings the rise-transition curvature of clkinvkapwr_8 moved 12% between steps of 1 ps and 0.5 ps, and at 1 ps the nMOS fall-delay curvature stayed 1% off its converged value.
-     - Session.SensitivityAtTwoStepSizes: S and H at 0.5 ps and 0.25 ps agree within 1%.
+     - Session.SensitivityConvergedAtAFastSlew and Session.SensitivityConvergedAtASlowSlew: S and H of clkinvkapwr_8 within 1% of a run at a fifth of the fine step over the whole window, and ``opwear_bench_transient --reference`` at 27 points.
    * - 10
      - ngspice keeps every plot. 200 transients grew a session from 79 to 175 MB, and a latch worker would reach 6.5 to 16 GB.
      - medium
@@ -185,7 +185,7 @@ The plan was reviewed against the specification by working concrete cases throug
    * - 35
      - The last 2-core CI before this change took 65 minutes, and the audit, the four fault copies and the report add about 1.5 minutes, so CI stays over the 60 minutes on 2 cores. Held to 2 cores beside a 6-core run, commit 64c4f54 took 70 minutes.
      - high
-     - Not fixed here. The characterisation and the derived corners take about 50 of the 70 minutes, and cutting the cost of a transient is the next item of work on the budget. The fault builds take about 5 s each with ccache and reuse every cached run.
+     - Fixed by rows 39 to 41. The characterisation and the derived corners took about 50 of the 70 minutes. The fault builds take about 5 s each with ccache and reuse every cached run.
      - The stage times of ``.ci/run`` in the Results page.
    * - 36
      - The fresh library had the kit library's name, so OpenSTA warned (1140, library already exists) when a design read both and linked the cells to the last one read. The DF 0.5 and DF 0.9 headers differed only in the command line, and related_bias_pin, physical_connection, clock and the output max_transition were missing against the kit cell.
@@ -202,3 +202,48 @@ The plan was reviewed against the specification by working concrete cases throug
      - medium
      - A cell with no arc left is left out of that corner whole and stands on ``signoff/pending`` as not present, beside the row that holds the arc's error.
      - Library.ArcPastTheBoundIsLeftOut, Library.ArcWithASigmaMissIsLeftOut and ``make beside-kit``.
+   * - 39
+     - Every transient ran at its fine step over the whole window, although the output moves for a small part of it. A transient cost about 0.33 s on 2 cores, and six cells could not fit the 60 minutes of CI.
+     - high
+     - The step is limited through ngspice's synchronisation callback: the fine step on a lattice where a watched node moves, ngspice's own control up to 20 ps elsewhere (Method, Transient runs).
+     - ``opwear_bench_transient``, StepPlan.* and Session.StepPlanHoldsTheLatticeWhileANodeMoves, and the 2-core stage times in the Results page.
+   * - 40
+     - The old fine step followed only the output edge, so at a large load the fast edge of inputiso0n_1's internal NAND node ran at a hundredth of the slow output edge. Against the converged run, one slope of the A arc at 0.01 ns and the largest load was 97% off and a curvature of the SLEEP_B arc 30% off.
+     - high
+     - Internal gate nets are watched and hold their own lattice of 0.5 ps, or one two-hundredth of a slow input ramp.
+     - ``opwear_bench_transient --reference``: the worst slope of the new setting there is 0.3% off.
+   * - 41
+     - A coarse step scaled with a slow output edge (40 fine steps) went over the start of that edge. One slope of clkinvkapwr_8 at the slowest slew and largest load came out 48% off, and a curvature at the middle slew and smallest load 41% off, where a node left its rail between two 20 ps steps.
+     - high
+     - The coarse step is 20 ps whatever the edge, and no step lets a watched node move by more than half the margin at its last rate.
+     - StepPlan.CoarseStepIsTheLargest, StepPlan.RisingNodeShortensTheStepBeforeItLeavesItsRail and the benchmark.
+   * - 42
+     - Each run decided its own lattice from its own waveform, so a node near the 1% margin put the + and − runs of one point on different grids. inputiso0n_1 SLEEP_B to X at the middle slew and largest load came out with a curvature 127% and a slope 256% off, and the fresh review found a glitch of 24.15 mV against the 18 mV margin on a static net of isobufsrc_2 that moves by about 0.5 mV between the runs.
+     - high
+     - Every run of a point takes the lattice windows of one extra run of its unshifted deck, widened by 20 steps and a tenth of their length.
+     - StepPlan.LatticeWindowSetsTheLattice, StepPlan.SmallestLatticeWhereWindowsOverlap and the benchmark, where that point is now 0.07% and 0.6% off. isobufsrc_2 is not built yet, so its case has no test.
+   * - 43
+     - The cross runs of a pair with a group that the arc's side input holds off (the SLEEP_B pMOS in the A arc of inputiso0n_1, the A pMOS in its SLEEP_B arc) cost 6 of 27 runs a point and measure nothing.
+     - low
+     - Such pairs are not run and their cross term is written as zero.
+     - The benchmark runs them the old way: the largest such term moves a figure by 0.0012 ps at 50 mV.
+   * - 44
+     - One eighth of the input ramp as the step left five current samples up to the pin's 50% crossing and took 0.8% off the fall capacitance of clkinvkapwr_8 (12.943 against 13.053 fF converged).
+     - low
+     - One thirty-second of the ramp.
+     - The capacitances of the written model against the last characterisation at the fixed step, in the Results page.
+   * - 45
+     - The 0.5 ps step is itself not converged to 1% in every curvature. At 27 points the worst curvature of the old setting is 30% off (row 40) and of the new one 5.5%, both at inputiso0n_1 SLEEP_B to X at the middle slew and load, where the fixed step is 5.4% off too. The new setting is worse than the old at a few terms: a slope of clkinvkapwr_8 at the fastest slew and largest load (1.9% against 1.0%, a term that moves a figure by 0.05 ps at 50 mV) and a curvature of inputiso0n_1 SLEEP_B at the slowest slew and smallest load (2.3% against 0.5%).
+     - low
+     - Not fixed. Halving the fine step would double the cost across edges. The aged midpoint check, the signoff arcs and the Monte Carlo check pass with these figures.
+     - ``opwear_bench_transient --reference --detail`` lists every term more than 1% off.
+   * - 46
+     - An internal net at 0.5 ps on a slow input ramp made a point of clkbufkapwr_4 (1.5 ns, 0.522 pF) 1.9 times slower than the fixed step, in the fresh review.
+     - medium
+     - The internal lattice is the larger of 0.5 ps and one two-hundredth of the ramp, no more than the output's fine step.
+     - Not measured on clkbufkapwr_4, which is not built yet. On the built cells the benchmark's slow-slew points cost less than the fixed step.
+   * - 47
+     - Large loads gain little: the output's fine step is a hundredth of its slow edge in both settings, and that edge fills most of the window. At the 27 points the largest-load points cost about 1.4 times less, the others about 3.5 times.
+     - low
+     - Not changed. A fiftieth of a slow edge would halve their cost, but took one slope of clkinvkapwr_8 from 1.0% to 1.7% off its converged value.
+     - The benchmark.

@@ -34,11 +34,56 @@ std::vector<GroupModel> group_models(const CellSetup& cell) {
   return groups;
 }
 
-// S, H, finger curvature and cross terms of the four tables over a grid of points
+std::map<std::string, TableModel> kit_terms(const Planner& planner, const Known& known, std::size_t c,
+                                            std::size_t a, double h);
+
+bool on_kit_grid(const ArcSetup& arc, double slew, double load) {
+  const auto& grid = arc.kit_grid;
+  return std::find(grid.index1.begin(), grid.index1.end(), slew) != grid.index1.end() &&
+         std::find(grid.index2.begin(), grid.index2.end(), load) != grid.index2.end();
+}
+
+// a term simulated on the kit's grid, read at every point of the refined one
+Eigen::MatrixXd spread(const KitGrid& grid, const Eigen::MatrixXd& on_kit, const std::vector<double>& x1,
+                       const std::vector<double>& x2) {
+  Table source(grid.index1, grid.index2);
+  source.values = on_kit;
+  Eigen::MatrixXd values(x1.size(), x2.size());
+  for (std::size_t i = 0; i < x1.size(); ++i)
+    for (std::size_t j = 0; j < x2.size(); ++j) values(i, j) = source.interpolate(x1[i], x2[j]);
+  return values;
+}
+
+// fresh tables over the refined grid, and S, H, finger curvature and cross
+// terms simulated on the kit's grid and interpolated between its points
 std::map<std::string, TableModel> measured_tables(const Planner& planner, const Known& known, std::size_t c,
                                                   std::size_t a, const std::vector<double>& x1,
                                                   const std::vector<double>& x2, double h) {
+  std::map<std::string, TableModel> kit = kit_terms(planner, known, c, a, h);
+  const KitGrid& grid = planner.cells[c].arcs[a].kit_grid;
+  std::map<std::string, TableModel> tables;
+  for (std::size_t t = 0; t < kTableNames.size(); ++t) {
+    const TableModel& on_kit = kit.at(kTableNames[t]);
+    TableModel table;
+    table.fresh = Eigen::MatrixXd(x1.size(), x2.size());
+    for (std::size_t i = 0; i < x1.size(); ++i)
+      for (std::size_t j = 0; j < x2.size(); ++j)
+        table.fresh(i, j) = lookup(known, planner.key(c, fresh_point(a, x1[i], x2[j]))).at(t);
+    for (const auto& term : on_kit.slope) table.slope.push_back(spread(grid, term, x1, x2));
+    for (const auto& term : on_kit.curvature) table.curvature.push_back(spread(grid, term, x1, x2));
+    for (const auto& term : on_kit.finger_curvature) table.finger_curvature.push_back(spread(grid, term, x1, x2));
+    for (const auto& term : on_kit.cross) table.cross.push_back({term.first, term.second, spread(grid, term.curvature, x1, x2)});
+    tables[kTableNames[t]] = table;
+  }
+  return tables;
+}
+
+// S, H, finger curvature and cross terms of the four tables on the kit's grid
+std::map<std::string, TableModel> kit_terms(const Planner& planner, const Known& known, std::size_t c,
+                                            std::size_t a, double h) {
   const CellSetup& cell = planner.cells[c];
+  const std::vector<double>& x1 = cell.arcs[a].kit_grid.index1;
+  const std::vector<double>& x2 = cell.arcs[a].kit_grid.index2;
   std::size_t n1 = x1.size(), n2 = x2.size(), groups = cell.groups.size();
   std::map<std::string, TableModel> tables;
   for (std::size_t t = 0; t < kTableNames.size(); ++t) {
@@ -197,7 +242,11 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
         refined |= grow(axis1[c][a], worst1, added[c][a].first, options.max_added_points);
         refined |= grow(axis2[c][a], worst2, added[c][a].second, options.max_added_points);
         for (double slew : axis1[c][a])
-          for (double load : axis2[c][a]) planner.add_point(c, a, slew, load, cache, known);
+          for (double load : axis2[c][a])
+            if (on_kit_grid(cells[c].arcs[a], slew, load))
+              planner.add_point(c, a, slew, load, cache, known);
+            else
+              planner.add(c, fresh_point(a, slew, load), cache, known);
       }
     if (!refined) break;
     run_planned(planner, options, cache, known);
