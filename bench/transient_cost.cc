@@ -60,19 +60,28 @@ Terms terms(const std::vector<std::vector<double>>& figures, std::size_t groups)
   return result;
 }
 
-// largest effect at 50 mV (ns) of a cross term that the arc's side inputs
-// hold off, from the runs of every pair
-double held_off_effect(const opwear::CellSetup& cell, std::size_t arc,
+// Largest effect at 50 mV (ns) of a finger or cross term that the runs now
+// leave out, from the old runs of every term. A finger term left out is
+// written as H/k, a cross term as zero.
+double left_out_effect(const opwear::CellSetup& cell, std::size_t arc, const std::vector<bool>& active,
                        const std::vector<std::vector<double>>& figures) {
   std::size_t groups = cell.groups.size(), next = 1 + 2 * groups;
-  for (const auto& group : cell.groups)
-    if (group.members.size() > 1) next += 2;
   auto curvature = [&](std::size_t plus, std::size_t minus, std::size_t t) {
     return (figures[plus][t] - 2 * figures[0][t] + figures[minus][t]) / (kStepV * kStepV);
   };
   double worst = 0;
+  for (std::size_t g = 0; g < groups; ++g) {
+    std::size_t fingers = cell.groups[g].members.size();
+    if (fingers < 2) continue;
+    if (!active[g])
+      for (std::size_t t = 0; t < 4; ++t) {
+        double finger = curvature(next, next + 1, t) - curvature(1 + 2 * g, 2 + 2 * g, t) / fingers;
+        worst = std::max(worst, std::fabs(finger) * kReach * kReach);
+      }
+    next += 2;
+  }
   for (const auto& [first, second] : cell.pairs) {
-    if (opwear::pair_held_off(cell, arc, first, second))
+    if (!active[first] || !active[second] || opwear::pair_held_off(cell, arc, first, second))
       for (std::size_t t = 0; t < 4; ++t) {
         double cross = curvature(next, next + 1, t) / 2 -
                        0.5 * (curvature(1 + 2 * first, 2 + 2 * first, t) + curvature(1 + 2 * second, 2 + 2 * second, t));
@@ -175,7 +184,7 @@ int main(int argc, char** argv) {
 
     double fixed_total = 0, edge_total = 0, half_window_total = 0;
     std::size_t runs_total = 0, old_runs = 0, fixed_steps = 0, edge_steps = 0;
-    double worst_held_off = 0;
+    double worst_left_out = 0;
     Difference worst_between, worst_fixed, worst_edge;
     std::vector<std::pair<std::size_t, opwear::RunSpec>> batch;
     std::vector<opwear::CellSetup> cells;
@@ -198,22 +207,29 @@ int main(int argc, char** argv) {
                               grid.index2[j * (grid.index2.size() - 1) / 2],
                               std::string(slews[i]) + " slew, " + loads[j] + " load"});
         for (const auto& point : points) {
-          // before: every pair of one stage at the fixed step; now: pairs held
-          // off by a side input left out, and the fine step across edges
-          std::vector<opwear::RunSpec> every =
-              opwear::point_runs(cell, point.arc, point.slew_ns, point.load_pf, kStepV, true);
-          std::vector<opwear::RunSpec> runs =
-              opwear::point_runs(cell, point.arc, point.slew_ns, point.load_pf, kStepV);
+          // before: every term at every point, each run at the fixed step; now:
+          // the finger and cross terms of the active groups only, and the fine
+          // step across edges
+          std::size_t groups = cell.groups.size();
+          std::vector<opwear::RunSpec> every = opwear::point_runs(cell, point.arc, point.slew_ns, point.load_pf,
+                                                                  kStepV, std::vector<bool>(groups, true), true);
+          std::vector<opwear::RunSpec> stencil = opwear::point_runs(cell, point.arc, point.slew_ns, point.load_pf,
+                                                                    kStepV, std::vector<bool>(groups, false));
           double fixed_seconds = 0, edge_seconds = 0;
           auto fixed = simulate(session, cell, every, true, 1, fixed_seconds, fixed_steps);
-          auto edge = simulate(session, cell, runs, false, 1, edge_seconds, edge_steps);
-          worst_held_off = std::max(worst_held_off, held_off_effect(cell, a, fixed));
+          auto edge = simulate(session, cell, stencil, false, 1, edge_seconds, edge_steps);
+          std::vector<bool> active = opwear::active_groups(edge, groups, kStepV);
+          std::vector<opwear::RunSpec> runs =
+              opwear::point_runs(cell, point.arc, point.slew_ns, point.load_pf, kStepV, active);
+          simulate(session, cell, std::vector<opwear::RunSpec>(runs.begin() + stencil.size(), runs.end()), false, 1,
+                   edge_seconds, edge_steps);
+          worst_left_out = std::max(worst_left_out, left_out_effect(cell, a, active, fixed));
+          old_runs += every.size();
 
           // the settling time after each edge halved, as a window sized from
           // the point's measured delay instead of the kit's estimate would be
           std::size_t ignored = 0;
           simulate(session, cell, runs, false, 1, half_window_total, ignored, 0.5);
-          old_runs += every.size();
           Terms fixed_terms = terms(fixed, cell.groups.size());
           Terms edge_terms = terms(edge, cell.groups.size());
           Difference between = compare(edge_terms, fixed_terms);
@@ -232,7 +248,6 @@ int main(int argc, char** argv) {
 
           // a fifth of the fine step over the whole window as the converged reference
           if (reference) {
-            std::vector<opwear::RunSpec> stencil(runs.begin(), runs.begin() + 1 + 2 * cell.groups.size());
             double seconds = 0;
             std::size_t steps = 0;
             Terms converged = terms(simulate(session, cell, stencil, true, 0.2, seconds, steps), cell.groups.size());
@@ -260,8 +275,8 @@ int main(int argc, char** argv) {
     std::printf("cost of the points, before / now: %.2f\n", fixed_total / edge_total);
     std::printf("fine step across edges with half the settling time: %.1f s, ratio to the full window %.2f\n",
                 half_window_total, edge_total / half_window_total);
-    std::printf("cross terms held off by a side input: %zu of %zu transients left out, largest effect %.4f ps at 50 mV\n",
-                old_runs - runs_total, old_runs, worst_held_off * 1e3);
+    std::printf("finger and cross terms left out: %zu of %zu transients, largest effect %.4f ps at 50 mV\n",
+                old_runs - runs_total, old_runs, worst_left_out * 1e3);
     std::printf("worst S and H difference of edge against fixed: %.2f%% and %.2f%%\n", 100 * worst_between.slope,
                 100 * worst_between.curvature);
     if (reference)

@@ -59,6 +59,10 @@ For every table entry and every group g, the slope S_g and curvature H_g of the 
 
 The paper's delay model is the first-order expansion of Section II.C, eq. 6. The curvature term is kept because mean shifts reach tens of millivolts, where the slope alone leaves a second-order error in the mean.
 
+These runs are made at every point of the grid, the points that refinement adds included. The finger and cross terms below are simulated at the points of the kit's grid only, and read at an added point by bilinear interpolation, as a timing tool reads a table. Slopes and curvatures interpolated the same way, replayed on the stored runs of the last characterisation, took the aged cell_fall of clkinvkapwr_8 at the midpoint 1.10 ns and 3.65 fF from 1.86 ps to 2.22 ps off the direct run, past its bound of 2.05 ps. Near there the fresh delay is small against the shift terms (1.94 ps against 21.2 ps at 1.217 ns and 1.88 fF), so a small error in the slope is a large share of the aged value.
+
+A group is active at a point where its slope or curvature moves one of the four figures by more than 0.05 ps at 50 mV. The finger and cross runs of a point are made only for its active groups, because a group whose own shift moves no figure gives neither term. An inactive group is written with no pair term between its fingers (finger curvature H_g / k_g) and no cross term.
+
 Cross terms
 -----------
 
@@ -68,7 +72,7 @@ Groups in one channel-connected stage conduct at the same time during a slow inp
 
 On clkinvkapwr_8 the pMOS and nMOS groups form one stage. Without the cross term the aged fall delay at slews of 0.8 ns and more and loads under 4 fF came out up to 3.5 ps short of the direct run on the mean-shifted netlist. Pairs in different stages are neglected.
 
-A pair with a group whose gate is a side input held at the level that turns the group off (the SLEEP_B pMOS of inputiso0n_1 in its A arc, and the A pMOS in its SLEEP_B arc) is not run, and its cross term is written as zero. Such a group conducts no current during the arc. Over the benchmark's points the largest cross term left out this way moves a figure by the amount given under Results at 50 mV.
+A pair with a group whose gate is a side input held at the level that turns the group off (the SLEEP_B pMOS of inputiso0n_1 in its A arc, and the A pMOS in its SLEEP_B arc) is not run, and its cross term is written as zero. Such a group conducts no current during the arc. The benchmark runs the terms left out by both rules at its 27 points, and the Results page gives the largest of them.
 
 Aged tables
 -----------

@@ -54,23 +54,37 @@ Eigen::MatrixXd spread(const KitGrid& grid, const Eigen::MatrixXd& on_kit, const
   return values;
 }
 
-// fresh tables over the refined grid, and S, H, finger curvature and cross
+// fresh tables, S and H over the refined grid, and finger curvature and cross
 // terms simulated on the kit's grid and interpolated between its points
 std::map<std::string, TableModel> measured_tables(const Planner& planner, const Known& known, std::size_t c,
                                                   std::size_t a, const std::vector<double>& x1,
                                                   const std::vector<double>& x2, double h) {
   std::map<std::string, TableModel> kit = kit_terms(planner, known, c, a, h);
-  const KitGrid& grid = planner.cells[c].arcs[a].kit_grid;
+  const CellSetup& cell = planner.cells[c];
+  const KitGrid& grid = cell.arcs[a].kit_grid;
+  std::size_t groups = cell.groups.size();
   std::map<std::string, TableModel> tables;
   for (std::size_t t = 0; t < kTableNames.size(); ++t) {
     const TableModel& on_kit = kit.at(kTableNames[t]);
     TableModel table;
     table.fresh = Eigen::MatrixXd(x1.size(), x2.size());
+    table.slope.assign(groups, Eigen::MatrixXd(x1.size(), x2.size()));
+    table.curvature.assign(groups, Eigen::MatrixXd(x1.size(), x2.size()));
     for (std::size_t i = 0; i < x1.size(); ++i)
-      for (std::size_t j = 0; j < x2.size(); ++j)
-        table.fresh(i, j) = lookup(known, planner.key(c, fresh_point(a, x1[i], x2[j]))).at(t);
-    for (const auto& term : on_kit.slope) table.slope.push_back(spread(grid, term, x1, x2));
-    for (const auto& term : on_kit.curvature) table.curvature.push_back(spread(grid, term, x1, x2));
+      for (std::size_t j = 0; j < x2.size(); ++j) {
+        RunSpec run = fresh_point(a, x1[i], x2[j]);
+        double fresh = lookup(known, planner.key(c, run)).at(t);
+        table.fresh(i, j) = fresh;
+        for (std::size_t g = 0; g < groups; ++g) {
+          run.group = static_cast<int>(g);
+          run.shift_v = h;
+          double plus = lookup(known, planner.key(c, run)).at(t);
+          run.shift_v = -h;
+          double minus = lookup(known, planner.key(c, run)).at(t);
+          table.slope[g](i, j) = (plus - minus) / (2 * h);
+          table.curvature[g](i, j) = (plus - 2 * fresh + minus) / (h * h);
+        }
+      }
     for (const auto& term : on_kit.finger_curvature) table.finger_curvature.push_back(spread(grid, term, x1, x2));
     for (const auto& term : on_kit.cross) table.cross.push_back({term.first, term.second, spread(grid, term.curvature, x1, x2)});
     tables[kTableNames[t]] = table;
@@ -97,6 +111,7 @@ std::map<std::string, TableModel> kit_terms(const Planner& planner, const Known&
       for (std::size_t j = 0; j < n2; ++j) {
         RunSpec run = fresh_point(a, x1[i], x2[j]);
         double fresh = lookup(known, planner.key(c, run)).at(t);
+        std::vector<bool> active = planner.active(c, a, x1[i], x2[j], known);
         table.fresh(i, j) = fresh;
         auto pair = [&](RunSpec shifted) {
           shifted.shift_v = h;
@@ -110,8 +125,10 @@ std::map<std::string, TableModel> kit_terms(const Planner& planner, const Known&
           auto [plus, minus] = pair(shifted);
           table.slope[g](i, j) = (plus - minus) / (2 * h);
           table.curvature[g](i, j) = (plus - 2 * fresh + minus) / (h * h);
-          table.finger_curvature[g](i, j) = table.curvature[g](i, j);
-          if (cell.groups[g].members.size() > 1) {
+          // a group that moves no figure has no pair term between its fingers
+          std::size_t fingers = cell.groups[g].members.size();
+          table.finger_curvature[g](i, j) = table.curvature[g](i, j) / fingers;
+          if (fingers > 1 && active[g]) {
             shifted.single_finger = true;
             auto [one_plus, one_minus] = pair(shifted);
             table.finger_curvature[g](i, j) = (one_plus - 2 * fresh + one_minus) / (h * h);
@@ -120,7 +137,7 @@ std::map<std::string, TableModel> kit_terms(const Planner& planner, const Known&
 
         // both groups moved together: f(+,+) + f(-,-) - 2 f0 = h^2 (Hgg + Hhh + 2 Hgh)
         for (auto& term : table.cross) {
-          if (pair_held_off(cell, a, term.first, term.second)) {
+          if (pair_held_off(cell, a, term.first, term.second) || !active[term.first] || !active[term.second]) {
             term.curvature(i, j) = 0;
             continue;
           }
@@ -214,6 +231,13 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
     }
   run_planned(planner, options, cache, known);
 
+  // finger and cross terms where both groups move a figure
+  for (std::size_t c = 0; c < cells.size(); ++c)
+    for (std::size_t a = 0; a < cells[c].arcs.size(); ++a)
+      for (double slew : axis1[c][a])
+        for (double load : axis2[c][a]) planner.add_terms(c, a, slew, load, cache, known);
+  run_planned(planner, options, cache, known);
+
   // midpoint refinement
   std::vector<std::vector<std::vector<RefinementMiss>>> misses(cells.size());
   for (std::size_t c = 0; c < cells.size(); ++c) misses[c].resize(cells[c].arcs.size());
@@ -243,10 +267,7 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
         refined |= grow(axis2[c][a], worst2, added[c][a].second, options.max_added_points);
         for (double slew : axis1[c][a])
           for (double load : axis2[c][a])
-            if (on_kit_grid(cells[c].arcs[a], slew, load))
-              planner.add_point(c, a, slew, load, cache, known);
-            else
-              planner.add(c, fresh_point(a, slew, load), cache, known);
+            if (!on_kit_grid(cells[c].arcs[a], slew, load)) planner.add_point(c, a, slew, load, cache, known);
       }
     if (!refined) break;
     run_planned(planner, options, cache, known);

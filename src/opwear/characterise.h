@@ -62,11 +62,18 @@ struct RunSpec {
 // the unshifted run at one point of an arc
 RunSpec fresh_point(std::size_t arc, double slew_ns, double load_pf);
 
-// the fresh run at one point with every shifted run that its S, H, finger
-// curvature and cross terms need; a pair with a group that the arc holds off
-// is left out unless every pair is asked for
+// the fresh run at one point, the runs of every group's S and H, and the
+// finger and cross runs of the active groups; a pair with a group that the arc
+// holds off is left out unless every pair is asked for
 std::vector<RunSpec> point_runs(const CellSetup& cell, std::size_t arc, double slew_ns, double load_pf,
-                                double step_v, bool every_pair = false);
+                                double step_v, const std::vector<bool>& active, bool every_pair = false);
+
+// A group is active at a point where its S or H moves one of the four figures
+// by more than 0.05 ps at 50 mV. The stencil is the fresh run and the + and -
+// runs of every group, in the order of point_runs.
+constexpr double kNoiseShiftV = 0.05;
+constexpr double kNoiseFloorNs = 5e-5;
+std::vector<bool> active_groups(const std::vector<std::vector<double>>& stencil, std::size_t groups, double step_v);
 
 // a cross term that the arc's side inputs hold at zero
 bool pair_held_off(const CellSetup& cell, std::size_t arc, std::size_t first, std::size_t second);

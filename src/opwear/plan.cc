@@ -100,7 +100,9 @@ bool pair_held_off(const CellSetup& cell, std::size_t arc, std::size_t first, st
 }
 
 std::vector<RunSpec> point_runs(const CellSetup& cell, std::size_t arc, double slew, double load, double step_v,
-                                bool every_pair) {
+                                const std::vector<bool>& active, bool every_pair) {
+  if (active.size() != cell.groups.size())
+    throw std::runtime_error(cell.description.name + ": one activity flag a group is needed");
   std::vector<RunSpec> runs;
   RunSpec run = fresh_point(arc, slew, load);
   runs.push_back(run);
@@ -111,7 +113,7 @@ std::vector<RunSpec> point_runs(const CellSetup& cell, std::size_t arc, double s
       runs.push_back(run);
     }
   for (std::size_t g = 0; g < cell.groups.size(); ++g)
-    if (cell.groups[g].members.size() > 1)
+    if (active[g] && cell.groups[g].members.size() > 1)
       for (double sign : {1.0, -1.0}) {
         run.group = static_cast<int>(g);
         run.single_finger = true;
@@ -120,7 +122,7 @@ std::vector<RunSpec> point_runs(const CellSetup& cell, std::size_t arc, double s
       }
   run.single_finger = false;
   for (const auto& [first, second] : cell.pairs) {
-    if (!every_pair && pair_held_off(cell, arc, first, second)) continue;
+    if (!active[first] || !active[second] || (!every_pair && pair_held_off(cell, arc, first, second))) continue;
     for (double sign : {1.0, -1.0}) {
       run.group = static_cast<int>(first);
       run.partner = static_cast<int>(second);
@@ -129,6 +131,21 @@ std::vector<RunSpec> point_runs(const CellSetup& cell, std::size_t arc, double s
     }
   }
   return runs;
+}
+
+std::vector<bool> active_groups(const std::vector<std::vector<double>>& stencil, std::size_t groups, double step_v) {
+  if (stencil.size() != 1 + 2 * groups) throw std::runtime_error("a stencil needs the fresh run and two runs a group");
+  std::vector<bool> active(groups, false);
+  for (std::size_t g = 0; g < groups; ++g)
+    for (std::size_t t = 0; t < kTableNames.size(); ++t) {
+      double fresh = stencil[0].at(t), plus = stencil[1 + 2 * g].at(t), minus = stencil[2 + 2 * g].at(t);
+      double slope = (plus - minus) / (2 * step_v);
+      double curvature = (plus - 2 * fresh + minus) / (step_v * step_v);
+      if (std::fabs(slope) * kNoiseShiftV > kNoiseFloorNs ||
+          std::fabs(curvature) * kNoiseShiftV * kNoiseShiftV > kNoiseFloorNs)
+        active[g] = true;
+    }
+  return active;
 }
 
 namespace detail {
@@ -187,7 +204,23 @@ std::string Planner::add(std::size_t cell, const RunSpec& run, Cache& cache,
 
 void Planner::add_point(std::size_t cell, std::size_t arc, double slew, double load, Cache& cache,
                         std::map<std::string, std::vector<double>>& known) {
-  for (const auto& run : point_runs(cells[cell], arc, slew, load, step_v)) add(cell, run, cache, known);
+  std::vector<bool> none(cells[cell].groups.size(), false);
+  for (const auto& run : point_runs(cells[cell], arc, slew, load, step_v, none)) add(cell, run, cache, known);
+}
+
+std::vector<bool> Planner::active(std::size_t cell, std::size_t arc, double slew, double load,
+                                  const std::map<std::string, std::vector<double>>& known) const {
+  std::vector<bool> none(cells[cell].groups.size(), false);
+  std::vector<std::vector<double>> stencil;
+  for (const auto& run : point_runs(cells[cell], arc, slew, load, step_v, none))
+    stencil.push_back(lookup(known, key(cell, run)));
+  return active_groups(stencil, cells[cell].groups.size(), step_v);
+}
+
+void Planner::add_terms(std::size_t cell, std::size_t arc, double slew, double load, Cache& cache,
+                        std::map<std::string, std::vector<double>>& known) {
+  std::vector<bool> moving = active(cell, arc, slew, load, known);
+  for (const auto& run : point_runs(cells[cell], arc, slew, load, step_v, moving)) add(cell, run, cache, known);
 }
 
 void run_planned(Planner& planner, const CharacteriseOptions& options, Cache& cache,

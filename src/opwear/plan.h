@@ -31,9 +31,16 @@ struct Planner {
   std::string add(std::size_t cell, const RunSpec& run, Cache& cache,
                   std::map<std::string, std::vector<double>>& known);
 
-  // the fresh run at one point with every shifted run that its S, H, finger
-  // curvature and cross terms need
+  // the fresh run at one point and the runs of its S and H
   void add_point(std::size_t cell, std::size_t arc, double slew, double load, Cache& cache,
+                 std::map<std::string, std::vector<double>>& known);
+
+  // the groups that move a figure at the point, from its known S and H runs
+  std::vector<bool> active(std::size_t cell, std::size_t arc, double slew, double load,
+                           const std::map<std::string, std::vector<double>>& known) const;
+
+  // the finger and cross runs of the groups that move a figure at the point
+  void add_terms(std::size_t cell, std::size_t arc, double slew, double load, Cache& cache,
                  std::map<std::string, std::vector<double>>& known);
 };
 
