@@ -41,6 +41,7 @@ struct Point {
   double slew_ns = 0;
   double load_pf = 0;
   std::string name;
+  bool kit = true;  // on the kit's grid, not added by refinement
 };
 
 // slope and curvature of every group and table, from the runs of point_runs
@@ -190,7 +191,7 @@ int main(int argc, char** argv) {
     std::vector<opwear::CellSetup> cells;
     for (const auto& name : kCells) cells.push_back(opwear::prepare_cell(name, "cells", kit, corner, deck));
 
-    std::printf("%-38s %-12s %-24s %5s %10s %10s %7s %9s %9s\n", "cell", "arc", "point", "runs", "fixed s/run",
+    std::printf("%-38s %-12s %-30s %5s %10s %10s %7s %9s %9s\n", "cell", "arc", "point", "runs", "fixed s/run",
                 "edge s/run", "ratio", "dS", "dH");
     for (std::size_t c = 0; c < cells.size(); ++c) {
       const opwear::CellSetup& cell = cells[c];
@@ -206,6 +207,16 @@ int main(int argc, char** argv) {
             points.push_back({a, grid.index1[i * (grid.index1.size() - 1) / 2],
                               grid.index2[j * (grid.index2.size() - 1) / 2],
                               std::string(slews[i]) + " slew, " + loads[j] + " load"});
+
+        // points that refinement would add: the next slew up from the fast
+        // and middle rows, at the same loads
+        for (int i = 0; i < 2; ++i)
+          for (int j = 0; j < 3; ++j) {
+            std::size_t row = i * (grid.index1.size() - 1) / 2;
+            points.push_back({a, std::sqrt(grid.index1[row] * grid.index1[row + 1]),
+                              grid.index2[j * (grid.index2.size() - 1) / 2],
+                              std::string("added ") + slews[i] + " slew, " + loads[j] + " load", false});
+          }
         for (const auto& point : points) {
           // before: every term at every point, each run at the fixed step; now:
           // the finger and cross terms of the active groups only, and the fine
@@ -218,7 +229,9 @@ int main(int argc, char** argv) {
           double fixed_seconds = 0, edge_seconds = 0;
           auto fixed = simulate(session, cell, every, true, 1, fixed_seconds, fixed_steps);
           auto edge = simulate(session, cell, stencil, false, 1, edge_seconds, edge_steps);
+          // an added point has its S and H runs only
           std::vector<bool> active = opwear::active_groups(edge, groups, kStepV);
+          if (!point.kit) active.assign(groups, false);
           std::vector<opwear::RunSpec> runs =
               opwear::point_runs(cell, point.arc, point.slew_ns, point.load_pf, kStepV, active);
           simulate(session, cell, std::vector<opwear::RunSpec>(runs.begin() + stencil.size(), runs.end()), false, 1,
@@ -239,7 +252,7 @@ int main(int argc, char** argv) {
           edge_total += edge_seconds;
           runs_total += runs.size();
           const auto& arc = cell.arcs[a].description;
-          std::printf("%-38s %-12s %-24s %2zu/%2zu %10.3f %10.3f %7.2f %8.2f%% %8.2f%%\n", cell.description.name.c_str(),
+          std::printf("%-38s %-12s %-30s %2zu/%2zu %10.3f %10.3f %7.2f %8.2f%% %8.2f%%\n", cell.description.name.c_str(),
                       (arc.related_pin + "->" + arc.pin).c_str(), point.name.c_str(), every.size(), runs.size(),
                       fixed_seconds / every.size(), edge_seconds / runs.size(), fixed_seconds / edge_seconds,
                       100 * between.slope, 100 * between.curvature);
@@ -265,8 +278,8 @@ int main(int argc, char** argv) {
       }
     }
 
-    std::size_t points = 9 * (cells[0].arcs.size() + cells[1].arcs.size());
-    std::printf("\n%zu points of every arc of both cells, one session a cell\n", points);
+    std::size_t points = 15 * (cells[0].arcs.size() + cells[1].arcs.size());
+    std::printf("\n%zu points of every arc of both cells (9 of the kit's grid and 6 that refinement would add), one session a cell\n", points);
     std::printf("before, fixed step over the window: %zu transients, %.1f s, %.4f s a transient, %.0f time points a transient\n",
                 old_runs, fixed_total, fixed_total / old_runs, double(fixed_steps) / old_runs);
     std::printf("now, fine step across edges: %zu transients, %.1f s, %.4f s a transient, %.0f time points a transient\n",

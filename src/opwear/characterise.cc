@@ -54,44 +54,6 @@ Eigen::MatrixXd spread(const KitGrid& grid, const Eigen::MatrixXd& on_kit, const
   return values;
 }
 
-// fresh tables, S and H over the refined grid, and finger curvature and cross
-// terms simulated on the kit's grid and interpolated between its points
-std::map<std::string, TableModel> measured_tables(const Planner& planner, const Known& known, std::size_t c,
-                                                  std::size_t a, const std::vector<double>& x1,
-                                                  const std::vector<double>& x2, double h) {
-  std::map<std::string, TableModel> kit = kit_terms(planner, known, c, a, h);
-  const CellSetup& cell = planner.cells[c];
-  const KitGrid& grid = cell.arcs[a].kit_grid;
-  std::size_t groups = cell.groups.size();
-  std::map<std::string, TableModel> tables;
-  for (std::size_t t = 0; t < kTableNames.size(); ++t) {
-    const TableModel& on_kit = kit.at(kTableNames[t]);
-    TableModel table;
-    table.fresh = Eigen::MatrixXd(x1.size(), x2.size());
-    table.slope.assign(groups, Eigen::MatrixXd(x1.size(), x2.size()));
-    table.curvature.assign(groups, Eigen::MatrixXd(x1.size(), x2.size()));
-    for (std::size_t i = 0; i < x1.size(); ++i)
-      for (std::size_t j = 0; j < x2.size(); ++j) {
-        RunSpec run = fresh_point(a, x1[i], x2[j]);
-        double fresh = lookup(known, planner.key(c, run)).at(t);
-        table.fresh(i, j) = fresh;
-        for (std::size_t g = 0; g < groups; ++g) {
-          run.group = static_cast<int>(g);
-          run.shift_v = h;
-          double plus = lookup(known, planner.key(c, run)).at(t);
-          run.shift_v = -h;
-          double minus = lookup(known, planner.key(c, run)).at(t);
-          table.slope[g](i, j) = (plus - minus) / (2 * h);
-          table.curvature[g](i, j) = (plus - 2 * fresh + minus) / (h * h);
-        }
-      }
-    for (const auto& term : on_kit.finger_curvature) table.finger_curvature.push_back(spread(grid, term, x1, x2));
-    for (const auto& term : on_kit.cross) table.cross.push_back({term.first, term.second, spread(grid, term.curvature, x1, x2)});
-    tables[kTableNames[t]] = table;
-  }
-  return tables;
-}
-
 // S, H, finger curvature and cross terms of the four tables on the kit's grid
 std::map<std::string, TableModel> kit_terms(const Planner& planner, const Known& known, std::size_t c,
                                             std::size_t a, double h) {
@@ -195,6 +157,45 @@ bool grow(std::vector<double>& axis, const std::map<std::size_t, double>& excess
 }
 
 }  // namespace
+
+// fresh tables, S and H over the refined grid, and finger curvature and cross
+// terms simulated on the kit's grid and interpolated between its points
+std::map<std::string, TableModel> detail::measured_tables(const Planner& planner, const Known& known, std::size_t c,
+                                                  std::size_t a, const std::vector<double>& x1,
+                                                  const std::vector<double>& x2, double h) {
+  std::map<std::string, TableModel> kit = kit_terms(planner, known, c, a, h);
+  const CellSetup& cell = planner.cells[c];
+  const KitGrid& grid = cell.arcs[a].kit_grid;
+  std::size_t groups = cell.groups.size();
+  std::map<std::string, TableModel> tables;
+  for (std::size_t t = 0; t < kTableNames.size(); ++t) {
+    const TableModel& on_kit = kit.at(kTableNames[t]);
+    TableModel table;
+    table.fresh = Eigen::MatrixXd(x1.size(), x2.size());
+    table.slope.assign(groups, Eigen::MatrixXd(x1.size(), x2.size()));
+    table.curvature.assign(groups, Eigen::MatrixXd(x1.size(), x2.size()));
+    for (std::size_t i = 0; i < x1.size(); ++i)
+      for (std::size_t j = 0; j < x2.size(); ++j) {
+        RunSpec run = fresh_point(a, x1[i], x2[j]);
+        double fresh = lookup(known, planner.key(c, run)).at(t);
+        table.fresh(i, j) = fresh;
+        for (std::size_t g = 0; g < groups; ++g) {
+          run.group = static_cast<int>(g);
+          run.shift_v = h;
+          double plus = lookup(known, planner.key(c, run)).at(t);
+          run.shift_v = -h;
+          double minus = lookup(known, planner.key(c, run)).at(t);
+          table.slope[g](i, j) = (plus - minus) / (2 * h);
+          table.curvature[g](i, j) = (plus - 2 * fresh + minus) / (h * h);
+        }
+      }
+    for (const auto& term : on_kit.finger_curvature) table.finger_curvature.push_back(spread(grid, term, x1, x2));
+    for (const auto& term : on_kit.cross) table.cross.push_back({term.first, term.second, spread(grid, term.curvature, x1, x2)});
+    tables[kTableNames[t]] = table;
+  }
+  return tables;
+}
+
 
 std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOptions& options) {
   std::vector<CellSetup> cells = prepare_cells(corner.cells, corner, options);

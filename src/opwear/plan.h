@@ -50,4 +50,12 @@ void run_planned(Planner& planner, const CharacteriseOptions& options, Cache& ca
 const std::vector<double>& lookup(const std::map<std::string, std::vector<double>>& known,
                                   const std::string& key);
 
+// fresh tables, S and H over the refined grid x1 x x2 from each point's own
+// runs, and finger curvature and cross terms from the kit's grid, read at the
+// other points by bilinear interpolation
+std::map<std::string, TableModel> measured_tables(const Planner& planner,
+                                                  const std::map<std::string, std::vector<double>>& known,
+                                                  std::size_t cell, std::size_t arc, const std::vector<double>& x1,
+                                                  const std::vector<double>& x2, double step_v);
+
 }  // namespace opwear::detail

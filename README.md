@@ -26,7 +26,7 @@ The cost of a transient is measured by a benchmark, run from the repository root
     cmake --build build/cmake --target opwear_bench_transient
     build/cmake/opwear_bench_transient [--reference] [--detail] [--processes N]
 
-It simulates every run of nine points of each arc of both cells (the first, middle and last slew and load of the kit's grid) as the characteriser did before, with the whole window at the fine step and every cross term, and as it does now, and prints the cost of each and their ratio. `--reference` adds a run at a fifth of the fine step over the whole window at every point and compares the slopes and curvatures of both settings with it, `--detail` lists every term more than 1% off, and `--processes` sets how many decks it also runs as separate batch ngspice processes. With `--pending`, an arc that stands on the list as `sigma:CORNER:CELL:PIN` is left out of that corner, because its sigma misses the Monte Carlo check.
+It simulates the runs of fifteen points of each arc of both cells as the characteriser made them before, with the whole window at the fine step and every finger and cross term at every point, and as it makes them now, and prints the cost of each and their ratio. Nine points are the first, middle and last slew and load of the kit's grid, and six lie where refinement would add a slew. `--reference` adds a run at a fifth of the fine step over the whole window at every point and compares the slopes and curvatures of both settings with it, `--detail` lists every term more than 1% off, and `--processes` sets how many decks it also runs as separate batch ngspice processes. With `--pending`, an arc that stands on the list as `sigma:CORNER:CELL:PIN` is left out of that corner, because its sigma misses the Monte Carlo check.
 
 ## Corner file
 
