@@ -132,11 +132,11 @@ The time step is set through ngspice's synchronisation callback, which may short
    * - in a lattice window of an internal gate net
      - the larger of 0.5 ps and one two-hundredth of the input ramp, no more than the fine step, landing on multiples of it
    * - within an input ramp
-     - one thirty-second of the ramp
+     - one sixty-fourth of the ramp
    * - elsewhere
      - 20 ps, and no more than lets any watched node change by half of 1% of the supply at its last rate
 
-The fine step is 0.5 ps when the faster output edge is under 100 ps and one hundredth of that edge above. An internal net drives one gate inside the cell, so its edge stays fast whatever the load, but it follows a slow input ramp. The step within an input ramp is small enough for the input charge to its 50% crossing (one eighth of the ramp left five current samples there and took 0.8% off the fall capacitance of clkinvkapwr_8). ngspice's own truncation-error control with its default tolerances chooses every step below these limits.
+The fine step is 0.5 ps when the faster output edge is under 100 ps and one hundredth of that edge above. An internal net drives one gate inside the cell, so its edge stays fast whatever the load, but it follows a slow input ramp. The step within an input ramp is small enough for the input charge to its 50% crossing. One eighth of the ramp left five current samples there and took 0.8% off the fall capacitance of clkinvkapwr_8, and one thirty-second still took 0.23% off it. ngspice's own truncation-error control with its default tolerances chooses every step below these limits.
 
 The lattice windows come from one extra run of the point's unshifted deck at four times the lattice steps. The output and every internal gate net are watched in it, and a window covers a node from the accepted point before it moved more than 1% of the supply off its rails to the point at which it had stayed on them for 10 points. Each window is widened by 20 of its steps and a tenth of its length on each side and ends on its lattice, so an edge moved by a shift of a few tens of millivolts stays inside. A watched node that moves outside every window takes its own lattice there. A decision taken in each run from its own waveform would split the runs of a point onto different grids wherever a node lies near the margin. On inputiso0n_1 that took one curvature 127% and one slope 256% off their converged values.
 

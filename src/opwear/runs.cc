@@ -50,7 +50,7 @@ std::string input_source(const std::string& pin) { return "Vin_" + pin; }
 constexpr double kFastEdgeStep = 0.5e-12;
 constexpr double kCoarseStep = 20e-12;
 constexpr double kMovingMargin = 0.01;
-constexpr double kRampSteps = 32;
+constexpr double kRampSteps = 64;
 constexpr std::size_t kQuietPoints = 10;
 constexpr double kInternalRampSteps = 200;
 constexpr double kDiscoveryScale = 4;
