@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, and rows 39 to 47 from the benchmark of the cost of a transient and a fresh review of its step control. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, and rows 39 to 50 from the benchmark of the cost of a transient and two fresh reviews, one of its step control and one of the sensitivities on the kit's grid. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -223,10 +223,10 @@ The plan was reviewed against the specification by working concrete cases throug
      - Every run of a point takes the lattice windows of one extra run of its unshifted deck, widened by 20 steps and a tenth of their length.
      - StepPlan.LatticeWindowSetsTheLattice, StepPlan.SmallestLatticeWhereWindowsOverlap and the benchmark, where that point is now 0.07% and 0.6% off. isobufsrc_2 is not built yet, so its case has no test.
    * - 43
-     - The cross runs of a pair with a group that the arc's side input holds off (the SLEEP_B pMOS in the A arc of inputiso0n_1, the A pMOS in its SLEEP_B arc) cost 6 of 27 runs a point and measure nothing.
+     - Every point ran the finger and cross runs of every group, although a group that the arc's side input holds off, or whose own shift moves no figure, gives neither term. In inputiso0n_1 the pairs with the SLEEP_B pMOS in the A arc (and the A pMOS in the SLEEP_B arc) cost 6 of 27 runs a point.
      - low
-     - Such pairs are not run and their cross term is written as zero.
-     - The benchmark runs them the old way: the largest such term moves a figure by 0.0012 ps at 50 mV.
+     - A pair with a group held off by a side input is not run. The finger and cross runs are made only for active groups, whose slope or curvature moves a figure by more than 0.05 ps at 50 mV. A term left out is written as zero, and an inactive group's finger curvature as H_g / k_g.
+     - ActiveGroups.* and the benchmark, which runs the terms left out the old way and gives the largest of them in the Results page.
    * - 44
      - One eighth of the input ramp as the step left five current samples up to the pin's 50% crossing and took 0.8% off the fall capacitance of clkinvkapwr_8 (12.943 against 13.053 fF converged).
      - low
@@ -247,3 +247,18 @@ The plan was reviewed against the specification by working concrete cases throug
      - low
      - Not changed. A fiftieth of a slow edge would halve their cost, but took one slope of clkinvkapwr_8 from 1.0% to 1.7% off its converged value.
      - The benchmark.
+   * - 48
+     - With every term of a point added by refinement read from the kit's grid by interpolation, the aged cell_fall of clkinvkapwr_8 at the midpoint 1.097 ns and 3.65 fF came out 2.22 ps (5.41%) off the direct run, past its bound, and the arc was left out. The slopes there bend between the kit's slews of 0.651 and 1.5 ns, and the fresh delay is small against the shift terms (1.94 ps against 21.2 ps at 1.217 ns and 1.88 fF). The fresh review also found a curvature interpolated with the wrong sign at 0.186 ns and 51.8 fF, which would have moved the sigma that derive corrects with it by about 24%.
+     - high
+     - Every grid point keeps its own slope and curvature runs, and only the finger and cross terms are read from the kit's grid.
+     - MeasuredTables.AddedPointKeepsItsOwnSlopeAndReadsItsCrossTerm and the aged midpoint check, whose worst clkinvkapwr_8 figure is back at the level of the earlier characterisation (Results).
+   * - 49
+     - The held-off rule takes one side-input state an arc. The latch's SLEEP_B to Q arc has two (D at 0 and at 1), so the D pMOS or the D nMOS would be flagged off in the half where it conducts and its cross term with its series partner written as zero (about 0.02 ps, judged from the similar pair of inputiso0n_1).
+     - low
+     - Not fixed, because the latch is not built and an arc with two sensitising states is refused today. The rule must take the off groups per output edge and skip a pair only when its group is off in both halves.
+     - Not built yet (``opwear:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/*/present``).
+   * - 50
+     - The six-cell characterisation and the derived corners, projected from the per-cell cost, do not fit the budget of Budgets: the latch alone has 16 single devices and 32 pairs of groups within a stage, about 95 runs a grid point with every group active.
+     - high
+     - Not fixed here. The active-group rule is the first remedy. The projection and the levers still open are in the Budget page.
+     - The Budget page and the 2-core stage times of every CI run.

@@ -49,7 +49,7 @@ AgedCheck check_aged_midpoints(const std::vector<CellModel>& models, const Corne
       const ArcModel& arc = models[c].arcs[a];
       for (std::size_t i = 0; i + 1 < arc.index1.size(); ++i)
         for (std::size_t j = 0; j + 1 < arc.index2.size(); ++j) {
-          RunSpec run = fresh_point(a, midpoint(arc.index1, i), midpoint(arc.index2, j));
+          RunSpec run = midpoint_run(a, midpoint(arc.index1, i), midpoint(arc.index2, j));
           run.mean_shift = means[c];
           planner.add(c, run, cache, known);
         }
@@ -81,7 +81,7 @@ AgedCheck check_aged_midpoints(const std::vector<CellModel>& models, const Corne
         AgedTable aged = age_table(arc.tables.at(kTableNames[t]), arc.index1, arc.index2, model.groups, shifts[c]);
         for (std::size_t i = 0; i + 1 < arc.index1.size(); ++i)
           for (std::size_t j = 0; j + 1 < arc.index2.size(); ++j) {
-            RunSpec run = fresh_point(a, midpoint(arc.index1, i), midpoint(arc.index2, j));
+            RunSpec run = midpoint_run(a, midpoint(arc.index1, i), midpoint(arc.index2, j));
             run.mean_shift = means[c];
             double simulated = lookup(known, planner.key(c, run)).at(t);
             double tabled = aged.mean.interpolate(run.slew_ns, run.load_pf);

@@ -133,7 +133,7 @@ std::vector<RefinementMiss> fresh_misses(const Planner& planner, const Known& kn
   std::vector<RefinementMiss> misses;
   for (std::size_t i = 0; i + 1 < x1.size(); ++i)
     for (std::size_t j = 0; j + 1 < x2.size(); ++j) {
-      RunSpec run = fresh_point(a, geometric_mid(x1[i], x1[i + 1]), geometric_mid(x2[j], x2[j + 1]));
+      RunSpec run = midpoint_run(a, geometric_mid(x1[i], x1[i + 1]), geometric_mid(x2[j], x2[j + 1]));
       const auto& simulated = lookup(known, planner.key(c, run));
       for (std::size_t t = 0; t < kTableNames.size(); ++t) {
         double interpolated = fresh[t].interpolate(run.slew_ns, run.load_pf);
@@ -160,9 +160,10 @@ bool grow(std::vector<double>& axis, const std::map<std::size_t, double>& excess
 
 // fresh tables, S and H over the refined grid, and finger curvature and cross
 // terms simulated on the kit's grid and interpolated between its points
-std::map<std::string, TableModel> detail::measured_tables(const Planner& planner, const Known& known, std::size_t c,
-                                                  std::size_t a, const std::vector<double>& x1,
-                                                  const std::vector<double>& x2, double h) {
+std::map<std::string, TableModel> detail::measured_tables(const Planner& planner, const Known& known,
+                                                          std::size_t c, std::size_t a,
+                                                          const std::vector<double>& x1,
+                                                          const std::vector<double>& x2, double h) {
   std::map<std::string, TableModel> kit = kit_terms(planner, known, c, a, h);
   const CellSetup& cell = planner.cells[c];
   const KitGrid& grid = cell.arcs[a].kit_grid;
@@ -195,7 +196,6 @@ std::map<std::string, TableModel> detail::measured_tables(const Planner& planner
   }
   return tables;
 }
-
 
 std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOptions& options) {
   std::vector<CellSetup> cells = prepare_cells(corner.cells, corner, options);
@@ -250,8 +250,8 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
       for (std::size_t a = 0; a < cells[c].arcs.size(); ++a)
         for (std::size_t i = 0; i + 1 < axis1[c][a].size(); ++i)
           for (std::size_t j = 0; j + 1 < axis2[c][a].size(); ++j) {
-            RunSpec run = fresh_point(a, geometric_mid(axis1[c][a][i], axis1[c][a][i + 1]),
-                        geometric_mid(axis2[c][a][j], axis2[c][a][j + 1]));
+            RunSpec run = midpoint_run(a, geometric_mid(axis1[c][a][i], axis1[c][a][i + 1]),
+                                       geometric_mid(axis2[c][a][j], axis2[c][a][j + 1]));
             planner.add(c, run, cache, known);
           }
     run_planned(planner, options, cache, known);
@@ -270,8 +270,9 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
           for (double load : axis2[c][a])
             if (!on_kit_grid(cells[c].arcs[a], slew, load)) planner.add_point(c, a, slew, load, cache, known);
       }
+    // the added points run with the next pass's midpoints, since every pass
+    // loads the models in every worker again
     if (!refined) break;
-    run_planned(planner, options, cache, known);
   }
 
   double h = options.step_v;

@@ -54,6 +54,7 @@ struct RunSpec {
   double step_scale = 1; // tests only: scales the fine time step
   double window_scale = 1; // tests only: scales the settling time after each edge
   bool fixed_step = false; // the whole window at the fine step, for references and the benchmark
+  bool alone = false;      // a figure of its own with no finite difference, so no lattice windows
   int partner = -1;      // a second group shifted with the first, for cross terms
   bool single_finger = false;      // only the group's first finger is shifted
   std::vector<double> mean_shift;  // per group, for runs on an aged corner's netlist
@@ -61,6 +62,9 @@ struct RunSpec {
 
 // the unshifted run at one point of an arc
 RunSpec fresh_point(std::size_t arc, double slew_ns, double load_pf);
+
+// the same at a midpoint that only checks a table
+RunSpec midpoint_run(std::size_t arc, double slew_ns, double load_pf);
 
 // the fresh run at one point, the runs of every group's S and H, and the
 // finger and cross runs of the active groups; a pair with a group that the arc

@@ -150,6 +150,7 @@ std::string measurement_definition(const CellSetup& cell, const RunSpec& run) {
                                " on input ramps; lattice windows from the unshifted run at " + format(kDiscoveryScale) +
                                " times the lattice, widened by " +
                                format(kLatticePadSteps) + " steps and " + format(kLatticePadShare) + " of their length") +
+         (run.alone ? " alone, no lattice windows" : "") +
          "\n";
 }
 
@@ -245,6 +246,12 @@ RunSpec fresh_point(std::size_t arc, double slew_ns, double load_pf) {
   return run;
 }
 
+RunSpec midpoint_run(std::size_t arc, double slew_ns, double load_pf) {
+  RunSpec run = fresh_point(arc, slew_ns, load_pf);
+  run.alone = true;
+  return run;
+}
+
 RunTiming run_timing(const CellSetup& cell, const RunSpec& run) {
   const ArcSetup& arc = cell.arcs.at(run.arc);
   const auto& c = cell.conditions;
@@ -295,7 +302,7 @@ std::vector<double> run_point(Session& session, const CellSetup& cell, const Run
   double vdd = c.voltage;
 
   StepPlan plan = step_plan(cell, run, timing);
-  if (!run.fixed_step) plan.lattices = point_lattices(session, cell, run);
+  if (!run.fixed_step && !run.alone) plan.lattices = point_lattices(session, cell, run);
   alter(session, cell, run);
 
   EdgeThresholds rise{c.input_threshold_rise, c.output_threshold_rise, c.slew_lower_rise, c.slew_upper_rise};
