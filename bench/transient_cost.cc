@@ -185,7 +185,7 @@ int main(int argc, char** argv) {
 
     double fixed_total = 0, edge_total = 0, half_window_total = 0;
     std::size_t runs_total = 0, old_runs = 0, fixed_steps = 0, edge_steps = 0;
-    double worst_left_out = 0;
+    double worst_left_out = 0, largest_added_term = 0;
     Difference worst_between, worst_fixed, worst_edge;
     std::vector<std::pair<std::size_t, opwear::RunSpec>> batch;
     std::vector<opwear::CellSetup> cells;
@@ -236,7 +236,11 @@ int main(int argc, char** argv) {
               opwear::point_runs(cell, point.arc, point.slew_ns, point.load_pf, kStepV, active);
           simulate(session, cell, std::vector<opwear::RunSpec>(runs.begin() + stencil.size(), runs.end()), false, 1,
                    edge_seconds, edge_steps);
-          worst_left_out = std::max(worst_left_out, left_out_effect(cell, a, active, fixed));
+          double left_out = left_out_effect(cell, a, active, fixed);
+          if (point.kit)
+            worst_left_out = std::max(worst_left_out, left_out);
+          else
+            largest_added_term = std::max(largest_added_term, left_out);
           old_runs += every.size();
 
           // the settling time after each edge halved, as a window sized from
@@ -288,8 +292,10 @@ int main(int argc, char** argv) {
     std::printf("cost of the points, before / now: %.2f\n", fixed_total / edge_total);
     std::printf("fine step across edges with half the settling time: %.1f s, ratio to the full window %.2f\n",
                 half_window_total, edge_total / half_window_total);
-    std::printf("finger and cross terms left out: %zu of %zu transients, largest effect %.4f ps at 50 mV\n",
-                old_runs - runs_total, old_runs, worst_left_out * 1e3);
+    std::printf("finger and cross runs not made: %zu of %zu transients\n", old_runs - runs_total, old_runs);
+    std::printf("largest finger or cross term written as zero at a kit point: %.4f ps at 50 mV\n", worst_left_out * 1e3);
+    std::printf("largest finger or cross term at an added point, where it is read from the kit's grid: %.4f ps at 50 mV\n",
+                largest_added_term * 1e3);
     std::printf("worst S and H difference of edge against fixed: %.2f%% and %.2f%%\n", 100 * worst_between.slope,
                 100 * worst_between.curvature);
     if (reference)

@@ -329,6 +329,58 @@ Error histograms
 
 Every stress and kit corner temperature is 25 °C, inside −40 to 125 °C, so the report flags no extrapolation.
 
+Cost of a transient
+-------------------
+
+``opwear_bench_transient --reference --detail --processes 3`` simulates 15
+points of each arc of both cells in one session a cell: the first, middle and
+last slew and load of the kit's grid, and six points where refinement would add
+a slew. Each point runs the way the characteriser ran before (every finger and
+cross term, the whole window at the fine step) and the way it runs now (the
+step control of Method, the finger and cross terms of active groups at the
+kit's points only). The figures below are from commit 2f0bb67 on 8 cores, with
+other runs on the machine, so the times carry their load but both settings
+share it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - now
+   * - transients at the 45 points
+     - 975
+     - 663
+   * - time points a transient
+     - 4,655
+     - 1,832
+   * - cost of a transient
+     - 0.258 s
+     - 0.120 s
+   * - cost of the 45 points
+     - 251.3 s
+     - 79.8 s (3.15 times less)
+   * - worst slope off the converged run, terms above 0.05 ps at 50 mV
+     - 131% (inputiso0n_1 SLEEP_B, added fast slew, largest load)
+     - 10.5% (clkinvkapwr_8, added fast slew, largest load, fixed step 8.3%)
+   * - worst curvature off the converged run
+     - 57%
+     - 5.5% (inputiso0n_1 SLEEP_B, middle slew and load, fixed step 5.4%)
+
+The converged run is a fifth of the fine step over the whole window. The old
+setting's worst cases are the internal NAND node of inputiso0n_1 at large loads,
+which it stepped at a hundredth of the slow output edge (design review row 40).
+The new setting is more than 1% off at 17 of its 45 points and the old one at
+20 (design review row 45). The unit tests Session.SensitivityConvergedAtAFastSlew
+and Session.SensitivityConvergedAtASlowSlew hold clkinvkapwr_8 at its fastest
+and slowest kit slew and smallest load to 1%.
+
+Against one ngspice process per deck, which loads the models for every run,
+three decks cost 6.00 s each against 0.059 s in one session now (101 times).
+Halving the settling time after each edge, as a window sized from the point's
+measured delay would, saved a further 1.12 times in the same run and is not
+kept, because the window then rests on one simulation of the point.
+
 Run time
 --------
 
