@@ -211,7 +211,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - The old fine step followed only the output edge, so at a large load the fast edge of inputiso0n_1's internal NAND node ran at a hundredth of the slow output edge. Against the converged run, one slope of the A arc at 0.01 ns and the largest load was 97% off and a curvature of the SLEEP_B arc 30% off.
      - high
      - Internal gate nets are watched and hold their own lattice of 0.5 ps, or one two-hundredth of a slow input ramp.
-     - ``opwear_bench_transient --reference``: the worst slope of the new setting there is 0.3% off.
+     - ``opwear_bench_transient --reference``: the worst slope of the new setting there is 0.3% off, against 97% before.
    * - 41
      - A coarse step scaled with a slow output edge (40 fine steps) went over the start of that edge. One slope of clkinvkapwr_8 at the slowest slew and largest load came out 48% off, and a curvature at the middle slew and smallest load 41% off, where a node left its rail between two 20 ps steps.
      - high
@@ -221,7 +221,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - Each run decided its own lattice from its own waveform, so a node near the 1% margin put the + and − runs of one point on different grids. inputiso0n_1 SLEEP_B to X at the middle slew and largest load came out with a curvature 127% and a slope 256% off, and the fresh review found a glitch of 24.15 mV against the 18 mV margin on a static net of isobufsrc_2 that moves by about 0.5 mV between the runs.
      - high
      - Every run of a point takes the lattice windows of one extra run of its unshifted deck, widened by 20 steps and a tenth of their length.
-     - StepPlan.LatticeWindowSetsTheLattice, StepPlan.SmallestLatticeWhereWindowsOverlap and the benchmark, where that point is now 0.07% and 0.6% off. isobufsrc_2 is not built yet, so its case has no test.
+     - StepPlan.LatticeWindowSetsTheLattice, StepPlan.SmallestLatticeWhereWindowsOverlap and the benchmark, where that point is now 0.07% and 0.6% off its converged values (2.8% and 2.6% before). isobufsrc_2 is not built yet, so its case has no test.
    * - 43
      - Every point ran the finger and cross runs of every group, although a group that the arc's side input holds off, or whose own shift moves no figure, gives neither term. In inputiso0n_1 the pairs with the SLEEP_B pMOS in the A arc (and the A pMOS in the SLEEP_B arc) cost 6 of 27 runs a point.
      - low
@@ -230,20 +230,20 @@ The plan was reviewed against the specification by working concrete cases throug
    * - 44
      - One eighth of the input ramp as the step left five current samples up to the pin's 50% crossing and took 0.8% off the fall capacitance of clkinvkapwr_8 (12.943 against 13.053 fF converged).
      - low
-     - One thirty-second of the ramp.
-     - The capacitances of the written model against the last characterisation at the fixed step, in the Results page.
+     - One sixty-fourth of the ramp. One thirty-second still took 0.23% off the same figure.
+     - The written capacitances against those of commit 54d18e7, characterised at the fixed step: within 0.18% on every pin and edge (Results).
    * - 45
-     - The 0.5 ps step is itself not converged to 1% in every curvature. At 27 points the worst curvature of the old setting is 30% off (row 40) and of the new one 5.5%, both at inputiso0n_1 SLEEP_B to X at the middle slew and load, where the fixed step is 5.4% off too. The new setting is worse than the old at a few terms: a slope of clkinvkapwr_8 at the fastest slew and largest load (1.9% against 1.0%, a term that moves a figure by 0.05 ps at 50 mV) and a curvature of inputiso0n_1 SLEEP_B at the slowest slew and smallest load (2.3% against 0.5%).
+     - The 0.5 ps step is itself not converged to 1% in every curvature. At the benchmark's 45 points the worst curvature of the old setting is 57% off and of the new one 5.5%, at inputiso0n_1 SLEEP_B to X at the middle slew and load, where the old setting is 5.4% off too. The new setting is worse than the old at a few terms, the largest a slope of clkinvkapwr_8 at an added fast slew and the largest load (10.5% against 8.3%, a term that moves a figure by 0.051 ps at 50 mV).
      - low
      - Not fixed. Halving the fine step would double the cost across edges. The aged midpoint check, the signoff arcs and the Monte Carlo check pass with these figures.
-     - ``opwear_bench_transient --reference --detail`` lists every term more than 1% off.
+     - ``opwear_bench_transient --reference --detail`` lists every term more than 1% off (17 of 45 points now, 20 before).
    * - 46
      - An internal net at 0.5 ps on a slow input ramp made a point of clkbufkapwr_4 (1.5 ns, 0.522 pF) 1.9 times slower than the fixed step, in the fresh review.
      - medium
      - The internal lattice is the larger of 0.5 ps and one two-hundredth of the ramp, no more than the output's fine step.
      - Not measured on clkbufkapwr_4, which is not built yet. On the built cells the benchmark's slow-slew points cost less than the fixed step.
    * - 47
-     - Large loads gain little: the output's fine step is a hundredth of its slow edge in both settings, and that edge fills most of the window. At the 27 points the largest-load points cost about 1.4 times less, the others about 3.5 times.
+     - Large loads gain little: the output's fine step is a hundredth of its slow edge in both settings, and that edge fills most of the window. At the benchmark's points the largest loads cost 1.66 times less, the middle and smallest 3.87 and 4.13 times less.
      - low
      - Not changed. A fiftieth of a slow edge would halve their cost, but took one slope of clkinvkapwr_8 from 1.0% to 1.7% off its converged value.
      - The benchmark.
@@ -258,7 +258,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - Not fixed, because the latch is not built and an arc with two sensitising states is refused today. The rule must take the off groups per output edge and skip a pair only when its group is off in both halves.
      - Not built yet (``opwear:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/*/present``).
    * - 50
-     - The six-cell characterisation and the derived corners, projected from the per-cell cost, do not fit the budget of Budgets: the latch alone has 16 single devices and 32 pairs of groups within a stage, about 95 runs a grid point with every group active.
+     - Projected from the per-cell cost, the six-cell characterisation takes 25 minutes on 2 cores only if about half of the latch's pairs are inactive, and 32 minutes with all of them active (16 single devices and 32 pairs of groups within a stage, 97 runs a grid point). The derived corners come to about 30 minutes and the Monte Carlo to about 35, so the six-cell CI does not fit 60 minutes.
      - high
-     - Not fixed here. The active-group rule is the first remedy. The projection and the levers still open are in the Budget page.
+     - Not fixed here. The active-group rule is the first remedy for the latch. The other levers are listed in the Budget page.
      - The Budget page and the 2-core stage times of every CI run.

@@ -14,7 +14,9 @@ Opwear writes aged, workload-aware Liberty corners with LVF sigma for the sky130
    * - Design review
      - cases that failed the plan, their fixes and the tests or runs that cover them
    * - Results
-     - measured accuracy, grids, capacitances and run times, each with the run that made it
+     - measured accuracy, grids, capacitances, the cost of a transient and run times, each with the run that made it
+   * - Budget
+     - the time of each CI stage on 2 cores against its budget, and the six cells projected from the cost of each cell
    * - Monte Carlo check
      - draws, checked figures, decks, workers, gate and outputs of the independent check of the written sigma
    * - Shift audit and planted faults

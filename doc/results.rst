@@ -166,6 +166,12 @@ axis, and all of them lie within the bound itself.
      - 0.96 fF
      - 0.91 fF
 
+With the step control of Method (commit 393a45e) the written capacitances are
+18.791 and 13.038 fF for clkinvkapwr_8 A, 0.9369 and 0.9024 fF for inputiso0n_1
+A and 0.9579 and 0.9087 fF for its SLEEP_B, within 0.18% of the values at the
+fixed step (commit 54d18e7). The driver test still passes on every pin and
+edge.
+
 At the DF 0.9 corner the output pMOS of inputiso0n_1 has a stress duty factor
 of 0.01 (its gate is the internal NAND node), P̄c = 0.1345 and μ = 6.72 mV. The
 pMOS fingers of clkinvkapwr_8 have DF 0.9 and μ = 46.1 mV, its nMOS fingers DF
@@ -332,15 +338,15 @@ Every stress and kit corner temperature is 25 °C, inside −40 to 125 °C, so t
 Cost of a transient
 -------------------
 
-``opwear_bench_transient --reference --detail --processes 3`` simulates 15
-points of each arc of both cells in one session a cell: the first, middle and
-last slew and load of the kit's grid, and six points where refinement would add
-a slew. Each point runs the way the characteriser ran before (every finger and
-cross term, the whole window at the fine step) and the way it runs now (the
-step control of Method, the finger and cross terms of active groups at the
-kit's points only). The figures below are from commit 2f0bb67 on 8 cores, with
-other runs on the machine, so the times carry their load but both settings
-share it.
+``opwear_bench_transient`` simulates 15 points of each arc of both cells in one
+session a cell: the first, middle and last slew and load of the kit's grid, and
+six points where refinement would add a slew. Each point runs the way the
+characteriser ran before (every finger and cross term at every point, the whole
+window at the fine step) and the way it runs now (the step control of Method,
+finger and cross terms of active groups at the kit's points only). The times
+are from ``opwear_bench_transient --processes 3`` at commit 393a45e, held to one
+core while a 2-core CI run used two others, so both settings share the same
+load.
 
 .. list-table::
    :header-rows: 1
@@ -355,125 +361,111 @@ share it.
      - 4,655
      - 1,832
    * - cost of a transient
-     - 0.258 s
-     - 0.120 s
+     - 0.267 s
+     - 0.125 s (2.14 times less)
    * - cost of the 45 points
-     - 251.3 s
-     - 79.8 s (3.15 times less)
-   * - worst slope off the converged run, terms above 0.05 ps at 50 mV
+     - 260.3 s
+     - 82.6 s (3.15 times less)
+   * - one batch ngspice process a deck, three decks
+     - 6.47 s a deck (66 times the run in a session)
+     - 129 times the run in a session
+
+By kind of point the cost fell 4.13 times at the smallest loads, 3.87 times at
+the middle loads and 1.66 times at the largest, where the output's fine step is
+a hundredth of its slow edge in both settings (design review row 47). Halving
+the settling time after each edge, as a window sized from the point's measured
+delay would, saved only a further 1.13 times in the same run. It is not kept,
+because the window would then rest on one simulation of the point.
+
+The finger and cross terms that the active-group and held-off rules leave out at
+the kit's points move a figure by at most 0.0012 ps at 50 mV, measured from the
+old runs of every term. At the added points those terms are read from the kit's
+grid; their own size there reaches 0.73 ps at 50 mV, and the aged midpoint check
+and the Monte Carlo check judge what the interpolation leaves.
+
+``opwear_bench_transient --reference --detail`` at commit 2f0bb67 compared the
+slopes and curvatures of both settings with a run at a fifth of the fine step
+over the whole window, on every term that moves a figure by more than 0.05 ps at
+50 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - now
+   * - worst slope off the converged run
      - 131% (inputiso0n_1 SLEEP_B, added fast slew, largest load)
-     - 10.5% (clkinvkapwr_8, added fast slew, largest load, fixed step 8.3%)
+     - 10.5% (clkinvkapwr_8, added fast slew, largest load, a term of 0.051 ps at 50 mV, 8.3% before)
    * - worst curvature off the converged run
      - 57%
-     - 5.5% (inputiso0n_1 SLEEP_B, middle slew and load, fixed step 5.4%)
+     - 5.5% (inputiso0n_1 SLEEP_B, middle slew and load, 5.4% before)
+   * - points with a term more than 1% off
+     - 20 of 45
+     - 17 of 45
 
-The converged run is a fifth of the fine step over the whole window. The old
-setting's worst cases are the internal NAND node of inputiso0n_1 at large loads,
-which it stepped at a hundredth of the slow output edge (design review row 40).
-The new setting is more than 1% off at 17 of its 45 points and the old one at
-20 (design review row 45). The unit tests Session.SensitivityConvergedAtAFastSlew
-and Session.SensitivityConvergedAtASlowSlew hold clkinvkapwr_8 at its fastest
-and slowest kit slew and smallest load to 1%.
-
-Against one ngspice process per deck, which loads the models for every run,
-three decks cost 6.00 s each against 0.059 s in one session now (101 times).
-Halving the settling time after each edge, as a window sized from the point's
-measured delay would, saved a further 1.12 times in the same run and is not
-kept, because the window then rests on one simulation of the point.
+The old setting's worst cases are the internal NAND node of inputiso0n_1 at large
+loads, which it stepped at a hundredth of the slow output edge (design review
+row 40). Session.SensitivityConvergedAtAFastSlew and
+Session.SensitivityConvergedAtASlowSlew hold clkinvkapwr_8 at its fastest and
+slowest kit slew and smallest load to 1%, and pass.
 
 Run time
 --------
 
-Stage times of clean-clone ``bash .ci/run`` runs with an empty HOME and an
-empty cache. The first column is commit c66c786 on 8 cores. The second is
-commit 40c0005 held to 6 cores with ``taskset -c 2-7``, while a run held to the
-other 2 cores shared the machine. The last two are commit 64c4f54, held to
-6 cores with ``taskset -c 2-7`` and to 2 cores with ``taskset -c 0,1``, run at
-the same time. Sharing the machine slows both, so the 2-core figures of the
-characterisation and the derived corners are high by an amount not measured.
+Stage times of clean-clone ``taskset -c 0,1 bash .ci/run`` runs with an empty
+HOME and an empty cache. Commit 54d18e7 is the last run before the step control
+of Method, and ran alone on the machine. Commit 393a45e shared the machine with
+a 5-core run and a benchmark during its build and the first half of its
+characterisation, which slowed both stages. The same characterisation held to 2
+cores with the machine otherwise idle (``opwear characterise
+corners/tt_025C_1v80.toml --jobs 2`` at that commit) took 435 s.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - c66c786, 8 cores
-     - 40c0005, 6 cores
-     - 64c4f54, 6 cores
-     - 64c4f54, 2 cores
-   * - deps and configure
-     - 1 s
-     - 1 s
-     - 2 s
-     - 2 s
+     - 54d18e7, 2 cores
+     - 393a45e, 2 cores
    * - build
-     - 33 s
-     - 83 s
-     - 85 s
-     - 217 s
+     - 218 s
+     - 328 s
    * - characterise, both cells
-     - 468 s
-     - 786 s
-     - 1,026 s
-     - 1,948 s
+     - 2,036 s
+     - 739 s (435 s alone)
    * - derive with its midpoint check and slopes at the mean, DF 0.5 corner
-     - 24 s
-     - 185 s
-     - 259 s
-     - 485 s
+     - 486 s
+     - 188 s
    * - the same, DF 0.9 corner
-     - 21 s
-     - 209 s
-     - 281 s
-     - 572 s
-   * - derive of the σ0 = 1 mV corner (runs cached)
-     - not built
-     - 2 s
-     - 2 s
-     - 1 s
+     - 504 s
+     - 192 s
    * - unit tests
-     - 48 s (120)
-     - 82 s (128)
-     - 85 s (129)
-     - 81 s (129)
+     - 117 s
+     - 90 s
    * - reference tests
-     - not built
-     - not timed
-     - 50 s (209)
-     - 40 s (209)
+     - 50 s
+     - 40 s
    * - Monte Carlo check, 1,600 transients
-     - not built
-     - 300 s
-     - 337 s
-     - 775 s
+     - 852 s
+     - 620 s
    * - shift audit and its case
-     - not built
-     - not built
-     - 14 s
-     - 14 s
+     - 17 s
+     - 11 s
    * - signoff, with the four faults
-     - 3 s
-     - 5 s
-     - 46 s (faults 41 s)
-     - 60 s (faults 54 s)
-   * - report
-     - not built
-     - not built
-     - 8 s
-     - 6 s
+     - 81 s
+     - 59 s
+   * - beside the kit, same library, report and the rest
+     - 17 s
+     - 15 s
    * - whole ``make check``
-     - 598 s
-     - 1,673 s
-     - 2,196 s
-     - 4,201 s
+     - 4,378 s (73 min)
+     - 2,282 s (38 min)
 
-The 2-core run took 70 minutes, over the 60 minutes that CI allows on 2 cores.
-The shift audit, the faults and the report add about 1.5 minutes of it, and
-the characterisation and the two derived corners take 50 minutes. Cutting the
-cost of a transient is the next item of work on the budget.
-
-The Monte Carlo costs about 1.2 s of one core a transient, because each holds
-both corners' instances and the windows at the largest slew are long. The slope
-runs of ``derive`` cost 1,497 transients a corner.
+The Monte Carlo check is unchanged and runs batch ngspice at its own fixed step.
+It moved from 852 s to 620 s only with the load on the machine. Both runs ended
+with exit status 0, MONTECARLO PASS 30 of 30, AUDIT PASS 686 of 686 and SIGNOFF
+OPEN on the pending rows only (rebuilt 3 of 3, logic 5 of 5, reference 1 of 1,
+arcs 64 of 64, faults 4 of 4).
 
 The memory bench (``opwear_bench_memory``, 1,000 transients of clkinvkapwr_8 in
 one session, commit abf0da5) held the resident size at 112,636 KiB from the

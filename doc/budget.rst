@@ -1,0 +1,153 @@
+Budget
+======
+
+CI must end within 60 minutes on a 2-core machine. Every stage of ``make check``
+prints its wall time as ``stage NAME: N s``, so the table below is checked
+against every run. The budget column is the plan for all six cells. The
+measured columns are clean-clone runs of ``taskset -c 0,1 bash .ci/run`` with an
+empty HOME for the two cells built so far, before the step control of Method
+(commit 54d18e7) and with it (commit 393a45e). The last column projects the six
+cells from the cost of each cell, as set out below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - budget on 2 cores
+     - two cells, 54d18e7
+     - two cells, 393a45e
+     - six cells, projected
+   * - packages and build
+     - 3 min
+     - 218 s
+     - 328 s, 145 s in the 2-core run of commit ecf3e1f
+     - the same
+   * - unit and reference tests
+     - 1 min
+     - 117 s and 50 s
+     - 90 s and 40 s
+     - about the same
+   * - fresh characterisation and sensitivities
+     - 25 min
+     - 2,036 s
+     - 739 s, 435 s alone
+     - 25 to 32 min (below)
+   * - latch constraints, three corners
+     - 4 min
+     - not built
+     - not built
+     - not projected
+   * - derived corners with their midpoint and slope runs
+     - 2 min
+     - 486 s and 504 s
+     - 188 s and 192 s
+     - about 30 min
+   * - Monte Carlo, 200 samples
+     - 13 min
+     - 852 s
+     - 620 s
+     - about 35 min
+   * - ring references and STA
+     - 3 min
+     - not built
+     - not built
+     - not projected
+   * - signoff with its faults, audit, report and the rest
+     - 8 min
+     - 110 s
+     - 85 s
+     - about the same
+   * - whole ``make check``
+     - 59 min
+     - 4,378 s (73 min)
+     - 2,282 s (38 min)
+     - well over 60 min
+
+Projection
+----------
+
+The characterisation of each built cell was measured alone with ``opwear
+characterise`` held to 2 cores at commit 393a45e, each run beside one other such
+run and the Monte Carlo stage of a CI run: clkinvkapwr_8 took 137 s (its one arc
+keeps one worker busy) and inputiso0n_1 187 s for its two arcs. A cell to come
+is scaled from one inputiso0n_1 arc by its runs at a kit grid point (r, every
+group active, pairs held off by a side input left out), its runs at a point that
+refinement adds (s, the slope and curvature runs), and the cost of one transient,
+which the benchmark measured at 0.116 s for inputiso0n_1 (6 devices) and 0.159 s
+for clkinvkapwr_8 (20 devices) and is taken as linear in the device count. The
+kit's points make 71% of the runs of an inputiso0n_1 arc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - arcs
+     - r and s of each arc
+     - inputiso0n_1 arcs
+     - projected on 2 cores
+   * - lpflow_clkinvkapwr_8
+     - 20
+     - 1
+     - 11 and 5
+     - measured
+     - 137 s
+   * - lpflow_inputiso0n_1
+     - 6
+     - 2
+     - 21 and 13
+     - measured
+     - 187 s
+   * - lpflow_inputiso1p_1
+     - 6
+     - 2
+     - 21 and 13
+     - 2.0
+     - 187 s
+   * - lpflow_isobufsrc_2
+     - 10
+     - 2
+     - 29 and 13, 33 and 13
+     - 2.96
+     - 277 s
+   * - lpflow_clkbufkapwr_4
+     - 10
+     - 1
+     - 17 and 9
+     - 0.86
+     - 161 s on one busy worker
+   * - lpflow_inputisolatch_1, every group active
+     - 16
+     - 2
+     - 97 and 33
+     - 10.16
+     - 950 s
+   * - lpflow_inputisolatch_1, half its pairs active
+     - 16
+     - 2
+     - 49 and 33
+     - 6.05
+     - 566 s
+
+The six cells come to 1,899 s (32 min) with every group of the latch active and
+1,515 s (25 min) if the active-group rule leaves out about half of its pairs, as
+the static keeper and clock devices of its transparent arc suggest. Neither is
+measured. The projection sums cells characterised one at a time. The two built
+cells characterised together on 2 cores took 435 s against the 324 s of their
+sum, because every pass waits for its last job and reloads the models in every
+worker, and at that rate the six cells would take more than 40 minutes.
+
+The counts r and s come from the kit netlists through the project's own grouping
+and pairing (``prepare_cell`` and ``point_runs``), with cell descriptions written
+for the count only, and the latch's from its groups and channel stages, since its
+description is not written. The latch constraints and the ring are not
+projected. The derived corners scaled by the runs of their grids (every grid
+point at the mean and each group a step further, and the midpoints) come to
+about 30 minutes, and the Monte Carlo scaled by the number of arcs to about 35,
+so the six-cell CI does not fit 60 minutes on 2 cores as the stages stand
+(design review row 50).
+
+Levers still open, largest first: fewer slope runs in ``derive``, the Monte
+Carlo's fixed step over the whole window, the finger and cross runs of the
+latch, passes that keep their workers and models, and a fiftieth of a slow
+output edge as the fine step (design review row 47).
