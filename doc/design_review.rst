@@ -213,7 +213,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - Internal gate nets are watched and hold their own lattice of 0.5 ps, or one two-hundredth of a slow input ramp.
      - ``opwear_bench_transient --reference``: the worst slope of the new setting there is 0.3% off, against 97% before.
    * - 41
-     - A coarse step scaled with a slow output edge (40 fine steps) went over the start of that edge. One slope of clkinvkapwr_8 at the slowest slew and largest load came out 48% off, and a curvature at the middle slew and smallest load 41% off, where a node left its rail between two 20 ps steps.
+     - A coarse step scaled with a slow output edge (40 fine steps) went over the start of that edge. One slope of clkinvkapwr_8 at the slowest slew and largest load came out 48% off. With a 20 ps coarse step alone, a curvature at the middle slew and smallest load was still 41% off, and the limit on the change of a watched node in one step brought it to 1.9%.
      - high
      - The coarse step is 20 ps whatever the edge, and no step lets a watched node move by more than half the margin at its last rate.
      - StepPlan.CoarseStepIsTheLargest, StepPlan.RisingNodeShortensTheStepBeforeItLeavesItsRail and the benchmark.
@@ -243,7 +243,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - The internal lattice is the larger of 0.5 ps and one two-hundredth of the ramp, no more than the output's fine step.
      - Not measured on clkbufkapwr_4, which is not built yet. On the built cells the benchmark's slow-slew points cost less than the fixed step.
    * - 47
-     - Large loads gain little: the output's fine step is a hundredth of its slow edge in both settings, and that edge fills most of the window. At the benchmark's points the largest loads cost 1.66 times less, the middle and smallest 3.87 and 4.13 times less.
+     - Large loads gain little: the output's fine step is a hundredth of its slow edge in both settings, and that edge fills most of the window. At the benchmark's points the largest loads cost 1.66 times less, the middle and smallest 3.87 and 4.13 times less, and one point, clkinvkapwr_8 at the middle slew and largest load, costs 1.4 times more than before (0.218 s against 0.153 s a run), with the extra run that finds the lattice windows.
      - low
      - Not changed. A fiftieth of a slow edge would halve their cost, but took one slope of clkinvkapwr_8 from 1.0% to 1.7% off its converged value.
      - The benchmark.
