@@ -61,6 +61,9 @@ std::map<std::string, TableModel> kit_terms(const Planner& planner, const Known&
   const std::vector<double>& x1 = cell.arcs[a].kit_grid.index1;
   const std::vector<double>& x2 = cell.arcs[a].kit_grid.index2;
   std::size_t n1 = x1.size(), n2 = x2.size(), groups = cell.groups.size();
+  std::vector<std::vector<bool>> activity;
+  for (std::size_t i = 0; i < n1; ++i)
+    for (std::size_t j = 0; j < n2; ++j) activity.push_back(planner.active(c, a, x1[i], x2[j], known));
   std::map<std::string, TableModel> tables;
   for (std::size_t t = 0; t < kTableNames.size(); ++t) {
     TableModel table;
@@ -73,7 +76,7 @@ std::map<std::string, TableModel> kit_terms(const Planner& planner, const Known&
       for (std::size_t j = 0; j < n2; ++j) {
         RunSpec run = fresh_point(a, x1[i], x2[j]);
         double fresh = lookup(known, planner.key(c, run)).at(t);
-        std::vector<bool> active = planner.active(c, a, x1[i], x2[j], known);
+        const std::vector<bool>& active = activity[i * n2 + j];
         table.fresh(i, j) = fresh;
         auto pair = [&](RunSpec shifted) {
           shifted.shift_v = h;

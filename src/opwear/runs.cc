@@ -44,6 +44,13 @@ double kit_estimate(const ArcSetup& arc, const std::string& table, double slew_n
 
 std::string input_source(const std::string& pin) { return "Vin_" + pin; }
 
+// the source as ngspice names it in an alteration
+std::string altered_source(const std::string& pin) {
+  std::string source = input_source(pin);
+  for (auto& ch : source) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
+  return source;
+}
+
 // Where nothing moves the step may grow to the coarse step. A step scaled
 // with a slow output edge instead went over the start of that edge and took
 // up to 48% off a slope.
@@ -141,15 +148,15 @@ std::string measurement_definition(const CellSetup& cell, const RunSpec& run) {
          format(c.slew_upper_rise) + " " + format(c.slew_lower_fall) + " " + format(c.slew_upper_fall) +
          " derate " + format(c.slew_derate) + " sense " + (arc.output_follows ? "positive" : "negative") +
          " settle 0.05 crossings cubic charge to input threshold step 0.5ps or edge/100" +
-         (run.fixed_step ? std::string(" fixed")
-                         : " on a lattice while the output or an internal gate net is " + format(kMovingMargin) +
-                               " of the supply off its rails or was within " + std::to_string(kQuietPoints) + " points, internal nets at " +
-                               format(kFastEdgeStep) + " or ramp/" + format(kInternalRampSteps) + ", at most " +
-                               format(kCoarseStep) +
-                               " or half the margin a step elsewhere and ramp/" + format(kRampSteps) +
-                               " on input ramps; lattice windows from the unshifted run at " + format(kDiscoveryScale) +
-                               " times the lattice, widened by " +
-                               format(kLatticePadSteps) + " steps and " + format(kLatticePadShare) + " of their length") +
+         (run.fixed_step
+              ? std::string(" fixed")
+              : " on a lattice while the output or an internal gate net is " + format(kMovingMargin) +
+                    " of the supply off its rails or was within " + std::to_string(kQuietPoints) +
+                    " points, internal nets at " + format(kFastEdgeStep) + " or ramp/" + format(kInternalRampSteps) +
+                    ", at most " + format(kCoarseStep) + " or half the margin a step elsewhere and ramp/" +
+                    format(kRampSteps) + " on input ramps; lattice windows from the unshifted run at " +
+                    format(kDiscoveryScale) + " times the lattice, widened by " + format(kLatticePadSteps) +
+                    " steps and " + format(kLatticePadShare) + " of their length") +
          (run.alone ? " alone, no lattice windows" : "") +
          "\n";
 }
@@ -180,9 +187,7 @@ void alter(Session& session, const CellSetup& cell, const RunSpec& run) {
   for (const auto& [pin, points] : run_waveforms(cell, run)) {
     std::string values;
     for (const auto& [time, value] : points) values += format(time) + " " + format(value) + " ";
-    std::string source = input_source(pin);
-    for (auto& ch : source) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
-    session.command("alter @" + source + "[pwl] = [ " + values + "]");
+    session.command("alter @" + altered_source(pin) + "[pwl] = [ " + values + "]");
   }
   session.command("alter cload " + format(run.load_pf * 1e-12));
   std::map<std::string, double> shifts = run_shifts(cell, run);
@@ -371,10 +376,8 @@ LevelTable run_levels(Session& session, const CellSetup& cell) {
     for (std::size_t k = 0; k < levels.inputs.size(); ++k) {
       bool high = (vector >> k) & 1u;
       values[levels.inputs[k]] = high;
-      std::string source = input_source(levels.inputs[k]);
-      for (auto& ch : source) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
       std::string level = format(high ? vdd : 0.0);
-      session.command("alter @" + source + "[pwl] = [ 0 " + level + " 1 " + level + " ]");
+      session.command("alter @" + altered_source(levels.inputs[k]) + "[pwl] = [ 0 " + level + " 1 " + level + " ]");
     }
     std::map<std::string, double> voltages = session.operating_point(nodes);
 
