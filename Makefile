@@ -29,12 +29,12 @@ export CCACHE_NOHASHDIR := true
 stage = trap 'echo "stage $(1): $$SECONDS s"' EXIT
 
 .PHONY: lib check deps configure compile characterise derive $(addprefix derive-,$(AGED)) \
-        derive-$(MONTE_CARLO_CORNER) audit-case unit-tests beside-kit same-library reference-tests monte-carlo \
+        derive-$(MONTE_CARLO_CORNER) audit-case unit-tests beside-kit cell-path same-library reference-tests monte-carlo \
         audit report signoff-run left-out
 
 lib: deps configure compile characterise derive
 
-check: lib unit-tests beside-kit same-library reference-tests monte-carlo audit signoff-run report left-out
+check: lib unit-tests beside-kit cell-path same-library reference-tests monte-carlo audit signoff-run report left-out
 
 deps:
 	@$(call stage,deps)
@@ -116,6 +116,27 @@ beside-kit: lib
 	    sed 's/^/  /' <<< "$$output" >&2
 	    status=1
 	  fi
+	done
+	exit $$status
+
+# a path through every arc of every cell of the corner's cells list, read as a
+# design reads it (the kit's library, then the written one); each library must
+# time every stage itself, with a sigma above zero
+cell-path: lib
+	@$(call stage,cell-path)
+	shopt -s nullglob
+	status=0
+	for corner in $(CORNERS); do
+	  if [[ ! -f $(BUILD)/lib/opwear_sky130_fd_sc_hd__$$corner.lib ]]; then
+	    echo "cell path: $(BUILD)/lib/opwear_sky130_fd_sc_hd__$$corner.lib is missing" >&2
+	    status=1
+	  fi
+	done
+	for library in $(BUILD)/lib/*.lib; do
+	  corner=$$(basename $$library .lib)
+	  corner=$${corner#opwear_sky130_fd_sc_hd__}
+	  $(PYTHON) tests/sta/cell_path.py --corner corners/$$corner.toml --library $$library \
+	    --netlist $(BUILD)/sta/$$corner.v || status=1
 	done
 	exit $$status
 

@@ -9,7 +9,7 @@ Each cell is characterised once per kit corner in a libngspice session. The fres
 | command | does |
 | --- | --- |
 | `make lib` | installs missing packages, builds `opwear`, characterises `corners/tt_025C_1v80.toml` and derives the two aged corners |
-| `make check` | `make lib`, then the unit tests, OpenSTA reading the kit's library beside each written one, the DF 0.9 corner derived again with one and three workers and compared byte for byte, the reference tests, the Monte Carlo sigma check, the shift audit, `signoff run signoff/opwear.toml` with its planted faults, the report and the check of left-out arcs against `signoff/pending` |
+| `make check` | `make lib`, then the unit tests, OpenSTA reading the kit's library beside each written one, a path through every arc of every cell timed in OpenSTA with each written library, the DF 0.9 corner derived again with one and three workers and compared byte for byte, the reference tests, the Monte Carlo sigma check, the shift audit, `signoff run signoff/opwear.toml` with its planted faults, the report and the check of left-out arcs against `signoff/pending` |
 
 `JOBS` sets the number of ngspice workers and compile jobs (default: the number of cores). Every stage prints its wall time as `stage NAME: N s`. Results of the ngspice runs are cached in `build/cache/results.sqlite`, so a second `make lib` with unchanged decks runs no simulation.
 
@@ -67,6 +67,7 @@ N_ot and η0 are stated assumptions of the project, not sky130 data. Every writt
 | `build/report/report.txt`, `fresh_vs_kit.png`, `aged_vs_direct.png`, `audit_differences.png` | error histograms of the fresh corner against the kit's tables, of the aged tables against signoff's direct runs and the midpoint check, and of the shift audit, with their medians and worst cases (`reference/report.py`) |
 | `build/cases/` | netlists and shift tables of the shift audit's own case, `tests/cases/corners/clkinvkapwr_8_df90.toml` |
 | `build/montecarlo/` | the σ0 = 1 mV corner of the Monte Carlo (library, netlists, shift tables) and the Monte Carlo's decks, run folders and result cache |
+| `build/sta/CORNER.v` | structural netlist of one path through every arc of the corner's cells, written by `tests/sta/cell_path.py` for the path check of `make check` |
 | `build/cmake/` | CMake tree with `opwear` and `opwear_tests` |
 | `build/signoff/opwear/` | the sign-off report (`report.json`) and each tool's log |
 
@@ -81,6 +82,8 @@ N_ot and η0 are stated assumptions of the project, not sky130 data. Every writt
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine. `signoff run signoff/opwear.toml` reads every written library in OpenSTA and Yosys, compares the fresh corner with the kit's tables and simulates delay and slew against the written netlists at every corner. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which lists every part not built or not met yet with its reason. An arc that is left out of a library must stand on that list by name, and `make check` fails otherwise.
+
+A design reads the kit's library first and a written library after it. OpenSTA then times every cell with the written library's model, except a cell or arc that the written library leaves out, which keeps the kit's model with a sigma of zero, so the path check of `make check` fails on such a library.
 
 ## Dependencies
 
