@@ -156,7 +156,7 @@ The rise and fall capacitance of an input are the charge delivered by its source
 Cache
 -----
 
-Every run is cached in ``build/cache/results.sqlite``. The key is the SHA-256 of the canonical deck text after every alteration (including the transient line and the measurement definitions with the crossing and capacitance methods and the step rule), a hash of the libngspice file, a hash of the model library and every file that it includes, the simulator options and the text of the ``.spiceinit`` that is written into every run folder, so that no user's ``.spiceinit`` is read. A changed deck, model file or option never reuses a stale result. A change to the measurement code must change the measurement definitions, or the cache must be cleared.
+Every run is cached in ``build/cache/results.sqlite``. The key is the SHA-256 of the canonical deck text after every alteration (including the transient line, the measurement definitions with the crossing and capacitance methods and the step rule, and the run's step and window scales), a hash of the libngspice file, a hash of the model library and every file that it includes, the simulator options, the text of the ``.spiceinit`` that is written into every run folder, so that no user's ``.spiceinit`` is read, and the measuring digest. That digest is the SHA-256 of the sources that measure crossings and charge, control the step and the lattice windows, time a run and carry its figures back from the workers and the cache (``MEASURING_SOURCES`` in ``CMakeLists.txt``). It is computed at build time, so an edit to any of those sources misses the cache. The level tables of the cells are keyed in the same way. A changed deck, model file, option or measuring source never reuses a stale result.
 
 Grid refinement
 ---------------

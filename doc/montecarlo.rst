@@ -61,7 +61,7 @@ The related pin rises and then falls in one transient. Each ramp takes slew · s
 Workers and cache
 -----------------
 
-Each deck text, with its values, transient and measurements in place, is written to ``build/montecarlo/decks/CELL/pointNN/sampleNNN.sp``. Its cache key is the SHA-256 of the text together with the ngspice version line, the models path and the fixed ``.spiceinit``. Results are kept in ``build/montecarlo/cache.sqlite``, so a second run simulates nothing.
+Each deck text, with its values, transient and measurements in place, is written to ``build/montecarlo/decks/CELL/pointNN/sampleNNN.sp``. Its cache key is the SHA-256 of the text together with the ngspice version line, the models path, the fixed ``.spiceinit`` and a digest of ``mc/decks.py`` and ``mc/runner.py``, the modules that write the control block, run ngspice and read its results. An edited measurement or parser therefore misses the cache. Results are kept in ``build/montecarlo/cache.sqlite``, so a second run simulates nothing.
 
 ``--jobs N`` runs N batch ngspice processes (``ngspice -b``), each in its own folder ``build/montecarlo/run/worker-K`` with a fixed ``.spiceinit`` and ``num_threads=1``. A process loads the models and the cell once. Its control block then alters the gate sources, the input waveforms and the loads for each (point, sample), runs ``tran``, measures, prints the tagged results and destroys the plot. A chunk holds consecutive samples of one cell and at least 60 runs where the cell has that many, because every chunk loads the models again. Results do not depend on the number of workers.
 

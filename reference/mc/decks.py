@@ -2,6 +2,7 @@ import hashlib
 import math
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 from .netlist import number_text, shifted_text, source_name, source_value
 
@@ -207,6 +208,23 @@ def worker_deck(runs, environment):
 
 def deck_key(text, identity):
     return hashlib.sha256((text + "\n" + identity).encode()).hexdigest()
+
+
+# The run identity holds a digest of the modules that write the control block,
+# run ngspice and read its results back, because their effect on a result is
+# not in the deck text. What they put into a deck is in its text already.
+MEASURING_MODULES = ("decks.py", "runner.py")
+
+
+def measuring_digest(folder=Path(__file__).parent):
+    joined = ""
+    for name in MEASURING_MODULES:
+        try:
+            text = (Path(folder) / name).read_bytes()
+        except OSError as error:
+            raise DeckError(f"measuring module {Path(folder) / name}: {error.strerror}") from None
+        joined += f"{name} {hashlib.sha256(text).hexdigest()}\n"
+    return hashlib.sha256(joined.encode()).hexdigest()
 
 
 # output

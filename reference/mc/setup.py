@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import liberty
-from .decks import SPICEINIT
+from .decks import SPICEINIT, measuring_digest
 from .liberty import LibertyError
 from .netlist import NetlistError, read_shifts, read_subckt
 
@@ -196,6 +196,11 @@ def kit_root():
     return Path(root) / "sky130A"
 
 
+# everything besides the deck text that every cache key covers
+def run_identity(version, models, measuring):
+    return f"{version}\nmodels {models}\nspiceinit {SPICEINIT}\nmeasuring {measuring}"
+
+
 def ngspice_identity():
     try:
         done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60)
@@ -264,7 +269,7 @@ def prepare(config, identity=None):
                               first.thresholds, first.slew_derate, "")
     if identity is None:
         identity = ngspice_identity()
-    environment.identity = f"{identity}\nmodels {models}\nspiceinit {SPICEINIT}"
+    environment.identity = run_identity(identity, models, measuring_digest())
 
     configured = {(arc["cell"], arc["related_pin"]): arc for arc in config.arcs}
     check_written_arcs(corners, configured)

@@ -94,7 +94,7 @@ struct RunTiming {
 RunTiming run_timing(const CellSetup& cell, const RunSpec& run);
 
 // deck text with this run's values in place, followed by the transient and the
-// measurement definition; its hash is the cache key
+// measurement definition; its hash with the run environment is the cache key
 std::string canonical_deck(const CellSetup& cell, const RunSpec& run);
 std::string deck_key(const std::string& canonical, const std::string& environment);
 

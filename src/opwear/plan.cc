@@ -161,9 +161,9 @@ std::string ngspice_identity() {
 
 }  // namespace
 
-std::string run_environment() {
+std::string run_environment(const std::string& measuring) {
   return "ngspice " + ngspice_identity() + "\nmodels " + model_hash(kit_models_path()) +
-         "\noptions num_threads=1\nspiceinit " + kSpiceInit;
+         "\noptions num_threads=1\nspiceinit " + kSpiceInit + "\nmeasuring " + measuring;
 }
 
 std::vector<CellSetup> prepare_cells(const std::vector<std::string>& names, const Corner& corner,

@@ -13,8 +13,12 @@
 
 namespace opwear::detail {
 
-// simulator, kit models and worker settings that every deck key also covers
-std::string run_environment();
+// SHA-256 of the measuring sources named in CMakeLists.txt, written at build time
+extern const char kMeasuringDigest[];
+extern const char kMeasuringSources[];  // relative to the project, separated by spaces
+
+// simulator, kit models, worker settings and measuring code that every deck key also covers
+std::string run_environment(const std::string& measuring = kMeasuringDigest);
 
 std::vector<CellSetup> prepare_cells(const std::vector<std::string>& names, const Corner& corner,
                                      const CharacteriseOptions& options);

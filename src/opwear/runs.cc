@@ -157,8 +157,8 @@ std::string measurement_definition(const CellSetup& cell, const RunSpec& run) {
                     format(kRampSteps) + " on input ramps; lattice windows from the unshifted run at " +
                     format(kDiscoveryScale) + " times the lattice, widened by " + format(kLatticePadSteps) +
                     " steps and " + format(kLatticePadShare) + " of their length") +
-         (run.alone ? " alone, no lattice windows" : "") +
-         "\n";
+         (run.alone ? " alone, no lattice windows" : "") + "; step scale " + format(run.step_scale) +
+         ", window scale " + format(run.window_scale) + "\n";
 }
 
 StepPlan step_plan(const CellSetup& cell, const RunSpec& run, const RunTiming& timing) {

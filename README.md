@@ -11,7 +11,7 @@ Each cell is characterised once per kit corner in a libngspice session. The fres
 | `make lib` | installs missing packages, builds `opwear`, characterises `corners/tt_025C_1v80.toml` and derives the two aged corners |
 | `make check` | `make lib`, then the unit tests, OpenSTA reading the kit's library beside each written one, the DF 0.9 corner derived again with one and three workers and compared byte for byte, the reference tests, the Monte Carlo sigma check, the shift audit, `signoff run signoff/opwear.toml` with its planted faults, the report and the check of left-out arcs against `signoff/pending` |
 
-`JOBS` sets the number of ngspice workers and compile jobs (default: the number of cores). Every stage prints its wall time as `stage NAME: N s`. Results of the ngspice runs are cached in `build/cache/results.sqlite`, so a second `make lib` with unchanged decks runs no simulation.
+`JOBS` sets the number of ngspice workers and compile jobs (default: the number of cores). Every stage prints its wall time as `stage NAME: N s`. Results of the ngspice runs are cached in `build/cache/results.sqlite`. The key covers the deck text, the simulator, the kit models and a digest of the sources that measure a run, so a second `make lib` with unchanged decks and measuring code runs no simulation.
 
 The `opwear` binary can also be called directly:
 
