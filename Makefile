@@ -62,7 +62,8 @@ $(addprefix derive-,$(AGED)): derive-%: characterise
 	  --pending signoff/pending
 
 # its library stays out of build/lib, which signoff compares with doc/samples;
-# the run cache is shared, so the midpoint check reuses the default corner's runs
+# the run cache is shared, so it reuses the default corner's runs, apart from
+# points that its own sigma refinement adds
 derive-$(MONTE_CARLO_CORNER): characterise
 	@$(call stage,derive-$(MONTE_CARLO_CORNER))
 	mkdir -p $(BUILD)/montecarlo
@@ -121,7 +122,8 @@ beside-kit: lib
 
 # a path through every arc of every cell of the corner's cells list, read as a
 # design reads it (the kit's library, then the written one); each library must
-# time every stage itself, with a sigma above zero
+# time every stage itself, with a sigma above zero, apart from the cells and
+# arcs that signoff/pending lists as left out of that corner
 cell-path: lib
 	@$(call stage,cell-path)
 	shopt -s nullglob
@@ -136,7 +138,7 @@ cell-path: lib
 	  corner=$$(basename $$library .lib)
 	  corner=$${corner#opwear_sky130_fd_sc_hd__}
 	  $(PYTHON) tests/sta/cell_path.py --corner corners/$$corner.toml --library $$library \
-	    --netlist $(BUILD)/sta/$$corner.v || status=1
+	    --netlist $(BUILD)/sta/$$corner.v --pending signoff/pending || status=1
 	done
 	exit $$status
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, and rows 39 to 50 from the benchmark of the cost of a transient and two fresh reviews, one of its step control and one of the sensitivities on the kit's grid. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, rows 39 to 50 from the benchmark of the cost of a transient and two fresh reviews, one of its step control and one of the sensitivities on the kit's grid, and rows 51 to 61 from the work on sigma at every aged corner and a fresh review of it. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +262,58 @@ The plan was reviewed against the specification by working concrete cases throug
      - high
      - Not fixed here. The active-group rule is the first remedy for the latch. The other levers are listed in the Budget page.
      - The Budget page and the 2-core stage times of every CI run.
+   * - 51
+     - A warm cache kept figures made by older measuring code, because a result was keyed on the deck text, the simulator and the models only. A cold build of the same commit wrote clkinvkapwr_8 A rise capacitance 18.79 fF against 18.82 fF in the committed samples, moved small ``ocv_sigma_fall_transition`` entries by up to 34% (all under 5 fs) and the left-out note's written sigma from 0.08311 to 0.08253 ps.
+     - high
+     - Every characteriser key also covers a digest of the measuring sources (measurement, session and step control, runs, pool, cache), generated at build time, and every per-run setting is in the deck text. The Monte Carlo key covers a digest of its deck and runner modules.
+     - CacheKey.ChangedMeasuringDigestMisses, CacheKey.ChangedRunSettingMisses, MeasuringDigest.*, tests/reference/test_cache_key.py.
+   * - 52
+     - The internal gate nets that get their own lattice are chosen from the netlist by code outside the digest, and their names were in neither the deck text nor the measurement definition, so a changed choice would reuse stale figures. The choice is worth a slope 97% off (row 40).
+     - medium
+     - The measurement definition of every deck names each watched internal net.
+     - CacheKey.DeckNamesEveryWatchedInternalNet.
+   * - 53
+     - The forward step at the aged mean was corrected with the fresh curvature, so the difference between the aged and the fresh curvature stayed in the slope. Where the slope of a transition nears zero that is a large share of the sigma, and central steps took the Monte Carlo count from 55 to 58 of 60.
+     - high
+     - Central steps about the aged mean for every group whose model S or H moves a figure by more than 0.05 ps at 50 mV, the model's slope for the others.
+     - SlopeRule.* and the Monte Carlo check.
+   * - 54
+     - The written sigma is not bilinear between grid points: inputiso0n_1 rise_transition at 1.5 ns and 6 fF written 0.684 ps at σ0 = 1 mV against 0.563 ps [0.467, 0.668], and clkinvkapwr_8 rise_transition at 0.35 ns and 20 fF written 0.0699 ps against 0.0579 ps [0.0477, 0.0677]. The sigma computed at the nearest midpoints from slopes simulated there lies inside both intervals (0.529 and 0.0617 ps).
+     - high
+     - Sigma refinement with a local floor (3% of the larger sigma and 2% of the largest sigma at the grid cell's corners), one point a axis. The transition tables are not bilinear at the 3% level in a large share of their cells, so a point or two cannot bring them within the rule. A figure that still misses leaves its arc out of that corner, listed on ``signoff/pending``.
+     - SigmaRule.*, Resample.*, ``build/report/CORNER.sigma_midpoints.csv`` and the Monte Carlo check.
+   * - 55
+     - Ranked by the error over its allowance as a ratio, the refinement put every point of clkinvkapwr_8 at its fastest slews and smallest loads, where its transition sigma is 2 to 30 fs, and none beside the misses above.
+     - medium
+     - Intervals are ranked by the summed error beyond the allowance in picoseconds. This puts the inputiso0n_1 point at 5.51 fF, between 3.4 and 8.9 fF, and still none near clkinvkapwr_8 at 0.35 ns and 20 fF (about 0.01 ps).
+     - SigmaRule.OvershootRanksByWhatTheErrorMoves.
+   * - 56
+     - With two points a axis the derived corner ran about 6,100 to 7,000 runs against 1,725 with the forward step, about 11 minutes a corner on 2 cores at the rate of commit 393a45e, and changed no figure of the Monte Carlo list.
+     - high
+     - One point a axis, and the midpoints of a grid at its limit on both axes get only their run at the mean. A corner now takes 4,625 runs.
+     - The runs that ``derive`` prints and the derive stage times of the 2-core CI run (Budget).
+   * - 57
+     - The midpoints made by the last split are not tested for sigma, since no further point can be added.
+     - low
+     - Not fixed. The report lists only tested midpoints, and ``derive`` prints how many were left untested (104 a corner).
+     - ``derive`` output.
+   * - 58
+     - The refined grid depends on the corner's sigma, so a corner of the same workload at another σ0 can need new runs, and a planted change of the variance can move the points.
+     - medium
+     - The Audit page and the Makefile no longer claim that the σ0 = 1 mV corner needs no new transient.
+     - The runs that ``derive`` prints for that corner and the factor-2 fault log.
+   * - 59
+     - A cell that a written library leaves out is timed from the kit's library with sigma 0 in a design that reads both, and nothing warned (the default aged library left out clkinvkapwr_8 whole).
+     - high
+     - OpenSTA times a path through every arc of every cell of each written library, read after the kit's, and fails where a stage is not timed from the written library or its sigma is 0. A cell or arc that ``signoff/pending`` lists as left out of that corner is not placed on the path.
+     - tests/reference/test_cell_path.py, with a library that leaves a cell out, and the ``cell-path`` stage.
+   * - 60
+     - The path check timed its first stage at input slew 0 and its last at load 0, below every index, so it judged extrapolated sigma, and OpenSTA puts no transition sigma into a path delay: a library with its transition sigma tables zeroed passed.
+     - low
+     - The path is timed at 0.1 ns input transition and 5 fF load. Transition sigma is checked by the Monte Carlo only.
+     - The ``cell-path`` stage.
+   * - 61
+     - ``derive`` itself has no test with a replaceable figure source, so a wrong assembly of the central slope, the mean of an added point or the last-split rule would be caught only by the Monte Carlo and the aged midpoint check.
+     - medium
+     - Not fixed. The central slope, the overshoot, the limit and the resampling are tested by hand values, and the written tables with their own grid by Library.DerivedTablesKeepTheirOwnGrid.
+     - The Monte Carlo check and the aged midpoint check.

@@ -10,6 +10,7 @@
 
 #include "opwear/characterise.h"
 #include "opwear/corner.h"
+#include "opwear/derive.h"
 #include "opwear/library.h"
 
 namespace fs = std::filesystem;
@@ -28,11 +29,11 @@ void report(const opwear::Corner& corner, const opwear::LibraryOutputs& outputs,
   std::cout << outputs.liberty << '\n';
 }
 
-// aged means against direct runs on the mean-shifted netlists at every midpoint;
-// an arc past the bound joins the left-out list through its misses
-void check_midpoints(std::vector<opwear::CellModel>& models, const opwear::Corner& corner,
-                     const opwear::CharacteriseOptions& options) {
-  opwear::AgedCheck check = opwear::check_aged_midpoints(models, corner, options);
+// an arc whose aged mean misses a midpoint by more than the bound joins the
+// left-out list through its misses
+void derive_tables(std::vector<opwear::CellModel>& models, const opwear::Corner& corner,
+                   const opwear::CharacteriseOptions& options) {
+  opwear::Derived check = opwear::derive_aged(models, corner, options);
   std::string path = options.build_dir + "/report/" + corner.name + ".midpoints.txt";
   fs::create_directories(fs::path(path).parent_path());
   std::ofstream out(path);
@@ -52,10 +53,21 @@ void check_midpoints(std::vector<opwear::CellModel>& models, const opwear::Corne
               << (worst.tabled_ns - worst.simulated_ns) * 1e3 << " ps (" << error << "%) of "
               << worst.points << '\n';
   }
+  std::ofstream sigma(options.build_dir + "/report/" + corner.name + ".sigma_midpoints.csv");
+  sigma << "cell,arc,table,slew_ns,load_pf,simulated_ps,interpolated_ps,error_pct,excess\n";
+  for (const auto& point : check.sigma_points)
+    sigma << point.cell << ',' << point.arc << ',' << point.table << ',' << point.slew_ns << ',' << point.load_pf
+          << ',' << point.simulated_ns * 1e3 << ',' << point.interpolated_ns * 1e3 << ','
+          << (point.simulated_ns > 0 ? 100 * (point.interpolated_ns - point.simulated_ns) / point.simulated_ns : 0.0)
+          << ',' << point.excess << '\n';
+  if (!sigma) throw std::runtime_error("cannot write the sigma midpoints of " + corner.name);
+  std::cerr << corner.name << ": " << check.transients << " runs at the mean shift; slopes: " << check.central_groups << " group points by central difference, "
+            << check.model_groups << " from the model; " << check.untested_midpoints
+            << " sigma midpoints of the last split not tested\n";
   for (std::size_t c = 0; c < models.size(); ++c)
     for (std::size_t a = 0; a < models[c].arcs.size(); ++a) {
       for (const auto& miss : check.misses[c][a]) models[c].arcs[a].misses.push_back(miss);
-      models[c].arcs[a].aged_slope = check.slopes[c][a];
+      models[c].arcs[a].aged = check.tables[c][a];
     }
 }
 
@@ -121,7 +133,7 @@ int main(int argc, char** argv) {
     } else {
       models = opwear::load_models(model_dir, corner);
       command = "opwear derive " + file_name(model_dir) + " " + file_name(corner_path);
-      if (corner.aged()) check_midpoints(models, corner, options);
+      if (corner.aged()) derive_tables(models, corner, options);
       if (!pending_path.empty()) {
         std::ifstream in(pending_path);
         std::stringstream text;

@@ -2,6 +2,7 @@
 
 #include <Eigen/Dense>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -10,6 +11,7 @@
 #include "opwear/liberty_reader.h"
 #include "opwear/netlist.h"
 #include "opwear/stress.h"
+#include "opwear/table.h"
 
 namespace opwear {
 
@@ -123,7 +125,6 @@ struct TableModel {
   std::vector<CrossTerm> cross;            // pairs of groups in one stage
 };
 
-using GroupSlopes = std::map<std::string, std::vector<Eigen::MatrixXd>>;  // table: per group, ns/V
 
 struct RefinementMiss {
   std::string table;
@@ -133,6 +134,17 @@ struct RefinementMiss {
   double interpolated_ns = 0;
 };
 
+// an aged corner's mean and sigma tables over the grid that its sigma
+// refinement left; not stored in the model file
+struct AgedTables {
+  std::vector<double> index1;
+  std::vector<double> index2;
+  std::map<std::string, Table> mean;
+  std::map<std::string, Table> sigma;
+  int added1 = 0;
+  int added2 = 0;
+};
+
 struct ArcModel {
   ArcDescription description;
   std::map<std::string, bool> side_levels;
@@ -140,7 +152,7 @@ struct ArcModel {
   std::vector<double> index2;
   std::map<std::string, TableModel> tables;
   std::vector<RefinementMiss> misses;
-  GroupSlopes aged_slope;  // simulated at an aged corner's mean; not stored in the model file
+  std::optional<AgedTables> aged;
 };
 
 struct GroupModel {
@@ -178,9 +190,7 @@ struct CharacteriseOptions {
 
 std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOptions& options);
 
-// Every grid-cell midpoint of every arc simulated on the corner's mean-shifted
-// netlist and compared with the interpolated aged mean table. The returned
-// misses are past the specification's bound; every comparison goes to worst.
+// an aged mean table's worst midpoint against a run on the mean-shifted netlist
 struct MidpointWorst {
   std::string arc;
   std::string table;
@@ -200,18 +210,6 @@ struct MidpointPoint {
   double simulated_ns = 0;
   double tabled_ns = 0;
 };
-// The same pass simulates every grid point at the aged mean and with each
-// group moved a step further, for the slope at the aged mean that the sigma
-// needs.
-struct AgedCheck {
-  std::vector<std::vector<std::vector<RefinementMiss>>> misses;  // [cell][arc]
-  std::vector<MidpointWorst> worst;                 // per cell and arc
-  std::vector<MidpointPoint> points;                // every midpoint, for the report
-  std::vector<std::vector<GroupSlopes>> slopes;     // [cell][arc]
-};
-AgedCheck check_aged_midpoints(const std::vector<CellModel>& models, const Corner& corner,
-                               const CharacteriseOptions& options);
-
 // the measured S and H of one group at one point, for tests
 struct Sensitivity {
   std::vector<double> slope;

@@ -235,12 +235,13 @@ LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& 
         timing.related_pin = arc.description.related_pin;
         timing.timing_sense = arc.description.timing_sense;
         timing.timing_type = arc.description.timing_type;
-        for (const auto& name : kTableNames) {
-          const std::vector<Eigen::MatrixXd>* slopes = nullptr;
-          if (!arc.aged_slope.empty()) slopes = &arc.aged_slope.at(name);
-          AgedTable aged = age_table(arc.tables.at(name), arc.index1, arc.index2, model.groups, shifts, slopes);
-          timing.tables[name] = {aged.mean, aged.sigma};
-        }
+        for (const auto& name : kTableNames)
+          if (arc.aged) {
+            timing.tables[name] = {arc.aged->mean.at(name), arc.aged->sigma.at(name)};
+          } else {
+            AgedTable aged = age_table(arc.tables.at(name), arc.index1, arc.index2, model.groups, shifts);
+            timing.tables[name] = {aged.mean, aged.sigma};
+          }
         out.max_capacitance = std::max(out.max_capacitance, arc.index2.back());
         out.max_transition = std::max(out.max_transition, arc.index1.back());
         out.timing.push_back(timing);

@@ -141,6 +141,8 @@ std::string render(const CellSetup& cell, const RunSpec& run) {
 std::string measurement_definition(const CellSetup& cell, const RunSpec& run) {
   const auto& c = cell.conditions;
   const ArcSetup& arc = cell.arcs.at(run.arc);
+  std::string watched;
+  for (const auto& net : cell.subckt.internal_gate_nets()) watched += " v(xdut." + net + ")";
   return "* measure v(" + arc.description.related_pin + ") v(" + arc.description.pin + ") i(" +
          input_source(arc.description.related_pin) + ") thresholds " + format(c.input_threshold_rise) +
          " " + format(c.input_threshold_fall) + " " + format(c.output_threshold_rise) + " " +
@@ -156,7 +158,8 @@ std::string measurement_definition(const CellSetup& cell, const RunSpec& run) {
                     ", at most " + format(kCoarseStep) + " or half the margin a step elsewhere and ramp/" +
                     format(kRampSteps) + " on input ramps; lattice windows from the unshifted run at " +
                     format(kDiscoveryScale) + " times the lattice, widened by " + format(kLatticePadSteps) +
-                    " steps and " + format(kLatticePadShare) + " of their length") +
+                    " steps and " + format(kLatticePadShare) + " of their length; watched internal nets" +
+                    (watched.empty() ? std::string(" none") : watched)) +
          (run.alone ? " alone, no lattice windows" : "") + "; step scale " + format(run.step_scale) +
          ", window scale " + format(run.window_scale) + "\n";
 }

@@ -58,9 +58,10 @@ def write_corner(folder, cells):
     return path
 
 
-def run(tmp_path, cells, library, capsys):
+def run(tmp_path, cells, library, capsys, pending=None):
+    extra = ["--pending", str(pending)] if pending else []
     code = cell_path.main(["--corner", str(write_corner(tmp_path, cells)), "--library", str(library),
-                           "--netlist", str(tmp_path / "path.v")])
+                           "--netlist", str(tmp_path / "path.v")] + extra)
     output = capsys.readouterr()
     return code, output.out + output.err
 
@@ -197,6 +198,50 @@ def test_library_that_leaves_a_cell_out_fails(tmp_path, capsys):
     assert f"stage_1 ({INVERTER}) A->Y, Y rise: sigma 0.000000000" in output
     assert f"stage_1 ({INVERTER}) A->Y, Y fall: sigma 0.000000000" in output
     assert "stage_2" not in output and "stage_3" not in output
+
+
+@pytest.mark.parametrize("row", [f"opwear:liberty:{INVERTER}/corner/present  left out whole",
+                                 f"sigma:corner:{INVERTER}:A  left out, its sigma misses"])
+def test_cell_listed_as_left_out_is_not_on_the_path(tmp_path, capsys, row):
+    pending = tmp_path / "pending"
+    pending.write_text(row + "\n")
+    code, output = run(tmp_path, [INVERTER, ISOLATION], CASE, capsys, pending)
+    assert code == 0, output
+    assert f"{INVERTER} A->Y is listed as left out of corner" in output
+
+
+@pytest.mark.parametrize("row", [f"opwear:liberty:{INVERTER}/other/present  left out of another corner",
+                                 f"sigma:other:{INVERTER}:A  left out of another corner",
+                                 f"sigma:corner:{INVERTER}:Y  another pin"])
+def test_row_of_another_corner_or_pin_leaves_nothing_out(tmp_path, capsys, row):
+    pending = tmp_path / "pending"
+    pending.write_text(row + "\n")
+    code, output = run(tmp_path, [INVERTER, ISOLATION], CASE, capsys, pending)
+    assert code == 1
+    assert f"stage_1 ({INVERTER}) is timed with {KIT}, not {WRITTEN}" in output
+
+
+@pytest.mark.parametrize("text", [f"sigma:corner:{INVERTER}  no pin\n", f"sigma:corner:{INVERTER}:A\n"])
+def test_garbled_pending_row_fails(tmp_path, capsys, text):
+    pending = tmp_path / "pending"
+    pending.write_text(text)
+    code, output = run(tmp_path, [INVERTER, ISOLATION], CASE, capsys, pending)
+    assert code == 1
+    assert "garbled sigma row" in output
+
+
+def test_missing_pending_list_fails(tmp_path, capsys):
+    code, output = run(tmp_path, [INVERTER, ISOLATION], CASE, capsys, tmp_path / "missing")
+    assert code == 1
+    assert "cannot read" in output
+
+
+def test_every_arc_listed_leaves_no_path(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text(f"opwear:liberty:{ISOLATION}/corner/present  left out whole\n")
+    code, output = run(tmp_path, [ISOLATION], CASE, capsys, pending)
+    assert code == 1
+    assert "no path is left" in output
 
 
 def test_library_with_every_listed_cell_passes(tmp_path, capsys):

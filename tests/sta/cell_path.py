@@ -329,9 +329,46 @@ def sigma_lines(report):
     return lines
 
 
-def check(corner, library, netlist, cells=ROOT / "cells", kit=None):
+def listed_left_out(pending, corner):
+    # cells and arcs that the list of unmet figures leaves out of this corner
+    cells, arcs = set(), set()
+    try:
+        lines = Path(pending).read_text().splitlines()
+    except OSError as error:
+        raise PathError(f"cannot read {pending}: {error.strerror}") from None
+    for line in lines:
+        words = line.split(maxsplit=1)
+        if not words or words[0].startswith("#"):
+            continue
+        key = words[0]
+        if key.startswith("sigma:"):
+            fields = key.split(":")
+            if len(fields) != 4 or not all(fields[1:]) or len(words) < 2:
+                raise PathError(f"{pending}: garbled sigma row: {line}")
+            if fields[1] == corner:
+                arcs.add((fields[2], fields[3]))
+        elif key.startswith("opwear:liberty:") and key.endswith("/present"):
+            parts = key[len("opwear:liberty:"):].split("/")
+            if len(parts) == 3 and parts[1] == corner:
+                cells.add(parts[0])
+    return cells, arcs
+
+
+def check(corner, library, netlist, cells=ROOT / "cells", kit=None, pending=None):
     kit_corner, names = corner_cells(corner)
     stages = cell_stages(cells, names)
+    if pending:
+        listed_cells, listed_arcs = listed_left_out(pending, Path(corner).stem)
+        for stage in stages:
+            if stage.cell in listed_cells or (stage.cell, stage.related_pin) in listed_arcs:
+                print(f"cell path: {stage.cell} {stage.arc} is listed as left out of {Path(corner).stem}, "
+                      "so it is not on the path")
+        stages = [stage for stage in stages
+                  if stage.cell not in listed_cells and (stage.cell, stage.related_pin) not in listed_arcs]
+        if not stages:
+            raise PathError(f"every arc of {Path(corner).stem} is listed as left out, so no path is left")
+        stages = [Stage(f"stage_{number}", stage.cell, stage.related_pin, stage.pin, stage.sides)
+                  for number, stage in enumerate(stages, 1)]
     Path(netlist).parent.mkdir(parents=True, exist_ok=True)
     Path(netlist).write_text(netlist_text(stages, f"{Path(corner).name} and {Path(cells).name}/*.toml"))
     output = run_sta(kit or kit_library(kit_corner), library, netlist)
@@ -346,10 +383,13 @@ def main(argv=None):
     parser.add_argument("--netlist", required=True, help="where the path netlist is written")
     parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of cell descriptions")
     parser.add_argument("--kit", help="kit library (default: the corner's kit_corner under PDK_ROOT)")
+    parser.add_argument("--pending", help="list of unmet figures; a cell or arc it leaves out of the corner is not "
+                        "placed on the path")
     options = parser.parse_args(argv)
 
     try:
-        found, report = check(options.corner, options.library, options.netlist, options.cells, options.kit)
+        found, report = check(options.corner, options.library, options.netlist, options.cells, options.kit,
+                              options.pending)
     except PathError as error:
         print(f"cell path: {options.library} FAIL: {error}", file=sys.stderr)
         return 1

@@ -50,6 +50,11 @@ foreach instance [get_cells *] {
   puts [concat model [get_name $instance] [get_name $timed] [get_name [get_property $timed library]] $arcs]
 }
 
+# inside every table's index range, so no sigma is read by extrapolation; the
+# values are in the library's units of ns and pF
+set_input_transition 0.1 [all_inputs]
+set_load 0.005 [get_ports $::env(PATH_FINISH)]
+
 foreach edge {rise fall} {
   puts "path $edge"
   report_checks -unconstrained -from [get_ports $::env(PATH_START)] -${edge}_to [get_ports $::env(PATH_FINISH)] \

@@ -128,6 +128,20 @@ TEST(CacheKey, ChangedRunSettingMisses) {
   for (std::size_t k = 0; k < changed.size(); ++k) EXPECT_EQ(planned(cells, environment, changed[k], cache), 1u) << k;
 }
 
+TEST(CacheKey, DeckNamesEveryWatchedInternalNet) {
+  CellSetup cell = prepare_cell("sky130_fd_sc_hd__lpflow_inputiso0n_1", support::source_dir() + "/cells",
+                                read_liberty(kit_liberty_path("tt_025C_1v80")),
+                                load_corner(support::source_dir() + "/corners/tt_025C_1v80.toml"),
+                                support::read_text(support::source_dir() + "/decks/arc.sp"));
+  std::vector<std::string> nets = cell.subckt.internal_gate_nets();
+  ASSERT_FALSE(nets.empty());
+  std::string deck = canonical_deck(cell, fresh_point(0, 0.1, 0.01));
+  for (const auto& net : nets) EXPECT_NE(deck.find("v(xdut." + net + ")"), std::string::npos) << net;
+
+  EXPECT_NE(canonical_deck(inverter(), fresh_point(0, 0.1, 0.01)).find("watched internal nets none"),
+            std::string::npos);
+}
+
 // the listed sources copied under a fresh root, with the digest script run on the copy
 struct DigestRun {
   fs::path root;

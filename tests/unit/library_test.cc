@@ -117,6 +117,42 @@ TEST(Library, AgedTablesNetlistAndShiftTable) {
   EXPECT_NEAR(sigma_values(library, "cell_rise")[4], std::sqrt(variance + parts.second), 2e-7);
 }
 
+TEST(Library, DerivedTablesKeepTheirOwnGrid) {
+  std::string build = scratch("derived");
+  Corner corner = load_corner(source_dir() + "/corners/tt_025C_1v80_aged_df90.toml");
+  corner.cells = {kCell};
+  CellModel model = inverter_model();
+  AgedTables aged;
+  aged.index1 = {0.01, 0.0316228, 0.1};
+  aged.index2 = {0.001, 0.01, 0.1};
+  aged.added1 = 1;
+  for (std::size_t t = 0; t < kTableNames.size(); ++t) {
+    Table mean(aged.index1, aged.index2), sigma(aged.index1, aged.index2);
+    for (int i = 0; i < 3; ++i)
+      for (int j = 0; j < 3; ++j) {
+        mean.values(i, j) = 0.02 + 0.01 * i + 0.001 * j + 0.0001 * t;
+        sigma.values(i, j) = 0.001 + 0.0001 * i + 0.00001 * j + 0.000001 * t;
+      }
+    aged.mean[kTableNames[t]] = mean;
+    aged.sigma[kTableNames[t]] = sigma;
+  }
+  model.arcs[0].aged = aged;
+  LibraryOutputs outputs = write_corner({model}, corner, build, source_dir() + "/cells", "test");
+  LibertyGroup library = read_liberty(outputs.liberty);
+
+  KitGrid grid = kit_grid(library, kCell, "Y", "A");
+  ASSERT_EQ(grid.index1.size(), 3u);
+  EXPECT_NEAR(grid.index1[1], 0.0316228, 1e-9);
+  ASSERT_EQ(grid.index2.size(), 3u);
+  std::vector<double> fall = table_values(library, "cell_fall");
+  ASSERT_EQ(fall.size(), 9u);
+  EXPECT_NEAR(fall[3 * 1 + 2], 0.02 + 0.01 + 0.002 + 0.0001, 1e-9);
+  std::vector<double> sigma = sigma_values(library, "fall_transition");
+  ASSERT_EQ(sigma.size(), 9u);
+  EXPECT_NEAR(sigma[3 * 2 + 1], 0.001 + 0.0002 + 0.00001 + 0.000003, 1e-9);
+  EXPECT_NEAR(sigma_values(library, "cell_rise")[3 * 2 + 1], 0.001 + 0.0002 + 0.00001, 1e-9);
+}
+
 TEST(Library, ShiftsAloneMatchTheCornersNetlistAndTable) {
   Corner corner = load_corner(source_dir() + "/corners/tt_025C_1v80_aged_df90.toml");
   corner.cells = {kCell};

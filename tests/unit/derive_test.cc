@@ -1,0 +1,141 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <limits>
+
+#include "opwear/derive.h"
+
+namespace opwear {
+namespace {
+
+TEST(SlopeRule, SlopeJustInsideAndPastTheFloor) {
+  // 1 ps/V moves a figure by 0.05 ps at 50 mV
+  EXPECT_TRUE(moves_a_figure(1.001e-3, 0));
+  EXPECT_FALSE(moves_a_figure(0.999e-3, 0));
+  EXPECT_TRUE(moves_a_figure(-1.001e-3, 0));
+  EXPECT_FALSE(moves_a_figure(-0.999e-3, 0));
+}
+
+TEST(SlopeRule, CurvatureJustInsideAndPastTheFloor) {
+  // 20 ps/V^2 moves a figure by 0.05 ps at 50 mV
+  EXPECT_TRUE(moves_a_figure(0, 0.02001));
+  EXPECT_FALSE(moves_a_figure(0, 0.01999));
+  EXPECT_TRUE(moves_a_figure(0, -0.02001));
+}
+
+TEST(SigmaRule, RelativePartJustInsideAndPast) {
+  // 3% of the larger of the two, the floor below it
+  EXPECT_GT(sigma_excess(1.0, 1.031, 1.0), 1);
+  EXPECT_LT(sigma_excess(1.0, 1.029, 1.0), 1);
+  EXPECT_GT(sigma_excess(1.031, 1.0, 1.0), 1);
+  EXPECT_LT(sigma_excess(1.029, 1.0, 1.0), 1);
+  EXPECT_NEAR(sigma_excess(1.0, 1.06, 1.0), 0.06 / (0.03 * 1.06), 1e-12);
+}
+
+TEST(SigmaRule, LocalFloorJustInsideAndPast) {
+  // 2% of a corner's 10 ps is 0.2 ps, above 3% of either sigma
+  EXPECT_LT(sigma_excess(0.1, 0.29, 10.0), 1);
+  EXPECT_GT(sigma_excess(0.1, 0.31, 10.0), 1);
+  EXPECT_LT(sigma_excess(0.29, 0.1, 10.0), 1);
+  EXPECT_GT(sigma_excess(0.31, 0.1, 10.0), 1);
+}
+
+TEST(SigmaRule, OvershootRanksByWhatTheErrorMoves) {
+  // 0.002 ns sigma 28 times past its allowance against 0.6 ns sigma 4 times past
+  double small = sigma_overshoot(0.002 + 28 * 0.03 * 0.002 / (1 - 28 * 0.03), 0.002, 0.002);
+  double large = sigma_overshoot(0.6, 0.6 + 4 * 0.03 * 0.6 / (1 - 4 * 0.03), 0.6);
+  EXPECT_GT(sigma_excess(0.002 + 28 * 0.03 * 0.002 / (1 - 28 * 0.03), 0.002, 0.002), 27.9);
+  EXPECT_GT(large, small);
+  EXPECT_GT(small, 0);
+
+  // error less its allowance: 0.2 ns off 1.0 and 1.2, allowance 3% of 1.2
+  EXPECT_NEAR(sigma_overshoot(1.0, 1.2, 1.2), 0.2 - 0.036, 1e-12);
+  EXPECT_NEAR(sigma_overshoot(1.2, 1.0, 1.2), 0.2 - 0.036, 1e-12);
+  EXPECT_EQ(sigma_overshoot(1.0, 1.029, 1.0), 0);
+}
+
+TEST(SlopeRule, CentralSlopeByHand) {
+  // 3 ps up and 1 ps down over 20 mV either side: 50 ps/V
+  EXPECT_NEAR(central_slope(0.103, 0.101, 0.02), 0.05, 1e-12);
+  EXPECT_NEAR(central_slope(0.101, 0.103, 0.02), -0.05, 1e-12);
+  EXPECT_THROW(central_slope(0.1, 0.1, 0), std::invalid_argument);
+}
+
+TEST(SigmaRule, NoSigmaHasNothingToRefine) { EXPECT_EQ(sigma_excess(0, 0, 0), 0); }
+
+TEST(SigmaRule, GarbledSigmaFails) {
+  double nan = std::numeric_limits<double>::quiet_NaN();
+  EXPECT_THROW(sigma_excess(nan, 1.0, 1.0), std::invalid_argument);
+  EXPECT_THROW(sigma_excess(1.0, -0.1, 1.0), std::invalid_argument);
+  EXPECT_THROW(sigma_excess(1.0, 1.0, std::numeric_limits<double>::infinity()), std::invalid_argument);
+}
+
+TEST(SigmaRule, AddsAtTheLargestExcessUpToTheLimit) {
+  for (bool larger_first : {true, false}) {
+    std::vector<double> axis = {0.01, 0.04, 0.16, 0.64};
+    int added = 0;
+    std::map<std::size_t, double> excess =
+        larger_first ? std::map<std::size_t, double>{{0, 2.0}, {2, 0.5}} : std::map<std::size_t, double>{{0, 0.5}, {2, 2.0}};
+    ASSERT_TRUE(add_sigma_point(axis, excess, added));
+    EXPECT_EQ(added, 1);
+    ASSERT_EQ(axis.size(), 5u);
+    EXPECT_NEAR(larger_first ? axis[1] : axis[3], larger_first ? 0.02 : 0.32, 1e-12);
+  }
+
+  // the limit holds however large the excess
+  std::vector<double> axis = {0.01, 0.04, 0.16};
+  int added = kSigmaPointsPerAxis - 1;
+  EXPECT_TRUE(add_sigma_point(axis, {{1, 1.5}}, added));
+  EXPECT_EQ(added, kSigmaPointsPerAxis);
+  EXPECT_FALSE(add_sigma_point(axis, {{0, 100.0}}, added));
+  EXPECT_EQ(axis.size(), 4u);
+
+  int none = 0;
+  EXPECT_FALSE(add_sigma_point(axis, {}, none));
+  EXPECT_THROW(add_sigma_point(axis, {{5, 1.0}}, none), std::invalid_argument);
+}
+
+// a + b x + c y + d x y, which bilinear interpolation reproduces in every cell
+Eigen::MatrixXd bilinear(const std::vector<double>& x, const std::vector<double>& y, double a, double b, double c,
+                         double d) {
+  Eigen::MatrixXd values(x.size(), y.size());
+  for (std::size_t i = 0; i < x.size(); ++i)
+    for (std::size_t j = 0; j < y.size(); ++j) values(i, j) = a + b * x[i] + c * y[j] + d * x[i] * y[j];
+  return values;
+}
+
+TEST(Resample, EveryTermOffGridAndInTheLastInterval) {
+  std::vector<double> x = {0.1, 0.3, 0.7}, y = {1.0, 2.0, 4.0};
+  TableModel table;
+  table.fresh = bilinear(x, y, 1, 2, 3, 5);
+  table.slope = {bilinear(x, y, -1, 4, 0.5, 2)};
+  table.curvature = {bilinear(x, y, 7, -3, 1, 0.25)};
+  table.finger_curvature = {bilinear(x, y, 2, 1, -2, 3)};
+  table.cross = {{0, 0, bilinear(x, y, 0.5, 0.5, 0.5, -1)}};
+
+  // off the grid in both axes, then in the last interval of both
+  TableModel out = resample(table, x, y, {0.2, 0.5}, {1.5, 3.0});
+  ASSERT_EQ(out.fresh.rows(), 2);
+  ASSERT_EQ(out.fresh.cols(), 2);
+  auto f = [](double a, double b, double c, double d, double u, double v) { return a + b * u + c * v + d * u * v; };
+  EXPECT_NEAR(out.fresh(0, 0), f(1, 2, 3, 5, 0.2, 1.5), 1e-12);
+  EXPECT_NEAR(out.fresh(1, 1), f(1, 2, 3, 5, 0.5, 3.0), 1e-12);
+  EXPECT_NEAR(out.fresh(0, 1), f(1, 2, 3, 5, 0.2, 3.0), 1e-12);
+  EXPECT_NEAR(out.slope[0](1, 0), f(-1, 4, 0.5, 2, 0.5, 1.5), 1e-12);
+  EXPECT_NEAR(out.curvature[0](1, 1), f(7, -3, 1, 0.25, 0.5, 3.0), 1e-12);
+  EXPECT_NEAR(out.finger_curvature[0](0, 1), f(2, 1, -2, 3, 0.2, 3.0), 1e-12);
+  EXPECT_NEAR(out.cross[0].curvature(1, 1), f(0.5, 0.5, 0.5, -1, 0.5, 3.0), 1e-12);
+
+  // hand value in the last interval: 1 + 2 (0.5) + 3 (3) + 5 (0.5)(3) = 18.5
+  EXPECT_NEAR(out.fresh(1, 1), 18.5, 1e-12);
+}
+
+TEST(Resample, TermThatDoesNotFitItsGridFails) {
+  std::vector<double> x = {0.1, 0.3}, y = {1.0, 2.0};
+  TableModel table;
+  table.fresh = Eigen::MatrixXd::Zero(2, 3);
+  EXPECT_THROW(resample(table, x, y, {0.2}, {1.5}), std::invalid_argument);
+}
+
+}  // namespace
+}  // namespace opwear
