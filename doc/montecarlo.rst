@@ -3,12 +3,30 @@ Monte Carlo check
 
 The written ``ocv_sigma_*`` tables rest on sensitivities and a first-order variance. The Monte Carlo check simulates the per-finger model itself and compares its spread with what the Liberty files say. It is written in Python with numpy and shares no code with the characteriser. The Liberty reader, the netlist reader, the gate sources and the measurements are its own.
 
-Two corners are checked together: the default aged corner (σ0 = 10 mV) and the same workload with σ0 = 1 mV, where BTI dominates the spread. N_ot and η0 are stated assumptions of the project, not sky130 data, and every report of the check says so.
+Every written aged corner is checked: the default aged corner (σ0 = 10 mV), the same workload with σ0 = 1 mV, where BTI dominates the spread, and the DF 0.9 corner. N_ot and η0 are stated assumptions of the project, not sky130 data, and every report of the check says so.
 
 Draws
 -----
 
-Every transistor line of the kit subcircuit is one finger and draws its own shift. For a finger with N_c occupied defects and mean impact η from the corner's shift table, the BTI part is the sum of a Poisson(N_c) count of exponential impacts of mean η, drawn as a gamma variate of integer shape. A standard normal per finger is scaled by the σ0 of each corner and added. Both corners of one sample therefore share the Poisson counts, the impacts and the normals, and differ only in σ0. The draws of a cell come from a generator seeded with the configured seed and the cell name, so they do not depend on the order of the cells.
+Every transistor line of the kit subcircuit is one finger and draws its own shift. For a finger with N_c occupied defects and mean impact η from the corner's shift table, the BTI part is the sum of a Poisson(N_c) count of exponential impacts of mean η, drawn as a gamma variate of integer shape. A standard normal per finger is scaled by the σ0 of each corner and added.
+
+Corners of one workload have equal N_c and η on every device and differ only in σ0. They share the Poisson counts, the impacts and the normals of every sample. A corner of another workload draws its own from its own shift table. The configuration names the workload of each corner, and the check stops when two corners of one workload differ in N_c or η on any device, or when two workloads agree on every device of every cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - workload
+     - corners
+     - generator seed
+   * - default (no ``workload`` key)
+     - tt_025C_1v80_aged, tt_025C_1v80_aged_sigma1mv
+     - configured seed, CRC-32 of the cell name
+   * - ``df90``
+     - tt_025C_1v80_aged_df90
+     - configured seed, CRC-32 of the cell name, CRC-32 of the workload name
+
+The default workload keeps the seed rule of the earlier two-corner check, so its draws are those of that check. No draw depends on the order of the cells or of the corners.
 
 The shift of one finger has mean N_c·η, variance 2·N_c·η² + σ0² and third cumulant 6·N_c·η³. The tests compare 400,000 draws with these values within five standard errors, and show that a draw without the factor 2 falls outside.
 
@@ -34,14 +52,14 @@ The list is made from the written Liberty files before any simulation and is pri
      - the grid point whose transition sigma over the mean of its neighbours along either axis is least (ties to the lower ``index_1`` and then ``index_2`` position)
      - transition of the edge
 
-The off-grid point must lie inside a grid interval of every table of the arc on both axes, at least a fifth of the interval from either end. The third row looks for the points where the first-order slope of a transition vanishes. With three arcs and none left out this gives m = 60 figures over both corners.
+The off-grid point must lie inside a grid interval of every table of the arc on both axes, at least a fifth of the interval from either end. The third row looks for the points where the first-order slope of a transition vanishes. Every corner adds 10 figures an arc, so three arcs at three corners with none left out give m = 90.
 
-An arc that a library leaves out is named there in a ``Left out:`` comment of the header, and has no figures at that corner. It is still simulated when the other corner holds it, because both share the deck. A configured arc that is missing from a library without such a comment stops the check, and so does a list with no figure left.
+An arc that a library leaves out is named there in a ``Left out:`` comment of the header, and has no figures at that corner, so that corner has no instance in the arc's decks. A configured arc that is missing from a library without such a comment stops the check, and so does a list with no figure left.
 
 Decks
 -----
 
-One deck per sample and simulated point holds one instance of the cell for each corner, with its own gate sources and its own load capacitor, and both are driven by one ideal source. The gate of device ``X3`` is moved to node ``bti_X3`` and ``Vbti_X3 bti_X3 g DC v`` is added, with v = −ΔV on an nMOS and +ΔV on a pMOS. The models are ``libs.tech/combined/sky130.lib.spice`` at the section of the kit corner, with ``.option scale=1e-6`` and ``.temp`` from the Liberty ``nom_temperature``. Supplies follow the ``pg_type`` of each pg_pin, and side inputs sit at the first levels that make the output follow the related pin with the arc's sense.
+One deck per sample and simulated point holds one instance of the cell for each corner with a figure at that point, in the order of the corner names. Each instance has its own gate sources and its own load capacitor, and all are driven by one ideal source. Instances of corners of different workloads carry their own draws, so a deck can mix workloads. A further deck at each point puts every finger of every instance at its mean shift μ from the corner's shift table (see Mean bias). The gate of device ``X3`` is moved to node ``bti_X3`` and ``Vbti_X3 bti_X3 g DC v`` is added, with v = −ΔV on an nMOS and +ΔV on a pMOS. The models are ``libs.tech/combined/sky130.lib.spice`` at the section of the kit corner, with ``.option scale=1e-6`` and ``.temp`` from the Liberty ``nom_temperature``. Supplies follow the ``pg_type`` of each pg_pin, and side inputs sit at the first levels that make the output follow the related pin with the arc's sense.
 
 The related pin rises and then falls in one transient. Each ramp takes slew · slew_derate / (upper − lower slew threshold). Delay runs from the input threshold crossing to the output threshold crossing, and transition is the time between the slew thresholds over the slew derate, both from ``meas tran``. The output must be within 5% of the supply from its rail before the first ramp, before the second ramp and at the end, or the check fails.
 
@@ -52,18 +70,43 @@ The related pin rises and then falls in one transient. Each ramp takes slew · s
    * - setting
      - value
    * - half window
-     - ramp + 2 · (delay + transition) + 50 ps, with the largest Liberty mean of either corner at the point
+     - ramp + 2 · (delay + transition) + 50 ps, with the largest Liberty mean of the deck's corners at the point
    * - maximum step
      - the smaller of 1 ps and 0.01 of the faster output transition at the point
+
+Three layouts were run on the libraries built on 2026-12-20 (m = 60, with clkinvkapwr_8 left out of both corners of the default workload and inputiso0n_1 A to X left out of the σ0 = 1 mV corner). Each ran from an empty cache with ``/usr/bin/python3 reference/montecarlo.py reference/montecarlo.toml --build B --jobs 3``, the first two with a temporary change to the deck layout that is not kept. The load average of the shared 8-core machine lay between 3 and 10 during these runs, so the CPU times (user and system of ngspice and Python) compare better than the wall times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - layout
+     - transients
+     - wall
+     - CPU
+   * - one instance for every corner in every deck
+     - 2,400
+     - 1,367 s
+     - 3,553 s
+   * - one deck set for each workload
+     - 4,000
+     - 946 s
+     - 2,622 s
+   * - one instance for every corner with a figure at the point (kept)
+     - 2,412
+     - 838 s
+     - 2,200 s
+
+The first layout simulates clkinvkapwr_8 with three instances where one corner checks it. Between the other two the cost of an instance decides. At the off-grid point of each cell, 41 transients took 0.69, 1.45 and 1.96 s of CPU each with one, two and three instances of clkinvkapwr_8, and 0.36, 0.54 and 0.72 s with inputiso0n_1 (a measurement script run once and not kept). A deck of three instances therefore costs 8 to 20% less than a deck of two and one of one, also when no arc is left out. A corner's figures move by at most 0.03% in sigma and 0.0004 ps in mean between the layouts, which is step noise.
 
 ``--step-study N`` runs the first N samples again at half the step and prints the change of every figure's sigma. A halving study cannot see step noise that both steps share. At the fall_transition minimum of clkinvkapwr_8 (0.023 ns, 0.5 fF, a 6.1 ps edge) a step of 1 ps gave a Monte Carlo sigma of 0.0195 ps, while 50 samples at a 0.02 ps step gave 0.0075 ps, so the step is now the smaller of 1 ps and a hundredth of the edge.
 
 Workers and cache
 -----------------
 
-Each deck text, with its values, transient and measurements in place, is written to ``build/montecarlo/decks/CELL/pointNN/sampleNNN.sp``. Its cache key is the SHA-256 of the text together with the ngspice version line, the models path and the fixed ``.spiceinit``. Results are kept in ``build/montecarlo/cache.sqlite``, so a second run simulates nothing.
+Each deck text, with its values, transient and measurements in place, is written to ``build/montecarlo/decks/CELL/pointNN/sampleNNN.sp``, and the run at the mean shift to ``mean_shift.sp`` beside them. Its cache key is the SHA-256 of the text together with the ngspice version line, the models path and the fixed ``.spiceinit``. Results are kept in ``build/montecarlo/cache.sqlite``, so a second run simulates nothing.
 
-``--jobs N`` runs N batch ngspice processes (``ngspice -b``), each in its own folder ``build/montecarlo/run/worker-K`` with a fixed ``.spiceinit`` and ``num_threads=1``. A process loads the models and the cell once. Its control block then alters the gate sources, the input waveforms and the loads for each (point, sample), runs ``tran``, measures, prints the tagged results and destroys the plot. A chunk holds consecutive samples of one cell and at least 60 runs where the cell has that many, because every chunk loads the models again. Results do not depend on the number of workers.
+``--jobs N`` runs N batch ngspice processes (``ngspice -b``), each in its own folder ``build/montecarlo/run/worker-K`` with a fixed ``.spiceinit`` and ``num_threads=1``. A process loads the models and the cell once. Its control block then alters the gate sources, the input waveforms and the loads for each (point, sample), runs ``tran``, measures, prints the tagged results and destroys the plot. A chunk holds consecutive samples of one cell and one set of instances and at least 60 runs where they have that many, because every chunk loads the models again. Results do not depend on the number of workers.
 
 An error or warning line from ngspice, a failed or missing measurement, a non-finite value, a missing tag or a non-zero exit stops the check. The message names the cell, the point, the sample and the deck hash. ngspice runs under ``stdbuf`` so that its error lines stay in order with the run tags. A test runs one sample's deck text as a fresh batch deck and compares it with the altered run within 1e-4 ps.
 
@@ -72,6 +115,53 @@ Gate
 
 The Monte Carlo sigma of every figure (ddof 1) gets a percentile bootstrap interval at level 1 − 0.05/m, from 100,000 resamples of the samples with a fixed seed. Every resample draws the same samples for all figures. The written sigma is read from the ``ocv_sigma_*`` table as a timing tool reads it, bilinear in the index values and extended linearly beyond the last interval, and must lie inside the interval. The Monte Carlo mean must lie within 5% or 2 ps, whichever is larger, of the mean table read the same way. A 95% interval for each figure alone is reported as a finding and not gated.
 
+Mean bias
+---------
+
+The written mean is the figure at the mean shift, as the specification defines it. Each finger draws its own shift about that mean, so a figure that bends with the shift has a Monte Carlo mean away from the written one. With independent fingers the second-order part of that offset is
+
+  E[D] − D(μ) ≈ ½ · Σ_g k_g · F_g · m2_g
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - term
+     - source
+   * - k_g
+     - the number of fingers (``devices``) of group g in the sensitivity model ``build/models/tt_025C_1v80/CELL.json``
+   * - F_g
+     - the curvature of the figure with one finger of g shifted (``finger_curvature`` of the table, ns/V², one matrix a group over ``index_1`` × ``index_2``), read bilinearly at the figure's slew and load
+   * - m2_g
+     - the variance of one finger's shift at the corner, ``sigma_mv`` squared from the corner's shift table
+
+Pairs of fingers add nothing, because their shifts are independent. The sum is taken finger by finger, which gives k_g · F_g · m2_g where the fingers of a group share one row of shifts.
+
+A shift is the increase ΔV of the threshold magnitude in the shift tables, in the sensitivity model and in these decks, and a positive ΔV slows either polarity. The gate source is v = −ΔV on an nMOS and +ΔV on a pMOS in the characteriser's decks (Method, Gate sources) as in these. The model agrees: the median slope of the cell_rise of clkinvkapwr_8 to its pMOS group is +0.40 ns/V, and that of its cell_fall to its nMOS group +0.39 ns/V. The term is even in ΔV, so its sign is that of F_g under either convention, and a delay that bends upward has a Monte Carlo mean above its value at the mean shift.
+
+Every point also runs once with every finger of every instance at its mean shift μ from the corner's shift table. That run gives D(μ) with the Monte Carlo's own measurement, and so splits the bias into the part that the spread causes and the part by which the Liberty mean differs from D(μ). The finding gates nothing and leaves the written mean as it is. Its columns in ``montecarlo.csv`` are filled for cell_rise and cell_fall only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - column
+     - value (ps)
+   * - ``mean_bias_ps``
+     - Monte Carlo mean less Liberty mean
+   * - ``mean_standard_error_ps``
+     - Monte Carlo sigma over the square root of the number of samples
+   * - ``mean_shift_run_ps``
+     - D(μ), the run at the mean shift
+   * - ``spread_bias_ps``
+     - Monte Carlo mean less D(μ)
+   * - ``explained_bias_ps``
+     - ½ · Σ_g k_g · F_g · m2_g
+   * - ``explained_share``
+     - ``explained_bias_ps`` over ``mean_bias_ps`` (a ratio, not ps)
+
+The run of ``/usr/bin/python3 reference/montecarlo.py reference/montecarlo.toml --build build --jobs 3`` on the same libraries checks 24 delays. Every one has its Monte Carlo mean above the Liberty mean, by 0.58 to 5.31 ps with a standard error of 0.10 to 1.89 ps, and 17 of them lie more than two standard errors from zero. The explained term lies between −0.26 and +0.58 ps, which is −11% to 83% of the bias. Most of the bias is D(μ) less the Liberty mean, 0.10 to 2.57 ps (median 1.82 ps). These decks with every shift at zero lie 0.3 to 2.8 ps above the fresh library at the off-grid and largest-slew points of the three arcs (a script run once and not kept), so most of that part is a difference between these decks and the characteriser's, not an effect of the ageing. The Monte Carlo mean less D(μ) lies within two standard errors of the explained term at 23 of the 24 delays, so 200 samples can neither confirm nor reject a term of this size.
+
 Command and outputs
 -------------------
 
@@ -79,7 +169,7 @@ Command and outputs
 
     /usr/bin/python3 reference/montecarlo.py reference/montecarlo.toml --build build --jobs N
 
-The configuration ``reference/montecarlo.toml`` gives the samples, the seeds, the bootstrap, the gate, the transient settings, the two corners (name, corner file, Liberty path, shift-table folder) and one off-grid point per arc. Paths that start with ``{build}`` are taken from ``--build``. With ``--step-study N`` the first N samples are run again at half the step and the change of every figure's sigma is printed. That run exits with 1 when the figure with the least sigma moves by 2% or more.
+The configuration ``reference/montecarlo.toml`` gives the samples, the seeds, the folder of the sensitivity models, the bootstrap, the gate, the transient settings, the corners (name, workload, corner file, Liberty path, shift-table folder) and one off-grid point per arc. Paths that start with ``{build}`` are taken from ``--build``. With ``--step-study N`` the first N samples are run again at half the step and the change of every figure's sigma is printed. That run exits with 1 when the figure with the least sigma moves by 2% or more.
 
 .. list-table::
    :header-rows: 1
@@ -88,9 +178,9 @@ The configuration ``reference/montecarlo.toml`` gives the samples, the seeds, th
    * - path
      - contents
    * - ``build/report/montecarlo.csv``
-     - one row a figure: corner, cell, arc, edge, table, reason, slew, load, Liberty mean, Monte Carlo mean, written sigma, Monte Carlo sigma, their ratio, the simultaneous and the 95% interval, and the verdicts
+     - one row a figure: corner, cell, arc, edge, table, reason, slew, load, Liberty mean, Monte Carlo mean, written sigma, Monte Carlo sigma, their ratio, the simultaneous and the 95% interval, the verdicts, and for a delay the columns of the mean bias
    * - ``build/report/montecarlo.txt``
-     - m, samples, seeds, interval half-widths, every failing figure and the verdict line
+     - m, samples, seeds, workloads, interval half-widths, the counts and sigma ratios of each corner, the mean-bias table, every failing figure and the verdict line
    * - ``build/report/montecarlo_sigma_ratio.png``
      - histogram of written sigma over Monte Carlo sigma
    * - ``build/report/montecarlo_mean_error.png``
@@ -107,6 +197,6 @@ The configuration ``reference/montecarlo.toml`` gives the samples, the seeds, th
    * - 1
      - a figure misses a gate
    * - 2
-     - an input is missing or garbled, or a simulation failed
+     - an input (configuration, corner file, Liberty file, shift table, sensitivity model, netlist) is missing or garbled, or a simulation failed
 
 The tests run with ``/usr/bin/python3 -m pytest -q tests/reference``. Only the fresh-deck test starts ngspice.

@@ -7,41 +7,55 @@ from pathlib import Path
 import numpy as np
 
 from mc import gate, report
-from mc.decks import SETTLE, DeckError, Run, canonical_deck, deck_key, result_names, run_timing
+from mc.bias import DELAYS, explained_bias_ns
+from mc.decks import MEAN_SHIFT, SETTLE, DeckError, Run, canonical_deck, deck_key, run_timing
 from mc.draws import corner_shifts, draw_parts, generator
 from mc.figures import FigureError, assign_points, checked_figures
 from mc.liberty import TABLES
 from mc.runner import Cache, SimulationError, describe, simulate
 from mc.setup import InputError, load_config, prepare
 
-CORNERS = 2
 STEP_LIMIT = 0.02
 
 
-def sample_shifts(config, cell):
-    bti, normal = draw_parts(generator(config.seed, cell.name), cell.n_c, cell.eta_v, config.samples)
-    return [corner_shifts(bti, normal, cell.sigma0_v[corner]) for corner in range(CORNERS)]
+# corners of one workload share the Poisson counts, the impacts and the normals
+def draw_shifts(config, cell, workloads):
+    shifts = {}
+    for workload in workloads:
+        n_c, eta_v = cell.defects[workload.name]
+        bti, normal = draw_parts(generator(config.seed, cell.name, workload.name), n_c, eta_v, config.samples)
+        for corner in workload.corners:
+            shifts[corner] = corner_shifts(bti, normal, cell.sigma0_v[corner])
+    return shifts
 
 
-def make_runs(config, environment, cells, points, samples, step_scale, deck_folder):
+# the deck of a point holds one instance for every corner with a figure there
+def point_corners(figures, cell, number):
+    named = {figure.corner: figure.corner_name for figure in figures
+             if figure.cell == cell and figure.point == number}
+    return sorted(named, key=named.get)
+
+
+def make_runs(config, environment, workloads, cells, figures, points, samples, step_scale, deck_folder):
     runs = []
     for cell in cells:
-        shifts = sample_shifts(config, cell)
+        shifts = draw_shifts(config, cell, workloads)
         for number, (arc, slew, load) in enumerate(points[cell.name]):
-            # a corner whose library left the arc out is still simulated in the
-            # shared deck, and its window follows the other corner's tables
-            written = [liberty or next(other for other in arc.liberty if other) for liberty in arc.liberty]
-            means = [{table: written[corner].tables[table].interpolate(slew, load) for table in TABLES}
-                     for corner in range(CORNERS)]
+            corners = point_corners(figures, cell.name, number)
+            means = [{table: arc.liberty[corner].tables[table].interpolate(slew, load) for table in TABLES}
+                     for corner in corners]
             timing = run_timing(environment, config.transient, slew, means, step_scale)
-            for sample in range(samples):
-                run = Run(cell, arc, number, sample, slew, load, [shifts[corner][sample] for corner in range(CORNERS)],
-                          timing)
+            folder = deck_folder / cell.name / f"point{number:02d}"
+            folder.mkdir(parents=True, exist_ok=True)
+            for sample in [MEAN_SHIFT] + list(range(samples)):
+                if sample == MEAN_SHIFT:
+                    values, name = [cell.mean_v[corner] for corner in corners], "mean_shift.sp"
+                else:
+                    values, name = [shifts[corner][sample] for corner in corners], f"sample{sample:03d}.sp"
+                run = Run(cell, arc, number, sample, slew, load, values, timing, corners)
                 text = canonical_deck(run, environment)
                 run.key = deck_key(text, environment.identity)
-                path = deck_folder / cell.name / f"point{number:02d}" / f"sample{sample:03d}.sp"
-                path.parent.mkdir(parents=True, exist_ok=True)
-                path.write_text(text)
+                (folder / name).write_text(text)
                 runs.append(run)
     return runs
 
@@ -52,37 +66,52 @@ def check_levels(runs, results, voltage):
         low_first = run.arc.sense == "positive_unate"
         expected = {"level_start": 0.0 if low_first else voltage, "level_half": voltage if low_first else 0.0,
                     "level_end": 0.0 if low_first else voltage}
-        for corner in range(CORNERS):
+        for instance in range(len(run.shifts)):
             for name, level in expected.items():
-                value = values[f"c{corner}_{name}"]
+                value = values[f"c{instance}_{name}"]
                 if abs(value - level) > SETTLE * voltage:
-                    raise SimulationError(f"{describe(run)}: the output of corner {corner} is at {value:.4g} V "
+                    raise SimulationError(f"{describe(run)}: the output of instance {instance} is at {value:.4g} V "
                                           f"at {name.replace('level_', '')}, not settled at {level:g} V")
             for edge in ("rise", "fall"):
-                if not values[f"c{corner}_{edge}_span"] > 0:
-                    raise SimulationError(f"{describe(run)}: {edge} transition of corner {corner} is not positive")
+                if not values[f"c{instance}_{edge}_span"] > 0:
+                    raise SimulationError(f"{describe(run)}: {edge} transition of instance {instance} is not "
+                                          "positive")
 
 
+# one row a sample and a last row at the mean shift, ps
 def figure_samples(figures, runs, results, samples, derate):
-    by_point = {}
+    by_corner = {}
     for run in runs:
-        by_point[(run.cell.name, run.point, run.sample)] = results[run.key]
-    matrix = np.empty((samples, len(figures)))
+        for instance, corner in enumerate(run.corners):
+            by_corner[(run.cell.name, run.point, run.sample, corner)] = (results[run.key], f"c{instance}_")
+    matrix = np.empty((samples + 1, len(figures)))
     for column, figure in enumerate(figures):
         if figure.table.startswith("cell_"):
-            name, scale = f"c{figure.corner}_{figure.table}", 1e12
+            name, scale = figure.table, 1e12
         else:
-            name, scale = f"c{figure.corner}_{figure.edge}_span", 1e12 / derate
-        for sample in range(samples):
-            matrix[sample, column] = by_point[(figure.cell, figure.point, sample)][name] * scale
-    return matrix
+            name, scale = f"{figure.edge}_span", 1e12 / derate
+        for row, sample in enumerate(list(range(samples)) + [MEAN_SHIFT]):
+            values, tag = by_corner[(figure.cell, figure.point, sample, figure.corner)]
+            matrix[row, column] = values[tag + name] * scale
+    return matrix[:samples], matrix[samples]
 
 
-def judge(config, figures, matrix):
+def explained_ps(figure, cells):
+    if figure.table not in DELAYS:
+        return None
+    cell = cells[figure.cell]
+    variance = {device.name: cell.variance_v2[figure.corner][number]
+                for number, device in enumerate(cell.subckt.devices)}
+    return 1e3 * explained_bias_ns(cell.model, (figure.related_pin, figure.pin), figure.table, figure.slew_ns,
+                                   figure.load_pf, variance)
+
+
+def judge(config, figures, matrix, mean_shift, cells):
     m = len(figures)
     sigmas = gate.bootstrap_sigmas(matrix, config.resamples, config.bootstrap_seed)
-    simultaneous = gate.percentile_interval(sigmas, 1 - config.alpha / m)
+    simultaneous = gate.percentile_interval(sigmas, gate.simultaneous_level(config.alpha, m))
     single = gate.percentile_interval(sigmas, 1 - config.alpha)
+    by_name = {cell.name: cell for cell in cells}
     rows = []
     for column, figure in enumerate(figures):
         written = figure.arc.liberty[figure.corner]
@@ -98,7 +127,10 @@ def judge(config, figures, matrix):
         sigma_pass = gate.inside(written_sigma, low, high)
         mean_pass = gate.mean_within(liberty_mean, mean, config.mean_relative, config.mean_absolute_ps)
         rows.append({"figure": figure, "liberty_mean": liberty_mean, "mean": mean, "written_sigma": written_sigma,
-                     "sigma": sigma, "ratio": written_sigma / sigma, "simultaneous": (low, high),
+                     "sigma": sigma, "ratio": written_sigma / sigma, "mean_error": sigma / len(values) ** 0.5,
+                     "mean_shift": float(mean_shift[column]),
+                     "explained": explained_ps(figure, by_name),
+                     "simultaneous": (low, high),
                      "interval95": (float(single[0][column]), float(single[1][column])),
                      "sigma_pass": sigma_pass, "mean_pass": mean_pass, "pass": sigma_pass and mean_pass})
     return rows
@@ -111,14 +143,14 @@ def print_figures(figures, stream):
               f"slew {figure.slew_ns:.6g} ns load {figure.load_pf:.6g} pF (point {figure.point})", file=stream)
 
 
-def step_study(config, environment, cells, figures, points, build, jobs, samples, cache):
+def step_study(config, environment, workloads, cells, figures, points, build, jobs, samples, cache):
     sigma = {}
     for scale in (1.0, 0.5):
-        runs = make_runs(config, environment, cells, points, samples, scale,
+        runs = make_runs(config, environment, workloads, cells, figures, points, samples, scale,
                          build / "montecarlo" / ("decks" if scale == 1.0 else "decks-half-step"))
-        results, _ = simulate(runs, environment, result_names(CORNERS), build, jobs, cache)
+        results, _ = simulate(runs, environment, build, jobs, cache)
         check_levels(runs, results, environment.voltage)
-        matrix = figure_samples(figures, runs, results, samples, environment.slew_derate)
+        matrix, _ = figure_samples(figures, runs, results, samples, environment.slew_derate)
         sigma[scale] = matrix.std(axis=0, ddof=1)
     change = np.abs(sigma[0.5] / sigma[1.0] - 1)
     least = int(np.argmin(sigma[1.0]))
@@ -146,7 +178,7 @@ def main(argv=None):
     build = Path(options.build)
     try:
         config = load_config(options.config, build)
-        environment, corners, cells = prepare(config)
+        environment, corners, workloads, cells = prepare(config)
         figures = checked_figures(corners, cells)
         points = assign_points(figures, cells)
         print_figures(figures, sys.stdout)
@@ -154,20 +186,24 @@ def main(argv=None):
         if options.step_study:
             if not 3 <= options.step_study <= config.samples:
                 raise InputError(f"--step-study needs 3 to {config.samples} samples")
-            return step_study(config, environment, cells, figures, points, build, options.jobs,
+            return step_study(config, environment, workloads, cells, figures, points, build, options.jobs,
                               options.step_study, cache)
-        runs = make_runs(config, environment, cells, points, config.samples, 1.0, build / "montecarlo" / "decks")
-        results, simulated = simulate(runs, environment, result_names(CORNERS), build, options.jobs, cache)
+        runs = make_runs(config, environment, workloads, cells, figures, points, config.samples, 1.0,
+                         build / "montecarlo" / "decks")
+        results, simulated = simulate(runs, environment, build, options.jobs, cache)
         check_levels(runs, results, environment.voltage)
-        matrix = figure_samples(figures, runs, results, config.samples, environment.slew_derate)
-        rows = judge(config, figures, matrix)
+        matrix, mean_shift = figure_samples(figures, runs, results, config.samples, environment.slew_derate)
+        rows = judge(config, figures, matrix, mean_shift, cells)
     except (InputError, FigureError, DeckError, SimulationError, OSError) as error:
         print(f"montecarlo: {error}", file=sys.stderr)
         return 2
 
     folder = build / "report"
     folder.mkdir(parents=True, exist_ok=True)
-    summary = {"corners": [corner.name for corner in corners], "samples": config.samples, "seed": config.seed,
+    summary = {"corners": [corner.name for corner in corners],
+               "workloads": [(workload.label, [corners[number].name for number in workload.corners])
+                             for workload in workloads],
+               "samples": config.samples, "seed": config.seed,
                "resamples": config.resamples, "bootstrap_seed": config.bootstrap_seed, "alpha": config.alpha,
                "mean_relative": config.mean_relative, "mean_absolute_ps": config.mean_absolute_ps,
                "transients": len(runs), "simulated": simulated,

@@ -12,6 +12,8 @@ class DeckError(Exception):
 
 SPICEINIT = "* opwear monte carlo worker: no user settings\nset num_threads=1\n"
 SETTLE = 0.05
+# the sample number of the run with every finger at its mean shift
+MEAN_SHIFT = -1
 
 
 @dataclass
@@ -39,8 +41,9 @@ class Run:
     sample: int
     slew_ns: float
     load_pf: float
-    shifts: list
+    shifts: list  # one row a cell instance
     timing: Timing
+    corners: list = None  # corner number of each instance
     key: str = ""
 
 
@@ -99,7 +102,9 @@ def subckt_name(cell, corner):
 
 def netlist_text(run, environment):
     cell = run.cell
-    lines = [f"* opwear monte carlo {cell.name} point {run.point} sample {run.sample}",
+    title = f"* opwear monte carlo {cell.name} point {run.point} "
+    title += "mean shift" if run.sample == MEAN_SHIFT else f"sample {run.sample}"
+    lines = [title,
              f'.lib "{environment.models}" {environment.section}',
              ".option scale=1e-6",
              ".option noinit",

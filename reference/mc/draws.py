@@ -4,8 +4,13 @@ import zlib
 import numpy as np
 
 
-def generator(seed, cell):
-    return np.random.default_rng([seed, zlib.crc32(cell.encode())])
+# the default workload keeps the seed of the two-corner check, and a named
+# workload adds its name, so no draw depends on the order of the corners
+def generator(seed, cell, workload=""):
+    entropy = [seed, zlib.crc32(cell.encode())]
+    if workload:
+        entropy.append(zlib.crc32(workload.encode()))
+    return np.random.default_rng(entropy)
 
 
 def draw_parts(rng, n_c, eta_v, samples):

@@ -22,6 +22,14 @@ def bootstrap_sigmas(samples, resamples, seed):
     return sigmas
 
 
+# every one of the m figures lies inside its interval at 1 - alpha/m with a
+# joint probability of at least 1 - alpha (Bonferroni)
+def simultaneous_level(alpha, figures):
+    if figures < 1:
+        raise ValueError("no figure to check")
+    return 1 - alpha / figures
+
+
 def percentile_interval(sigmas, level):
     tail = (1 - level) / 2
     return np.quantile(sigmas, tail, axis=0), np.quantile(sigmas, 1 - tail, axis=0)

@@ -150,6 +150,8 @@ class Shift:
     length_um: float
     n_c: float
     eta_v: float
+    mu_v: float
+    sigma_v: float
 
 
 COLUMNS = ["device", "polarity", "w_um", "l_um", "duty", "occupancy", "n_c", "eta_mv", "mu_mv", "sigma_mv"]
@@ -171,16 +173,17 @@ def read_shifts(path, subckt):
         if entry["polarity"] not in ("nmos", "pmos"):
             raise NetlistError(f"{path}:{number}: polarity '{entry['polarity']}'")
         try:
-            values = {key: float(entry[key]) for key in ("w_um", "l_um", "n_c", "eta_mv")}
+            values = {key: float(entry[key]) for key in ("w_um", "l_um", "n_c", "eta_mv", "mu_mv", "sigma_mv")}
         except ValueError:
             raise NetlistError(f"{path}:{number}: a field is not a number") from None
         if not all(math.isfinite(value) for value in values.values()) or values["n_c"] < 0 \
-                or values["eta_mv"] <= 0:
-            raise NetlistError(f"{path}:{number}: n_c must be finite and >= 0, eta_mv > 0")
+                or values["eta_mv"] <= 0 or values["mu_mv"] < 0 or values["sigma_mv"] < 0:
+            raise NetlistError(f"{path}:{number}: n_c, mu_mv and sigma_mv must be finite and >= 0, eta_mv > 0")
         if entry["device"] in shifts:
             raise NetlistError(f"{path}:{number}: device {entry['device']} repeated")
         shifts[entry["device"]] = Shift(entry["device"], entry["polarity"] == "pmos", values["w_um"],
-                                        values["l_um"], values["n_c"], values["eta_mv"] * 1e-3)
+                                        values["l_um"], values["n_c"], values["eta_mv"] * 1e-3,
+                                        values["mu_mv"] * 1e-3, values["sigma_mv"] * 1e-3)
     ordered = []
     for device in subckt.devices:
         if device.name not in shifts:

@@ -7,7 +7,17 @@ ASSUMPTION = "N_ot and eta0 are stated assumptions of the project, not sky130 da
 
 COLUMNS = ["corner", "cell", "arc", "edge", "table", "why_chosen", "slew_ns", "load_pf", "liberty_mean_ps",
            "monte_carlo_mean_ps", "written_sigma_ps", "monte_carlo_sigma_ps", "ratio", "simultaneous_low_ps",
-           "simultaneous_high_ps", "interval95_low_ps", "interval95_high_ps", "sigma_pass", "mean_pass", "pass"]
+           "simultaneous_high_ps", "interval95_low_ps", "interval95_high_ps", "sigma_pass", "mean_pass", "pass",
+           "mean_bias_ps", "mean_standard_error_ps", "mean_shift_run_ps", "spread_bias_ps", "explained_bias_ps",
+           "explained_share"]
+
+
+def bias(row):
+    return row["mean"] - row["liberty_mean"]
+
+
+def share(row):
+    return row["explained"] / bias(row) if bias(row) != 0 else float("nan")
 
 
 def row_values(row):
@@ -17,7 +27,15 @@ def row_values(row):
             f"{row['mean']:.4f}", f"{row['written_sigma']:.5f}", f"{row['sigma']:.5f}", f"{row['ratio']:.4f}",
             f"{row['simultaneous'][0]:.5f}", f"{row['simultaneous'][1]:.5f}", f"{row['interval95'][0]:.5f}",
             f"{row['interval95'][1]:.5f}", "yes" if row["sigma_pass"] else "no",
-            "yes" if row["mean_pass"] else "no", "yes" if row["pass"] else "no"]
+            "yes" if row["mean_pass"] else "no", "yes" if row["pass"] else "no"] + bias_values(row)
+
+
+# the bias is reported for delays only
+def bias_values(row):
+    if row.get("explained") is None:
+        return [""] * 6
+    return [f"{bias(row):.4f}", f"{row['mean_error']:.4f}", f"{row['mean_shift']:.4f}",
+            f"{row['mean'] - row['mean_shift']:.4f}", f"{row['explained']:.4f}", f"{share(row):.4f}"]
 
 
 def write_csv(path, rows):
@@ -42,8 +60,10 @@ def write_text(path, rows, summary):
              "",
              ASSUMPTION,
              "",
-             f"corners: {', '.join(summary['corners'])}",
-             f"figures gated (m): {len(rows)}",
+             f"corners: {', '.join(summary['corners'])}"]
+    for label, names in summary.get("workloads", []):
+        lines.append(f"draws of workload {label}: {', '.join(names)}")
+    lines += [f"figures gated (m): {len(rows)}",
              f"samples: {summary['samples']}, seed {summary['seed']}",
              f"bootstrap: {summary['resamples']} percentile resamples, seed {summary['bootstrap_seed']}",
              f"simultaneous level: 1 - {summary['alpha']:g}/m = {1 - summary['alpha'] / len(rows):.6f}",
@@ -58,6 +78,8 @@ def write_text(path, rows, summary):
              f"of {len(rows)}",
              f"mean within the bound: {sum(row['mean_pass'] for row in rows)} of {len(rows)}",
              ""]
+    lines += corner_counts(rows)
+    lines += bias_lines(rows)
     for corner, cell, related_pin in summary.get("left_out", []):
         lines.append(f"left out of {corner} by its library, not checked: {cell} {related_pin}")
     if summary.get("left_out"):
@@ -80,6 +102,37 @@ def write_text(path, rows, summary):
         lines.append(f"MONTECARLO PASS: {len(rows)} of {len(rows)} figures")
     Path(path).write_text("\n".join(lines) + "\n", encoding="utf-8")
     return lines[-1]
+
+
+def corner_counts(rows):
+    lines = ["per corner: simultaneous, per-figure 95%, least and greatest written over Monte Carlo sigma"]
+    for corner in dict.fromkeys(row["figure"].corner_name for row in rows):
+        chosen = [row for row in rows if row["figure"].corner_name == corner]
+        inside = sum(row["sigma_pass"] for row in chosen)
+        single = sum(row["interval95"][0] <= row["written_sigma"] <= row["interval95"][1] for row in chosen)
+        ratios = [row["ratio"] for row in chosen]
+        lines.append(f"  {corner}: {inside} of {len(chosen)}, {single} of {len(chosen)}, "
+                     f"{min(ratios):.3f}, {max(ratios):.3f}")
+    return lines + [""]
+
+
+def bias_lines(rows):
+    delays = [row for row in rows if row.get("explained") is not None]
+    if not delays:
+        return []
+    lines = ["mean bias of the delays (finding, not gated), ps: the Monte Carlo mean less the Liberty mean with the",
+             "standard error of the Monte Carlo mean, the Monte Carlo mean less the run with every finger at its",
+             "mean shift, the part 0.5 * sum over groups of k * F * m2 that the finger curvature explains, and",
+             "that part as a share of the bias",
+             "corner | cell | arc | table | why chosen | slew ns | load pF | bias | less the mean-shift run | "
+             "explained | share"]
+    for row in delays:
+        figure = row["figure"]
+        lines.append(f"{figure.corner_name} | {figure.cell} | {figure.arc_name} | {figure.table} | "
+                     f"{figure.reason} | {figure.slew_ns:.6g} | {figure.load_pf:.6g} | "
+                     f"{bias(row):+.3f} ± {row['mean_error']:.3f} | {row['mean'] - row['mean_shift']:+.3f} | "
+                     f"{row['explained']:+.3f} | {100 * share(row):.0f}%")
+    return lines + [""]
 
 
 def write_plots(folder, rows):

@@ -6,10 +6,10 @@ import sqlite3
 import subprocess
 import sys
 import threading
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
-from .decks import SPICEINIT, OutputError, parse_output, worker_deck
+from .decks import MEAN_SHIFT, SPICEINIT, OutputError, parse_output, result_names, worker_deck
 
 
 class SimulationError(Exception):
@@ -21,8 +21,9 @@ MIN_CHUNK = 60
 
 
 def describe(run):
+    sample = "mean shift" if run.sample == MEAN_SHIFT else f"sample {run.sample}"
     return f"{run.cell.name} {run.arc.related_pin}->{run.arc.pin} point {run.point} " \
-           f"(slew {run.slew_ns:g} ns, load {run.load_pf:g} pF) sample {run.sample} deck {run.key}"
+           f"(slew {run.slew_ns:g} ns, load {run.load_pf:g} pF) {sample} deck {run.key}"
 
 
 class Cache:
@@ -47,13 +48,14 @@ class Cache:
 
 def run_cost(run):
     # a transient costs about one device evaluation per device and time step
-    return run.timing.stop / run.timing.step * len(run.cell.subckt.devices)
+    return run.timing.stop / run.timing.step * len(run.cell.subckt.devices) * len(run.shifts)
 
 
 def make_chunks(runs, jobs):
     groups = {}
     for run in runs:
-        groups.setdefault((run.cell.name, run.arc.pin), []).append(run)
+        # the runs of one worker deck share its instances
+        groups.setdefault((run.cell.name, run.arc.pin, tuple(run.corners)), []).append(run)
     total = sum(run_cost(run) for run in runs)
     target = total / (3 * jobs)
     chunks = []
@@ -68,10 +70,9 @@ def make_chunks(runs, jobs):
 
 
 class Pool:
-    def __init__(self, folder, environment, names, jobs):
+    def __init__(self, folder, environment, jobs):
         self.folder = Path(folder)
         self.environment = environment
-        self.names = names
         self.jobs = jobs
         self.free = queue.Queue()
         for number in range(jobs):
@@ -112,7 +113,7 @@ class Pool:
             return {}
         by_key = {run.key: run for run in chunk}
         try:
-            results = parse_output(output, self.names, list(by_key))
+            results = parse_output(output, result_names(len(chunk[0].shifts)), list(by_key))
         except OutputError as error:
             run = by_key.get(error.key, chunk[0])
             raise SimulationError(f"{describe(run)}: {error} (log {folder / 'chunk.log'})") from None
@@ -128,7 +129,7 @@ class Pool:
                 process.kill()
 
 
-def simulate(runs, environment, names, build, jobs, cache, progress=sys.stderr):
+def simulate(runs, environment, build, jobs, cache, progress=sys.stderr):
     results = {}
     missing = []
     for run in runs:
@@ -145,13 +146,13 @@ def simulate(runs, environment, names, build, jobs, cache, progress=sys.stderr):
     if not unique:
         return results, 0
     chunks = make_chunks(unique, jobs)
-    pool = Pool(Path(build) / "montecarlo" / "run", environment, names, jobs)
+    pool = Pool(Path(build) / "montecarlo" / "run", environment, jobs)
     done = 0
     with ThreadPoolExecutor(max_workers=jobs) as executor:
         futures = {executor.submit(pool.run_chunk, chunk): chunk for chunk in chunks}
         pending = set(futures)
         while pending:
-            finished, pending = wait(pending, return_when=FIRST_EXCEPTION)
+            finished, pending = wait(pending, return_when=FIRST_COMPLETED)
             for future in finished:
                 error = future.exception()
                 if error is not None:

@@ -1,3 +1,4 @@
+import itertools
 import math
 import os
 import subprocess
@@ -8,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import liberty
+from .bias import ModelError, check_groups, read_model
 from .decks import SPICEINIT
 from .liberty import LibertyError
 from .netlist import NetlistError, read_shifts, read_subckt
@@ -39,6 +41,17 @@ class Corner:
     kit_corner: str
     sigma0_v: dict
     library: liberty.Library
+    workload: str = ""
+
+
+@dataclass
+class Workload:
+    name: str
+    corners: list  # corner numbers in the order of their names
+
+    @property
+    def label(self):
+        return self.name or "default"
 
 
 @dataclass
@@ -60,9 +73,11 @@ class Cell:
     inputs: list
     outputs: list
     pg_levels: dict
-    n_c: np.ndarray
-    eta_v: np.ndarray
+    defects: dict  # workload name: (N_c, eta in V) per device
     sigma0_v: np.ndarray
+    mean_v: np.ndarray  # one row a corner, mu from its shift table
+    variance_v2: np.ndarray  # one row a corner, sigma squared from its shift table
+    model: object
     arcs: list
 
 
@@ -79,6 +94,7 @@ class Config:
     transient: dict
     corners: list
     arcs: list
+    sensitivities: Path
 
 
 def table_keys(table, where, required, optional=()):
@@ -117,7 +133,8 @@ def read_toml(path, what):
 
 def load_config(path, build):
     data = read_toml(path, "configuration")
-    table_keys(data, str(path), ["samples", "seed", "bootstrap", "gate", "transient", "corner", "arc"])
+    table_keys(data, str(path), ["samples", "seed", "bootstrap", "gate", "transient", "sensitivities", "corner",
+                                 "arc"])
     samples = positive(data["samples"], "samples", integer=True)
     if samples < 3:
         raise InputError("samples must be 3 or more")
@@ -143,18 +160,22 @@ def load_config(path, build):
         positive(transient[key], f"transient.{key}")
 
     corners = data["corner"]
-    if not isinstance(corners, list) or len(corners) != 2:
-        raise InputError("the configuration needs exactly two [[corner]] tables")
+    if not isinstance(corners, list) or not corners:
+        raise InputError("the configuration needs [[corner]] tables")
     corner_entries = []
     for number, corner in enumerate(corners):
         where = f"corner {number + 1}"
-        table_keys(corner, where, ["name", "corner_file", "liberty", "shifts"])
-        corner_entries.append({"name": corner["name"],
+        table_keys(corner, where, ["name", "corner_file", "liberty", "shifts"], ["workload"])
+        for key in ("name", "workload"):
+            if key in corner and (not isinstance(corner[key], str) or not corner[key]):
+                raise InputError(f"{where} {key} must be a name")
+        corner_entries.append({"name": corner["name"], "workload": corner.get("workload", ""),
                                "corner_file": resolve(corner["corner_file"], build, where + " corner_file"),
                                "liberty": resolve(corner["liberty"], build, where + " liberty"),
                                "shifts": resolve(corner["shifts"], build, where + " shifts")})
-    if corner_entries[0]["name"] == corner_entries[1]["name"]:
-        raise InputError("the two corners must have different names")
+    names = [entry["name"] for entry in corner_entries]
+    if len(set(names)) != len(names):
+        raise InputError("the corners must have different names")
 
     arcs = data["arc"]
     if not isinstance(arcs, list) or not arcs:
@@ -172,7 +193,7 @@ def load_config(path, build):
 
     return Config(Path(path), samples, seed, resamples, bootstrap["seed"], alpha, positive(gate["mean_relative"],
                   "gate.mean_relative"), positive(gate["mean_absolute_ps"], "gate.mean_absolute_ps"),
-                  transient, corner_entries, arc_entries)
+                  transient, corner_entries, arc_entries, resolve(data["sensitivities"], build, "sensitivities"))
 
 
 def read_corner_file(path):
@@ -240,16 +261,18 @@ def prepare(config, identity=None):
             library = liberty.read_library(entry["liberty"])
         except LibertyError as error:
             raise InputError(str(error)) from None
-        corners.append(Corner(entry["name"], kit_corner, sigma0, library))
+        corners.append(Corner(entry["name"], kit_corner, sigma0, library, entry["workload"]))
     if len(kit_corners) != 1:
-        raise InputError("both corners must use one kit corner, because they share a deck")
-    first, second = corners[0].library, corners[1].library
+        raise InputError("every corner must use one kit corner, because the decks share the models")
+    first = corners[0].library
     header = {"nom_voltage": first.voltage, "nom_temperature": first.temperature,
               "slew_derate": first.slew_derate, **first.thresholds}
-    other = {"nom_voltage": second.voltage, "nom_temperature": second.temperature,
-             "slew_derate": second.slew_derate, **second.thresholds}
-    if not same(header, other):
-        raise InputError("the two Liberty files differ in voltage, temperature, thresholds or slew derate")
+    for corner in corners[1:]:
+        other = corner.library
+        if not same(header, {"nom_voltage": other.voltage, "nom_temperature": other.temperature,
+                             "slew_derate": other.slew_derate, **other.thresholds}):
+            raise InputError(f"the Liberty files of {corners[0].name} and {corner.name} differ in voltage, "
+                             "temperature, thresholds or slew derate")
     if not (first.voltage > 0 and first.slew_derate > 0):
         raise InputError("nom_voltage and slew_derate_from_library must be positive")
     for edge in ("rise", "fall"):
@@ -260,7 +283,8 @@ def prepare(config, identity=None):
     models = root / "libs.tech" / "combined" / "sky130.lib.spice"
     if not models.is_file():
         raise InputError(f"no model library at {models}")
-    environment = Environment(str(models), kit_corners.pop().split("_")[0], first.temperature, first.voltage,
+    kit_corner = kit_corners.pop()
+    environment = Environment(str(models), kit_corner.split("_")[0], first.temperature, first.voltage,
                               first.thresholds, first.slew_derate, "")
     if identity is None:
         identity = ngspice_identity()
@@ -270,11 +294,57 @@ def prepare(config, identity=None):
     check_written_arcs(corners, configured)
 
     netlist_path = root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    cells = []
+    subckts, tables = {}, {}
     for name in dict.fromkeys(arc["cell"] for arc in config.arcs):
         if any(name in corner.library.cells for corner in corners):
-            cells.append(prepare_cell(name, corners, config, configured, netlist_path))
-    return environment, corners, cells
+            try:
+                subckts[name] = read_subckt(netlist_path, name)
+            except NetlistError as error:
+                raise InputError(str(error)) from None
+            tables[name] = read_corner_shifts(corners, config.corners, subckts[name])
+    workloads = group_workloads(corners, tables)
+    cells = [prepare_cell(name, subckts[name], tables[name], corners, workloads, config, configured, kit_corner)
+             for name in subckts]
+    return environment, corners, workloads, cells
+
+
+def read_corner_shifts(corners, entries, subckt):
+    tables = []
+    for corner, entry in zip(corners, entries, strict=True):
+        try:
+            tables.append(read_shifts(entry["shifts"] / f"{subckt.name}.shifts.csv", subckt))
+        except NetlistError as error:
+            raise InputError(f"{corner.name}: {error}") from None
+    return tables
+
+
+def same_defects(first, second):
+    return np.allclose([shift.n_c for shift in first], [shift.n_c for shift in second], rtol=1e-9, atol=0) \
+        and np.allclose([shift.eta_v for shift in first], [shift.eta_v for shift in second], rtol=1e-9, atol=0)
+
+
+def group_workloads(corners, tables):
+    """Corners named to one workload must have equal N_c and eta on every
+    device of every cell, and two workloads must differ somewhere."""
+    workloads = []
+    for name in sorted({corner.workload for corner in corners}):
+        members = sorted((number for number, corner in enumerate(corners) if corner.workload == name),
+                         key=lambda number: corners[number].name)
+        workloads.append(Workload(name, members))
+    for cell, per_corner in tables.items():
+        for workload in workloads:
+            first = workload.corners[0]
+            for other in workload.corners[1:]:
+                if not same_defects(per_corner[first], per_corner[other]):
+                    raise InputError(f"{cell}: N_c or eta differ between {corners[first].name} and "
+                                     f"{corners[other].name}, so they cannot share the draws of workload "
+                                     f"{workload.label}")
+    for one, other in itertools.combinations(workloads, 2):
+        if all(same_defects(per_corner[one.corners[0]], per_corner[other.corners[0]])
+               for per_corner in tables.values()):
+            raise InputError(f"workloads {one.label} and {other.label} have equal N_c and eta on every device, "
+                             "so their corners must share one workload and its draws")
+    return workloads
 
 
 def check_written_arcs(corners, configured):
@@ -288,34 +358,30 @@ def check_written_arcs(corners, configured):
                              f"{sorted(configured)}, and the difference is not listed as left out")
 
 
-def prepare_cell(name, corners, config, configured, netlist_path):
+def prepare_cell(name, subckt, tables, corners, workloads, config, configured, kit_corner):
     described = [corner.library.cells[name] for corner in corners if name in corner.library.cells]
     reference = described[0]
     for other in described[1:]:
         if (other.pg_pins, other.inputs, other.functions) != (reference.pg_pins, reference.inputs, reference.functions):
             raise InputError(f"{name}: pins differ between the Liberty files")
-    try:
-        subckt = read_subckt(netlist_path, name)
-    except NetlistError as error:
-        raise InputError(str(error)) from None
     pins = set(reference.pg_pins) | set(reference.inputs) | set(reference.functions)
     if pins != set(subckt.ports):
         raise InputError(f"{name}: Liberty pins {sorted(pins)} differ from the netlist ports {sorted(subckt.ports)}")
 
-    tables = []
-    for corner, entry in zip(corners, config.corners):
-        try:
-            tables.append(read_shifts(entry["shifts"] / f"{name}.shifts.csv", subckt))
-        except NetlistError as error:
-            raise InputError(str(error)) from None
-    n_c = np.array([shift.n_c for shift in tables[0]])
-    eta_v = np.array([shift.eta_v for shift in tables[0]])
-    for other in tables[1:]:
-        if not (np.allclose([shift.n_c for shift in other], n_c, rtol=1e-9, atol=0)
-                and np.allclose([shift.eta_v for shift in other], eta_v, rtol=1e-9, atol=0)):
-            raise InputError(f"{name}: N_c or eta differ between the corners, so they cannot share the BTI draw")
+    defects = {}
+    for workload in workloads:
+        shifts = tables[workload.corners[0]]
+        defects[workload.name] = (np.array([shift.n_c for shift in shifts]),
+                                  np.array([shift.eta_v for shift in shifts]))
     sigma0_v = np.array([[corner.sigma0_v["pmos" if device.pmos else "nmos"] for device in subckt.devices]
                          for corner in corners])
+    mean_v = np.array([[shift.mu_v for shift in shifts] for shifts in tables])
+    variance_v2 = np.array([[shift.sigma_v ** 2 for shift in shifts] for shifts in tables])
+    try:
+        model = read_model(config.sensitivities / f"{name}.json", name, kit_corner)
+        check_groups(model, [device.name for device in subckt.devices])
+    except ModelError as error:
+        raise InputError(str(error)) from None
     try:
         pg_levels = {pin: liberty.supply_level(kind, corners[0].library.voltage)
                      for pin, kind in reference.pg_pins.items()}
@@ -341,6 +407,9 @@ def prepare_cell(name, corners, config, configured, netlist_path):
         liberty_arc = written[0]
         if any(arc.pin != liberty_arc.pin or arc.timing_sense != liberty_arc.timing_sense for arc in written):
             raise InputError(f"{name} {key[1]}: the arc differs between the Liberty files")
+        if (liberty_arc.related_pin, liberty_arc.pin) not in model.arcs:
+            raise InputError(f"{name} {liberty_arc.related_pin}->{liberty_arc.pin}: no such arc in the "
+                             f"sensitivity model {model.path}")
         try:
             levels = liberty.side_levels(reference.functions[liberty_arc.pin], reference.inputs,
                                          liberty_arc.related_pin, liberty_arc.timing_sense)
@@ -348,5 +417,5 @@ def prepare_cell(name, corners, config, configured, netlist_path):
             raise InputError(f"{name}: {error}") from None
         arcs.append(Arc(name, liberty_arc.related_pin, liberty_arc.pin, liberty_arc.timing_sense, levels,
                         per_corner, entry["slew_ns"], entry["load_pf"]))
-    return Cell(name, subckt, reference.inputs, list(reference.functions), pg_levels, n_c, eta_v, sigma0_v, arcs)
-
+    return Cell(name, subckt, reference.inputs, list(reference.functions), pg_levels, defects, sigma0_v, mean_v,
+                variance_v2, model, arcs)

@@ -22,7 +22,8 @@ def setup():
                               "test")
     count = len(subckt.devices)
     supplies = {"KAPWR": 1.8, "VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8}
-    cell = Cell(CELL, subckt, ["A"], ["Y"], supplies, np.zeros(count), np.ones(count), np.zeros((2, count)), [])
+    cell = Cell(CELL, subckt, ["A"], ["Y"], supplies, {"": (np.zeros(count), np.ones(count))}, np.zeros((2, count)),
+                np.zeros((2, count)), np.zeros((2, count)), None, [])
     arc = Arc(CELL, "A", "Y", "negative_unate", {}, [], 0.05, 0.01)
     return environment, cell, arc
 
@@ -42,7 +43,7 @@ def test_fresh_batch_deck_gives_the_altered_result(tmp_path):
     first = make_run(environment, cell, arc, 0, 0.05, 0.01, seed=1)
     second = make_run(environment, cell, arc, 1, 0.08, 0.014, seed=2)
     names = result_names(2)
-    altered = Pool(tmp_path / "run", environment, names, 1).simulate(0, [first, second])
+    altered = Pool(tmp_path / "run", environment, 1).simulate(0, [first, second])
 
     folder = tmp_path / "fresh"
     folder.mkdir()

@@ -70,3 +70,11 @@ def test_no_figure_left_fails():
     corners = [SimpleNamespace(name="first"), SimpleNamespace(name="second")]
     with pytest.raises(FigureError):
         checked_figures(corners, cells_with([None, None]))
+
+
+def test_every_corner_adds_its_figures():
+    corners = [SimpleNamespace(name=name) for name in ("first", "second", "third")]
+    assert len(checked_figures(corners, cells_with([written_arc()] * 3))) == 30
+    figures = checked_figures(corners, cells_with([written_arc(), None, written_arc()]))
+    assert len(figures) == 20
+    assert {figure.corner for figure in figures} == {0, 2}

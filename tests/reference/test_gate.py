@@ -1,7 +1,10 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from mc.gate import bootstrap_sigmas, inside, mean_within, percentile_interval
+import montecarlo
+from mc.gate import bootstrap_sigmas, inside, mean_within, percentile_interval, simultaneous_level
 
 TINY = 1e-9
 
@@ -46,3 +49,34 @@ def test_bootstrap_interval_holds_the_sample_sigma_and_widens_with_the_level():
 def test_bootstrap_repeats_with_its_seed():
     samples = np.random.default_rng(4).normal(size=(50, 3))
     assert np.array_equal(bootstrap_sigmas(samples, 300, 9), bootstrap_sigmas(samples, 300, 9))
+
+
+def test_simultaneous_level_follows_the_number_of_figures():
+    assert simultaneous_level(0.05, 60) == pytest.approx(1 - 0.05 / 60)
+    assert simultaneous_level(0.05, 90) == pytest.approx(0.9994444444)
+    assert simultaneous_level(0.05, 1) == pytest.approx(0.95)
+    with pytest.raises(ValueError):
+        simultaneous_level(0.05, 0)
+
+
+def flat_table(value):
+    return SimpleNamespace(interpolate=lambda slew, load: value)
+
+
+@pytest.mark.parametrize("m", [2, 3])
+def test_judged_interval_is_taken_at_the_level_of_m(m):
+    written = SimpleNamespace(tables={"rise_transition": flat_table(0.05)},
+                              sigma={"rise_transition": flat_table(0.001)})
+    arc = SimpleNamespace(liberty=[written])
+    figures = [SimpleNamespace(corner=0, table="rise_transition", slew_ns=0.1, load_pf=0.01, arc=arc, cell="inv",
+                               arc_name="A->Y", corner_name="first") for _ in range(m)]
+    samples = np.random.default_rng(12).normal(50.0, 1.0, size=(200, m))
+    config = SimpleNamespace(resamples=4000, bootstrap_seed=5, alpha=0.05, mean_relative=0.05, mean_absolute_ps=2.0)
+    rows = montecarlo.judge(config, figures, samples, np.full(m, 50.0), [])
+    sigmas = bootstrap_sigmas(samples, 4000, 5)
+    low, high = percentile_interval(sigmas, 1 - 0.05 / m)
+    for column, row in enumerate(rows):
+        assert row["simultaneous"] == (pytest.approx(low[column]), pytest.approx(high[column]))
+        assert row["explained"] is None
+    other = percentile_interval(sigmas, 1 - 0.05 / (m + 1))
+    assert rows[0]["simultaneous"][1] != pytest.approx(other[1][0], rel=1e-9)

@@ -39,8 +39,10 @@ def test_off_grid_point_must_sit_inside_a_grid_interval(slew, load, accepted):
 def test_project_configuration_reads():
     config = load_config(CONFIG, Path("build"))
     assert config.samples == 200
-    assert len(config.corners) == 2 and len(config.arcs) == 3
+    assert len(config.corners) == 3 and len(config.arcs) == 3
     assert str(config.corners[0]["liberty"]).startswith("build/lib/")
+    assert [corner["workload"] for corner in config.corners] == ["", "", "df90"]
+    assert config.sensitivities == Path("build/models/tt_025C_1v80")
 
 
 @pytest.mark.parametrize("edit", [
@@ -50,6 +52,12 @@ def test_project_configuration_reads():
     lambda text: text.replace("margin = 2.0", "margin = -2.0"),
     lambda text: text.replace("load_pf = 0.02", "load_pf = \"small\""),
     lambda text: text.replace("[[arc]]", "[arc", 1),
+    lambda text: text.replace('workload = "df90"', 'workload = ""'),
+    lambda text: text.replace('workload = "df90"', "workload = 90"),
+    lambda text: text.replace('workload = "df90"', 'draws = "df90"'),
+    lambda text: text.replace('name = "tt_025C_1v80_aged_df90"', 'name = "tt_025C_1v80_aged"'),
+    lambda text: text.replace('sensitivities = "{build}/models/tt_025C_1v80"', ""),
+    lambda text: text.split("[[corner]]")[0] + "[[arc]]" + text.split("[[arc]]", 1)[1],
 ])
 def test_garbled_configuration_fails(tmp_path, edit):
     path = tmp_path / "montecarlo.toml"

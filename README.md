@@ -60,7 +60,7 @@ N_ot and η0 are stated assumptions of the project, not sky130 data. Every writt
 | `build/netlists/CORNER/CELL.sp` | the kit's cell netlist, with a gate source at the mean shift in series with every gate at an aged corner |
 | `build/report/CORNER.left_out.txt` | arcs left out of the library because a midpoint misses the specification's 5% or 2 ps, one a line with its error (empty when none) |
 | `build/report/CORNER.midpoints.txt` | the worst grid-cell midpoint of every arc of an aged corner against a direct run on its mean-shifted netlist |
-| `build/report/montecarlo.txt`, `montecarlo.csv` | the Monte Carlo sigma check: every checked figure with its written and Monte Carlo sigma and mean, both intervals and the verdict |
+| `build/report/montecarlo.txt`, `montecarlo.csv` | the Monte Carlo sigma check: every checked figure with its written and Monte Carlo sigma and mean, both intervals and the verdict, and the mean-bias finding of every checked delay |
 | `build/report/montecarlo_sigma_ratio.png`, `montecarlo_mean_error.png` | histograms of written over Monte Carlo sigma and of the mean error over the checked figures |
 | `build/report/CORNER.midpoint_errors.csv` | every grid-cell midpoint of an aged corner with its direct run, table value and error |
 | `build/report/audit.txt`, `audit.csv` | the shift audit: the worst difference of every kind of item, every item past the bound, and the verdict; every compared item |
@@ -72,7 +72,7 @@ N_ot and η0 are stated assumptions of the project, not sky130 data. Every writt
 
 ## Monte Carlo sigma check
 
-`reference/montecarlo.py reference/montecarlo.toml` draws 200 samples of the exact per-finger shifts (a Poisson count of exponential impacts plus the σ0 term) for the default aged corner and for the same workload at σ0 = 1 mV (`tests/cases/corners/tt_025C_1v80_aged_sigma1mv.toml`), simulates them in batch ngspice and compares the spread with the written `ocv_sigma_*` tables. Every checked figure must lie inside its simultaneous 95% bootstrap interval, and every Monte Carlo mean within 5% or 2 ps of the Liberty mean. It is written in Python with numpy and shares no code with the characteriser. The method is described in `doc/montecarlo.rst`.
+`reference/montecarlo.py reference/montecarlo.toml` draws 200 samples of the exact per-finger shifts (a Poisson count of exponential impacts plus the σ0 term) at every written aged corner: the default aged corner, the same workload at σ0 = 1 mV (`tests/cases/corners/tt_025C_1v80_aged_sigma1mv.toml`), which shares its draws, and the DF 0.9 corner, which draws its own. It simulates them in batch ngspice and compares the spread with the written `ocv_sigma_*` tables. Every checked figure must lie inside its simultaneous 95% bootstrap interval, and every Monte Carlo mean within 5% or 2 ps of the Liberty mean. For every checked delay the report also gives the Monte Carlo mean less the Liberty mean and the part of it that half the finger curvature times the variance of each finger's shift explains, as a finding that gates nothing. It is written in Python with numpy and shares no code with the characteriser. The method is described in `doc/montecarlo.rst`.
 
 ## Shift audit
 
