@@ -181,7 +181,9 @@ signoff-run: lib derive-$(MONTE_CARLO_CORNER) audit-case
 	fi
 
 # every arc left out of a library must stand on signoff/pending under a key
-# that holds its cell and its related pin
+# that holds its cell and its related pin, or under the present row of its
+# cell at that corner, or under the sigma row of another arc of the cell at
+# that corner, when the cell goes out whole
 LEFT_OUT_REPORTS := $(foreach corner,$(CORNERS),$(BUILD)/report/$(corner).left_out.txt) \
                     $(BUILD)/montecarlo/report/$(MONTE_CARLO_CORNER).left_out.txt
 
@@ -194,7 +196,8 @@ left-out: lib derive-$(MONTE_CARLO_CORNER)
 	    status=1
 	    continue
 	  fi
-	  awk -v report="$$report" '
+	  corner=$$(basename $$report .left_out.txt)
+	  awk -v report="$$report" -v corner="$$corner" '
 	    NR == FNR { if ($$1 != "" && $$1 !~ /^#/) keys[++count] = $$1; next }
 	    NF == 0 { next }
 	    {
@@ -203,6 +206,8 @@ left-out: lib derive-$(MONTE_CARLO_CORNER)
 	      pin = ends[1]
 	      listed = 0
 	      for (i = 1; i <= count; i++) {
+	        if (keys[i] == "opwear:liberty:" cell "/" corner "/present") listed = 1
+	        if ($$0 ~ /left out with its cell/ && index(keys[i], "sigma:" corner ":" cell ":") == 1) listed = 1
 	        at = index(keys[i], cell)
 	        if (!at) continue
 	        rest = substr(keys[i], 1, at - 1) " " substr(keys[i], at + length(cell))

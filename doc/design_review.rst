@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, rows 39 to 50 from the benchmark of the cost of a transient and two fresh reviews, one of its step control and one of the sensitivities on the kit's grid, and rows 51 to 61 from the work on sigma at every aged corner and a fresh review of it. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, rows 39 to 50 from the benchmark of the cost of a transient and two fresh reviews, one of its step control and one of the sensitivities on the kit's grid, and rows 51 to 66 from the work on sigma at every aged corner and a fresh review of it. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +280,7 @@ The plan was reviewed against the specification by working concrete cases throug
    * - 54
      - The written sigma is not bilinear between grid points: inputiso0n_1 rise_transition at 1.5 ns and 6 fF written 0.684 ps at σ0 = 1 mV against 0.563 ps [0.467, 0.668], and clkinvkapwr_8 rise_transition at 0.35 ns and 20 fF written 0.0699 ps against 0.0579 ps [0.0477, 0.0677]. The sigma computed at the nearest midpoints from slopes simulated there lies inside both intervals (0.529 and 0.0617 ps).
      - high
-     - Sigma refinement with a local floor (3% of the larger sigma and 2% of the largest sigma at the grid cell's corners), one point a axis. The transition tables are not bilinear at the 3% level in a large share of their cells, so a point or two cannot bring them within the rule. A figure that still misses leaves its arc out of that corner, listed on ``signoff/pending``.
+     - Sigma refinement with a local floor (3% of the larger sigma and 2% of the largest sigma at the grid cell's corners), one point a axis. It put the inputiso0n_1 point at 5.51 fF, and the first figure is now inside with the review's seeds. The transition tables are not bilinear at the 3% level in a large share of their cells, so a point or two cannot bring them within the rule, and four figures in the middle of grid intervals still miss (Results). Each leaves its arc out of that corner, listed on ``signoff/pending``.
      - SigmaRule.*, Resample.*, ``build/report/CORNER.sigma_midpoints.csv`` and the Monte Carlo check.
    * - 55
      - Ranked by the error over its allowance as a ratio, the refinement put every point of clkinvkapwr_8 at its fastest slews and smallest loads, where its transition sigma is 2 to 30 fs, and none beside the misses above.
@@ -290,7 +290,7 @@ The plan was reviewed against the specification by working concrete cases throug
    * - 56
      - With two points a axis the derived corner ran about 6,100 to 7,000 runs against 1,725 with the forward step, about 11 minutes a corner on 2 cores at the rate of commit 393a45e, and changed no figure of the Monte Carlo list.
      - high
-     - One point a axis, and the midpoints of a grid at its limit on both axes get only their run at the mean. A corner now takes 4,625 runs.
+     - One point a axis, and the midpoints of a grid at its limit on both axes get only their run at the mean. A corner now takes 4,625 runs. Two points a axis, ranked by the error in picoseconds, took 6,070 runs and found 85 of 90 Monte Carlo figures inside against 86 with one.
      - The runs that ``derive`` prints and the derive stage times of the 2-core CI run (Budget).
    * - 57
      - The midpoints made by the last split are not tested for sigma, since no further point can be added.
@@ -317,3 +317,28 @@ The plan was reviewed against the specification by working concrete cases throug
      - medium
      - Not fixed. The central slope, the overshoot, the limit and the resampling are tested by hand values, and the written tables with their own grid by Library.DerivedTablesKeepTheirOwnGrid.
      - The Monte Carlo check and the aged midpoint check.
+   * - 62
+     - The configured off-grid point of the Monte Carlo lies beside a point that a corner's sigma refinement adds (inputiso0n_1 A at 0.2 ns, 0.15 of the way from the added 0.186 ns), and the check stops. The grids of the three corners can differ.
+     - medium
+     - The point checked is the geometric middle of the interval that holds the configured value among the index values of every corner's tables. At the middle the interpolation is coarsest, and the SLEEP_B fall_transition at the largest slew now misses at every corner.
+     - tests/reference/test_setup.py, the off-grid point tests.
+   * - 63
+     - A cell that lacks one of its arcs leaves that arc untimed in a design that reads the kit's library first, and OpenSTA only warns (Warning 1111 for inputiso0n_1 SLEEP_B to X in the default aged library).
+     - high
+     - A cell with any arc left out goes out whole, its other arcs named in the header, and stands on ``signoff/pending`` under its present row. inputiso0n_1 is out of both written aged corners.
+     - Library.CellWithOneArcLeftOutGoesOutWhole, the ``beside-kit`` and ``left-out`` stages.
+   * - 64
+     - With every arc of the σ0 = 1 mV corner left out, the planted factor-2 change of the BTI variance had no arc to move there, so the Monte Carlo could not turn.
+     - medium
+     - The fault derives the DF 0.9 corner, whose clkinvkapwr_8 pMOS fingers carry the largest BTI share of any written arc. The audit entry of the same patch is unchanged.
+     - The ``faults`` check of ``signoff run``.
+   * - 65
+     - The DF 0.9 library kept arcs that no Monte Carlo checked, and with the review's seeds 13 of its 14 rise figures of inputiso0n_1 were written above the Monte Carlo sigma.
+     - high
+     - The Monte Carlo checks every written aged corner. A corner of another workload draws its own shifts, and m and the simultaneous level follow the figures.
+     - tests/reference/test_workloads.py and the ``monte-carlo`` stage.
+   * - 66
+     - The Monte Carlo means of the delays lie 1.0 to 6.0 ps above the Liberty means at the default corner, and the check's own decks at zero shift sit 0.3 to 2.8 ps above the fresh library at six points, so most of that bias is a difference between the check's decks and the characteriser's, not ageing.
+     - medium
+     - Not fixed. It is reported as a finding with the part that the finger curvature explains, and every mean still lies within 5% or 2 ps.
+     - The mean-bias table of ``build/report/montecarlo.txt``.

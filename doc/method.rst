@@ -90,7 +90,7 @@ Each finger i draws its own shift x_i about its mean, and the table entry is tak
 
   b_g = ( D(μ + h·e_g) − D(μ − h·e_g) ) / ( 2 · h · k_g )
 
-The slope rule applies it to every group that is active at the point by the model's own S_g and H_g (Sensitivities). An inactive group takes S_g + H_g · μ_g + Σ_h H_gh · μ_h with no run, since its slope moves no figure by more than 0.05 ps at 50 mV. The forward step used before, ( D(μ + h·e_g) − D(μ) ) / h less H_g · h / 2 with the fresh curvature, left the error of the curvature between the fresh and the aged netlist in the slope. That error matters where the slope of a transition nears zero, and on the Monte Carlo list central steps took the count inside from 55 to 58 of 60 (Results). The central runs cost one run more a group and point than the forward step, less the run at the mean, which a point of the model's grid no longer needs.
+The slope rule applies it to every group that is active at the point by the model's own S_g and H_g (Sensitivities). An inactive group takes S_g + H_g · μ_g + Σ_h H_gh · μ_h with no run, since its slope moves no figure by more than 0.05 ps at 50 mV. The forward step used before, ( D(μ + h·e_g) − D(μ) ) / h less H_g · h / 2 with the fresh curvature, left the error of the curvature between the fresh and the aged netlist in the slope. That error matters where the slope of a transition nears zero, and on the Monte Carlo list central steps took the count inside from 55 to 58 of 60 (Results). The central runs cost one run more a group and point than the forward step, less the run at the mean, which a point of the model's grid no longer needs. With the runs of the sigma refinement below, an aged corner of the two built cells takes about 6,100 runs against 1,725 before (Budget).
 
   F_g is measured during characterisation by a pair of runs with one finger of the group shifted by ±20 mV
 
@@ -105,11 +105,11 @@ The first sum's first term is the paper's first-order variance of eq. 12 with th
 Sigma between grid points
 -------------------------
 
-The written sigma is read through bilinear interpolation, and it is not bilinear where the slope of a group changes fast. ``derive`` therefore also runs every grid-cell midpoint with the central runs of the slope rule and computes the sigma there from those slopes and the model's curvatures read at the midpoint. Where it differs from the bilinear reading of the grid's sigma by more than 3% of the larger of the two and by more than 2% of the largest sigma at the four corners of that grid cell, the midpoint's error beyond that allowance, in picoseconds, counts against its interval on each axis. The floor is local, so a part of a table where the sigma is small is judged as strictly as the rest, while the ranking by the error in picoseconds sends the points where a path's sigma moves most. Ranked by the error over the allowance as a ratio, every point went to the fastest slews and smallest loads of clkinvkapwr_8, where the transition sigma is 2 to 30 fs. The interval with the largest summed error over the four tables gains its geometric midpoint, at most one point a axis, and the next pass runs the new points and midpoints. The midpoints of an arc that holds its limit on both axes get only their run at the mean for the mean check.
+The written sigma is read through bilinear interpolation, and it is not bilinear where the slope of a group changes fast. ``derive`` therefore also runs every grid-cell midpoint with the central runs of the slope rule and computes the sigma there from those slopes and the model's curvatures read at the midpoint. Where it differs from the bilinear reading of the grid's sigma by more than 3% of the larger of the two and by more than 2% of the largest sigma at the four corners of that grid cell, the midpoint's error beyond that allowance, in picoseconds, counts against its interval on each axis. The floor is local, so a part of a table where the sigma is small is judged as strictly as the rest, while the ranking by the error in picoseconds sends the points where a path's sigma moves most. Ranked by the error over the allowance as a ratio, every point went to the fastest slews and smallest loads of clkinvkapwr_8, where the transition sigma is 2 to 30 fs. The interval with the largest summed error over the four tables gains its geometric midpoint, one point a axis a pass and at most two a axis, and the next pass runs the new points and midpoints. The midpoints of an arc that holds its limit on both axes get only their run at the mean for the mean check.
 
 A point that this refinement adds has no fresh characterisation of its own. Its mean is its run on the mean-shifted netlist, which the quadratic of Aged tables approximates at the other points, and its sigma uses the finger, whole-group and cross curvatures of the model read there bilinearly. Every tested midpoint of the final grid goes to ``build/report/CORNER.sigma_midpoints.csv`` with the simulated and the interpolated sigma, the error and the excess over the rule.
 
-The transition tables of both built cells are not bilinear at the 3% level in a large share of their grid cells, so the refinement cannot bring them within its rule with a point or two. Two points a axis took the share of midpoints past the rule at the default aged corner from 31% to 27% (clkinvkapwr_8), 15% to 11% and 14% to 9% (inputiso0n_1 A and SLEEP_B), left the Monte Carlo count unchanged and cost about 2,900 more runs a corner, so the limit is one point a axis (Results).
+The transition tables of both built cells are not bilinear at the 3% level in a large share of their grid cells, so the refinement cannot bring them within its rule with two points. At the default aged corner 27% of the clkinvkapwr_8 midpoint figures and about a tenth of those of inputiso0n_1 stay past the rule (Results). The points go where the sigma error in picoseconds is largest, which is where a timing path feels it.
 
 Mean occupancy
 --------------

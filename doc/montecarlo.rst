@@ -52,7 +52,7 @@ The list is made from the written Liberty files before any simulation and is pri
      - the grid point whose transition sigma over the mean of its neighbours along either axis is least (ties to the lower ``index_1`` and then ``index_2`` position)
      - transition of the edge
 
-The off-grid point must lie inside a grid interval of every table of the arc on both axes, at least a fifth of the interval from either end. The third row looks for the points where the first-order slope of a transition vanishes. Every corner adds 10 figures an arc, so three arcs at three corners with none left out give m = 90.
+The configured point of an arc names a grid interval on each axis. The point checked is the geometric middle of the interval that holds the configured value among the index values of every corner's tables of the arc, because the sigma refinement of each corner can add a point beside a fixed value. It must lie inside a grid interval of every table of the arc on both axes, at least a fifth of the interval from either end. The third row looks for the points where the first-order slope of a transition vanishes. Every corner adds 10 figures an arc, so three arcs at three corners with none left out give m = 90.
 
 An arc that a library leaves out is named there in a ``Left out:`` comment of the header, and has no figures at that corner, so that corner has no instance in the arc's decks. A configured arc that is missing from a library without such a comment stops the check, and so does a list with no figure left.
 
@@ -170,6 +170,10 @@ Command and outputs
     /usr/bin/python3 reference/montecarlo.py reference/montecarlo.toml --build build --jobs N
 
 The configuration ``reference/montecarlo.toml`` gives the samples, the seeds, the folder of the sensitivity models, the bootstrap, the gate, the transient settings, the corners (name, workload, corner file, Liberty path, shift-table folder) and one off-grid point per arc. Paths that start with ``{build}`` are taken from ``--build``. With ``--step-study N`` the first N samples are run again at half the step and the change of every figure's sigma is printed. That run exits with 1 when the figure with the least sigma moves by 2% or more.
+
+A configuration can also name single figures in ``[[listed]]`` tables (corner, cell, related pin, table, slew and load). Each is checked at its own point with the reason ``listed`` beside the figures of the list rule and counts in m. A listed figure of an arc that its corner leaves out is named in the output and not checked. ``reference/montecarlo_review.toml`` is the project configuration with the seeds of the review's Monte Carlo (samples 20261221, bootstrap 20261222) and the three figures that it found outside their intervals. It is run by hand and not by ``make check``::
+
+    /usr/bin/python3 reference/montecarlo.py reference/montecarlo_review.toml --build build --jobs N
 
 .. list-table::
    :header-rows: 1

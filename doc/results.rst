@@ -180,7 +180,7 @@ pMOS fingers of clkinvkapwr_8 have DF 0.9 and μ = 46.1 mV, its nMOS fingers DF
 Sigma against the Monte Carlo
 -----------------------------
 
-The Monte Carlo check (``reference/montecarlo.py reference/montecarlo.toml``, 200 samples, seed 130, bootstrap seed 131) was run on the libraries of each step of the sigma work, all with the check's final settings and the same list rule. With every arc written the list holds m = 60 figures over the default aged corner and the σ0 = 1 mV corner, and the simultaneous interval is about ±17% of the Monte Carlo sigma. The least-sigma points follow each library's own tables, so they differ between rows.
+The Monte Carlo check (``reference/montecarlo.py reference/montecarlo.toml``, 200 samples, seed 130, bootstrap seed 131) was run on the libraries of each step of the sigma work, all with the same list rule. Up to commit c4afef7 it checked the default aged corner and the σ0 = 1 mV corner, m = 60 figures with every arc written. The least-sigma points follow each library's own tables, so they differ between rows.
 
 .. list-table::
    :header-rows: 1
@@ -197,16 +197,41 @@ The Monte Carlo check (``reference/montecarlo.py reference/montecarlo.toml``, 20
    * - the same with a cubic term from a run at +2h (not kept)
      - 52 of 60
      - not kept
-   * - the same variance with the slope simulated at the aged mean by a forward step (commit 039d92d, kept)
+   * - the same variance with the slope simulated at the aged mean by a forward step (commit 039d92d)
      - 55 of 60
      - 0.79 to 1.37
-   * - the same with central steps about the aged mean (not kept)
+   * - the same with central steps about the aged mean
      - 58 of 60
-     - not kept
+     - 0.92 to 1.21
+   * - central steps and the sigma refinement with two points a axis, ranked by the error over the allowance as a ratio
+     - 58 of 60
+     - 0.92 to 1.22, not kept
 
-Every Monte Carlo mean lay within 5% or 2 ps of the Liberty mean in every row. Central steps left only the two σ0 = 1 mV misses of the table below (clkinvkapwr_8 rise_transition off grid, 0.0697 ps written, and inputiso0n_1 rise_transition at the largest slew, 0.684 ps written), so clkinvkapwr_8 would stay at the default aged corner. They cost 930 more transients a corner, which the CI time on 2 cores does not hold yet. A maximum step of a thirtieth of the edge in place of a hundredth gave the same 58 of 60 and the same cost (1.15 s of one core a transient against 1.19 s), because the long windows at 1 ps dominate. The sigma refinement of the plan was measured with an earlier setting of the check (a step of at least 0.5 ps): it moved 47 to 49 of 60 figures inside their intervals at about 8,400 more transients, and it is not kept.
+Both central rows were read from builds whose cache still held figures of older measuring code (design review row 51). The two misses of both were the σ0 = 1 mV figures clkinvkapwr_8 rise_transition off grid (0.0697 ps written against 0.0579 ps [0.0477, 0.0677]) and inputiso0n_1 A rise_transition at the largest slew and 6 fF (0.684 ps against 0.563 ps [0.467, 0.668]). The sigma computed at the nearest grid-cell midpoints from slopes simulated there lay inside both intervals, so both are misses of interpolation.
 
-Five figures of the kept row miss, and their arcs are left out of that corner and stand on ``signoff/pending`` with the figures:
+The check now covers every written aged corner, DF 0.9 included, and takes as its off-grid point the geometric middle of the grid interval that holds the configured value (Monte Carlo check). On the cold build of the closing commit, with every arc written, it checked m = 90 figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - inside the simultaneous interval
+     - inside the per-figure 95% interval
+     - written over Monte Carlo sigma
+   * - tt_025C_1v80_aged
+     - 29 of 30
+     - 28 of 30
+     - 0.912 to 1.395
+   * - σ0 = 1 mV
+     - 28 of 30
+     - 26 of 30
+     - 0.766 to 1.405
+   * - tt_025C_1v80_aged_df90
+     - 29 of 30
+     - 27 of 30
+     - 0.919 to 1.368
+
+Every Monte Carlo mean lay within 5% or 2 ps of the Liberty mean. The four misses:
 
 .. list-table::
    :header-rows: 1
@@ -217,32 +242,33 @@ Five figures of the kept row miss, and their arcs are left out of that corner an
      - written
      - Monte Carlo [simultaneous interval]
    * - tt_025C_1v80_aged
-     - clkinvkapwr_8 A to Y
-     - rise_transition at 0.651 ns and 195 fF, least sigma
-     - 0.0825 ps
-     - 0.0602 ps [0.0481, 0.0720]
-   * - tt_025C_1v80_aged
-     - clkinvkapwr_8 A to Y
-     - fall_transition at 0.053 ns and 13.8 fF, least sigma
-     - 0.0056 ps
-     - 0.0071 ps [0.0057, 0.0085]
+     - inputiso0n_1 SLEEP_B to X
+     - fall_transition at 1.5 ns and 14.4 fF, largest slew
+     - 0.837 ps
+     - 0.600 ps [0.496, 0.705]
+   * - tt_025C_1v80_aged_df90
+     - inputiso0n_1 SLEEP_B to X
+     - the same figure
+     - 0.861 ps
+     - 0.629 ps [0.501, 0.764]
+   * - σ0 = 1 mV
+     - inputiso0n_1 SLEEP_B to X
+     - the same figure
+     - 0.704 ps
+     - 0.501 ps [0.414, 0.587]
    * - σ0 = 1 mV
      - clkinvkapwr_8 A to Y
-     - rise_transition at 0.35 ns and 20 fF, off grid
-     - 0.0700 ps
-     - 0.0579 ps [0.0477, 0.0676]
-   * - σ0 = 1 mV
-     - clkinvkapwr_8 A to Y
-     - fall_transition at 0.053 ns and 13.8 fF, least sigma
-     - 0.0043 ps
-     - 0.0053 ps [0.0044, 0.0062]
-   * - σ0 = 1 mV
-     - inputiso0n_1 A to X
-     - rise_transition at 1.5 ns and 6 fF, largest slew
-     - 0.680 ps
-     - 0.563 ps [0.467, 0.668]
+     - rise_transition at 0.348 ns and 19.2 fF, off grid
+     - 0.0713 ps
+     - 0.0592 ps [0.0483, 0.0695]
 
-With those arcs left out, ``make check`` gates m = 30 figures (the two inputiso0n_1 arcs at the default corner and SLEEP_B to X at σ0 = 1 mV). All 30 lie inside their simultaneous intervals (half-width 14.1 to 20.1% of the Monte Carlo sigma, median 16.4%), 27 inside their single 95% intervals, and the written sigma lies between 0.93 and 1.14 times the Monte Carlo sigma. The worst mean error is 1.8%. The DF 0.9 corner has no Monte Carlo of its own and keeps every arc. The clkinvkapwr_8 arc is the cell's only one, so the cell is left out of the default aged corner whole (design review row 38). Four of the five misses are least-sigma points of clkinvkapwr_8 and lie at transition sigmas of 0.004 to 0.08 ps, where the first-order slope vanishes and the second-order terms from steps of ±20 mV carry the whole sigma. The inputiso0n_1 miss lies in the load interval from 3.4 to 8.9 fF, over which the written sigma at 1.5 ns rises about threefold, so bilinear interpolation is coarse there.
+All four lie in the middle of a grid interval, where the sigma computed from slopes simulated at the nearest midpoint is lower than the interpolated one (0.707 against 0.846 ps for the SLEEP_B fall_transition at 1.217 ns and 14.4 fF). With two points a axis the same check found 85 of 90 inside: the SLEEP_B misses stayed, because the second load point went to 7.0 fF, and a new least-sigma point of inputiso0n_1 A fall_transition at the default corner fell below its interval (0.0575 ps written against 0.0764 ps [0.0594, 0.0980]).
+
+The review's Monte Carlo found three other figures outside their intervals (design review, rows of the issue on every aged corner). ``reference/montecarlo_review.toml`` checks them at their own points with the review's seeds beside the list rule, m = 93. inputiso0n_1 A rise_transition at 1.5 ns and 6 fF at the default corner is now inside (0.738 ps written against 0.690 ps [0.562, 0.811]), and so is SLEEP_B rise_transition at 0.695 ns and 1.56 fF at DF 0.9 (0.123 against 0.108 [0.089, 0.127]). inputiso0n_1 A cell_rise at 0.0626 ns and 0.87 fF at DF 0.9 still misses (1.148 ps against 0.970 ps [0.806, 1.133]), and the three SLEEP_B figures above miss with these seeds too. The clkinvkapwr_8 figure at σ0 = 1 mV lies inside with them.
+
+Each missing arc is left out of its corner and stands on ``signoff/pending`` with its figures. A cell without one of its arcs would leave that arc untimed in a design that reads the kit's library first, so inputiso0n_1 goes out of both written aged corners whole and keeps the kit's model there. With those arcs out, ``make check`` gates m = 20 figures, those of clkinvkapwr_8 at the default and the DF 0.9 corner, and all lie inside their simultaneous intervals. The σ0 = 1 mV corner holds no cell.
+
+The mean-bias finding of the check gives every Monte Carlo mean of a delay above the Liberty mean at the default corner, by 1.0 to 6.0 ps, mostly the difference between the check's own run with every finger at its mean shift and the Liberty mean. The part ½·Σ k_g·F_g·m2_g that the finger curvature explains is −0.5 to +0.6 ps, and the Monte Carlo mean less that run lies within two standard errors of it at 35 of the 36 delays of the three corners, so the curvature term can be neither confirmed nor rejected with 200 samples (Monte Carlo check, Mean bias).
 
 Shift audit and planted faults
 ------------------------------

@@ -179,7 +179,7 @@ def main(argv=None):
     try:
         config = load_config(options.config, build)
         environment, corners, workloads, cells = prepare(config)
-        figures = checked_figures(corners, cells)
+        figures = checked_figures(corners, cells, config.listed)
         points = assign_points(figures, cells)
         print_figures(figures, sys.stdout)
         cache = Cache(build / "montecarlo" / "cache.sqlite")

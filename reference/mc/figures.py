@@ -3,6 +3,7 @@ from dataclasses import dataclass
 OFF_GRID = "off grid"
 LARGEST_SLEW = "largest slew"
 LEAST_SIGMA = "least sigma against its neighbours"
+LISTED = "listed"
 
 
 class FigureError(Exception):
@@ -45,7 +46,7 @@ def least_against_neighbours(values):
     return best
 
 
-def checked_figures(corners, cells):
+def checked_figures(corners, cells, listed=()):
     figures = []
     for number, corner in enumerate(corners):
         for cell in cells:
@@ -67,6 +68,17 @@ def checked_figures(corners, cells):
                     sigma = written.sigma[names[1]]
                     i, j = least_against_neighbours(sigma.values)
                     add(names[1], LEAST_SIGMA, sigma.index1[i], sigma.index2[j])
+    for entry in listed:
+        number = next(k for k, corner in enumerate(corners) if corner.name == entry["corner"])
+        cell = next(cell for cell in cells if cell.name == entry["cell"])
+        arc = next(arc for arc in cell.arcs if arc.related_pin == entry["related_pin"])
+        if arc.liberty[number] is None:
+            print(f"listed figure not checked, its arc is left out of {entry['corner']}: {cell.name} "
+                  f"{arc.related_pin} {entry['table']} at {entry['slew_ns']} ns and {entry['load_pf']} pF")
+            continue
+        edge = "rise" if "rise" in entry["table"] else "fall"
+        figures.append(Figure(number, entry["corner"], cell.name, arc.related_pin, arc.pin, edge, entry["table"],
+                              LISTED, float(entry["slew_ns"]), float(entry["load_pf"]), arc=arc))
     if not figures:
         raise FigureError("no figure to check: every configured arc is left out of every corner")
     return figures

@@ -311,9 +311,10 @@ def read_library(path):
             else:
                 raise LibertyError(f"{what} {name}: pin {pin.args[0]} has direction {direction}")
         cells[name] = Cell(name, pg_pins, inputs, functions, arcs)
-    if not cells:
-        raise LibertyError(f"{what}: no cell")
     left_out = {(match.group(1), match.group(2)) for match in LEFT_OUT.finditer(text)}
+    # a corner whose every cell is left out is named so in its header
+    if not cells and not left_out:
+        raise LibertyError(f"{what}: no cell")
     return Library(library.args[0] if library.args else "", number(library, "nom_voltage", what),
                    number(library, "nom_temperature", what), thresholds,
                    number(library, "slew_derate_from_library", what), cells, left_out)

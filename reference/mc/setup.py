@@ -3,7 +3,7 @@ import math
 import os
 import subprocess
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -95,6 +95,7 @@ class Config:
     corners: list
     arcs: list
     sensitivities: Path
+    listed: list = field(default_factory=list)
 
 
 def table_keys(table, where, required, optional=()):
@@ -134,7 +135,7 @@ def read_toml(path, what):
 def load_config(path, build):
     data = read_toml(path, "configuration")
     table_keys(data, str(path), ["samples", "seed", "bootstrap", "gate", "transient", "sensitivities", "corner",
-                                 "arc"])
+                                 "arc"], ["listed"])
     samples = positive(data["samples"], "samples", integer=True)
     if samples < 3:
         raise InputError("samples must be 3 or more")
@@ -191,9 +192,28 @@ def load_config(path, build):
     if len(set(pairs)) != len(pairs):
         raise InputError("an arc is configured twice")
 
+    # figures named one by one, checked as they stand beside those of the list rule
+    listed = data.get("listed", [])
+    if not isinstance(listed, list):
+        raise InputError("listed must be an array of tables")
+    listed_entries = []
+    for number, entry in enumerate(listed):
+        where = f"listed {number + 1}"
+        table_keys(entry, where, ["corner", "cell", "related_pin", "table", "slew_ns", "load_pf"])
+        if entry["corner"] not in names:
+            raise InputError(f"{where}: corner {entry['corner']} is not configured")
+        if (entry["cell"], entry["related_pin"]) not in pairs:
+            raise InputError(f"{where}: {entry['cell']} {entry['related_pin']} is not a configured arc")
+        if entry["table"] not in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            raise InputError(f"{where}: table {entry['table']} is not a delay or transition table")
+        listed_entries.append({"corner": entry["corner"], "cell": entry["cell"], "related_pin": entry["related_pin"],
+                               "table": entry["table"], "slew_ns": positive(entry["slew_ns"], where + " slew_ns"),
+                               "load_pf": positive(entry["load_pf"], where + " load_pf")})
+
     return Config(Path(path), samples, seed, resamples, bootstrap["seed"], alpha, positive(gate["mean_relative"],
                   "gate.mean_relative"), positive(gate["mean_absolute_ps"], "gate.mean_absolute_ps"),
-                  transient, corner_entries, arc_entries, resolve(data["sensitivities"], build, "sensitivities"))
+                  transient, corner_entries, arc_entries, resolve(data["sensitivities"], build, "sensitivities"),
+                  listed_entries)
 
 
 def read_corner_file(path):
@@ -239,6 +259,28 @@ def position(axis, value):
         return None
     k = int(np.searchsorted(axis, value, side="right")) - 1
     return (value - axis[k]) / (axis[k + 1] - axis[k])
+
+
+# the configured value names an interval of the index values of every
+# corner's tables; the geometric middle of that interval is checked, so a
+# point that one corner's sigma refinement adds cannot sit beside it
+def interval_middle(axes, value, what):
+    union = sorted({float(x) for axis in axes for x in axis})
+    if len(union) < 2 or not (union[0] < value < union[-1]):
+        raise InputError(f"{what} {value} is not inside the index values of the written tables")
+    k = int(np.searchsorted(union, value, side="right")) - 1
+    if union[k] == value:
+        raise InputError(f"{what} {value} is an index value of a written table, not off the grid")
+    return math.sqrt(union[k] * union[k + 1])
+
+
+def off_grid_point(entry, liberty_arcs):
+    tables = [table for arc in liberty_arcs for kind in liberty.TABLES for table in (arc.tables[kind], arc.sigma[kind])]
+    what = f"{entry['cell']} {entry['related_pin']}: the off-grid"
+    point = dict(entry)
+    point["slew_ns"] = interval_middle([table.index1 for table in tables], entry["slew_ns"], f"{what} slew")
+    point["load_pf"] = interval_middle([table.index2 for table in tables], entry["load_pf"], f"{what} load")
+    return point
 
 
 def check_off_grid(arc, corner_name, liberty_arc):
@@ -404,11 +446,13 @@ def prepare_cell(name, subckt, tables, corners, workloads, config, configured, k
             if len(matches) > 1:
                 raise InputError(f"{name} {key[1]}: more than one arc in {corner.name}")
             per_corner.append(matches[0] if matches else None)
-            if matches:
-                check_off_grid(entry, corner.name, matches[0])
         written = [arc for arc in per_corner if arc is not None]
         if not written:
             continue
+        entry = off_grid_point(entry, written)
+        for corner, arc in zip(corners, per_corner):
+            if arc is not None:
+                check_off_grid(entry, corner.name, arc)
         liberty_arc = written[0]
         if any(arc.pin != liberty_arc.pin or arc.timing_sense != liberty_arc.timing_sense for arc in written):
             raise InputError(f"{name} {key[1]}: the arc differs between the Liberty files")

@@ -250,18 +250,25 @@ LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& 
     }
     carry_structure(kit_library, cell);
 
-    // a cell with no arc left would time as a wire, and OpenSTA warns when it
-    // meets the kit's cell of that name, so it goes out whole
-    bool timed = std::any_of(cell.pins.begin(), cell.pins.end(), [](const PinOut& pin) { return !pin.timing.empty(); });
-    if (!timed && !model.arcs.empty())
-      cells_left_out.push_back(model.cell);
-    else
+    // A cell that lacks one of its arcs leaves that arc untimed in a design
+    // that reads the kit's library first, and OpenSTA only warns, so a cell
+    // with any arc left out goes out whole and the kit's model stands in.
+    std::size_t timed = 0;
+    for (const auto& pin : cell.pins) timed += pin.timing.size();
+    if (timed == model.arcs.size()) {
       cells.push_back(cell);
+      continue;
+    }
+    cells_left_out.push_back(model.cell);
+    for (const auto& pin : cell.pins)
+      for (const auto& timing : pin.timing)
+        outputs.left_out.push_back(model.cell + " " + timing.related_pin + "->" + pin.description.name +
+                                   " left out with its cell, whose other arcs are left out");
   }
 
   std::vector<std::string> comment = header_comment(corner, command);
   for (const auto& miss : outputs.left_out) comment.push_back("Left out: " + miss);
-  for (const auto& name : cells_left_out) comment.push_back("Left out: cell " + name + ", as every arc of it is.");
+  for (const auto& name : cells_left_out) comment.push_back("Left out: cell " + name + ", as an arc of it is.");
 
   outputs.liberty = build_dir + "/lib/" + corner.library_name() + ".lib";
   write_liberty(outputs.liberty, kit_library, corner.library_name(), comment, cells);

@@ -78,3 +78,25 @@ def test_every_corner_adds_its_figures():
     figures = checked_figures(corners, cells_with([written_arc(), None, written_arc()]))
     assert len(figures) == 20
     assert {figure.corner for figure in figures} == {0, 2}
+
+
+def listed(corner, table="cell_rise"):
+    return {"corner": corner, "cell": "inv", "related_pin": "A", "table": table, "slew_ns": 0.0626,
+            "load_pf": 0.00087}
+
+
+def test_listed_figure_is_checked_at_its_own_point():
+    corners = [SimpleNamespace(name="first"), SimpleNamespace(name="second")]
+    figures = checked_figures(corners, cells_with([written_arc(), written_arc()]),
+                              [listed("second", "fall_transition")])
+    assert len(figures) == 21
+    extra = figures[-1]
+    assert (extra.corner, extra.reason, extra.table, extra.edge) == (1, "listed", "fall_transition", "fall")
+    assert (extra.slew_ns, extra.load_pf) == (0.0626, 0.00087)
+
+
+def test_listed_figure_of_a_left_out_arc_is_named(capsys):
+    corners = [SimpleNamespace(name="first"), SimpleNamespace(name="second")]
+    figures = checked_figures(corners, cells_with([written_arc(), None]), [listed("second")])
+    assert len(figures) == 10
+    assert "listed figure not checked, its arc is left out of second" in capsys.readouterr().out

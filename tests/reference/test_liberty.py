@@ -149,3 +149,20 @@ def test_left_out_arcs_are_read_from_the_header(tmp_path):
     library = read_library(write(tmp_path, text))
     assert library.left_out == {("inv", "B")}
     assert read_library(write(tmp_path, library_text())).left_out == set()
+
+
+def without_cell(text):
+    return text[:text.index('    cell ("inv")')] + "}\n"
+
+
+def test_library_of_left_out_cells_reads_with_no_cell(tmp_path):
+    text = without_cell(library_text()).replace(
+        "/* test library */\n", "/* test library */\n/* Left out: inv A->Y sigma misses the Monte Carlo */\n"
+        "/* Left out: cell inv, as an arc of it is. */\n")
+    library = read_library(write(tmp_path, text))
+    assert library.cells == {} and library.left_out == {("inv", "A")}
+
+
+def test_library_with_no_cell_and_nothing_left_out_fails(tmp_path):
+    with pytest.raises(LibertyError, match="no cell"):
+        read_library(write(tmp_path, without_cell(library_text())))

@@ -7,7 +7,7 @@ import montecarlo
 from mc.liberty import TABLES, Arc, Table
 from types import SimpleNamespace
 
-from mc.setup import InputError, check_off_grid, load_config, check_written_arcs
+from mc.setup import InputError, check_off_grid, interval_middle, load_config, check_written_arcs, off_grid_point
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "reference" / "montecarlo.toml"
@@ -36,6 +36,31 @@ def test_off_grid_point_must_sit_inside_a_grid_interval(slew, load, accepted):
             check_off_grid(arc, "corner", liberty_arc())
 
 
+def test_off_grid_point_is_the_middle_of_its_interval_over_every_corner():
+    other = liberty_arc()
+    refined = Table(np.array([0.1, 0.2, 0.3, 0.7]), np.array([0.01, 0.02, 0.05]), np.ones((4, 3)))
+    other.sigma["rise_transition"] = refined
+    entry = {"cell": "inv", "related_pin": "A", "slew_ns": 0.21, "load_pf": 0.04}
+
+    # 0.2 ns, added at one corner, splits the slew interval of the other
+    point = off_grid_point(entry, [liberty_arc(), other])
+    assert point["slew_ns"] == pytest.approx((0.2 * 0.3) ** 0.5)
+    assert point["load_pf"] == pytest.approx((0.02 * 0.05) ** 0.5)
+    point = off_grid_point(entry, [other, liberty_arc()])
+    assert point["slew_ns"] == pytest.approx((0.2 * 0.3) ** 0.5)
+
+    # in the last interval of both axes, and below the added point
+    assert interval_middle([[0.1, 0.3, 0.7]], 0.69, "slew") == pytest.approx((0.3 * 0.7) ** 0.5)
+    assert interval_middle([[0.1, 0.3, 0.7], [0.1, 0.2, 0.3, 0.7]], 0.15, "slew") == pytest.approx((0.1 * 0.2) ** 0.5)
+    assert entry["slew_ns"] == 0.21
+
+
+@pytest.mark.parametrize("value", [0.3, 0.1, 0.7, 0.05, 0.8])
+def test_off_grid_value_on_or_outside_the_grid_fails(value):
+    with pytest.raises(InputError):
+        interval_middle([[0.1, 0.3, 0.7]], value, "slew")
+
+
 def test_project_configuration_reads():
     config = load_config(CONFIG, Path("build"))
     assert config.samples == 200
@@ -62,6 +87,34 @@ def test_project_configuration_reads():
 def test_garbled_configuration_fails(tmp_path, edit):
     path = tmp_path / "montecarlo.toml"
     path.write_text(edit(CONFIG.read_text()))
+    with pytest.raises(InputError):
+        load_config(path, Path("build"))
+
+
+REVIEW = ROOT / "reference" / "montecarlo_review.toml"
+
+
+def test_review_configuration_lists_its_three_figures():
+    config = load_config(REVIEW, Path("build"))
+    assert (config.seed, config.bootstrap_seed) == (20261221, 20261222)
+    assert [(entry["corner"], entry["related_pin"], entry["table"]) for entry in config.listed] == [
+        ("tt_025C_1v80_aged", "A", "rise_transition"), ("tt_025C_1v80_aged_df90", "A", "cell_rise"),
+        ("tt_025C_1v80_aged_df90", "SLEEP_B", "rise_transition")]
+    assert load_config(CONFIG, Path("build")).listed == []
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace('corner = "tt_025C_1v80_aged"', 'corner = "nokit_corner"', 1),
+    lambda text: text.replace('table = "cell_rise"', 'table = "cell_slew"'),
+    lambda text: text.replace('related_pin = "SLEEP_B"\ntable', 'related_pin = "B"\ntable'),
+    lambda text: text.replace("slew_ns = 0.0626", "slew_ns = -0.0626"),
+    lambda text: text.replace("load_pf = 0.00087", "load_pf = 0.00087\nsigma = 1"),
+])
+def test_garbled_listed_figure_fails(tmp_path, edit):
+    path = tmp_path / "review.toml"
+    text = REVIEW.read_text()
+    assert edit(text) != text
+    path.write_text(edit(text))
     with pytest.raises(InputError):
         load_config(path, Path("build"))
 

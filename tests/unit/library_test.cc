@@ -198,8 +198,29 @@ TEST(Library, ArcPastTheBoundIsLeftOut) {
             std::string::npos)
       << dropped.left_out[0];
   EXPECT_EQ(read_liberty(dropped.liberty).group("cell", kCell), nullptr);
-  EXPECT_NE(read_text(dropped.liberty).find("/* Left out: cell " + std::string(kCell) + ", as every arc of it is. */"),
+  EXPECT_NE(read_text(dropped.liberty).find("/* Left out: cell " + std::string(kCell) + ", as an arc of it is. */"),
             std::string::npos);
+}
+
+TEST(Library, CellWithOneArcLeftOutGoesOutWhole) {
+  Corner corner = load_corner(source_dir() + "/corners/tt_025C_1v80_aged.toml");
+  corner.cells = {kCell};
+  CellModel model = inverter_model();
+  ArcModel second = model.arcs[0];
+  second.description.related_pin = "B";
+  model.arcs.push_back(second);
+  for (bool first_missed : {true, false}) {
+    std::string pin = first_missed ? "A" : "B", kept = first_missed ? "B" : "A";
+    std::vector<SigmaMiss> misses = {{kCell, pin, "rise_transition 23% high"}};
+    LibraryOutputs outputs =
+        write_corner({model}, corner, scratch("one_of_two_" + pin), source_dir() + "/cells", "test", misses);
+    ASSERT_EQ(outputs.left_out.size(), 2u);
+    EXPECT_EQ(outputs.left_out[0], std::string(kCell) + " " + pin + "->Y rise_transition 23% high");
+    EXPECT_EQ(outputs.left_out[1], std::string(kCell) + " " + kept + "->Y left out with its cell, whose other arcs are left out");
+    EXPECT_EQ(read_liberty(outputs.liberty).group("cell", kCell), nullptr);
+    EXPECT_NE(read_text(outputs.liberty).find("/* Left out: " + std::string(kCell) + " " + kept + "->Y left out"),
+              std::string::npos);
+  }
 }
 
 TEST(Library, SigmaRowsOfTheUnmetList) {

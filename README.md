@@ -82,7 +82,7 @@ N_ot and η0 are stated assumptions of the project, not sky130 data. Every writt
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine. `signoff run signoff/opwear.toml` reads every written library in OpenSTA and Yosys, compares the fresh corner with the kit's tables and simulates delay and slew against the written netlists at every corner. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which lists every part not built or not met yet with its reason. An arc that is left out of a library must stand on that list by name, and `make check` fails otherwise.
+The project needs the `signoff` command, which is installed on the machine. `signoff run signoff/opwear.toml` reads every written library in OpenSTA and Yosys, compares the fresh corner with the kit's tables and simulates delay and slew against the written netlists at every corner. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which lists every part not built or not met yet with its reason. An arc that is left out of a library must stand on that list by name, and `make check` fails otherwise. A cell with any arc left out goes out of that library whole, so that the kit's model stands in for all of it rather than leaving the missing arc untimed, and stands on the list under its present row.
 
 A design reads the kit's library first and a written library after it. OpenSTA then times every cell with the written library's model, except a cell or arc that the written library leaves out, which keeps the kit's model with a sigma of zero, so the path check of `make check` fails on such a library.
 
