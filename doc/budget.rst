@@ -6,8 +6,9 @@ prints its wall time as ``stage NAME: N s``, so the table below is checked
 against every run. The budget column is the plan for all six cells. The
 measured columns are clean-clone runs of ``taskset -c 0,1 bash .ci/run`` with an
 empty HOME for the two cells built so far, before the step control of Method
-(commit 54d18e7) and with it (commit 393a45e). The last column projects the six
-cells from the cost of each cell, as set out below.
+(commit 54d18e7), with it (commit 393a45e), and with the central slopes, the
+sigma refinement and the Monte Carlo at every aged corner (commit 751e466). The
+last column projects the six cells from the cost of each cell, as set out below.
 
 .. list-table::
    :header-rows: 1
@@ -16,39 +17,47 @@ cells from the cost of each cell, as set out below.
      - budget on 2 cores
      - two cells, 54d18e7
      - two cells, 393a45e
+     - two cells, 751e466
      - six cells, projected
    * - packages and build
      - 3 min
      - 218 s
      - 328 s, 145 s in the 2-core run of commit ecf3e1f
+     - 208 s
      - the same
    * - unit and reference tests
      - 1 min
      - 117 s and 50 s
      - 90 s and 40 s
+     - 103 s and 49 s
      - about the same
    * - fresh characterisation and sensitivities
      - 25 min
      - 2,036 s
      - 739 s, 435 s alone
+     - 547 s
      - 25 to 32 min (below)
    * - latch constraints, three corners
      - 4 min
      - not built
      - not built
+     - not built
      - not projected
-   * - derived corners with their midpoint and slope runs
+   * - derived corners with their midpoint, slope and refinement runs
      - 2 min
      - 486 s and 504 s
      - 188 s and 192 s
-     - about 30 min
+     - 500 s and 511 s (4,625 runs each), 4 s at σ0 = 1 mV
+     - about 80 min
    * - Monte Carlo, 200 samples
      - 13 min
      - 852 s
      - 620 s
-     - about 35 min
+     - 590 s for the 20 figures of clkinvkapwr_8 (1,206 transients)
+     - about 95 min
    * - ring references and STA
      - 3 min
+     - not built
      - not built
      - not built
      - not projected
@@ -56,12 +65,21 @@ cells from the cost of each cell, as set out below.
      - 8 min
      - 110 s
      - 85 s
+     - 115 s
      - about the same
    * - whole ``make check``
      - 59 min
      - 4,378 s (73 min)
      - 2,282 s (38 min)
-     - well over 60 min
+     - 2,626 s (44 min)
+     - far over 60 min
+
+The run of commit 751e466 checks in its Monte Carlo only the arcs that are
+written, which are those of clkinvkapwr_8 at the default and the DF 0.9 corner,
+because inputiso0n_1 is left out of both. With every arc written the same check
+holds m = 90 figures over three corners and 3,417 transients (the cold build of
+the same commit at 7 workers), which at the rate of this run is about 1,670 s on
+2 cores and brings the two-cell CI to about 62 minutes.
 
 Projection
 ----------
@@ -141,13 +159,14 @@ The counts r and s come from the kit netlists through the project's own grouping
 and pairing (``prepare_cell`` and ``point_runs``), with cell descriptions written
 for the count only, and the latch's from its groups and channel stages, since its
 description is not written. The latch constraints and the ring are not
-projected. The derived corners scaled by the runs of their grids (every grid
-point at the mean and each group a step further, and the midpoints) come to
-about 30 minutes, and the Monte Carlo scaled by the number of arcs to about 35,
-so the six-cell CI does not fit 60 minutes on 2 cores as the stages stand
-(design review row 50).
+projected. The derived corners are scaled from the 4,625 runs of a two-cell
+corner, whose central slopes and sigma refinement cost 2.7 times the runs of the
+forward step, by the groups and grid points of each cell, and the Monte Carlo by
+the number of arcs at three corners. Neither fits, so the six-cell CI does not
+fit 60 minutes on 2 cores as the stages stand (design review row 50).
 
-Levers still open, largest first: fewer slope runs in ``derive``, the Monte
-Carlo's fixed step over the whole window, the finger and cross runs of the
-latch, passes that keep their workers and models, and a fiftieth of a slow
-output edge as the fine step (design review row 47).
+Levers still open, largest first: the midpoint slope runs of the sigma
+refinement (1,680 of the 4,625 runs of a corner), the Monte Carlo's fixed step
+over the whole window, the finger and cross runs of the latch, passes that keep
+their workers and models, and a fiftieth of a slow output edge as the fine step
+(design review row 47).

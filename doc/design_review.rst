@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, rows 39 to 50 from the benchmark of the cost of a transient and two fresh reviews, one of its step control and one of the sensitivities on the kit's grid, and rows 51 to 66 from the work on sigma at every aged corner and a fresh review of it. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, rows 39 to 50 from the benchmark of the cost of a transient and two fresh reviews, one of its step control and one of the sensitivities on the kit's grid, and rows 51 to 67 from the work on sigma at every aged corner and a fresh review of it. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -342,3 +342,8 @@ The plan was reviewed against the specification by working concrete cases throug
      - medium
      - Not fixed. It is reported as a finding with the part that the finger curvature explains, and every mean still lies within 5% or 2 ps.
      - The mean-bias table of ``build/report/montecarlo.txt``.
+   * - 67
+     - The clean 2-core CI of commit 751e466 took 2,626 s, but its Monte Carlo checked only the 20 figures of clkinvkapwr_8, because inputiso0n_1 is left out of both written aged corners. With every arc written the check holds m = 90 figures and 3,417 transients, about 1,670 s on 2 cores at the same rate, and the two-cell CI would take about 62 minutes. The derived corners take 500 and 511 s against 188 and 192 s before.
+     - high
+     - Not fixed. The largest levers are the midpoint slope runs of the sigma refinement (1,680 of the 4,625 runs of a corner) and the Monte Carlo's fixed step over its whole window (Budget).
+     - The stage times of every 2-core CI run.

@@ -90,7 +90,7 @@ Each finger i draws its own shift x_i about its mean, and the table entry is tak
 
   b_g = ( D(μ + h·e_g) − D(μ − h·e_g) ) / ( 2 · h · k_g )
 
-The slope rule applies it to every group that is active at the point by the model's own S_g and H_g (Sensitivities). An inactive group takes S_g + H_g · μ_g + Σ_h H_gh · μ_h with no run, since its slope moves no figure by more than 0.05 ps at 50 mV. The forward step used before, ( D(μ + h·e_g) − D(μ) ) / h less H_g · h / 2 with the fresh curvature, left the error of the curvature between the fresh and the aged netlist in the slope. That error matters where the slope of a transition nears zero, and on the Monte Carlo list central steps took the count inside from 55 to 58 of 60 (Results). The central runs cost one run more a group and point than the forward step, less the run at the mean, which a point of the model's grid no longer needs. With the runs of the sigma refinement below, an aged corner of the two built cells takes about 6,100 runs against 1,725 before (Budget).
+The slope rule applies it to every group that is active at the point by the model's own S_g and H_g (Sensitivities). An inactive group takes S_g + H_g · μ_g + Σ_h H_gh · μ_h with no run, since its slope moves no figure by more than 0.05 ps at 50 mV. The forward step used before, ( D(μ + h·e_g) − D(μ) ) / h less H_g · h / 2 with the fresh curvature, left the error of the curvature between the fresh and the aged netlist in the slope. That error matters where the slope of a transition nears zero, and on the Monte Carlo list central steps took the count inside from 55 to 58 of 60 (Results). The central runs cost one run more a group and point than the forward step, less the run at the mean, which a point of the model's grid no longer needs. On the two built cells the slope rule takes the central difference at 1,288 of 1,488 group points of an aged corner and the model's slope at the other 200. With the runs of the sigma refinement below, an aged corner takes 4,625 runs against 1,725 with the forward step (Budget).
 
   F_g is measured during characterisation by a pair of runs with one finger of the group shifted by ±20 mV
 

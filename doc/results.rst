@@ -264,9 +264,9 @@ Every Monte Carlo mean lay within 5% or 2 ps of the Liberty mean. The four misse
 
 All four lie in the middle of a grid interval, where the sigma computed from slopes simulated at the nearest midpoint is lower than the interpolated one (0.707 against 0.846 ps for the SLEEP_B fall_transition at 1.217 ns and 14.4 fF). With two points a axis the same check found 85 of 90 inside: the SLEEP_B misses stayed, because the second load point went to 7.0 fF, and a new least-sigma point of inputiso0n_1 A fall_transition at the default corner fell below its interval (0.0575 ps written against 0.0764 ps [0.0594, 0.0980]).
 
-The review's Monte Carlo found three other figures outside their intervals (design review, rows of the issue on every aged corner). ``reference/montecarlo_review.toml`` checks them at their own points with the review's seeds beside the list rule, m = 93. inputiso0n_1 A rise_transition at 1.5 ns and 6 fF at the default corner is now inside (0.738 ps written against 0.690 ps [0.562, 0.811]), and so is SLEEP_B rise_transition at 0.695 ns and 1.56 fF at DF 0.9 (0.123 against 0.108 [0.089, 0.127]). inputiso0n_1 A cell_rise at 0.0626 ns and 0.87 fF at DF 0.9 still misses (1.148 ps against 0.970 ps [0.806, 1.133]), and the three SLEEP_B figures above miss with these seeds too. The clkinvkapwr_8 figure at σ0 = 1 mV lies inside with them.
+A Monte Carlo of the review, with other seeds and other points, found three other figures outside their intervals. ``reference/montecarlo_review.toml`` checks them at their own points with the review's seeds beside the list rule, m = 93. inputiso0n_1 A rise_transition at 1.5 ns and 6 fF at the default corner is now inside (0.738 ps written against 0.690 ps [0.562, 0.811]), and so is SLEEP_B rise_transition at 0.695 ns and 1.56 fF at DF 0.9 (0.123 against 0.108 [0.089, 0.127]). inputiso0n_1 A cell_rise at 0.0626 ns and 0.87 fF at DF 0.9 still misses (1.148 ps against 0.970 ps [0.806, 1.133]), and the three SLEEP_B figures above miss with these seeds too. The clkinvkapwr_8 figure at σ0 = 1 mV lies inside with them.
 
-Each missing arc is left out of its corner and stands on ``signoff/pending`` with its figures. A cell without one of its arcs would leave that arc untimed in a design that reads the kit's library first, so inputiso0n_1 goes out of both written aged corners whole and keeps the kit's model there. With those arcs out, ``make check`` gates m = 20 figures, those of clkinvkapwr_8 at the default and the DF 0.9 corner, and all lie inside their simultaneous intervals. The σ0 = 1 mV corner holds no cell.
+Each missing arc is left out of its corner and stands on ``signoff/pending`` with its figures. A cell without one of its arcs would leave that arc untimed in a design that reads the kit's library first, so inputiso0n_1 goes out of both written aged corners whole and keeps the kit's model there. With those arcs out, ``make check`` gates m = 20 figures, those of clkinvkapwr_8 at the default and the DF 0.9 corner. All lie inside their simultaneous intervals, 9 of 10 at each corner inside their per-figure 95% intervals, and the written sigma lies between 0.970 and 1.118 times the Monte Carlo sigma at the default corner and between 0.967 and 1.134 at DF 0.9. The σ0 = 1 mV corner holds no cell.
 
 The mean-bias finding of the check gives every Monte Carlo mean of a delay above the Liberty mean at the default corner, by 1.0 to 6.0 ps, mostly the difference between the check's own run with every finger at its mean shift and the Liberty mean. The part ½·Σ k_g·F_g·m2_g that the finger curvature explains is −0.5 to +0.6 ps, and the Monte Carlo mean less that run lies within two standard errors of it at 35 of the 36 delays of the three corners, so the curvature term can be neither confirmed nor rejected with 200 samples (Monte Carlo check, Mean bias).
 
@@ -445,7 +445,9 @@ of Method, and ran alone on the machine. Commit 393a45e shared the machine with
 a 5-core run and a benchmark during its build and the first half of its
 characterisation, which slowed both stages. The same characterisation held to 2
 cores with the machine otherwise idle (``opwear characterise
-corners/tt_025C_1v80.toml --jobs 2`` at that commit) took 435 s.
+corners/tt_025C_1v80.toml --jobs 2`` at that commit) took 435 s. Commit 751e466
+adds the central slopes, the sigma refinement and the Monte Carlo at every aged
+corner, and shared the machine with a compile on two other cores.
 
 .. list-table::
    :header-rows: 1
@@ -453,45 +455,60 @@ corners/tt_025C_1v80.toml --jobs 2`` at that commit) took 435 s.
    * - stage
      - 54d18e7, 2 cores
      - 393a45e, 2 cores
+     - 751e466, 2 cores
    * - build
      - 218 s
      - 328 s
+     - 208 s
    * - characterise, both cells
      - 2,036 s
      - 739 s (435 s alone)
+     - 547 s
    * - derive with its midpoint check and slopes at the mean, DF 0.5 corner
      - 486 s
      - 188 s
+     - 500 s, 4,625 runs with the sigma refinement
    * - the same, DF 0.9 corner
      - 504 s
      - 192 s
+     - 511 s
    * - unit tests
      - 117 s
      - 90 s
+     - 103 s
    * - reference tests
      - 50 s
      - 40 s
-   * - Monte Carlo check, 1,600 transients
-     - 852 s
-     - 620 s
+     - 49 s
+   * - Monte Carlo check
+     - 852 s, 1,600 transients
+     - 620 s, 1,600 transients
+     - 590 s, 1,206 transients of clkinvkapwr_8 at two corners
    * - shift audit and its case
      - 17 s
      - 11 s
+     - 14 s
    * - signoff, with the four faults
      - 81 s
      - 59 s
-   * - beside the kit, same library, report and the rest
+     - 79 s
+   * - beside the kit, path check, same library, report and the rest
      - 17 s
      - 15 s
+     - 24 s
    * - whole ``make check``
      - 4,378 s (73 min)
      - 2,282 s (38 min)
+     - 2,626 s (44 min)
 
-The Monte Carlo check is unchanged and runs batch ngspice at its own fixed step.
-It moved from 852 s to 620 s only with the load on the machine. Both runs ended
-with exit status 0, MONTECARLO PASS 30 of 30, AUDIT PASS 686 of 686 and SIGNOFF
-OPEN on the pending rows only (rebuilt 3 of 3, logic 5 of 5, reference 1 of 1,
-arcs 64 of 64, faults 4 of 4).
+The first two runs ended with exit status 0, MONTECARLO PASS 30 of 30, AUDIT PASS
+686 of 686 and SIGNOFF OPEN on the pending rows only (rebuilt 3 of 3, logic 5 of
+5, reference 1 of 1, arcs 64 of 64, faults 4 of 4). The run of commit 751e466
+ended with exit status 0, MONTECARLO PASS 20 of 20, AUDIT PASS 686 of 686 and
+SIGNOFF OPEN on the pending rows only (rebuilt 3 of 3, logic 4 of 4, reference 1
+of 1, arcs 40 of 40, faults 4 of 4). Its Monte Carlo is the cheaper because
+inputiso0n_1 is left out of both written aged corners; with every arc written the
+check would take about 1,670 s (Budget).
 
 The memory bench (``opwear_bench_memory``, 1,000 transients of clkinvkapwr_8 in
 one session, commit abf0da5) held the resident size at 112,636 KiB from the

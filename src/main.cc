@@ -55,11 +55,11 @@ void derive_tables(std::vector<opwear::CellModel>& models, const opwear::Corner&
   }
   std::ofstream sigma(options.build_dir + "/report/" + corner.name + ".sigma_midpoints.csv");
   sigma << "cell,arc,table,slew_ns,load_pf,simulated_ps,interpolated_ps,error_pct,excess\n";
-  for (const auto& point : check.sigma_points)
+  for (const auto& [point, excess] : check.sigma_points)
     sigma << point.cell << ',' << point.arc << ',' << point.table << ',' << point.slew_ns << ',' << point.load_pf
-          << ',' << point.simulated_ns * 1e3 << ',' << point.interpolated_ns * 1e3 << ','
-          << (point.simulated_ns > 0 ? 100 * (point.interpolated_ns - point.simulated_ns) / point.simulated_ns : 0.0)
-          << ',' << point.excess << '\n';
+          << ',' << point.simulated_ns * 1e3 << ',' << point.tabled_ns * 1e3 << ','
+          << (point.simulated_ns > 0 ? 100 * (point.tabled_ns - point.simulated_ns) / point.simulated_ns : 0.0)
+          << ',' << excess << '\n';
   if (!sigma) throw std::runtime_error("cannot write the sigma midpoints of " + corner.name);
   std::cerr << corner.name << ": " << check.transients << " runs at the mean shift; slopes: " << check.central_groups << " group points by central difference, "
             << check.model_groups << " from the model; " << check.untested_midpoints

@@ -262,8 +262,9 @@ class Deriver {
             excess2[j] += overshoot;
           }
           if (report)
-            report->push_back({model.cell, arc.description.related_pin + "->" + arc.description.pin, kTableNames[t],
-                               slew, load, point.sigma[t], interpolated, excess});
+            report->push_back({{model.cell, arc.description.related_pin + "->" + arc.description.pin, kTableNames[t],
+                                slew, load, point.sigma[t], interpolated},
+                               excess});
         }
       }
     bool grew = add_sigma_point(grid.index1, excess1, grid.added1);

@@ -43,14 +43,10 @@ bool add_sigma_point(std::vector<double>& axis, const std::map<std::size_t, doub
 TableModel resample(const TableModel& table, const std::vector<double>& from1, const std::vector<double>& from2,
                     const std::vector<double>& to1, const std::vector<double>& to2);
 
+// a midpoint's sigma from the slopes simulated there against the sigma read
+// off the written table
 struct SigmaMidpoint {
-  std::string cell;
-  std::string arc;
-  std::string table;
-  double slew_ns = 0;
-  double load_pf = 0;
-  double simulated_ns = 0;     // from the slopes simulated at the midpoint
-  double interpolated_ns = 0;  // read off the written sigma table
+  MidpointPoint point;
   double excess = 0;
 };
 
