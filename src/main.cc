@@ -61,8 +61,8 @@ void derive_tables(std::vector<opwear::CellModel>& models, const opwear::Corner&
           << (point.simulated_ns > 0 ? 100 * (point.tabled_ns - point.simulated_ns) / point.simulated_ns : 0.0)
           << ',' << excess << '\n';
   if (!sigma) throw std::runtime_error("cannot write the sigma midpoints of " + corner.name);
-  std::cerr << corner.name << ": " << check.transients << " runs at the mean shift; slopes: " << check.central_groups << " group points by central difference, "
-            << check.model_groups << " from the model; " << check.untested_midpoints
+  std::cerr << corner.name << ": " << check.transients << " runs at the mean shift; slopes: " << check.central_groups
+            << " group points by central difference, " << check.model_groups << " from the model; " << check.untested_midpoints
             << " sigma midpoints of the last split not tested\n";
   for (std::size_t c = 0; c < models.size(); ++c)
     for (std::size_t a = 0; a < models[c].arcs.size(); ++a) {

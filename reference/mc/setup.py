@@ -204,7 +204,7 @@ def load_config(path, build):
             raise InputError(f"{where}: corner {entry['corner']} is not configured")
         if (entry["cell"], entry["related_pin"]) not in pairs:
             raise InputError(f"{where}: {entry['cell']} {entry['related_pin']} is not a configured arc")
-        if entry["table"] not in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        if entry["table"] not in liberty.TABLES:
             raise InputError(f"{where}: table {entry['table']} is not a delay or transition table")
         listed_entries.append({"corner": entry["corner"], "cell": entry["cell"], "related_pin": entry["related_pin"],
                                "table": entry["table"], "slew_ns": positive(entry["slew_ns"], where + " slew_ns"),

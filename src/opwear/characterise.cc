@@ -48,10 +48,7 @@ Eigen::MatrixXd spread(const KitGrid& grid, const Eigen::MatrixXd& on_kit, const
                        const std::vector<double>& x2) {
   Table source(grid.index1, grid.index2);
   source.values = on_kit;
-  Eigen::MatrixXd values(x1.size(), x2.size());
-  for (std::size_t i = 0; i < x1.size(); ++i)
-    for (std::size_t j = 0; j < x2.size(); ++j) values(i, j) = source.interpolate(x1[i], x2[j]);
-  return values;
+  return source.interpolate(x1, x2);
 }
 
 // S, H, finger curvature and cross terms of the four tables on the kit's grid

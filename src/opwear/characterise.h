@@ -81,6 +81,9 @@ constexpr double kNoiseShiftV = 0.05;
 constexpr double kNoiseFloorNs = 5e-5;
 std::vector<bool> active_groups(const std::vector<std::vector<double>>& stencil, std::size_t groups, double step_v);
 
+// the same test for one group's slope (ns/V) and curvature (ns/V^2)
+bool moves_a_figure(double slope, double curvature);
+
 // a cross term that the arc's side inputs hold at zero
 bool pair_held_off(const CellSetup& cell, std::size_t arc, std::size_t first, std::size_t second);
 
@@ -124,7 +127,6 @@ struct TableModel {
   std::vector<Eigen::MatrixXd> finger_curvature;  // per group, one finger alone, ns/V^2
   std::vector<CrossTerm> cross;            // pairs of groups in one stage
 };
-
 
 struct RefinementMiss {
   std::string table;

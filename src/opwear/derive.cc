@@ -16,11 +16,6 @@ namespace opwear {
 
 using namespace detail;
 
-bool moves_a_figure(double slope, double curvature) {
-  return std::fabs(slope) * kNoiseShiftV > kNoiseFloorNs ||
-         std::fabs(curvature) * kNoiseShiftV * kNoiseShiftV > kNoiseFloorNs;
-}
-
 double sigma_excess(double simulated, double interpolated, double local_largest) {
   if (!std::isfinite(simulated) || !std::isfinite(interpolated) || !std::isfinite(local_largest) || simulated < 0 ||
       interpolated < 0 || local_largest < 0)
@@ -59,10 +54,7 @@ TableModel resample(const TableModel& table, const std::vector<double>& from1, c
       throw std::invalid_argument("a table term does not fit its grid");
     Table source(from1, from2);
     source.values = values;
-    Eigen::MatrixXd out(to1.size(), to2.size());
-    for (std::size_t i = 0; i < to1.size(); ++i)
-      for (std::size_t j = 0; j < to2.size(); ++j) out(i, j) = source.interpolate(to1[i], to2[j]);
-    return out;
+    return source.interpolate(to1, to2);
   };
   TableModel out;
   out.fresh = read(table.fresh);

@@ -11,10 +11,9 @@
 
 namespace opwear {
 
-// slope rule: a group whose S or H moves a figure by more than 0.05 ps at
-// 50 mV gets the central difference about the aged mean; any other group
+// slope rule: a group that moves a figure (moves_a_figure) by the model's S
+// and H gets the central difference about the aged mean; any other group
 // takes S + H mu from the model with no run
-bool moves_a_figure(double slope, double curvature);
 
 // Sigma refinement. A midpoint whose sigma from slopes simulated there differs
 // from the bilinear reading of the grid's sigma by more than 3% of the larger

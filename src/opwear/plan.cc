@@ -133,6 +133,11 @@ std::vector<RunSpec> point_runs(const CellSetup& cell, std::size_t arc, double s
   return runs;
 }
 
+bool moves_a_figure(double slope, double curvature) {
+  return std::fabs(slope) * kNoiseShiftV > kNoiseFloorNs ||
+         std::fabs(curvature) * kNoiseShiftV * kNoiseShiftV > kNoiseFloorNs;
+}
+
 std::vector<bool> active_groups(const std::vector<std::vector<double>>& stencil, std::size_t groups, double step_v) {
   if (stencil.size() != 1 + 2 * groups) throw std::runtime_error("a stencil needs the fresh run and two runs a group");
   std::vector<bool> active(groups, false);
@@ -141,9 +146,7 @@ std::vector<bool> active_groups(const std::vector<std::vector<double>>& stencil,
       double fresh = stencil[0].at(t), plus = stencil[1 + 2 * g].at(t), minus = stencil[2 + 2 * g].at(t);
       double slope = (plus - minus) / (2 * step_v);
       double curvature = (plus - 2 * fresh + minus) / (step_v * step_v);
-      if (std::fabs(slope) * kNoiseShiftV > kNoiseFloorNs ||
-          std::fabs(curvature) * kNoiseShiftV * kNoiseShiftV > kNoiseFloorNs)
-        active[g] = true;
+      if (moves_a_figure(slope, curvature)) active[g] = true;
     }
   return active;
 }

@@ -138,11 +138,18 @@ std::string render(const CellSetup& cell, const RunSpec& run) {
   return text;
 }
 
+// the internal gate nets that get their own lattice
+std::vector<std::string> internal_probes(const CellSetup& cell) {
+  std::vector<std::string> probes;
+  for (const auto& net : cell.subckt.internal_gate_nets()) probes.push_back("v(xdut." + net + ")");
+  return probes;
+}
+
 std::string measurement_definition(const CellSetup& cell, const RunSpec& run) {
   const auto& c = cell.conditions;
   const ArcSetup& arc = cell.arcs.at(run.arc);
   std::string watched;
-  for (const auto& net : cell.subckt.internal_gate_nets()) watched += " v(xdut." + net + ")";
+  for (const auto& probe : internal_probes(cell)) watched += " " + probe;
   return "* measure v(" + arc.description.related_pin + ") v(" + arc.description.pin + ") i(" +
          input_source(arc.description.related_pin) + ") thresholds " + format(c.input_threshold_rise) +
          " " + format(c.input_threshold_fall) + " " + format(c.output_threshold_rise) + " " +
@@ -177,8 +184,7 @@ StepPlan step_plan(const CellSetup& cell, const RunSpec& run, const RunTiming& t
   plan.watched.push_back({"v(" + cell.arcs.at(run.arc).description.pin + ")", timing.step_s});
   double internal_step =
       std::min(timing.step_s, std::max(kFastEdgeStep, timing.ramp_s / kInternalRampSteps) * run.step_scale);
-  for (const auto& net : cell.subckt.internal_gate_nets())
-    plan.watched.push_back({"v(xdut." + net + ")", internal_step});
+  for (const auto& probe : internal_probes(cell)) plan.watched.push_back({probe, internal_step});
   double ramp_step = std::max(timing.step_s, timing.ramp_s / kRampSteps);
   double second = timing.start_s + timing.half_s;
   plan.intervals = {{timing.start_s, timing.start_s + timing.ramp_s, ramp_step},

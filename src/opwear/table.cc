@@ -48,4 +48,11 @@ double Table::interpolate(double x1, double x2) const {
          (1 - u) * v * values(r, c + 1) + u * v * values(r + 1, c + 1);
 }
 
+Eigen::MatrixXd Table::interpolate(const std::vector<double>& x1, const std::vector<double>& x2) const {
+  Eigen::MatrixXd out(x1.size(), x2.size());
+  for (std::size_t i = 0; i < x1.size(); ++i)
+    for (std::size_t j = 0; j < x2.size(); ++j) out(i, j) = interpolate(x1[i], x2[j]);
+  return out;
+}
+
 }  // namespace opwear

@@ -17,6 +17,9 @@ struct Table {
   // bilinear in the index values, as timing tools read Liberty; beyond the
   // ends the last interval is extended linearly
   double interpolate(double x1, double x2) const;
+
+  // the same at every point of another grid
+  Eigen::MatrixXd interpolate(const std::vector<double>& x1, const std::vector<double>& x2) const;
 };
 
 // the geometric midpoint of two index values

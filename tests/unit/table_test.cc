@@ -43,6 +43,18 @@ TEST(Table, LastIntervalOfBothAxes) {
   EXPECT_DOUBLE_EQ(sample_table().interpolate(3, 70), 14.25);
 }
 
+TEST(Table, OntoAnotherGrid) {
+  Eigen::MatrixXd values = sample_table().interpolate({1.25, 3}, {25, 70, 80});
+  ASSERT_EQ(values.rows(), 2);
+  ASSERT_EQ(values.cols(), 3);
+  EXPECT_DOUBLE_EQ(values(0, 0), 3.875);
+  EXPECT_DOUBLE_EQ(values(1, 1), 14.25);
+  EXPECT_DOUBLE_EQ(values(1, 2), sample_table().interpolate(3, 80));
+  Table misfit({1, 2}, {10, 20, 40});
+  misfit.values = Eigen::MatrixXd::Zero(2, 2);
+  EXPECT_THROW(misfit.interpolate(std::vector<double>{1.5}, std::vector<double>{15}), std::invalid_argument);
+}
+
 TEST(Table, BeyondUpperEndsExtendsLastInterval) {
   // u = 1.5, v = 1.5 on the cell 8 11 / 13 20
   EXPECT_DOUBLE_EQ(sample_table().interpolate(5, 100), 29.0);
