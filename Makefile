@@ -63,7 +63,7 @@ $(addprefix derive-,$(AGED)): derive-%: characterise
 
 # its library stays out of build/lib, which signoff compares with doc/samples;
 # the run cache is shared, so it reuses the default corner's runs, apart from
-# points that its own sigma refinement adds
+# points that its own sigma grid adds
 derive-$(MONTE_CARLO_CORNER): characterise
 	@$(call stage,derive-$(MONTE_CARLO_CORNER))
 	mkdir -p $(BUILD)/montecarlo

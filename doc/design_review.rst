@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, rows 39 to 50 from the benchmark of the cost of a transient and two fresh reviews, one of its step control and one of the sensitivities on the kit's grid, and rows 51 to 67 from the work on sigma at every aged corner and a fresh review of it. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, rows 39 to 50 from the benchmark of the cost of a transient and two fresh reviews, one of its step control and one of the sensitivities on the kit's grid, rows 51 to 67 from the work on sigma at every aged corner and a fresh review of it, and rows 68 to 76 from the sigma grid of its own and a fresh review of it. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -280,23 +280,23 @@ The plan was reviewed against the specification by working concrete cases throug
    * - 54
      - The written sigma is not bilinear between grid points: inputiso0n_1 rise_transition at 1.5 ns and 6 fF written 0.684 ps at σ0 = 1 mV against 0.563 ps [0.467, 0.668], and clkinvkapwr_8 rise_transition at 0.35 ns and 20 fF written 0.0699 ps against 0.0579 ps [0.0477, 0.0677]. The sigma computed at the nearest midpoints from slopes simulated there lies inside both intervals (0.529 and 0.0617 ps).
      - high
-     - Sigma refinement with a local floor (3% of the larger sigma and 2% of the largest sigma at the grid cell's corners), one point a axis. It put the inputiso0n_1 point at 5.51 fF, and the first figure is now inside with the review's seeds. The transition tables are not bilinear at the 3% level in a large share of their cells, so a point or two cannot bring them within the rule, and four figures in the middle of grid intervals still miss (Results). Each leaves its arc out of that corner, listed on ``signoff/pending``.
-     - SigmaRule.*, Resample.*, ``build/report/CORNER.sigma_midpoints.csv`` and the Monte Carlo check.
+     - The sigma tables have a grid of their own: the kit's grid with every interval split once where a midpoint breaks the rule of 3% of the larger sigma and 2% of the largest sigma at the grid cell's corners, and every point of that grid simulated (Method, Sigma grid). Both figures are inside the check of the closing run. The sigma inside the cells of the split grid is still past the rule in many transition cells (row 72).
+     - SigmaRule.*, SigmaGrid.*, ``build/report/CORNER.sigma_midpoints.csv`` and the Monte Carlo check.
    * - 55
      - Ranked by the error over its allowance as a ratio, the refinement put every point of clkinvkapwr_8 at its fastest slews and smallest loads, where its transition sigma is 2 to 30 fs, and none beside the misses above.
      - medium
-     - Intervals are ranked by the summed error beyond the allowance in picoseconds. This puts the inputiso0n_1 point at 5.51 fF, between 3.4 and 8.9 fF, and still none near clkinvkapwr_8 at 0.35 ns and 20 fF (about 0.01 ps).
-     - SigmaRule.OvershootRanksByWhatTheErrorMoves.
+     - Superseded: no interval is ranked any more, every interval with a midpoint past the rule is split.
+     - SigmaGrid.SplitsTheGivenIntervalsAtTheirGeometricMiddles.
    * - 56
      - With two points a axis the derived corner ran about 6,100 to 7,000 runs against 1,725 with the forward step, about 11 minutes a corner on 2 cores at the rate of commit 393a45e, and changed no figure of the Monte Carlo list.
      - high
-     - One point a axis, and the midpoints of a grid at its limit on both axes get only their run at the mean. A corner now takes 4,625 runs. Two points a axis, ranked by the error in picoseconds, took 6,070 runs and found 85 of 90 Monte Carlo figures inside against 86 with one.
+     - Superseded by the split kit grid, which takes 4,483 runs a corner against 4,625 with one point a axis (Budget).
      - The runs that ``derive`` prints and the derive stage times of the 2-core CI run (Budget).
    * - 57
-     - The midpoints made by the last split are not tested for sigma, since no further point can be added.
+     - The cells of the split sigma grid are not tested inside, since no run lies there (384 cells a corner).
      - low
-     - Not fixed. The report lists only tested midpoints, and ``derive`` prints how many were left untested (104 a corner).
-     - ``derive`` output.
+     - Not fixed. ``derive`` prints the count. The Monte Carlo reads the tables at its off-grid and largest-slew points, and row 72 gives what a grid twice as dense found inside the cells.
+     - ``derive`` output and the Monte Carlo check.
    * - 58
      - The refined grid depends on the corner's sigma, so a corner of the same workload at another σ0 can need new runs, and a planted change of the variance can move the points.
      - medium
@@ -315,12 +315,12 @@ The plan was reviewed against the specification by working concrete cases throug
    * - 61
      - ``derive`` itself has no test with a replaceable figure source, so a wrong assembly of the central slope, the mean of an added point or the last-split rule would be caught only by the Monte Carlo and the aged midpoint check.
      - medium
-     - Not fixed. The central slope, the overshoot, the limit and the resampling are tested by hand values, and the written tables with their own grid by Library.DerivedTablesKeepTheirOwnGrid.
+     - Not fixed. The central slope and curvature, the split of an axis and the resampling are tested by hand values, and written tables with their own grid by Library.DerivedTablesKeepTheirOwnGrid and LibertyWriter.SigmaOnAGridOfItsOwn.
      - The Monte Carlo check and the aged midpoint check.
    * - 62
      - The configured off-grid point of the Monte Carlo lies beside a point that a corner's sigma refinement adds (inputiso0n_1 A at 0.2 ns, 0.15 of the way from the added 0.186 ns), and the check stops. The grids of the three corners can differ.
      - medium
-     - The point checked is the geometric middle of the interval that holds the configured value among the index values of every corner's tables. At the middle the interpolation is coarsest, and the SLEEP_B fall_transition at the largest slew now misses at every corner.
+     - The point checked is the geometric middle of the interval that holds the configured value among the index values of every corner's tables. At the middle the interpolation is coarsest. The SLEEP_B fall_transition at the largest slew is inside at every corner with the split kit grid.
      - tests/reference/test_setup.py, the off-grid point tests.
    * - 63
      - A cell that lacks one of its arcs leaves that arc untimed in a design that reads the kit's library first, and OpenSTA only warns (Warning 1111 for inputiso0n_1 SLEEP_B to X in the default aged library).
@@ -345,5 +345,50 @@ The plan was reviewed against the specification by working concrete cases throug
    * - 67
      - The clean 2-core CI of commit 751e466 took 2,626 s, but its Monte Carlo checked only the 20 figures of clkinvkapwr_8, because inputiso0n_1 is left out of both written aged corners. With every arc written the check holds m = 90 figures and 3,417 transients, about 1,670 s on 2 cores at the same rate, and the two-cell CI would take about 62 minutes. The derived corners take 500 and 511 s against 188 and 192 s before.
      - high
-     - Not fixed. The largest levers are the midpoint slope runs of the sigma refinement (1,680 of the 4,625 runs of a corner) and the Monte Carlo's fixed step over its whole window (Budget).
+     - The Monte Carlo step and the cost of the sigma grid were measured again for the closing run (Budget).
      - The stage times of every 2-core CI run.
+   * - 68
+     - With the model's fresh curvatures the sigma at a least-sigma point where the first-order slope vanishes fell short: inputiso0n_1 A to X fall_transition at 0.186 ns and 0.5 fF written 0.0575 ps against 0.0764 ps [0.0594, 0.0980] at the default corner, and 0.0595 against 0.1027 at DF 0.9. A fit of the samples on their shifts left 0.041 ps to second-order terms.
+     - high
+     - Every sigma grid point also runs at the aged mean, and a group of one finger takes its curvature from the three runs (Method, Sigma). Both figures are inside.
+     - SlopeRule.CentralCurvatureByHand and the Monte Carlo check.
+   * - 69
+     - Signed slopes at the midpoints of the grid edges read from their neighbours, in place of runs there, put the sigma up to 15 times low at least-sigma points of the written tables (clkinvkapwr_8 fall_transition at 0.023 ns and 0.97 fF written 0.0012 ps against 0.0176 ps), six misses of 90.
+     - high
+     - Not kept. Every point of the sigma grid is simulated.
+     - The Monte Carlo check.
+   * - 70
+     - Splitting every interval of the model's grid (21 × 21 sigma points for clkinvkapwr_8) took 7,412 runs a corner, 60% more than the one-point refinement, which the 2-core budget cannot carry.
+     - high
+     - The sigma grid starts from the kit's grid, 4,483 runs a corner with the runs at the aged mean.
+     - The runs that ``derive`` prints.
+   * - 71
+     - The aged whole-group curvature in the pair term of a group of several fingers, beside the model's finger curvature, puts the whole change of the curvature into the pairs and leaves the skew term on the fresh curvature, and moved clkinvkapwr_8 transition sigma by −14% to +27% at femtosecond-level points.
+     - medium
+     - A group of several fingers keeps the model's curvatures. One finger shifted about the aged mean would give its own curvature, for about 680 runs a corner, and is not built.
+     - The Monte Carlo check.
+   * - 72
+     - Inside the cells of the split sigma grid the transition sigma is often not bilinear. The sigma simulated at those cells' middles with a grid twice as dense breaks the 3% rule in 25 to 28 of 48 transition cells of clkinvkapwr_8 a corner. With the review's seeds the Monte Carlo finds clkinvkapwr_8 fall_transition at 0.80 ns and 272 fF written 0.393 ps against 0.099 ps [0.075, 0.126] at the default corner and 0.288 against 0.084 [0.068, 0.099] at DF 0.9, across a valley where the first-order slope changes sign, and the σ0 = 1 mV off-grid figure stays out (0.0713 against 0.0592 [0.0483, 0.0695]). Halving an interval cuts such an error by about 2, and the kit midpoints lie 12 to 28 times past their allowance.
+     - high
+     - Not fixed. clkinvkapwr_8 is left out of both written aged corners and stands on ``signoff/pending`` with these figures. A denser grid only at valleys is not possible in a table, and a second split everywhere would take about 2,300 more runs a corner for clkinvkapwr_8 alone.
+     - ``reference/montecarlo_review.toml``, run by hand, and ``signoff/pending``.
+   * - 73
+     - The written sigma tables no longer sit at the indices of the delay tables, which the architecture states, and a reader that takes the sigma template from the delay table would read them wrong.
+     - medium
+     - The writer gives every table its own template and requires only the same index range. OpenSTA read the sigma of a 13 × 13 table beside an 11 × 11 delay table within 0.01% of a bilinear reading, and every written library reads with no warning beside the kit's.
+     - LibertyWriter.SigmaOnAGridOfItsOwn, the ``beside-kit`` and ``cell-path`` stages.
+   * - 74
+     - The Monte Carlo's configured point must lie at least a fifth of an interval from its ends in every table of the arc, and a sigma grid that splits a kit interval which the mean grid keeps can put it 0.14 to 0.18 of the way into a mean interval, which stops the check. The three configured points are clear of this today.
+     - low
+     - Not fixed.
+     - tests/reference/test_setup.py, the off-grid point tests.
+   * - 75
+     - A kit midpoint close to the rule (largest excess 0.91 and 0.96 in two unsplit intervals of inputiso0n_1 SLEEP_B) can split at one corner and not at another, so the corners' sigma grids and the Monte Carlo's off-grid point can move with a small change. Today the three corners have the same sigma grids.
+     - low
+     - Not fixed.
+     - ``build/report/CORNER.sigma_midpoints.csv``.
+   * - 76
+     - An arc whose kit grid has one value on an axis would get no midpoint and no sigma or mean check.
+     - low
+     - ``derive`` stops when a kit axis has fewer than two values or is not in the model's grid.
+     - No test with such a grid, since every kit table of the six cells is 7 × 7.

@@ -86,11 +86,13 @@ The mean is the paper's Section III.A, eq. 12, with the second-order terms added
 Sigma
 -----
 
-Each finger i draws its own shift x_i about its mean, and the table entry is taken as a quadratic in those shifts, with slope b_i at the aged mean and curvature matrix F. Fingers of one group share every net, so every finger of group g has the slope and the diagonal curvature of the group. The slope is simulated at the aged mean, because mean shifts of 40 to 50 mV lie beyond the ±20 mV stencil and the slope extrapolated there as S_g + H_g · μ_g + Σ_h H_gh · μ_h missed by 10 to 20% at slow input edges. ``derive`` runs every grid point on the corner's mean-shifted netlist with the fingers of each group 20 mV up and 20 mV down, and takes the central difference:
+Each finger i draws its own shift x_i about its mean, and the table entry is taken as a quadratic in those shifts, with slope b_i and curvature at the aged mean. Fingers of one group share every net, so every finger of group g has the slope and the diagonal curvature of the group. The slope is simulated at the aged mean, because mean shifts of 40 to 50 mV lie beyond the ±20 mV stencil and the slope extrapolated there as S_g + H_g · μ_g + Σ_h H_gh · μ_h missed by 10 to 20% at slow input edges. ``derive`` runs every point of the sigma grid (below) on the corner's mean-shifted netlist, once as it is and once with the fingers of each group 20 mV up and 20 mV down, and takes the central differences:
 
   b_g = ( D(μ + h·e_g) − D(μ − h·e_g) ) / ( 2 · h · k_g )
 
-The slope rule applies it to every group that is active at the point by the model's own S_g and H_g (Sensitivities). An inactive group takes S_g + H_g · μ_g + Σ_h H_gh · μ_h with no run, since its slope moves no figure by more than 0.05 ps at 50 mV. The forward step used before, ( D(μ + h·e_g) − D(μ) ) / h less H_g · h / 2 with the fresh curvature, left the error of the curvature between the fresh and the aged netlist in the slope. That error matters where the slope of a transition nears zero, and on the Monte Carlo list central steps took the count inside from 55 to 58 of 60 (Results). The central runs cost one run more a group and point than the forward step, less the run at the mean, which a point of the model's grid no longer needs. On the two built cells the slope rule takes the central difference at 1,288 of 1,488 group points of an aged corner and the model's slope at the other 200. With the runs of the sigma refinement below, an aged corner takes 4,625 runs against 1,725 with the forward step (Budget).
+  H_g = ( D(μ + h·e_g) − 2 · D(μ) + D(μ − h·e_g) ) / h²
+
+The slope rule applies them to every group that is active at the point by the model's own S_g and H_g (Sensitivities). An inactive group takes S_g + H_g · μ_g + Σ_h H_gh · μ_h and the model's curvatures with no run, since its slope moves no figure by more than 0.05 ps at 50 mV. The forward step used before, ( D(μ + h·e_g) − D(μ) ) / h less H_g · h / 2 with the fresh curvature, left the error of the curvature between the fresh and the aged netlist in the slope, and the fresh curvature itself missed the spread where the first-order slope of a transition vanishes. At the least-sigma point of the inputiso0n_1 A to X fall_transition (0.186 ns, 0.5 fF), the X1 slope at the aged mean is 0.0003 ps/mV against 0.0070 ps/mV fresh, and with the fresh curvatures the written sigma was 0.0575 ps against a Monte Carlo sigma of 0.0764 ps. A least-squares fit of those 200 samples on their six shifts (a script run once and not kept) left 0.041 ps unexplained by the linear terms and 0.009 ps by the full quadratic, so most of the missing spread is second order. The whole-group curvature at the aged mean now replaces the model's H_g, and in a group of one finger also its F_g.
 
   F_g is measured during characterisation by a pair of runs with one finger of the group shifted by ±20 mV
 
@@ -102,14 +104,14 @@ The shift of one finger is a Poisson sum of exponential impacts plus the normal 
 
 The first sum's first term is the paper's first-order variance of eq. 12 with the slope taken at the aged mean. The other terms carry the spread where the first-order slope vanishes (a transition whose slope changes sign over the grid) and the skew of the shift where the response bends over the spread of about 20 mV. For the 12 pMOS fingers of clkinvkapwr_8 the 66 pairs of one group dominate the second-order part. σ_D goes into the matching ``ocv_sigma_*`` table with ``sigma_type : "early_and_late"``. Pairs of groups in different stages are taken as independent here too.
 
-Sigma between grid points
--------------------------
+Sigma grid
+----------
 
-The written sigma is read through bilinear interpolation, and it is not bilinear where the slope of a group changes fast. ``derive`` therefore also runs every grid-cell midpoint with the central runs of the slope rule and computes the sigma there from those slopes and the model's curvatures read at the midpoint. Where it differs from the bilinear reading of the grid's sigma by more than 3% of the larger of the two and by more than 2% of the largest sigma at the four corners of that grid cell, the midpoint's error beyond that allowance, in picoseconds, counts against its interval on each axis. The floor is local, so a part of a table where the sigma is small is judged as strictly as the rest, while the ranking by the error in picoseconds sends the points where a path's sigma moves most. Ranked by the error over the allowance as a ratio, every point went to the fastest slews and smallest loads of clkinvkapwr_8, where the transition sigma is 2 to 30 fs. The interval with the largest summed error over the four tables gains its geometric midpoint, one point a axis a pass and at most two a axis, and the next pass runs the new points and midpoints. The midpoints of an arc that holds its limit on both axes get only their run at the mean for the mean check.
+The written sigma is read through bilinear interpolation, and it is not bilinear where the slope of a group changes fast, least of all in the valleys of the transition sigma where the first-order slope changes sign. The ``ocv_sigma_*`` tables therefore have a grid of their own over the range of the mean tables. It starts from the kit's grid of the arc. ``derive`` runs every grid-cell midpoint of that grid with the slope runs and computes the sigma there. Where it differs from the bilinear reading of the kit grid's sigma by more than 3% of the larger of the two and by more than 2% of the largest sigma at the four corners of that grid cell, the midpoint splits its interval on both axes at the geometric middle. The floor is local, so a part of a table where the sigma is small is judged as strictly as the rest. Each interval is split once, and the sigma is then simulated at every point of the split grid, the midpoints of the edges included. The inside of a cell of the split grid is not tested by ``derive`` (384 cells an aged corner on the two built cells), and the Monte Carlo check reads the tables there at its off-grid and largest-slew points only.
 
-A point that this refinement adds has no fresh characterisation of its own. Its mean is its run on the mean-shifted netlist, which the quadratic of Aged tables approximates at the other points, and its sigma uses the finger, whole-group and cross curvatures of the model read there bilinearly. Every tested midpoint of the final grid goes to ``build/report/CORNER.sigma_midpoints.csv`` with the simulated and the interpolated sigma, the error and the excess over the rule.
+A sigma grid point that is not a point of the model's grid uses the model's curvatures and cross terms read there bilinearly, beside its own slopes and whole-group curvatures. Every tested midpoint goes to ``build/report/CORNER.sigma_midpoints.csv`` with the simulated and the interpolated sigma on the kit's grid, the error and the excess over the rule.
 
-The transition tables of both built cells are not bilinear at the 3% level in a large share of their grid cells, so the refinement cannot bring them within its rule with two points. At the default aged corner 27% of the clkinvkapwr_8 midpoint figures and about a tenth of those of inputiso0n_1 stay past the rule (Results). The points go where the sigma error in picoseconds is largest, which is where a timing path feels it.
+Other grids were tried on the two built cells with the same sensitivity models and the same Monte Carlo check (Results, Sigma against the Monte Carlo). The split kit grid takes 4,483 runs an aged corner. A grid that splits every interval of the model's grid rather than the kit's (21 × 21 for clkinvkapwr_8) took 7,412 runs before the runs at the aged mean were added.
 
 Mean occupancy
 --------------
@@ -169,7 +171,7 @@ Each arc starts from the kit's index grid of that cell (slews from ``index_1``, 
 
 An arc whose midpoint still misses the specification's 5% or 2 ps after that is left out of the written library and listed with its worst error in ``build/report/CORNER.left_out.txt``.
 
-Refinement judges the fresh tables only. ``derive`` therefore simulates every grid-cell midpoint of every arc again on the aged corner's mean-shifted netlists and compares the interpolated aged mean tables with those runs. An arc past 5% or 2 ps there is left out of that corner's library in the same way, and the worst midpoint of every arc goes to ``build/report/CORNER.midpoints.txt``. These runs and the slope runs of the sigma at the grid points are cached like all others, and they are the only simulation that ``derive`` does.
+Refinement judges the fresh tables only. ``derive`` therefore simulates every grid-cell midpoint of every arc again on the aged corner's mean-shifted netlists and compares the interpolated aged mean tables with those runs. An arc past 5% or 2 ps there is left out of that corner's library in the same way, and the worst midpoint of every arc goes to ``build/report/CORNER.midpoints.txt``. These runs and the runs of the sigma grid are cached like all others, and they are the only simulation that ``derive`` does. The mean tables keep the model's grid, and the aged mean at its points is the model's formula of Aged tables.
 
 Workers
 -------

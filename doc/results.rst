@@ -209,64 +209,42 @@ The Monte Carlo check (``reference/montecarlo.py reference/montecarlo.toml``, 20
 
 Both central rows were read from builds whose cache still held figures of older measuring code (design review row 51). The two misses of both were the σ0 = 1 mV figures clkinvkapwr_8 rise_transition off grid (0.0697 ps written against 0.0579 ps [0.0477, 0.0677]) and inputiso0n_1 A rise_transition at the largest slew and 6 fF (0.684 ps against 0.563 ps [0.467, 0.668]). The sigma computed at the nearest grid-cell midpoints from slopes simulated there lay inside both intervals, so both are misses of interpolation.
 
-The check now covers every written aged corner, DF 0.9 included, and takes as its off-grid point the geometric middle of the grid interval that holds the configured value (Monte Carlo check). On the cold build of the closing commit, with every arc written, it checked m = 90 figures:
+The check covers every written aged corner, DF 0.9 included, and takes as its off-grid point the geometric middle of the grid interval that holds the configured value (Monte Carlo check). With every arc written it holds m = 90 figures. The sigma grids below were derived from the same sensitivity models from the shared cache with ``opwear derive`` and an empty pending list, and checked with ``/usr/bin/python3 reference/montecarlo.py reference/montecarlo.toml --build B --jobs 5`` in a build folder B of their own:
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - inside the simultaneous interval
-     - inside the per-figure 95% interval
-     - written over Monte Carlo sigma
-   * - tt_025C_1v80_aged
+   * - sigma grid
+     - runs an aged corner
+     - default corner
+     - σ0 = 1 mV
+     - DF 0.9
+   * - the mean tables' grid with one point a axis in the interval of the largest summed error (commit f3c39a6)
+     - 4,625
      - 29 of 30
      - 28 of 30
-     - 0.912 to 1.395
-   * - σ0 = 1 mV
-     - 28 of 30
-     - 26 of 30
-     - 0.766 to 1.405
-   * - tt_025C_1v80_aged_df90
      - 29 of 30
+   * - every interval of the model's grid split, edge midpoints from their neighbours' slopes (not kept)
+     - 5,425
      - 27 of 30
-     - 0.919 to 1.368
+     - 29 of 30
+     - 28 of 30
+   * - every interval of the model's grid split, every point simulated (not kept)
+     - 7,412
+     - 29 of 30
+     - 30 of 30
+     - 29 of 30
+   * - the kit's grid split where a midpoint breaks the rule, every point simulated, with the aged curvature of single-finger groups (kept)
+     - 4,483
+     - 30 of 30
+     - 29 of 30
+     - 30 of 30
 
-Every Monte Carlo mean lay within 5% or 2 ps of the Liberty mean. The four misses:
+With the kept grid the written sigma lies between 0.816 and 1.118 times the Monte Carlo sigma at the default corner, 0.830 to 1.205 at σ0 = 1 mV and 0.906 to 1.134 at DF 0.9, and 28 of 30 figures at each corner lie inside their per-figure 95% intervals. Every Monte Carlo mean lies within 5% or 2 ps of the Liberty mean. The SLEEP_B fall_transition at 1.5 ns that missed at every corner with the first grid is inside (0.594 ps written at the default corner). The one miss is clkinvkapwr_8 rise_transition at 0.348 ns and 19.2 fF at σ0 = 1 mV, 0.0713 ps written against 0.0592 ps [0.0483, 0.0695], inside a cell of the split grid whose corners the first grid had as well. The two other misses of the fully simulated model grid were the least-sigma point of inputiso0n_1 A fall_transition at 0.186 ns and 0.5 fF, written 0.0575 ps against 0.0764 ps, which the aged curvature brought inside.
 
-.. list-table::
-   :header-rows: 1
+``reference/montecarlo_review.toml`` checks the list rule with the review's seeds, the three figures of the review's Monte Carlo and two figures inside cells of the split grid at both written aged corners, m = 97. On the kept grid 95 are inside. The three review figures are inside (inputiso0n_1 A cell_rise at 0.0626 ns and 0.87 fF at DF 0.9, the narrowest, 1.122 ps written against 0.970 ps [0.805, 1.134]). clkinvkapwr_8 fall_transition at 0.80 ns and 272 fF misses at both corners, 0.393 ps written against 0.099 ps [0.075, 0.126] at the default corner and 0.288 against 0.084 [0.068, 0.099] at DF 0.9. The cell lies across a valley of the transition sigma where the first-order slope of the nMOS group changes sign, and its corners carry 0.3 to 0.6 ps.
 
-   * - corner
-     - arc
-     - figure
-     - written
-     - Monte Carlo [simultaneous interval]
-   * - tt_025C_1v80_aged
-     - inputiso0n_1 SLEEP_B to X
-     - fall_transition at 1.5 ns and 14.4 fF, largest slew
-     - 0.837 ps
-     - 0.600 ps [0.496, 0.705]
-   * - tt_025C_1v80_aged_df90
-     - inputiso0n_1 SLEEP_B to X
-     - the same figure
-     - 0.861 ps
-     - 0.629 ps [0.501, 0.764]
-   * - σ0 = 1 mV
-     - inputiso0n_1 SLEEP_B to X
-     - the same figure
-     - 0.704 ps
-     - 0.501 ps [0.414, 0.587]
-   * - σ0 = 1 mV
-     - clkinvkapwr_8 A to Y
-     - rise_transition at 0.348 ns and 19.2 fF, off grid
-     - 0.0713 ps
-     - 0.0592 ps [0.0483, 0.0695]
-
-All four lie in the middle of a grid interval, where the sigma computed from slopes simulated at the nearest midpoint is lower than the interpolated one (0.707 against 0.846 ps for the SLEEP_B fall_transition at 1.217 ns and 14.4 fF). With two points a axis the same check found 85 of 90 inside: the SLEEP_B misses stayed, because the second load point went to 7.0 fF, and a new least-sigma point of inputiso0n_1 A fall_transition at the default corner fell below its interval (0.0575 ps written against 0.0764 ps [0.0594, 0.0980]).
-
-A Monte Carlo of the review, with other seeds and other points, found three other figures outside their intervals. ``reference/montecarlo_review.toml`` checks them at their own points with the review's seeds beside the list rule, m = 93. inputiso0n_1 A rise_transition at 1.5 ns and 6 fF at the default corner is now inside (0.738 ps written against 0.690 ps [0.562, 0.811]), and so is SLEEP_B rise_transition at 0.695 ns and 1.56 fF at DF 0.9 (0.123 against 0.108 [0.089, 0.127]). inputiso0n_1 A cell_rise at 0.0626 ns and 0.87 fF at DF 0.9 still misses (1.148 ps against 0.970 ps [0.806, 1.133]), and the three SLEEP_B figures above miss with these seeds too. The clkinvkapwr_8 figure at σ0 = 1 mV lies inside with them.
-
-Each missing arc is left out of its corner and stands on ``signoff/pending`` with its figures. A cell without one of its arcs would leave that arc untimed in a design that reads the kit's library first, so inputiso0n_1 goes out of both written aged corners whole and keeps the kit's model there. With those arcs out, ``make check`` gates m = 20 figures, those of clkinvkapwr_8 at the default and the DF 0.9 corner. All lie inside their simultaneous intervals, 9 of 10 at each corner inside their per-figure 95% intervals, and the written sigma lies between 0.970 and 1.118 times the Monte Carlo sigma at the default corner and between 0.967 and 1.134 at DF 0.9. The σ0 = 1 mV corner holds no cell.
+Each missing arc is left out of its corner and stands on ``signoff/pending`` with its figures, and clkinvkapwr_8, whose only arc misses, is out of both written aged corners whole. inputiso0n_1 is in both. ``make check`` then gates m = 60 figures, those of the two inputiso0n_1 arcs at the three corners (Run time).
 
 The mean-bias finding of the check gives every Monte Carlo mean of a delay above the Liberty mean at the default corner, by 1.0 to 6.0 ps, mostly the difference between the check's own run with every finger at its mean shift and the Liberty mean. The part ½·Σ k_g·F_g·m2_g that the finger curvature explains is −0.5 to +0.6 ps, and the Monte Carlo mean less that run lies within two standard errors of it at 35 of the 36 delays of the three corners, so the curvature term can be neither confirmed nor rejected with 200 samples (Monte Carlo check, Mean bias).
 

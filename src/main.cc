@@ -62,8 +62,9 @@ void derive_tables(std::vector<opwear::CellModel>& models, const opwear::Corner&
           << ',' << excess << '\n';
   if (!sigma) throw std::runtime_error("cannot write the sigma midpoints of " + corner.name);
   std::cerr << corner.name << ": " << check.transients << " runs at the mean shift; slopes: " << check.central_groups
-            << " group points by central difference, " << check.model_groups << " from the model; " << check.untested_midpoints
-            << " sigma midpoints of the last split not tested\n";
+            << " group points of the sigma grids by central difference, " << check.model_groups
+            << " from the model; " << check.sigma_grid_points << " sigma grid points, whose "
+            << check.untested_cells << " grid cells no run tests inside\n";
   for (std::size_t c = 0; c < models.size(); ++c)
     for (std::size_t a = 0; a < models[c].arcs.size(); ++a) {
       for (const auto& miss : check.misses[c][a]) models[c].arcs[a].misses.push_back(miss);

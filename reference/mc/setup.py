@@ -263,7 +263,7 @@ def position(axis, value):
 
 # the configured value names an interval of the index values of every
 # corner's tables; the geometric middle of that interval is checked, so a
-# point that one corner's sigma refinement adds cannot sit beside it
+# point that one corner's sigma grid adds cannot sit beside it
 def interval_middle(axes, value, what):
     union = sorted({float(x) for axis in axes for x in axis})
     if len(union) < 2 or not (union[0] < value < union[-1]):

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <map>
+#include <set>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -25,26 +26,28 @@ double sigma_excess(double simulated, double interpolated, double local_largest)
   return std::fabs(simulated - interpolated) / allowance;
 }
 
-double sigma_overshoot(double simulated, double interpolated, double local_largest) {
-  double excess = sigma_excess(simulated, interpolated, local_largest);
-  if (!(excess > 1)) return 0;
-  double error = std::fabs(simulated - interpolated);
-  return error - error / excess;
-}
-
 double central_slope(double up, double down, double h) {
   if (!(h > 0)) throw std::invalid_argument("step must be positive");
   return (up - down) / (2 * h);
 }
 
-bool add_sigma_point(std::vector<double>& axis, const std::map<std::size_t, double>& excess, int& added) {
-  if (added >= kSigmaPointsPerAxis) return false;
-  auto split = interval_to_split(excess);
-  if (!split) return false;
-  if (*split + 1 >= axis.size()) throw std::invalid_argument("no such interval on the axis");
-  axis.insert(axis.begin() + *split + 1, geometric_mid(axis[*split], axis[*split + 1]));
-  ++added;
-  return true;
+double central_curvature(double up, double at, double down, double h) {
+  if (!(h > 0)) throw std::invalid_argument("step must be positive");
+  return (up - 2 * at + down) / (h * h);
+}
+
+std::vector<double> split_intervals(const std::vector<double>& axis, const std::set<std::size_t>& intervals) {
+  if (axis.empty()) throw std::invalid_argument("an empty axis");
+  for (std::size_t k = 1; k < axis.size(); ++k)
+    if (!(axis[k] > axis[k - 1])) throw std::invalid_argument("an axis must rise");
+  if (!intervals.empty() && *intervals.rbegin() + 1 >= axis.size())
+    throw std::invalid_argument("no such interval on the axis");
+  std::vector<double> out{axis.front()};
+  for (std::size_t k = 1; k < axis.size(); ++k) {
+    if (intervals.count(k - 1)) out.push_back(geometric_mid(axis[k - 1], axis[k]));
+    out.push_back(axis[k]);
+  }
+  return out;
 }
 
 TableModel resample(const TableModel& table, const std::vector<double>& from1, const std::vector<double>& from2,
@@ -69,22 +72,18 @@ namespace {
 
 using Known = std::map<std::string, std::vector<double>>;
 
-bool on_axis(const std::vector<double>& axis, double value) {
-  return std::find(axis.begin(), axis.end(), value) != axis.end();
-}
-
-// one arc's grid as the sigma refinement grows it
-struct ArcGrid {
+// one arc's sigma grid: the kit's grid with the intervals past the sigma rule
+// split at their geometric middles
+struct SigmaGrid {
   std::vector<double> index1;
   std::vector<double> index2;
-  int added1 = 0;
-  int added2 = 0;
+  std::size_t split1 = 0;
+  std::size_t split2 = 0;
 };
 
-// figures of one arc at one point of an aged corner
+// sigma of one arc at one point of an aged corner, per table
 struct PointFigures {
-  std::vector<double> mean;   // the model's mean shift formula, per table
-  std::vector<double> sigma;  // per table
+  std::vector<double> sigma;
 };
 
 class Deriver {
@@ -128,6 +127,8 @@ class Deriver {
 
   void add_slope_runs(std::size_t c, std::size_t a, double slew, double load, Cache& cache) {
     std::vector<bool> moving = central(c, a, slew, load);
+    if (std::find(moving.begin(), moving.end(), true) != moving.end())
+      planner_.add(c, at_mean(c, a, slew, load), cache, known_);
     for (std::size_t g = 0; g < moving.size(); ++g)
       if (moving[g]) {
         planner_.add(c, shifted(c, a, slew, load, g, options_.step_v), cache, known_);
@@ -135,50 +136,47 @@ class Deriver {
       }
   }
 
-  // every run of the grid and its midpoints not yet known; a point of the
-  // model's grid needs no run at the mean, as its mean comes from the model
-  void plan(std::size_t c, std::size_t a, const ArcGrid& grid, Cache& cache) {
+  // every grid-cell midpoint of the model's grid with its run at the mean,
+  // and the kit's grid and its grid-cell midpoints with their slope runs
+  void plan(std::size_t c, std::size_t a, Cache& cache) {
     const ArcModel& arc = models_[c].arcs[a];
-    for (double slew : grid.index1)
-      for (double load : grid.index2) {
-        if (!on_axis(arc.index1, slew) || !on_axis(arc.index2, load))
-          planner_.add(c, at_mean(c, a, slew, load), cache, known_);
-        add_slope_runs(c, a, slew, load, cache);
-      }
-    // a grid at its limit on both axes can gain no point, so its new
-    // midpoints need only the run of the mean check
-    bool open = grid.added1 < kSigmaPointsPerAxis || grid.added2 < kSigmaPointsPerAxis;
-    for (std::size_t i = 0; i + 1 < grid.index1.size(); ++i)
-      for (std::size_t j = 0; j + 1 < grid.index2.size(); ++j) {
-        double slew = geometric_mid(grid.index1[i], grid.index1[i + 1]);
-        double load = geometric_mid(grid.index2[j], grid.index2[j + 1]);
-        planner_.add(c, midpoint_at_mean(c, a, slew, load), cache, known_);
-        if (open) add_slope_runs(c, a, slew, load, cache);
-      }
+    for (std::size_t i = 0; i + 1 < arc.index1.size(); ++i)
+      for (std::size_t j = 0; j + 1 < arc.index2.size(); ++j)
+        planner_.add(c, midpoint_at_mean(c, a, geometric_mid(arc.index1[i], arc.index1[i + 1]),
+                                         geometric_mid(arc.index2[j], arc.index2[j + 1])),
+                     cache, known_);
+    const KitGrid& kit = planner_.cells[c].arcs[a].kit_grid;
+    for (double slew : kit.index1)
+      for (double load : kit.index2) add_slope_runs(c, a, slew, load, cache);
+    for (std::size_t i = 0; i + 1 < kit.index1.size(); ++i)
+      for (std::size_t j = 0; j + 1 < kit.index2.size(); ++j)
+        add_slope_runs(c, a, geometric_mid(kit.index1[i], kit.index1[i + 1]),
+                       geometric_mid(kit.index2[j], kit.index2[j + 1]), cache);
   }
 
-  bool has_slopes(std::size_t c, std::size_t a, double slew, double load) const {
-    std::vector<bool> moving = central(c, a, slew, load);
-    for (std::size_t g = 0; g < moving.size(); ++g)
-      if (moving[g] && (!known_.count(planner_.key(c, shifted(c, a, slew, load, g, options_.step_v))) ||
-                        !known_.count(planner_.key(c, shifted(c, a, slew, load, g, -options_.step_v)))))
-        return false;
-    return true;
+  // the slope runs of every point of the sigma grid
+  void plan_sigma(std::size_t c, std::size_t a, const SigmaGrid& grid, Cache& cache) {
+    for (double slew : grid.index1)
+      for (double load : grid.index2) add_slope_runs(c, a, slew, load, cache);
   }
 
   void run(Cache& cache) { run_planned(planner_, options_, cache, known_); }
 
   std::size_t transients() const { return known_.size(); }
 
-  std::size_t untested() const { return untested_; }
-
-  // mean by the model's formula and sigma with the slope rule's slopes
-  PointFigures figures(std::size_t c, std::size_t a, double slew, double load) {
+  // sigma with the slope rule: a group that moves a figure takes its slope
+  // from the runs about the aged mean, and a group of one finger its
+  // curvature too; any other group takes the model's slope
+  // S + H mu + sum H_gh mu_h and curvatures
+  PointFigures figures(std::size_t c, std::size_t a, double slew, double load) const {
     const CellModel& model = models_[c];
     const ArcModel& arc = model.arcs[a];
     const std::vector<GroupShift>& shift = shifts_[c];
     std::vector<bool> moving = central(c, a, slew, load);
     double h = options_.step_v;
+    const std::vector<double>* mean = nullptr;
+    if (std::find(moving.begin(), moving.end(), true) != moving.end())
+      mean = &lookup(known_, planner_.key(c, at_mean(c, a, slew, load)));
     PointFigures out;
     for (std::size_t t = 0; t < kTableNames.size(); ++t) {
       TableModel one = resample(arc.tables.at(kTableNames[t]), arc.index1, arc.index2, {slew}, {load});
@@ -188,6 +186,12 @@ class Deriver {
           double up = lookup(known_, planner_.key(c, shifted(c, a, slew, load, g, h))).at(t);
           double down = lookup(known_, planner_.key(c, shifted(c, a, slew, load, g, -h))).at(t);
           slopes[g](0, 0) = central_slope(up, down, h);
+          // a group of several fingers keeps the model's whole and finger
+          // curvatures, because the pair term takes their difference
+          if (model.groups[g].devices.size() == 1) {
+            one.curvature[g](0, 0) = central_curvature(up, mean->at(t), down, h);
+            one.finger_curvature[g](0, 0) = one.curvature[g](0, 0);
+          }
           continue;
         }
         double slope = one.slope[g](0, 0) + one.curvature[g](0, 0) * shift[g].figures.mean_v;
@@ -198,70 +202,63 @@ class Deriver {
         slopes[g](0, 0) = slope;
       }
       AgedTable aged = age_table(one, {slew}, {load}, model.groups, shift, &slopes);
-      out.mean.push_back(aged.mean.values(0, 0));
       out.sigma.push_back(aged.sigma.values(0, 0));
     }
     return out;
   }
 
-  // mean and sigma tables over the grid; a point that the refinement added
-  // takes its mean from its own run at the mean shift
-  AgedTables tables(std::size_t c, std::size_t a, const ArcGrid& grid) {
+  // mean on the model's grid by the model's formula, sigma on its own grid
+  // from the slopes simulated at each of its points
+  AgedTables tables(std::size_t c, std::size_t a, const SigmaGrid& grid) const {
     const ArcModel& arc = models_[c].arcs[a];
-    AgedTables out{grid.index1, grid.index2, {}, {}, grid.added1, grid.added2};
+    AgedTables out{arc.index1, arc.index2, {}, {}, int(grid.split1), int(grid.split2)};
     for (const auto& name : kTableNames) {
-      out.mean[name] = Table(grid.index1, grid.index2);
+      out.mean[name] = age_table(arc.tables.at(name), arc.index1, arc.index2, models_[c].groups, shifts_[c]).mean;
       out.sigma[name] = Table(grid.index1, grid.index2);
     }
     for (std::size_t i = 0; i < grid.index1.size(); ++i)
       for (std::size_t j = 0; j < grid.index2.size(); ++j) {
-        double slew = grid.index1[i], load = grid.index2[j];
-        PointFigures point = figures(c, a, slew, load);
-        bool added = !on_axis(arc.index1, slew) || !on_axis(arc.index2, load);
-        const std::vector<double>* run = added ? &lookup(known_, planner_.key(c, at_mean(c, a, slew, load))) : nullptr;
-        for (std::size_t t = 0; t < kTableNames.size(); ++t) {
-          out.mean[kTableNames[t]].values(i, j) = added ? run->at(t) : point.mean[t];
-          out.sigma[kTableNames[t]].values(i, j) = point.sigma[t];
-        }
+        PointFigures point = figures(c, a, grid.index1[i], grid.index2[j]);
+        for (std::size_t t = 0; t < kTableNames.size(); ++t) out.sigma[kTableNames[t]].values(i, j) = point.sigma[t];
       }
     return out;
   }
 
-  // the sigma test at every midpoint; grows one interval on each axis where
-  // the summed excess is largest, within the limit a axis
-  bool refine(std::size_t c, std::size_t a, ArcGrid& grid, std::vector<SigmaMidpoint>* report = nullptr) {
+  // the sigma of every grid-cell midpoint of the kit's grid against the
+  // bilinear reading of that grid's sigma; each interval with a midpoint past
+  // the rule on any table is split on its axis
+  SigmaGrid sigma_grid(std::size_t c, std::size_t a, std::vector<SigmaMidpoint>& report) const {
     const CellModel& model = models_[c];
     const ArcModel& arc = model.arcs[a];
-    AgedTables written = tables(c, a, grid);
-    std::map<std::size_t, double> excess1, excess2;
-    for (std::size_t i = 0; i + 1 < grid.index1.size(); ++i)
-      for (std::size_t j = 0; j + 1 < grid.index2.size(); ++j) {
-        double slew = geometric_mid(grid.index1[i], grid.index1[i + 1]);
-        double load = geometric_mid(grid.index2[j], grid.index2[j + 1]);
-        if (!has_slopes(c, a, slew, load)) {
-          if (report) ++untested_;
-          continue;
-        }
+    const KitGrid& kit = planner_.cells[c].arcs[a].kit_grid;
+    std::vector<Table> coarse(kTableNames.size(), Table(kit.index1, kit.index2));
+    for (std::size_t i = 0; i < kit.index1.size(); ++i)
+      for (std::size_t j = 0; j < kit.index2.size(); ++j) {
+        PointFigures point = figures(c, a, kit.index1[i], kit.index2[j]);
+        for (std::size_t t = 0; t < kTableNames.size(); ++t) coarse[t].values(i, j) = point.sigma[t];
+      }
+    std::set<std::size_t> split1, split2;
+    for (std::size_t i = 0; i + 1 < kit.index1.size(); ++i)
+      for (std::size_t j = 0; j + 1 < kit.index2.size(); ++j) {
+        double slew = geometric_mid(kit.index1[i], kit.index1[i + 1]);
+        double load = geometric_mid(kit.index2[j], kit.index2[j + 1]);
         PointFigures point = figures(c, a, slew, load);
         for (std::size_t t = 0; t < kTableNames.size(); ++t) {
-          const Table& sigma = written.sigma.at(kTableNames[t]);
+          const Table& sigma = coarse[t];
           double local = std::max({sigma.values(i, j), sigma.values(i + 1, j), sigma.values(i, j + 1),
                                    sigma.values(i + 1, j + 1)});
           double interpolated = sigma.interpolate(slew, load);
           double excess = sigma_excess(point.sigma[t], interpolated, local);
-          if (double overshoot = sigma_overshoot(point.sigma[t], interpolated, local); overshoot > 0) {
-            excess1[i] += overshoot;
-            excess2[j] += overshoot;
+          if (excess > 1) {
+            split1.insert(i);
+            split2.insert(j);
           }
-          if (report)
-            report->push_back({{model.cell, arc.description.related_pin + "->" + arc.description.pin, kTableNames[t],
-                                slew, load, point.sigma[t], interpolated},
-                               excess});
+          report.push_back({{model.cell, arc.description.related_pin + "->" + arc.description.pin, kTableNames[t],
+                             slew, load, point.sigma[t], interpolated},
+                            excess});
         }
       }
-    bool grew = add_sigma_point(grid.index1, excess1, grid.added1);
-    if (add_sigma_point(grid.index2, excess2, grid.added2)) grew = true;
-    return grew;
+    return {split_intervals(kit.index1, split1), split_intervals(kit.index2, split2), split1.size(), split2.size()};
   }
 
   // the aged mean table against the run on the mean-shifted netlist at every midpoint
@@ -284,7 +281,7 @@ class Deriver {
     derived.worst.push_back(worst);
   }
 
-  void count_groups(std::size_t c, std::size_t a, const ArcGrid& grid, Derived& derived) const {
+  void count_groups(std::size_t c, std::size_t a, const SigmaGrid& grid, Derived& derived) const {
     for (double slew : grid.index1)
       for (double load : grid.index2)
         for (bool moving : central(c, a, slew, load)) ++(moving ? derived.central_groups : derived.model_groups);
@@ -302,8 +299,23 @@ class Deriver {
   const CharacteriseOptions& options_;
   Planner planner_;
   Known known_;
-  std::size_t untested_ = 0;
 };
+
+// the sigma grid starts from the kit's grid, which the model's grid holds
+void check_kit_grid(const CellModel& model, const CellSetup& cell) {
+  for (std::size_t a = 0; a < cell.arcs.size(); ++a) {
+    const KitGrid& kit = cell.arcs[a].kit_grid;
+    const ArcModel& arc = model.arcs[a];
+    for (const auto& [axis, grid] : {std::make_pair(&kit.index1, &arc.index1), std::make_pair(&kit.index2, &arc.index2)}) {
+      bool inside = axis->size() >= 2;
+      for (double value : *axis)
+        if (std::find(grid->begin(), grid->end(), value) == grid->end()) inside = false;
+      if (!inside)
+        throw std::runtime_error(model.cell + ": the kit's grid of arc " + arc.description.related_pin + "->" +
+                                 arc.description.pin + " has fewer than two points on an axis or is not in the model's grid");
+    }
+  }
+}
 
 void check_match(const CellModel& model, const CellSetup& cell) {
   if (cell.groups.size() != model.groups.size() || cell.arcs.size() != model.arcs.size())
@@ -327,52 +339,48 @@ Derived derive_aged(const std::vector<CellModel>& models, const Corner& corner, 
   std::vector<std::vector<GroupShift>> shifts;
   for (std::size_t c = 0; c < models.size(); ++c) {
     check_match(models[c], cells[c]);
+    check_kit_grid(models[c], cells[c]);
     shifts.push_back(group_shifts(models[c], corner));
   }
 
   Cache cache(options.build_dir + "/cache/results.sqlite");
   Deriver deriver(models, cells, shifts, options);
-  std::vector<std::vector<ArcGrid>> grids;
-  for (const auto& model : models) {
-    grids.emplace_back();
-    for (const auto& arc : model.arcs) grids.back().push_back({arc.index1, arc.index2, 0, 0});
-  }
-
-  // at most one point a axis a pass, so the passes are limited by the count
-  for (int pass = 0; pass <= 2 * kSigmaPointsPerAxis; ++pass) {
-    for (std::size_t c = 0; c < models.size(); ++c)
-      for (std::size_t a = 0; a < models[c].arcs.size(); ++a) deriver.plan(c, a, grids[c][a], cache);
-    deriver.run(cache);
-    bool grew = false;
-    for (std::size_t c = 0; c < models.size(); ++c)
-      for (std::size_t a = 0; a < models[c].arcs.size(); ++a)
-        if (deriver.refine(c, a, grids[c][a])) grew = true;
-    if (!grew) break;
-  }
+  for (std::size_t c = 0; c < models.size(); ++c)
+    for (std::size_t a = 0; a < models[c].arcs.size(); ++a) deriver.plan(c, a, cache);
+  deriver.run(cache);
 
   Derived derived;
+  std::vector<std::vector<SigmaGrid>> grids(models.size());
+  for (std::size_t c = 0; c < models.size(); ++c)
+    for (std::size_t a = 0; a < models[c].arcs.size(); ++a) {
+      std::size_t first = derived.sigma_points.size();
+      grids[c].push_back(deriver.sigma_grid(c, a, derived.sigma_points));
+      const SigmaGrid& grid = grids[c].back();
+      std::size_t past = std::count_if(derived.sigma_points.begin() + first, derived.sigma_points.end(),
+                                       [](const SigmaMidpoint& point) { return point.excess > 1; });
+      const ArcModel& arc = models[c].arcs[a];
+      std::fprintf(stderr,
+                   "%s %s: %zu midpoint figures past the sigma rule; sigma grid splits %zu of %zu slew and %zu of %zu "
+                   "load intervals\n",
+                   models[c].cell.c_str(), arc.description.related_pin.c_str(), past, grid.split1,
+                   grid.index1.size() - grid.split1 - 1, grid.split2, grid.index2.size() - grid.split2 - 1);
+      deriver.plan_sigma(c, a, grid, cache);
+    }
+  deriver.run(cache);
+
   for (std::size_t c = 0; c < models.size(); ++c) {
     derived.misses.emplace_back(models[c].arcs.size());
     derived.tables.emplace_back();
     for (std::size_t a = 0; a < models[c].arcs.size(); ++a) {
-      const ArcGrid& grid = grids[c][a];
-      ArcGrid last = grid;
-      last.added1 = last.added2 = kSigmaPointsPerAxis;
-      std::size_t first = derived.sigma_points.size();
-      deriver.refine(c, a, last, &derived.sigma_points);
-      std::size_t past = std::count_if(derived.sigma_points.begin() + first, derived.sigma_points.end(),
-                                       [](const SigmaMidpoint& point) { return point.excess > 1; });
-      std::fprintf(stderr, "%s %s: sigma refinement added %d slews and %d loads, %zu midpoint figures past its rule\n",
-                   models[c].cell.c_str(), models[c].arcs[a].description.related_pin.c_str(), grid.added1, grid.added2,
-                   past);
-      AgedTables written = deriver.tables(c, a, grid);
+      AgedTables written = deriver.tables(c, a, grids[c][a]);
       deriver.check_means(c, a, written, derived);
-      deriver.count_groups(c, a, grid, derived);
+      deriver.count_groups(c, a, grids[c][a], derived);
+      derived.sigma_grid_points += grids[c][a].index1.size() * grids[c][a].index2.size();
+      derived.untested_cells += (grids[c][a].index1.size() - 1) * (grids[c][a].index2.size() - 1);
       derived.tables[c].push_back(written);
     }
   }
   derived.transients = deriver.transients();
-  derived.untested_midpoints = deriver.untested();
   return derived;
 }
 

@@ -210,21 +210,26 @@ std::string liberty_text(const LibertyGroup& kit_library, const std::string& lib
           const std::string where = cell.name + " " + arc.related_pin + " -> " + pin.description.name + " " + kind;
           check_table(pair.mean, where);
           check_table(pair.sigma, where + " sigma");
-          if (pair.sigma.index1 != pair.mean.index1 || pair.sigma.index2 != pair.mean.index2)
-            throw LibertyError("liberty writer: " + where + " sigma indices differ from the mean's");
-
-          const std::string name = template_name(pair.mean);
-          if (templates.count(name) || kit_library.group("lu_table_template", name)) continue;
-          templates.insert(name);
-          std::vector<double> first(pair.mean.index1.size()), second(pair.mean.index2.size());
-          for (std::size_t k = 0; k < first.size(); ++k) first[k] = double(k + 1);
-          for (std::size_t k = 0; k < second.size(); ++k) second[k] = double(k + 1);
-          writer.open("lu_table_template", {name});
-          writer.simple("variable_1", "input_net_transition", true);
-          writer.simple("variable_2", "total_output_net_capacitance", true);
-          writer.line("index_1(" + quote(list(first)) + ");");
-          writer.line("index_2(" + quote(list(second)) + ");");
-          writer.close();
+          // a sigma table may have a grid of its own over the same range
+          if (pair.sigma.index1.front() != pair.mean.index1.front() ||
+              pair.sigma.index1.back() != pair.mean.index1.back() ||
+              pair.sigma.index2.front() != pair.mean.index2.front() ||
+              pair.sigma.index2.back() != pair.mean.index2.back())
+            throw LibertyError("liberty writer: " + where + " sigma spans another range than the mean");
+          for (const Table* table : {&pair.mean, &pair.sigma}) {
+            const std::string name = template_name(*table);
+            if (templates.count(name) || kit_library.group("lu_table_template", name)) continue;
+            templates.insert(name);
+            std::vector<double> first(table->index1.size()), second(table->index2.size());
+            for (std::size_t k = 0; k < first.size(); ++k) first[k] = double(k + 1);
+            for (std::size_t k = 0; k < second.size(); ++k) second[k] = double(k + 1);
+            writer.open("lu_table_template", {name});
+            writer.simple("variable_1", "input_net_transition", true);
+            writer.simple("variable_2", "total_output_net_capacitance", true);
+            writer.line("index_1(" + quote(list(first)) + ");");
+            writer.line("index_2(" + quote(list(second)) + ");");
+            writer.close();
+          }
         }
 
   // cells

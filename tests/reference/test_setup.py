@@ -94,12 +94,15 @@ def test_garbled_configuration_fails(tmp_path, edit):
 REVIEW = ROOT / "reference" / "montecarlo_review.toml"
 
 
-def test_review_configuration_lists_its_three_figures():
+def test_review_configuration_lists_its_seven_figures():
     config = load_config(REVIEW, Path("build"))
     assert (config.seed, config.bootstrap_seed) == (20261221, 20261222)
     assert [(entry["corner"], entry["related_pin"], entry["table"]) for entry in config.listed] == [
         ("tt_025C_1v80_aged", "A", "rise_transition"), ("tt_025C_1v80_aged_df90", "A", "cell_rise"),
-        ("tt_025C_1v80_aged_df90", "SLEEP_B", "rise_transition")]
+        ("tt_025C_1v80_aged_df90", "SLEEP_B", "rise_transition"),
+        ("tt_025C_1v80_aged", "A", "fall_transition"), ("tt_025C_1v80_aged", "A", "rise_transition"),
+        ("tt_025C_1v80_aged_df90", "A", "fall_transition"), ("tt_025C_1v80_aged_df90", "A", "rise_transition")]
+    assert {entry["cell"] for entry in config.listed[3:]} == {"sky130_fd_sc_hd__lpflow_clkinvkapwr_8"}
     assert load_config(CONFIG, Path("build")).listed == []
 
 

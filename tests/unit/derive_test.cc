@@ -40,20 +40,6 @@ TEST(SigmaRule, LocalFloorJustInsideAndPast) {
   EXPECT_GT(sigma_excess(0.31, 0.1, 10.0), 1);
 }
 
-TEST(SigmaRule, OvershootRanksByWhatTheErrorMoves) {
-  // 0.002 ns sigma 28 times past its allowance against 0.6 ns sigma 4 times past
-  double small = sigma_overshoot(0.002 + 28 * 0.03 * 0.002 / (1 - 28 * 0.03), 0.002, 0.002);
-  double large = sigma_overshoot(0.6, 0.6 + 4 * 0.03 * 0.6 / (1 - 4 * 0.03), 0.6);
-  EXPECT_GT(sigma_excess(0.002 + 28 * 0.03 * 0.002 / (1 - 28 * 0.03), 0.002, 0.002), 27.9);
-  EXPECT_GT(large, small);
-  EXPECT_GT(small, 0);
-
-  // error less its allowance: 0.2 ns off 1.0 and 1.2, allowance 3% of 1.2
-  EXPECT_NEAR(sigma_overshoot(1.0, 1.2, 1.2), 0.2 - 0.036, 1e-12);
-  EXPECT_NEAR(sigma_overshoot(1.2, 1.0, 1.2), 0.2 - 0.036, 1e-12);
-  EXPECT_EQ(sigma_overshoot(1.0, 1.029, 1.0), 0);
-}
-
 TEST(SlopeRule, CentralSlopeByHand) {
   // 3 ps up and 1 ps down over 20 mV either side: 50 ps/V
   EXPECT_NEAR(central_slope(0.103, 0.101, 0.02), 0.05, 1e-12);
@@ -61,7 +47,16 @@ TEST(SlopeRule, CentralSlopeByHand) {
   EXPECT_THROW(central_slope(0.1, 0.1, 0), std::invalid_argument);
 }
 
-TEST(SigmaRule, NoSigmaHasNothingToRefine) { EXPECT_EQ(sigma_excess(0, 0, 0), 0); }
+TEST(SlopeRule, CentralCurvatureByHand) {
+  // 103, 100 and 101 ps over 20 mV steps: 4 ps / (0.02 V)^2 = 10 ns/V^2
+  EXPECT_NEAR(central_curvature(0.103, 0.100, 0.101, 0.02), 10.0, 1e-9);
+  EXPECT_NEAR(central_curvature(0.101, 0.100, 0.103, 0.02), 10.0, 1e-9);
+  EXPECT_NEAR(central_curvature(0.097, 0.100, 0.099, 0.02), -10.0, 1e-9);
+  EXPECT_THROW(central_curvature(0.1, 0.1, 0.1, 0), std::invalid_argument);
+  EXPECT_THROW(central_curvature(0.1, 0.1, 0.1, -0.02), std::invalid_argument);
+}
+
+TEST(SigmaRule, NoSigmaHasNothingToSplit) { EXPECT_EQ(sigma_excess(0, 0, 0), 0); }
 
 TEST(SigmaRule, GarbledSigmaFails) {
   double nan = std::numeric_limits<double>::quiet_NaN();
@@ -70,29 +65,25 @@ TEST(SigmaRule, GarbledSigmaFails) {
   EXPECT_THROW(sigma_excess(1.0, 1.0, std::numeric_limits<double>::infinity()), std::invalid_argument);
 }
 
-TEST(SigmaRule, AddsAtTheLargestExcessUpToTheLimit) {
-  for (bool larger_first : {true, false}) {
-    std::vector<double> axis = {0.01, 0.04, 0.16, 0.64};
-    int added = 0;
-    std::map<std::size_t, double> excess =
-        larger_first ? std::map<std::size_t, double>{{0, 2.0}, {2, 0.5}} : std::map<std::size_t, double>{{0, 0.5}, {2, 2.0}};
-    ASSERT_TRUE(add_sigma_point(axis, excess, added));
-    EXPECT_EQ(added, 1);
-    ASSERT_EQ(axis.size(), 5u);
-    EXPECT_NEAR(larger_first ? axis[1] : axis[3], larger_first ? 0.02 : 0.32, 1e-12);
-  }
+TEST(SigmaGrid, SplitsTheGivenIntervalsAtTheirGeometricMiddles) {
+  std::vector<double> axis = {0.01, 0.04, 0.16, 0.64};
+  std::vector<double> last = split_intervals(axis, {2});
+  ASSERT_EQ(last.size(), 5u);
+  EXPECT_NEAR(last[3], 0.32, 1e-15);
+  std::vector<double> first_and_last = split_intervals(axis, {0, 2});
+  ASSERT_EQ(first_and_last.size(), 6u);
+  EXPECT_NEAR(first_and_last[1], 0.02, 1e-15);
+  EXPECT_DOUBLE_EQ(first_and_last[2], 0.04);
+  EXPECT_NEAR(first_and_last[4], 0.32, 1e-15);
+  EXPECT_EQ(split_intervals(axis, {}), axis);
+  EXPECT_EQ(split_intervals(axis, {0, 1, 2}).size(), 7u);
+}
 
-  // the limit holds however large the excess
-  std::vector<double> axis = {0.01, 0.04, 0.16};
-  int added = kSigmaPointsPerAxis - 1;
-  EXPECT_TRUE(add_sigma_point(axis, {{1, 1.5}}, added));
-  EXPECT_EQ(added, kSigmaPointsPerAxis);
-  EXPECT_FALSE(add_sigma_point(axis, {{0, 100.0}}, added));
-  EXPECT_EQ(axis.size(), 4u);
-
-  int none = 0;
-  EXPECT_FALSE(add_sigma_point(axis, {}, none));
-  EXPECT_THROW(add_sigma_point(axis, {{5, 1.0}}, none), std::invalid_argument);
+TEST(SigmaGrid, AxisThatDoesNotRiseOrNoSuchIntervalFails) {
+  EXPECT_THROW(split_intervals({}, {}), std::invalid_argument);
+  EXPECT_THROW(split_intervals({0.1, 0.1}, {0}), std::invalid_argument);
+  EXPECT_THROW(split_intervals({0.3, 0.1}, {}), std::invalid_argument);
+  EXPECT_THROW(split_intervals({0.1, 0.3}, {1}), std::invalid_argument);
 }
 
 // a + b x + c y + d x y, which bilinear interpolation reproduces in every cell

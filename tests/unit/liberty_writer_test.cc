@@ -194,7 +194,11 @@ TEST(LibertyWriter, KitTemplateNotRepeated) {
 
 TEST(LibertyWriter, BadTablesThrow) {
   CellOut cell = inverter();
-  cell.pins[1].timing[0].tables.at("cell_fall").sigma.index2[1] += 1e-3;
+  cell.pins[1].timing[0].tables.at("cell_fall").sigma.index2.back() += 1e-3;
+  EXPECT_THROW(liberty_text(kit(), library_name, {}, {cell}), LibertyError);
+
+  cell = inverter();
+  cell.pins[1].timing[0].tables.at("cell_fall").sigma.index1.front() -= 1e-3;
   EXPECT_THROW(liberty_text(kit(), library_name, {}, {cell}), LibertyError);
 
   cell = inverter();
@@ -212,6 +216,25 @@ TEST(LibertyWriter, BadTablesThrow) {
   cell = inverter();
   cell.pins[1].timing[0].tables["rise_constraint"] = cell.pins[1].timing[0].tables.at("cell_rise");
   EXPECT_THROW(liberty_text(kit(), library_name, {}, {cell}), LibertyError);
+}
+
+TEST(LibertyWriter, SigmaOnAGridOfItsOwn) {
+  CellOut cell = inverter();
+  Table& mean = cell.pins[1].timing[0].tables.at("cell_fall").mean;
+  std::vector<double> slews = mean.index1, loads = mean.index2;
+  slews.insert(slews.begin() + 1, 0.016);
+  loads.insert(loads.begin() + 2, 0.004);
+  loads.insert(loads.begin() + 1, 0.001);
+  Table sigma(slews, loads);
+  for (Eigen::Index i = 0; i < sigma.values.rows(); ++i)
+    for (Eigen::Index j = 0; j < sigma.values.cols(); ++j) sigma.values(i, j) = 0.001 * (1 + i * 6 + j);
+  cell.pins[1].timing[0].tables.at("cell_fall").sigma = sigma;
+
+  const std::string text = liberty_text(kit(), library_name, {}, {cell});
+  EXPECT_EQ(count(text, "lu_table_template (\"del_1_4_6\")"), 1u) << text;
+  EXPECT_EQ(count(text, "ocv_sigma_cell_fall (\"del_1_4_6\")"), 1u) << text;
+  EXPECT_EQ(count(text, "cell_fall (\"del_1_3_4\")"), 1u) << text;
+  EXPECT_NE(text.find("index_2(\"0.0005, 0.001, 0.00185, 0.004, 0.006845, 0.0253265\")"), std::string::npos) << text;
 }
 
 TEST(LibertyWriter, PgPinAttributes) {

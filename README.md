@@ -2,7 +2,7 @@
 
 Opwear writes aged, workload-aware Liberty corners with LVF sigma for the sky130_fd_sc_hd lpflow cells. It follows the charge-trapping method of "Understanding the Impact of Transistor-Level BTI Variability". Each transistor's threshold shift gets a mean and a variance from its own stress duty factor, and the shift enters the kit's transistor netlist as a DC source in series with the gate.
 
-Each cell is characterised once per kit corner in a libngspice session. The fresh delay and transition tables are stored together with the sensitivity S and curvature H of every table entry to the threshold of every device group. An aged corner is then derived from that stored model. Its only simulations run on the corner's mean-shifted netlists: every grid-cell midpoint, which checks the derived mean tables, and every grid point and midpoint with each group a step up and a step down, which gives the slope at the aged mean that the sigma needs and the sigma refinement that adds a point on an axis where the sigma is not bilinear. The mean tables carry the shifted delays, and the `ocv_sigma_*` tables carry the spread that the shift variance gives, including the terms of second order in the per-finger shifts. The method and its conventions are described in the reference manual under `doc/`.
+Each cell is characterised once per kit corner in a libngspice session. The fresh delay and transition tables are stored together with the sensitivity S and curvature H of every table entry to the threshold of every device group. An aged corner is then derived from that stored model. Its only simulations run on the corner's mean-shifted netlists: every grid-cell midpoint, which checks the derived mean tables, and every point of the sigma grid with each group a step up and a step down, which gives the slope and curvature at the aged mean that the sigma needs. The sigma grid is the kit's grid with every interval split where its midpoint shows the sigma is not bilinear. The mean tables carry the shifted delays, and the `ocv_sigma_*` tables carry the spread that the shift variance gives, including the terms of second order in the per-finger shifts. The method and its conventions are described in the reference manual under `doc/`.
 
 ## Commands
 
@@ -59,7 +59,7 @@ N_ot and η0 are stated assumptions of the project, not sky130 data. Every writt
 | `build/models/CORNER/CELL.shifts.csv` | every device's polarity, W, L, stress duty factor, mean occupancy, N_c, η, μ and σ at an aged corner |
 | `build/netlists/CORNER/CELL.sp` | the kit's cell netlist, with a gate source at the mean shift in series with every gate at an aged corner |
 | `build/report/CORNER.left_out.txt` | arcs left out of the library because a midpoint misses the specification's 5% or 2 ps, one a line with its error (empty when none) |
-| `build/report/CORNER.sigma_midpoints.csv` | every tested grid-cell midpoint of an aged corner with the sigma from the slopes simulated there, the sigma read off the written table, the error and the excess over the refinement rule |
+| `build/report/CORNER.sigma_midpoints.csv` | every grid-cell midpoint of the kit's grid at an aged corner with the sigma from the runs there, the sigma read bilinearly off the kit grid's sigma, the error and the excess over the rule that splits the interval |
 | `build/report/CORNER.midpoints.txt` | the worst grid-cell midpoint of every arc of an aged corner against a direct run on its mean-shifted netlist |
 | `build/report/montecarlo.txt`, `montecarlo.csv` | the Monte Carlo sigma check: every checked figure with its written and Monte Carlo sigma and mean, both intervals and the verdict, and the mean-bias finding of every checked delay |
 | `build/report/montecarlo_sigma_ratio.png`, `montecarlo_mean_error.png` | histograms of written over Monte Carlo sigma and of the mean error over the checked figures |
