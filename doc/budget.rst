@@ -6,9 +6,11 @@ prints its wall time as ``stage NAME: N s``, so the table below is checked
 against every run. The budget column is the plan for all six cells. The
 measured columns are clean-clone runs of ``taskset -c 0,1 bash .ci/run`` with an
 empty HOME for the two cells built so far, before the step control of Method
-(commit 54d18e7), with it (commit 393a45e), and with the central slopes, the
-sigma refinement and the Monte Carlo at every aged corner (commit 751e466). The
-last column projects the six cells from the cost of each cell, as set out below.
+(commit 54d18e7), with it (commit 393a45e), with the central slopes, the sigma
+refinement and the Monte Carlo at every aged corner (commit 751e466), and with
+the sigma grid of its own (commit 4855adc, clkinvkapwr_8 left out of every aged
+corner). The last column projects the six cells from the cost of each cell, as
+set out below.
 
 .. list-table::
    :header-rows: 1
@@ -18,45 +20,53 @@ last column projects the six cells from the cost of each cell, as set out below.
      - two cells, 54d18e7
      - two cells, 393a45e
      - two cells, 751e466
+     - two cells, 4855adc
      - six cells, projected
    * - packages and build
      - 3 min
      - 218 s
      - 328 s, 145 s in the 2-core run of commit ecf3e1f
      - 208 s
+     - 195 s
      - the same
    * - unit and reference tests
      - 1 min
      - 117 s and 50 s
      - 90 s and 40 s
      - 103 s and 49 s
+     - 142 s and 53 s
      - about the same
    * - fresh characterisation and sensitivities
      - 25 min
      - 2,036 s
      - 739 s, 435 s alone
      - 547 s
+     - 511 s
      - 25 to 32 min (below)
    * - latch constraints, three corners
      - 4 min
      - not built
      - not built
      - not built
+     - not built
      - not projected
-   * - derived corners with their midpoint, slope and refinement runs
+   * - derived corners with their midpoint, slope and sigma grid runs
      - 2 min
      - 486 s and 504 s
      - 188 s and 192 s
      - 500 s and 511 s (4,625 runs each), 4 s at σ0 = 1 mV
+     - 449 s and 432 s (4,483 runs each), 2 s at σ0 = 1 mV
      - about 80 min
    * - Monte Carlo, 200 samples
      - 13 min
      - 852 s
      - 620 s
      - 590 s for the 20 figures of clkinvkapwr_8 (1,206 transients)
+     - 1,038 s for the 60 figures of inputiso0n_1 (2,010 transients)
      - about 95 min
    * - ring references and STA
      - 3 min
+     - not built
      - not built
      - not built
      - not built
@@ -66,12 +76,14 @@ last column projects the six cells from the cost of each cell, as set out below.
      - 110 s
      - 85 s
      - 115 s
+     - 155 s
      - about the same
    * - whole ``make check``
      - 59 min
      - 4,378 s (73 min)
      - 2,282 s (38 min)
      - 2,626 s (44 min)
+     - 2,977 s (50 min)
      - far over 60 min
 
 The run of commit 751e466 checks in its Monte Carlo only the arcs that are
@@ -80,6 +92,15 @@ because inputiso0n_1 is left out of both. With every arc written the same check
 holds m = 90 figures over three corners and 3,417 transients (the cold build of
 the same commit at 7 workers), which at the rate of this run is about 1,670 s on
 2 cores and brings the two-cell CI to about 62 minutes.
+
+The run of commit 4855adc checks the other cell: clkinvkapwr_8 is left out of
+both written aged corners and of the σ0 = 1 mV corner, and the Monte Carlo gates
+the 60 figures of inputiso0n_1 in 2,010 transients. Its derived corners take
+4,483 runs each against 4,625. With clkinvkapwr_8 written the check would add
+its decks, 1,206 transients that took 590 s with two instances in the run of
+commit 751e466 and would hold three, about 800 s more, so the two-cell CI with
+both cells written would take about 63 minutes on 2 cores. Three more cores of
+the shared machine were busy with other runs during this run.
 
 Projection
 ----------

@@ -345,7 +345,7 @@ The plan was reviewed against the specification by working concrete cases throug
    * - 67
      - The clean 2-core CI of commit 751e466 took 2,626 s, but its Monte Carlo checked only the 20 figures of clkinvkapwr_8, because inputiso0n_1 is left out of both written aged corners. With every arc written the check holds m = 90 figures and 3,417 transients, about 1,670 s on 2 cores at the same rate, and the two-cell CI would take about 62 minutes. The derived corners take 500 and 511 s against 188 and 192 s before.
      - high
-     - The Monte Carlo step and the cost of the sigma grid were measured again for the closing run (Budget).
+     - Not fixed for both cells. The sigma grid takes 4,483 runs a corner against 4,625, and the 2-core CI of commit 4855adc took 2,977 s with clkinvkapwr_8 left out of every aged corner; with it written the check would add about 800 s (Budget).
      - The stage times of every 2-core CI run.
    * - 68
      - With the model's fresh curvatures the sigma at a least-sigma point where the first-order slope vanishes fell short: inputiso0n_1 A to X fall_transition at 0.186 ns and 0.5 fF written 0.0575 ps against 0.0764 ps [0.0594, 0.0980] at the default corner, and 0.0595 against 0.1027 at DF 0.9. A fit of the samples on their shifts left 0.041 ps to second-order terms.

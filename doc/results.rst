@@ -425,7 +425,9 @@ characterisation, which slowed both stages. The same characterisation held to 2
 cores with the machine otherwise idle (``opwear characterise
 corners/tt_025C_1v80.toml --jobs 2`` at that commit) took 435 s. Commit 751e466
 adds the central slopes, the sigma refinement and the Monte Carlo at every aged
-corner, and shared the machine with a compile on two other cores.
+corner, and shared the machine with a compile on two other cores. Commit 4855adc
+writes the sigma on a grid of its own and leaves clkinvkapwr_8 out of every aged
+corner, and shared the machine with a 3-worker Monte Carlo study.
 
 .. list-table::
    :header-rows: 1
@@ -434,50 +436,62 @@ corner, and shared the machine with a compile on two other cores.
      - 54d18e7, 2 cores
      - 393a45e, 2 cores
      - 751e466, 2 cores
+     - 4855adc, 2 cores
    * - build
      - 218 s
      - 328 s
      - 208 s
+     - 195 s
    * - characterise, both cells
      - 2,036 s
      - 739 s (435 s alone)
      - 547 s
+     - 511 s
    * - derive with its midpoint check and slopes at the mean, DF 0.5 corner
      - 486 s
      - 188 s
      - 500 s, 4,625 runs with the sigma refinement
+     - 449 s, 4,483 runs with the sigma grid
    * - the same, DF 0.9 corner
      - 504 s
      - 192 s
      - 511 s
+     - 432 s
    * - unit tests
      - 117 s
      - 90 s
      - 103 s
+     - 142 s
    * - reference tests
      - 50 s
      - 40 s
      - 49 s
+     - 53 s
    * - Monte Carlo check
      - 852 s, 1,600 transients
      - 620 s, 1,600 transients
      - 590 s, 1,206 transients of clkinvkapwr_8 at two corners
+     - 1,038 s, 2,010 transients of inputiso0n_1 at three corners
    * - shift audit and its case
      - 17 s
      - 11 s
      - 14 s
+     - 13 s
    * - signoff, with the four faults
      - 81 s
      - 59 s
      - 79 s
+     - 123 s
    * - beside the kit, path check, same library, report and the rest
      - 17 s
      - 15 s
      - 24 s
+     - 19 s
    * - whole ``make check``
      - 4,378 s (73 min)
      - 2,282 s (38 min)
      - 2,626 s (44 min)
+     - 2,977 s (50 min)
 
 The first two runs ended with exit status 0, MONTECARLO PASS 30 of 30, AUDIT PASS
 686 of 686 and SIGNOFF OPEN on the pending rows only (rebuilt 3 of 3, logic 5 of
@@ -486,7 +500,10 @@ ended with exit status 0, MONTECARLO PASS 20 of 20, AUDIT PASS 686 of 686 and
 SIGNOFF OPEN on the pending rows only (rebuilt 3 of 3, logic 4 of 4, reference 1
 of 1, arcs 40 of 40, faults 4 of 4). Its Monte Carlo is the cheaper because
 inputiso0n_1 is left out of both written aged corners; with every arc written the
-check would take about 1,670 s (Budget).
+check would take about 1,670 s (Budget). The run of commit 4855adc ended with
+exit status 0, MONTECARLO PASS 60 of 60, AUDIT PASS 686 of 686 and SIGNOFF OPEN
+on the pending rows only (rebuilt 3 of 3, logic 4 of 4, reference 1 of 1, arcs
+56 of 56, faults 4 of 4).
 
 The memory bench (``opwear_bench_memory``, 1,000 transients of clkinvkapwr_8 in
 one session, commit abf0da5) held the resident size at 112,636 KiB from the
