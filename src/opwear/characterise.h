@@ -136,15 +136,13 @@ struct RefinementMiss {
   double interpolated_ns = 0;
 };
 
-// an aged corner's mean and sigma tables over the grid that its sigma
-// refinement left; not stored in the model file
+// an aged corner's mean tables over the model's grid and its sigma tables,
+// each over its own grid; not stored in the model file
 struct AgedTables {
   std::vector<double> index1;
   std::vector<double> index2;
   std::map<std::string, Table> mean;
   std::map<std::string, Table> sigma;
-  int added1 = 0;
-  int added2 = 0;
 };
 
 struct ArcModel {

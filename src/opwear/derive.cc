@@ -211,7 +211,7 @@ class Deriver {
   // from the slopes simulated at each of its points
   AgedTables tables(std::size_t c, std::size_t a, const SigmaGrid& grid) const {
     const ArcModel& arc = models_[c].arcs[a];
-    AgedTables out{arc.index1, arc.index2, {}, {}, int(grid.split1), int(grid.split2)};
+    AgedTables out{arc.index1, arc.index2, {}, {}};
     for (const auto& name : kTableNames) {
       out.mean[name] = age_table(arc.tables.at(name), arc.index1, arc.index2, models_[c].groups, shifts_[c]).mean;
       out.sigma[name] = Table(grid.index1, grid.index2);

@@ -125,7 +125,6 @@ TEST(Library, DerivedTablesKeepTheirOwnGrid) {
   AgedTables aged;
   aged.index1 = {0.01, 0.0316228, 0.1};
   aged.index2 = {0.001, 0.01, 0.1};
-  aged.added1 = 1;
   for (std::size_t t = 0; t < kTableNames.size(); ++t) {
     Table mean(aged.index1, aged.index2), sigma(aged.index1, aged.index2);
     for (int i = 0; i < 3; ++i)
