@@ -72,7 +72,7 @@ The related pin rises and then falls in one transient. Each ramp takes slew · s
    * - half window
      - ramp + 2 · (delay + transition) + 50 ps, with the largest Liberty mean of the deck's corners at the point
    * - maximum step
-     - the smaller of 1 ps and 0.01 of the faster output transition at the point
+     - 0.015 of the faster output transition of the deck's corners at the point, or 0.01 at a point with a least-sigma or a listed figure
 
 Three layouts were run on the libraries built on 2026-12-20 (m = 60, with clkinvkapwr_8 left out of both corners of the default workload and inputiso0n_1 A to X left out of the σ0 = 1 mV corner). Each ran from an empty cache with ``/usr/bin/python3 reference/montecarlo.py reference/montecarlo.toml --build B --jobs 3``, the first two with a temporary change to the deck layout that is not kept. The load average of the shared 8-core machine lay between 3 and 10 during these runs, so the CPU times (user and system of ngspice and Python) compare better than the wall times.
 
@@ -99,7 +99,58 @@ Three layouts were run on the libraries built on 2026-12-20 (m = 60, with clkinv
 
 The first layout simulates clkinvkapwr_8 with three instances where one corner checks it. Between the other two the cost of an instance decides. At the off-grid point of each cell, 41 transients took 0.69, 1.45 and 1.96 s of CPU each with one, two and three instances of clkinvkapwr_8, and 0.36, 0.54 and 0.72 s with inputiso0n_1 (a measurement script run once and not kept). A deck of three instances therefore costs 8 to 20% less than a deck of two and one of one, also when no arc is left out. A corner's figures move by at most 0.03% in sigma and 0.0004 ps in mean between the layouts, which is step noise.
 
-``--step-study N`` runs the first N samples again at half the step and prints the change of every figure's sigma. A halving study cannot see step noise that both steps share. At the fall_transition minimum of clkinvkapwr_8 (0.023 ns, 0.5 fF, a 6.1 ps edge) a step of 1 ps gave a Monte Carlo sigma of 0.0195 ps, while 50 samples at a 0.02 ps step gave 0.0075 ps, so the step is now the smaller of 1 ps and a hundredth of the edge.
+``--step-study N`` runs the first N samples again at half the step and prints the change of every figure's sigma. A halving study cannot see step noise that both steps share. At the fall_transition minimum of clkinvkapwr_8 (0.023 ns, 0.5 fF, a 6.1 ps edge) a step of 1 ps gave a Monte Carlo sigma of 0.0195 ps, while 50 samples at a 0.02 ps step gave 0.0075 ps, so the point of a sigma minimum is run at a hundredth of its edge.
+
+In these decks ngspice takes about one time point per maximum step, so the cost of a transient follows its window over its step. The earlier cap of 1 ps bound at three of the 17 points only, because most points have an output edge under 100 ps. Step noise in a transition grows faster than the step. It weighs most where the sigma is small against the edge, as at the sigma minima of clkinvkapwr_8 at 0.023 ns and 0.5 fF (0.00088 ps on a 6.1 ps edge) and at 0.65 ns and 195 fF (0.040 ps on a 259 ps edge).
+
+Seven step rules were run on the libraries built on 2026-12-21 (m = 90, no arc left out, 3,417 transients), each from an empty cache with ``/usr/bin/python3 reference/montecarlo.py C --build B --jobs 3``, where C is ``reference/montecarlo.toml`` with only its transient settings changed. The first five ran with the code before this rule, which read a cap ``step_ps`` (1000 ps for no cap). All draw the same samples. Work is the sum over the transients of time steps, transistors and instances, against the earlier rule, and does not depend on the load. The load average of the machine lay between 2 and 7, so CPU times of equal work differ by up to 13% (the second and third rows differ at one point only). The sigma change is that of the figure that moved most against the earlier rule, with its share of the half-width of the simultaneous interval in parentheses. The same 84 figures passed both gates under every rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 30
+
+   * - maximum step
+     - work
+     - wall
+     - CPU
+     - largest sigma change
+   * - the smaller of 1 ps and 0.01 of the edge (earlier)
+     - 1.00
+     - 1,355 s
+     - 3,941 s
+     - none
+   * - the smaller of 2 ps and 0.01 of the edge
+     - 0.89
+     - 1,257 s
+     - 3,631 s
+     - +0.29% (1.5%)
+   * - 0.01 of the edge, the same decks as a cap of 3 or 5 ps
+     - 0.88
+     - 1,100 s
+     - 3,218 s
+     - +0.07% (0.36%)
+   * - 0.015 of the edge
+     - 0.59
+     - 813 s
+     - 2,377 s
+     - +2.70% (6.3%)
+   * - 0.02 of the edge
+     - 0.44
+     - 644 s
+     - 1,857 s
+     - +12.7% (29%)
+   * - 0.02 of the edge, 0.01 at a least-sigma point
+     - 0.70
+     - 968 s
+     - 2,789 s
+     - −0.41% (2.4%)
+   * - 0.015 of the edge, 0.01 at a least-sigma point (kept)
+     - 0.76
+     - 1,045 s
+     - 3,051 s
+     - −0.11% (0.46%)
+
+With one fraction for every point, the DF 0.9 fall_transition minimum of clkinvkapwr_8 at 0.5 fF moves first (2.7% at 0.015, 12.7% at 0.02), and the σ0 = 1 mV rise_transition minimum at 195 fF next (1.2% at 0.015). The kept rule takes 23% less CPU time than the earlier one. Its largest sigma change is that of the DF 0.9 fall_transition of clkinvkapwr_8 at the off-grid point, and no figure moves by more than 0.56% of its half-width. Its largest change of a mean is +0.010 ps, a quarter of that figure's sigma, on the σ0 = 1 mV rise_transition at 195 fF, where the cap no longer binds. With the kept rule, ``--step-study 50`` moved no sigma at a point run at 0.015 of its edge by more than 0.30%, against 0.84% with 0.02. Its greatest change was 1.70%, at the DF 0.9 fall_transition minimum of clkinvkapwr_8, whose step is the same as before.
 
 Workers and cache
 -----------------

@@ -10,7 +10,7 @@ from mc import gate, report
 from mc.bias import DELAYS, explained_bias_ns
 from mc.decks import MEAN_SHIFT, SETTLE, DeckError, Run, canonical_deck, deck_key, run_timing
 from mc.draws import corner_shifts, draw_parts, generator
-from mc.figures import FigureError, assign_points, checked_figures
+from mc.figures import LEAST_SIGMA, LISTED, FigureError, assign_points, checked_figures
 from mc.liberty import TABLES
 from mc.runner import Cache, SimulationError, describe, simulate
 from mc.setup import InputError, load_config, prepare
@@ -36,6 +36,13 @@ def point_corners(figures, cell, number):
     return sorted(named, key=named.get)
 
 
+# Step noise weighs most against the small sigma of a sigma minimum, so its point
+# takes the fine step, and so does the point of a listed figure.
+def fine_point(figures, cell, number):
+    return any(figure.reason in (LEAST_SIGMA, LISTED) for figure in figures
+               if figure.cell == cell and figure.point == number)
+
+
 def make_runs(config, environment, workloads, cells, figures, points, samples, step_scale, deck_folder):
     runs = []
     for cell in cells:
@@ -44,7 +51,8 @@ def make_runs(config, environment, workloads, cells, figures, points, samples, s
             corners = point_corners(figures, cell.name, number)
             means = [{table: arc.liberty[corner].tables[table].interpolate(slew, load) for table in TABLES}
                      for corner in corners]
-            timing = run_timing(environment, config.transient, slew, means, step_scale)
+            timing = run_timing(environment, config.transient, slew, means, fine_point(figures, cell.name, number),
+                                step_scale)
             folder = deck_folder / cell.name / f"point{number:02d}"
             folder.mkdir(parents=True, exist_ok=True)
             for sample in [MEAN_SHIFT] + list(range(samples)):

@@ -49,7 +49,7 @@ class Run:
 
 
 # the Liberty means (ns) of every corner at the point size its window and step
-def run_timing(environment, transient, slew_ns, means_ns, step_scale=1.0):
+def run_timing(environment, transient, slew_ns, means_ns, fine=False, step_scale=1.0):
     thresholds = environment.thresholds
     slew = slew_ns * 1e-9 * environment.slew_derate
     ramp_rise = slew / (thresholds["slew_upper_threshold_pct_rise"] - thresholds["slew_lower_threshold_pct_rise"])
@@ -60,9 +60,8 @@ def run_timing(environment, transient, slew_ns, means_ns, step_scale=1.0):
     if not (transition > 0 and fastest > 0):
         raise DeckError("a Liberty transition at the point is not positive")
     half = max(ramp_rise, ramp_fall) + transient["margin"] * (delay + transition) + transient["floor_ps"] * 1e-12
-    # a fast edge near a sigma minimum needs the fine step: 1 ps on a 6 ps edge
-    # added about 0.008 ps of step noise to a sigma of 0.0075 ps
-    step = min(transient["step_ps"] * 1e-12, transient["edge_fraction"] * fastest) * step_scale
+    fraction = transient["fine_edge_fraction" if fine else "edge_fraction"]
+    step = fraction * fastest * step_scale
     return Timing(transient["start_ps"] * 1e-12, ramp_rise, ramp_fall, half, step)
 
 

@@ -156,9 +156,11 @@ def load_config(path, build):
         raise InputError("gate.alpha must lie below 1")
 
     transient = data["transient"]
-    table_keys(transient, "transient", ["start_ps", "margin", "floor_ps", "step_ps", "edge_fraction"])
+    table_keys(transient, "transient", ["start_ps", "margin", "floor_ps", "edge_fraction", "fine_edge_fraction"])
     for key in transient:
         positive(transient[key], f"transient.{key}")
+    if transient["fine_edge_fraction"] > transient["edge_fraction"]:
+        raise InputError("transient.fine_edge_fraction must not exceed transient.edge_fraction")
 
     corners = data["corner"]
     if not isinstance(corners, list) or not corners:

@@ -12,7 +12,7 @@ THRESHOLDS = {"input_threshold_pct_rise": 0.5, "input_threshold_pct_fall": 0.5, 
               "output_threshold_pct_fall": 0.5, "slew_lower_threshold_pct_rise": 0.2,
               "slew_upper_threshold_pct_rise": 0.8, "slew_lower_threshold_pct_fall": 0.2,
               "slew_upper_threshold_pct_fall": 0.8}
-TRANSIENT = {"start_ps": 20.0, "margin": 4.0, "floor_ps": 50.0, "step_ps": 0.5, "edge_fraction": 0.01}
+TRANSIENT = {"start_ps": 20.0, "margin": 4.0, "floor_ps": 50.0, "edge_fraction": 0.01, "fine_edge_fraction": 0.01}
 
 
 def setup():
@@ -30,7 +30,7 @@ def setup():
 
 def make_run(environment, cell, arc, sample, slew_ns, load_pf, seed):
     means = {"cell_rise": 0.03, "cell_fall": 0.03, "rise_transition": 0.04, "fall_transition": 0.03}
-    timing = run_timing(environment, TRANSIENT, slew_ns, [means], 1.0)
+    timing = run_timing(environment, TRANSIENT, slew_ns, [means])
     shifts = np.random.default_rng(seed).normal(0.03, 0.02, size=(2, len(cell.subckt.devices)))
     run = Run(cell, arc, 0, sample, slew_ns, load_pf, list(shifts), timing)
     run.key = deck_key(canonical_deck(run, environment), environment.identity)

@@ -75,6 +75,9 @@ def test_project_configuration_reads():
     lambda text: text.replace("samples = 200", ""),
     lambda text: text.replace("seed = 130", "seed = 130\ncolour = 1"),
     lambda text: text.replace("margin = 2.0", "margin = -2.0"),
+    lambda text: text.replace("fine_edge_fraction = 0.01", "fine_edge_fraction = 0.0151"),
+    lambda text: text.replace("fine_edge_fraction = 0.01", ""),
+    lambda text: text.replace("edge_fraction = 0.015", "edge_fraction = 0.015\nstep_ps = 1.0"),
     lambda text: text.replace("load_pf = 0.02", "load_pf = \"small\""),
     lambda text: text.replace("[[arc]]", "[arc", 1),
     lambda text: text.replace('workload = "df90"', 'workload = ""'),
@@ -89,6 +92,13 @@ def test_garbled_configuration_fails(tmp_path, edit):
     path.write_text(edit(CONFIG.read_text()))
     with pytest.raises(InputError):
         load_config(path, Path("build"))
+
+
+def test_fine_fraction_may_equal_the_edge_fraction(tmp_path):
+    path = tmp_path / "montecarlo.toml"
+    path.write_text(CONFIG.read_text().replace("fine_edge_fraction = 0.01", "fine_edge_fraction = 0.015"))
+    transient = load_config(path, Path("build")).transient
+    assert transient["fine_edge_fraction"] == transient["edge_fraction"] == 0.015
 
 
 REVIEW = ROOT / "reference" / "montecarlo_review.toml"
