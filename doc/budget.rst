@@ -100,7 +100,9 @@ the 60 figures of inputiso0n_1 in 2,010 transients. Its derived corners take
 its decks, 1,206 transients that took 590 s with two instances in the run of
 commit 751e466 and would hold three, about 800 s more, so the two-cell CI with
 both cells written would take about 63 minutes on 2 cores. Three more cores of
-the shared machine were busy with other runs during this run.
+the shared machine were busy with other runs during this run. The Monte Carlo
+step rule of commit 2238a82, which came after this run, took 23% less CPU time
+than the earlier one in a 3-worker run of the check (Monte Carlo check, Decks).
 
 Projection
 ----------

@@ -135,8 +135,8 @@ The plan was reviewed against the specification by working concrete cases throug
    * - 25
      - The Monte Carlo's maximum step of the larger of 1 ps and 0.008 of the edge put 1 ps on the 6.1 ps fall edge of clkinvkapwr_8 at 0.023 ns and 0.5 fF, and its sigma there came out 0.0195 ps against 0.0075 ps at a 0.02 ps step. A step study that only halves the step cannot see noise that both steps share.
      - high
-     - The step is the smaller of 1 ps and a hundredth of the faster output edge.
-     - The step-noise comparison in the Monte Carlo manual page, and the Monte Carlo check.
+     - The step is a hundredth of the faster output edge at a point with a least-sigma or a listed figure and 0.015 of it elsewhere, with no fixed cap.
+     - The step-rule comparison in the Monte Carlo manual page, tests/reference/test_timing.py and the Monte Carlo check.
    * - 26
      - A cubic term from one more run at +2h, tried for the slope at the aged mean, amplifies the noise of its four runs where a slope crosses zero. In the pMOS rise_transition table of clkinvkapwr_8 it reached 22 and 34 ns/V³ at two points whose neighbours lie between 0.2 and 15, and there it moved the sigma from 0.087 to 0.020 ps and from 0.092 to 0.150 ps.
      - medium

@@ -103,7 +103,7 @@ The first layout simulates clkinvkapwr_8 with three instances where one corner c
 
 In these decks ngspice takes about one time point per maximum step, so the cost of a transient follows its window over its step. The earlier cap of 1 ps bound at three of the 17 points only, because most points have an output edge under 100 ps. Step noise in a transition grows faster than the step. It weighs most where the sigma is small against the edge, as at the sigma minima of clkinvkapwr_8 at 0.023 ns and 0.5 fF (0.00088 ps on a 6.1 ps edge) and at 0.65 ns and 195 fF (0.040 ps on a 259 ps edge).
 
-Seven step rules were run on the libraries built on 2026-12-21 (m = 90, no arc left out, 3,417 transients), each from an empty cache with ``/usr/bin/python3 reference/montecarlo.py C --build B --jobs 3``, where C is ``reference/montecarlo.toml`` with only its transient settings changed. The first five ran with the code before this rule, which read a cap ``step_ps`` (1000 ps for no cap). All draw the same samples. Work is the sum over the transients of time steps, transistors and instances, against the earlier rule, and does not depend on the load. The load average of the machine lay between 2 and 7, so CPU times of equal work differ by up to 13% (the second and third rows differ at one point only). The sigma change is that of the figure that moved most against the earlier rule, with its share of the half-width of the simultaneous interval in parentheses. The same 84 figures passed both gates under every rule.
+Seven step rules were run on libraries built on 2026-12-21 with a sigma grid that is not kept (Results, Sigma against the Monte Carlo; m = 90, no arc left out, 3,417 transients), each from an empty cache with ``/usr/bin/python3 reference/montecarlo.py C --build B --jobs 3``, where C is ``reference/montecarlo.toml`` with only its transient settings changed. The first five ran with the code before this rule, which read a cap ``step_ps`` (1000 ps for no cap). All draw the same samples. Work is the sum over the transients of time steps, transistors and instances, against the earlier rule, and does not depend on the load. The load average of the machine lay between 2 and 7, so CPU times of equal work differ by up to 13% (the second and third rows differ at one point only). The sigma change is that of the figure that moved most against the earlier rule, with its share of the half-width of the simultaneous interval in parentheses. The same 84 figures passed both gates under every rule.
 
 .. list-table::
    :header-rows: 1
