@@ -25,7 +25,7 @@ namespace opwear {
 constexpr double kSigmaRelative = 0.03;
 constexpr double kSigmaLocalFloor = 0.02;
 
-// the midpoint's sigma error over its allowance; above 1 it asks for a point
+// the midpoint's sigma error over its allowance; above 1 it splits its interval
 double sigma_excess(double simulated, double interpolated, double local_largest);
 
 // central differences of runs a step h up and down about a run at the point
@@ -47,9 +47,10 @@ struct SigmaMidpoint {
 };
 
 // An aged corner from the stored models and its own runs on the mean-shifted
-// netlists: the model's grid with the central runs of the slope rule, every
-// grid-cell midpoint at the mean for the mean check and with the same central
-// runs for the sigma test, and the points of the split sigma grid.
+// netlists: every grid-cell midpoint of the model's grid at the mean for the
+// mean check, and every point of the split sigma grid, the kit grid's
+// midpoints for the sigma test among them, at the mean with the central runs
+// of the slope rule.
 struct Derived {
   std::vector<std::vector<std::vector<RefinementMiss>>> misses;  // [cell][arc], mean past the bound
   std::vector<MidpointWorst> worst;                              // per cell and arc
