@@ -54,17 +54,16 @@ void derive_tables(std::vector<opwear::CellModel>& models, const opwear::Corner&
               << worst.points << '\n';
   }
   std::ofstream sigma(options.build_dir + "/report/" + corner.name + ".sigma_midpoints.csv");
-  sigma << "cell,arc,table,slew_ns,load_pf,simulated_ps,interpolated_ps,error_pct,excess\n";
-  for (const auto& [point, excess] : check.sigma_points)
-    sigma << point.cell << ',' << point.arc << ',' << point.table << ',' << point.slew_ns << ',' << point.load_pf
-          << ',' << point.simulated_ns * 1e3 << ',' << point.tabled_ns * 1e3 << ','
+  sigma << "cell,arc,table,level,slew_ns,load_pf,computed_ps,bilinear_ps,error_pct,excess\n";
+  for (const auto& [point, excess, level] : check.sigma_points)
+    sigma << point.cell << ',' << point.arc << ',' << point.table << ',' << level << ',' << point.slew_ns << ','
+          << point.load_pf << ',' << point.simulated_ns * 1e3 << ',' << point.tabled_ns * 1e3 << ','
           << (point.simulated_ns > 0 ? 100 * (point.tabled_ns - point.simulated_ns) / point.simulated_ns : 0.0)
           << ',' << excess << '\n';
   if (!sigma) throw std::runtime_error("cannot write the sigma midpoints of " + corner.name);
-  std::cerr << corner.name << ": " << check.transients << " runs at the mean shift; slopes: " << check.central_groups
-            << " group points of the sigma grids by central difference, " << check.model_groups
-            << " from the model; " << check.sigma_grid_points << " sigma grid points, whose "
-            << check.untested_cells << " grid cells no run tests inside\n";
+  std::cerr << corner.name << ": " << check.planned << " runs at the mean shift for the midpoint check, "
+            << check.simulated << " of them simulated here and the rest from the cache; no other run; "
+            << check.sigma_grid_points << " points in the sigma tables, computed from the model\n";
   for (std::size_t c = 0; c < models.size(); ++c)
     for (std::size_t a = 0; a < models[c].arcs.size(); ++a) {
       for (const auto& miss : check.misses[c][a]) models[c].arcs[a].misses.push_back(miss);
@@ -94,9 +93,12 @@ int main(int argc, char** argv) {
   characterise->add_option("corner", corner_path, "corner file")->required()->check(CLI::ExistingFile);
   characterise->add_option("--jobs", options.jobs, "worker processes (default: nproc)")->check(CLI::PositiveNumber);
   characterise->add_option("--build", options.build_dir, "output folder");
+  double mu_max_mv = options.mu_max_v * 1e3;
+  characterise->add_option("--mu-max", mu_max_mv, "largest group mean shift (mV) that the terms are judged for")
+      ->check(CLI::PositiveNumber);
 
   std::string model_dir;
-  auto* derive = app.add_subcommand("derive", "an aged corner from a stored sensitivity model and its own runs at the mean");
+  auto* derive = app.add_subcommand("derive", "an aged corner from a stored sensitivity model, its mean checked by runs at the midpoints");
   derive->add_option("model_dir", model_dir, "sensitivity model folder")->required();
   derive->add_option("corner", corner_path, "corner file")->required()->check(CLI::ExistingFile);
   derive->add_option("--build", options.build_dir, "output folder");
@@ -112,6 +114,7 @@ int main(int argc, char** argv) {
   shifts->add_option("--build", options.build_dir, "output folder");
 
   CLI11_PARSE(app, argc, argv);
+  options.mu_max_v = mu_max_mv * 1e-3;
 
   try {
     opwear::Corner corner = opwear::load_corner(corner_path);

@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "opwear/ageing.h"
+#include "opwear/grid_rule.h"
 #include "opwear/cache.h"
 #include "opwear/plan.h"
 #include "opwear/pool.h"
@@ -24,96 +25,10 @@ namespace {
 
 using Known = std::map<std::string, std::vector<double>>;
 
-std::vector<GroupModel> group_models(const CellSetup& cell) {
-  std::vector<GroupModel> groups;
-  for (const auto& group : cell.groups) {
-    GroupModel item{group.name, {}, group.pmos, group.gate, group.width_um, group.length_um};
-    for (std::size_t member : group.members) item.devices.push_back(cell.subckt.devices[member].name);
-    groups.push_back(item);
-  }
-  return groups;
-}
-
-std::map<std::string, TableModel> kit_terms(const Planner& planner, const Known& known, std::size_t c,
-                                            std::size_t a, double h);
-
 bool on_kit_grid(const ArcSetup& arc, double slew, double load) {
   const auto& grid = arc.kit_grid;
   return std::find(grid.index1.begin(), grid.index1.end(), slew) != grid.index1.end() &&
          std::find(grid.index2.begin(), grid.index2.end(), load) != grid.index2.end();
-}
-
-// a term simulated on the kit's grid, read at every point of the refined one
-Eigen::MatrixXd spread(const KitGrid& grid, const Eigen::MatrixXd& on_kit, const std::vector<double>& x1,
-                       const std::vector<double>& x2) {
-  Table source(grid.index1, grid.index2);
-  source.values = on_kit;
-  return source.interpolate(x1, x2);
-}
-
-// S, H, finger curvature and cross terms of the four tables on the kit's grid
-std::map<std::string, TableModel> kit_terms(const Planner& planner, const Known& known, std::size_t c,
-                                            std::size_t a, double h) {
-  const CellSetup& cell = planner.cells[c];
-  const std::vector<double>& x1 = cell.arcs[a].kit_grid.index1;
-  const std::vector<double>& x2 = cell.arcs[a].kit_grid.index2;
-  std::size_t n1 = x1.size(), n2 = x2.size(), groups = cell.groups.size();
-  std::vector<std::vector<bool>> activity;
-  for (std::size_t i = 0; i < n1; ++i)
-    for (std::size_t j = 0; j < n2; ++j) activity.push_back(planner.active(c, a, x1[i], x2[j], known));
-  std::map<std::string, TableModel> tables;
-  for (std::size_t t = 0; t < kTableNames.size(); ++t) {
-    TableModel table;
-    table.fresh = Eigen::MatrixXd(n1, n2);
-    table.slope.assign(groups, Eigen::MatrixXd(n1, n2));
-    table.curvature.assign(groups, Eigen::MatrixXd(n1, n2));
-    table.finger_curvature.assign(groups, Eigen::MatrixXd(n1, n2));
-    for (const auto& [first, second] : cell.pairs) table.cross.push_back({first, second, Eigen::MatrixXd(n1, n2)});
-    for (std::size_t i = 0; i < n1; ++i)
-      for (std::size_t j = 0; j < n2; ++j) {
-        RunSpec run = fresh_point(a, x1[i], x2[j]);
-        double fresh = lookup(known, planner.key(c, run)).at(t);
-        const std::vector<bool>& active = activity[i * n2 + j];
-        table.fresh(i, j) = fresh;
-        auto pair = [&](RunSpec shifted) {
-          shifted.shift_v = h;
-          double plus = lookup(known, planner.key(c, shifted)).at(t);
-          shifted.shift_v = -h;
-          return std::make_pair(plus, lookup(known, planner.key(c, shifted)).at(t));
-        };
-        for (std::size_t g = 0; g < groups; ++g) {
-          RunSpec shifted = run;
-          shifted.group = static_cast<int>(g);
-          auto [plus, minus] = pair(shifted);
-          table.slope[g](i, j) = (plus - minus) / (2 * h);
-          table.curvature[g](i, j) = (plus - 2 * fresh + minus) / (h * h);
-          // a group that moves no figure has no pair term between its fingers
-          std::size_t fingers = cell.groups[g].members.size();
-          table.finger_curvature[g](i, j) = table.curvature[g](i, j) / fingers;
-          if (fingers > 1 && active[g]) {
-            shifted.single_finger = true;
-            auto [one_plus, one_minus] = pair(shifted);
-            table.finger_curvature[g](i, j) = (one_plus - 2 * fresh + one_minus) / (h * h);
-          }
-        }
-
-        // both groups moved together: f(+,+) + f(-,-) - 2 f0 = h^2 (Hgg + Hhh + 2 Hgh)
-        for (auto& term : table.cross) {
-          if (pair_held_off(cell, a, term.first, term.second) || !active[term.first] || !active[term.second]) {
-            term.curvature(i, j) = 0;
-            continue;
-          }
-          RunSpec shifted = run;
-          shifted.group = static_cast<int>(term.first);
-          shifted.partner = static_cast<int>(term.second);
-          auto [plus, minus] = pair(shifted);
-          term.curvature(i, j) = (plus + minus - 2 * fresh) / (2 * h * h) -
-                                 0.5 * (table.curvature[term.first](i, j) + table.curvature[term.second](i, j));
-        }
-      }
-    tables[kTableNames[t]] = table;
-  }
-  return tables;
 }
 
 // fresh tables against every simulated midpoint; excess over the refinement
@@ -158,45 +73,6 @@ bool grow(std::vector<double>& axis, const std::map<std::size_t, double>& excess
 
 }  // namespace
 
-// fresh tables, S and H over the refined grid, and finger curvature and cross
-// terms simulated on the kit's grid and interpolated between its points
-std::map<std::string, TableModel> detail::measured_tables(const Planner& planner, const Known& known,
-                                                          std::size_t c, std::size_t a,
-                                                          const std::vector<double>& x1,
-                                                          const std::vector<double>& x2, double h) {
-  std::map<std::string, TableModel> kit = kit_terms(planner, known, c, a, h);
-  const CellSetup& cell = planner.cells[c];
-  const KitGrid& grid = cell.arcs[a].kit_grid;
-  std::size_t groups = cell.groups.size();
-  std::map<std::string, TableModel> tables;
-  for (std::size_t t = 0; t < kTableNames.size(); ++t) {
-    const TableModel& on_kit = kit.at(kTableNames[t]);
-    TableModel table;
-    table.fresh = Eigen::MatrixXd(x1.size(), x2.size());
-    table.slope.assign(groups, Eigen::MatrixXd(x1.size(), x2.size()));
-    table.curvature.assign(groups, Eigen::MatrixXd(x1.size(), x2.size()));
-    for (std::size_t i = 0; i < x1.size(); ++i)
-      for (std::size_t j = 0; j < x2.size(); ++j) {
-        RunSpec run = fresh_point(a, x1[i], x2[j]);
-        double fresh = lookup(known, planner.key(c, run)).at(t);
-        table.fresh(i, j) = fresh;
-        for (std::size_t g = 0; g < groups; ++g) {
-          run.group = static_cast<int>(g);
-          run.shift_v = h;
-          double plus = lookup(known, planner.key(c, run)).at(t);
-          run.shift_v = -h;
-          double minus = lookup(known, planner.key(c, run)).at(t);
-          table.slope[g](i, j) = (plus - minus) / (2 * h);
-          table.curvature[g](i, j) = (plus - 2 * fresh + minus) / (h * h);
-        }
-      }
-    for (const auto& term : on_kit.finger_curvature) table.finger_curvature.push_back(spread(grid, term, x1, x2));
-    for (const auto& term : on_kit.cross) table.cross.push_back({term.first, term.second, spread(grid, term.curvature, x1, x2)});
-    tables[kTableNames[t]] = table;
-  }
-  return tables;
-}
-
 std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOptions& options) {
   std::vector<CellSetup> cells = prepare_cells(corner.cells, corner, options);
 
@@ -221,23 +97,18 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
     planner.jobs.push_back(job);
   }
 
-  // kit grids with sensitivities
+  // term grids, with every term simulated at each of their points
+  std::vector<std::vector<GridLevel>> term =
+      term_grids(planner, corner, options, cache, known,
+                 [&](Planner& planned, Known& results) { run_planned(planned, options, cache, results); });
+
+  // mean grids, from the kit's with fresh runs alone
   std::vector<std::vector<std::vector<double>>> axis1(cells.size()), axis2(cells.size());
   for (std::size_t c = 0; c < cells.size(); ++c)
     for (std::size_t a = 0; a < cells[c].arcs.size(); ++a) {
       axis1[c].push_back(cells[c].arcs[a].kit_grid.index1);
       axis2[c].push_back(cells[c].arcs[a].kit_grid.index2);
-      for (double slew : axis1[c][a])
-        for (double load : axis2[c][a]) planner.add_point(c, a, slew, load, cache, known);
     }
-  run_planned(planner, options, cache, known);
-
-  // finger and cross terms where both groups move a figure
-  for (std::size_t c = 0; c < cells.size(); ++c)
-    for (std::size_t a = 0; a < cells[c].arcs.size(); ++a)
-      for (double slew : axis1[c][a])
-        for (double load : axis2[c][a]) planner.add_terms(c, a, slew, load, cache, known);
-  run_planned(planner, options, cache, known);
 
   // midpoint refinement
   std::vector<std::vector<std::vector<RefinementMiss>>> misses(cells.size());
@@ -268,7 +139,7 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
         refined |= grow(axis2[c][a], worst2, added[c][a].second, options.max_added_points);
         for (double slew : axis1[c][a])
           for (double load : axis2[c][a])
-            if (!on_kit_grid(cells[c].arcs[a], slew, load)) planner.add_point(c, a, slew, load, cache, known);
+            if (!on_kit_grid(cells[c].arcs[a], slew, load)) planner.add(c, fresh_point(a, slew, load), cache, known);
       }
     // the added points run with the next pass's midpoints, since every pass
     // loads the models in every worker again
@@ -284,6 +155,7 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
     model.cell = cell.description.name;
     model.kit_corner = corner.kit_corner;
     model.step_v = options.step_v;
+    model.mu_max_v = options.mu_max_v;
     model.area = cell.area;
     model.groups = group_models(cell);
 
@@ -308,7 +180,16 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
       arc.index1 = axis1[c][a];
       arc.index2 = axis2[c][a];
       arc.misses = misses[c][a];
-      arc.tables = measured_tables(planner, known, c, a, arc.index1, arc.index2, h);
+      for (std::size_t t = 0; t < kTableNames.size(); ++t) {
+        Eigen::MatrixXd& fresh = arc.fresh[kTableNames[t]];
+        fresh.resize(arc.index1.size(), arc.index2.size());
+        for (std::size_t i = 0; i < arc.index1.size(); ++i)
+          for (std::size_t j = 0; j < arc.index2.size(); ++j)
+            fresh(i, j) = lookup(known, planner.key(c, fresh_point(a, arc.index1[i], arc.index2[j]))).at(t);
+      }
+      arc.term_index1 = term[c][a].index1;
+      arc.term_index2 = term[c][a].index2;
+      arc.terms = grid_terms(planner, known, c, a, arc.term_index1, arc.term_index2, h);
 
       // input capacitance at the smallest load and the middle slew of the kit's grid
       const std::string& pin = setup.description.related_pin;

@@ -145,12 +145,17 @@ struct AgedTables {
   std::map<std::string, Table> sigma;
 };
 
+// The mean grid holds the fresh tables, the term grid every sensitivity term.
+// Both start from the kit's grid and are refined by rules of their own.
 struct ArcModel {
   ArcDescription description;
   std::map<std::string, bool> side_levels;
   std::vector<double> index1;
   std::vector<double> index2;
-  std::map<std::string, TableModel> tables;
+  std::map<std::string, Eigen::MatrixXd> fresh;
+  std::vector<double> term_index1;
+  std::vector<double> term_index2;
+  std::map<std::string, TableModel> terms;
   std::vector<RefinementMiss> misses;
   std::optional<AgedTables> aged;
 };
@@ -168,6 +173,7 @@ struct CellModel {
   std::string cell;
   std::string kit_corner;
   double step_v = 0;
+  double mu_max_v = 0;  // largest group mean shift that the terms were judged for
   double area = 0;
   std::vector<GroupModel> groups;
   LevelTable levels;
@@ -186,6 +192,9 @@ struct CharacteriseOptions {
   std::string deck_path = "decks/arc.sp";
   double step_v = 0.02;
   int max_added_points = 4;
+  double mu_max_v = 0.1;
+  int term_levels = 2;
+  std::size_t term_points = 19;  // an axis
 };
 
 std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOptions& options);

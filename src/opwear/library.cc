@@ -5,12 +5,14 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <stdexcept>
 
 #include "opwear/ageing.h"
 #include "opwear/cells.h"
+#include "opwear/grid_rule.h"
 #include "opwear/liberty_writer.h"
 #include "opwear/netlist.h"
 #include "opwear/refine.h"
@@ -232,6 +234,7 @@ LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& 
           continue;
         }
         TimingOut timing;
+        std::optional<AgedTables> fresh_tables;
         timing.related_pin = arc.description.related_pin;
         timing.timing_sense = arc.description.timing_sense;
         timing.timing_type = arc.description.timing_type;
@@ -239,8 +242,8 @@ LibraryOutputs write_corner(const std::vector<CellModel>& models, const Corner& 
           if (arc.aged) {
             timing.tables[name] = {arc.aged->mean.at(name), arc.aged->sigma.at(name)};
           } else {
-            AgedTable aged = age_table(arc.tables.at(name), arc.index1, arc.index2, model.groups, shifts);
-            timing.tables[name] = {aged.mean, aged.sigma};
+            if (!fresh_tables) fresh_tables = corner_tables(model, arc, shifts);
+            timing.tables[name] = {fresh_tables->mean.at(name), fresh_tables->sigma.at(name)};
           }
         out.max_capacitance = std::max(out.max_capacitance, arc.index2.back());
         out.max_transition = std::max(out.max_transition, arc.index1.back());

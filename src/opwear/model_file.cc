@@ -72,6 +72,7 @@ void save_model(const CellModel& model, const std::string& path) {
   root["cell"] = model.cell;
   root["kit_corner"] = model.kit_corner;
   root["step_v"] = model.step_v;
+  root["mu_max_v"] = model.mu_max_v;
   root["area"] = model.area;
   for (const auto& group : model.groups)
     root["groups"].push_back({{"name", group.name}, {"devices", group.devices}, {"pmos", group.pmos},
@@ -88,7 +89,10 @@ void save_model(const CellModel& model, const std::string& path) {
     item["side_levels"] = arc.side_levels;
     item["index_1"] = arc.index1;
     item["index_2"] = arc.index2;
-    for (const auto& [name, table] : arc.tables) item["tables"][name] = table_json(table);
+    for (const auto& [name, fresh] : arc.fresh) item["fresh"][name] = matrix_json(fresh);
+    item["term_index_1"] = arc.term_index1;
+    item["term_index_2"] = arc.term_index2;
+    for (const auto& [name, table] : arc.terms) item["terms"][name] = table_json(table);
     for (const auto& miss : arc.misses)
       item["misses"].push_back({{"table", miss.table}, {"slew_ns", miss.slew_ns}, {"load_pf", miss.load_pf},
                                 {"simulated_ns", miss.simulated_ns}, {"interpolated_ns", miss.interpolated_ns}});
@@ -110,6 +114,8 @@ CellModel load_model(const std::string& path) {
     model.cell = root.at("cell").get<std::string>();
     model.kit_corner = root.at("kit_corner").get<std::string>();
     model.step_v = root.at("step_v").get<double>();
+    model.mu_max_v = root.at("mu_max_v").get<double>();
+    if (!(model.mu_max_v > 0)) throw std::runtime_error("sensitivity model " + path + " has no positive mu_max_v");
     model.area = root.at("area").get<double>();
     for (const auto& group : root.at("groups")) {
       GroupModel item;
@@ -136,9 +142,12 @@ CellModel load_model(const std::string& path) {
       arc.side_levels = item.at("side_levels").get<std::map<std::string, bool>>();
       arc.index1 = item.at("index_1").get<std::vector<double>>();
       arc.index2 = item.at("index_2").get<std::vector<double>>();
-      std::size_t n1 = arc.index1.size(), n2 = arc.index2.size(), groups = model.groups.size();
+      arc.term_index1 = item.at("term_index_1").get<std::vector<double>>();
+      arc.term_index2 = item.at("term_index_2").get<std::vector<double>>();
       for (const auto& name : kTableNames) {
-        arc.tables[name] = json_table(item.at("tables").at(name), name, groups, n1, n2);
+        arc.fresh[name] = json_matrix(item.at("fresh").at(name), arc.index1.size(), arc.index2.size());
+        arc.terms[name] = json_table(item.at("terms").at(name), name, model.groups.size(), arc.term_index1.size(),
+                                     arc.term_index2.size());
       }
       if (item.contains("misses"))
         for (const auto& miss : item.at("misses"))

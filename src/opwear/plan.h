@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cstddef>
+#include <functional>
 #include <map>
 #include <string>
 #include <utility>
@@ -9,6 +10,7 @@
 #include "opwear/cache.h"
 #include "opwear/characterise.h"
 #include "opwear/corner.h"
+#include "opwear/grid_rule.h"
 #include "opwear/pool.h"
 
 namespace opwear::detail {
@@ -54,12 +56,33 @@ void run_planned(Planner& planner, const CharacteriseOptions& options, Cache& ca
 const std::vector<double>& lookup(const std::map<std::string, std::vector<double>>& known,
                                   const std::string& key);
 
-// fresh tables, S and H over the refined grid x1 x x2 from each point's own
-// runs, and finger curvature and cross terms from the kit's grid, read at the
-// other points by bilinear interpolation
-std::map<std::string, TableModel> measured_tables(const Planner& planner,
-                                                  const std::map<std::string, std::vector<double>>& known,
-                                                  std::size_t cell, std::size_t arc, const std::vector<double>& x1,
-                                                  const std::vector<double>& x2, double step_v);
+std::vector<GroupModel> group_models(const CellSetup& cell);
+
+// the terms of the four tables at one point from its runs, 1 x 1 each
+std::map<std::string, TableModel> point_terms(const Planner& planner,
+                                              const std::map<std::string, std::vector<double>>& known,
+                                              std::size_t cell, std::size_t arc, double slew, double load,
+                                              double step_v);
+
+// every term of an arc over a grid whose points are all simulated
+std::map<std::string, TableModel> grid_terms(const Planner& planner,
+                                             const std::map<std::string, std::vector<double>>& known,
+                                             std::size_t cell, std::size_t arc, const std::vector<double>& x1,
+                                             const std::vector<double>& x2, double step_v);
+
+// the term test of every tested cell of one arc's term grid, whose points and
+// tested midpoints are all simulated; spreads as reference_spreads gives them
+std::vector<double> term_cell_excess(const Planner& planner, const std::map<std::string, std::vector<double>>& known,
+                                     std::size_t cell, std::size_t arc, const GridLevel& level,
+                                     const std::vector<std::vector<GroupShift>>& spreads, double step_v);
+
+// the term grid of every arc: the kit's grid, each tested cell's midpoint
+// simulated with every term and the cells past the rule split, up to
+// options.term_levels levels and options.term_points points an axis; run
+// simulates the planner's jobs into known
+using RunStep = std::function<void(Planner&, std::map<std::string, std::vector<double>>&)>;
+std::vector<std::vector<GridLevel>> term_grids(Planner& planner, const Corner& corner,
+                                               const CharacteriseOptions& options, Cache& cache,
+                                               std::map<std::string, std::vector<double>>& known, const RunStep& run);
 
 }  // namespace opwear::detail

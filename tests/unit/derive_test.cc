@@ -32,28 +32,12 @@ TEST(SigmaRule, RelativePartJustInsideAndPast) {
   EXPECT_NEAR(sigma_excess(1.0, 1.06, 1.0), 0.06 / (0.03 * 1.06), 1e-12);
 }
 
-TEST(SigmaRule, LocalFloorJustInsideAndPast) {
-  // 2% of a corner's 10 ps is 0.2 ps, above 3% of either sigma
+TEST(SigmaRule, TableFloorJustInsideAndPast) {
+  // 2% of the table's largest 10 ps is 0.2 ps, above 3% of either sigma
   EXPECT_LT(sigma_excess(0.1, 0.29, 10.0), 1);
   EXPECT_GT(sigma_excess(0.1, 0.31, 10.0), 1);
   EXPECT_LT(sigma_excess(0.29, 0.1, 10.0), 1);
   EXPECT_GT(sigma_excess(0.31, 0.1, 10.0), 1);
-}
-
-TEST(SlopeRule, CentralSlopeByHand) {
-  // 3 ps up and 1 ps down over 20 mV either side: 50 ps/V
-  EXPECT_NEAR(central_slope(0.103, 0.101, 0.02), 0.05, 1e-12);
-  EXPECT_NEAR(central_slope(0.101, 0.103, 0.02), -0.05, 1e-12);
-  EXPECT_THROW(central_slope(0.1, 0.1, 0), std::invalid_argument);
-}
-
-TEST(SlopeRule, CentralCurvatureByHand) {
-  // 103, 100 and 101 ps over 20 mV steps: 4 ps / (0.02 V)^2 = 10 ns/V^2
-  EXPECT_NEAR(central_curvature(0.103, 0.100, 0.101, 0.02), 10.0, 1e-9);
-  EXPECT_NEAR(central_curvature(0.101, 0.100, 0.103, 0.02), 10.0, 1e-9);
-  EXPECT_NEAR(central_curvature(0.097, 0.100, 0.099, 0.02), -10.0, 1e-9);
-  EXPECT_THROW(central_curvature(0.1, 0.1, 0.1, 0), std::invalid_argument);
-  EXPECT_THROW(central_curvature(0.1, 0.1, 0.1, -0.02), std::invalid_argument);
 }
 
 TEST(SigmaRule, NoSigmaHasNothingToSplit) { EXPECT_EQ(sigma_excess(0, 0, 0), 0); }
@@ -126,6 +110,54 @@ TEST(Resample, TermThatDoesNotFitItsGridFails) {
   TableModel table;
   table.fresh = Eigen::MatrixXd::Zero(2, 3);
   EXPECT_THROW(resample(table, x, y, {0.2}, {1.5}), std::invalid_argument);
+}
+
+TEST(DeriveRuns, OnlyTheMidpointsOfTheMeanGrid) {
+  CellModel first, second;
+  first.arcs.resize(2);
+  first.arcs[0].index1 = {0.01, 0.04, 0.16};
+  first.arcs[0].index2 = {1, 4, 16};
+  first.arcs[1].index1 = {0.01, 0.09};
+  first.arcs[1].index2 = {1, 2, 8, 32};
+  second.arcs.resize(1);
+  second.arcs[0].index1 = {0.1, 0.4};
+  second.arcs[0].index2 = {1, 9};
+  // term grids finer than the mean grids plan nothing
+  for (CellModel* model : {&first, &second})
+    for (auto& arc : model->arcs) {
+      arc.term_index1 = split_intervals(arc.index1, {0});
+      arc.term_index2 = split_intervals(arc.index2, {0});
+    }
+  GroupShift shift;
+  shift.figures.mean_v = 0.025;
+  std::vector<std::vector<GroupShift>> shifts = {{shift, shift}, {shift}};
+  shifts[0][1].figures.mean_v = 0.013;
+
+  std::vector<PlannedRun> runs = derive_runs({first, second}, shifts);
+  ASSERT_EQ(runs.size(), 4u + 3u + 1u);
+  for (const auto& [cell, run] : runs) {
+    const ArcModel& arc = (cell == 0 ? first : second).arcs.at(run.arc);
+    EXPECT_TRUE(run.alone);
+    EXPECT_EQ(run.group, -1);
+    EXPECT_EQ(run.partner, -1);
+    EXPECT_EQ(run.shift_v, 0);
+    EXPECT_FALSE(run.single_finger);
+    EXPECT_FALSE(run.fixed_step);
+    EXPECT_EQ(run.step_scale, 1);
+    EXPECT_EQ(run.window_scale, 1);
+    ASSERT_EQ(run.mean_shift.size(), shifts[cell].size());
+    for (std::size_t g = 0; g < shifts[cell].size(); ++g) EXPECT_EQ(run.mean_shift[g], shifts[cell][g].figures.mean_v);
+    bool midpoint = false;
+    for (std::size_t i = 0; i + 1 < arc.index1.size(); ++i)
+      for (std::size_t j = 0; j + 1 < arc.index2.size(); ++j)
+        midpoint |= run.slew_ns == geometric_mid(arc.index1[i], arc.index1[i + 1]) &&
+                    run.load_pf == geometric_mid(arc.index2[j], arc.index2[j + 1]);
+    EXPECT_TRUE(midpoint) << run.slew_ns << " " << run.load_pf;
+  }
+  EXPECT_EQ(runs.back().cell, 1u);
+  EXPECT_NEAR(runs.back().run.slew_ns, 0.2, 1e-12);
+  EXPECT_NEAR(runs.back().run.load_pf, 3, 1e-12);
+  EXPECT_THROW(derive_runs({first}, shifts), std::invalid_argument);
 }
 
 }  // namespace

@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "opwear/ageing.h"
+#include "opwear/derive.h"
 #include "opwear/library.h"
 #include "opwear/liberty_reader.h"
 #include "support.h"
@@ -33,6 +34,7 @@ CellModel inverter_model() {
   model.cell = kCell;
   model.kit_corner = "tt_025C_1v80";
   model.step_v = 0.02;
+  model.mu_max_v = 0.1;
   model.area = 16.2656;
   GroupModel pmos{"X0", {"X0", "X3", "X6", "X8", "X10", "X11", "X12", "X13", "X14", "X15", "X16", "X19"}, true, "A", 1.0, 0.15};
   GroupModel nmos{"X1", {"X1", "X2", "X4", "X5", "X7", "X9", "X17", "X18"}, false, "A", 0.42, 0.15};
@@ -48,6 +50,8 @@ CellModel inverter_model() {
   arc.side_levels = {};
   arc.index1 = {0.01, 0.1};
   arc.index2 = {0.001, 0.01, 0.1};
+  arc.term_index1 = arc.index1;
+  arc.term_index2 = arc.index2;
   for (std::size_t t = 0; t < kTableNames.size(); ++t) {
     TableModel table;
     table.fresh = Eigen::MatrixXd(2, 3);
@@ -58,8 +62,8 @@ CellModel inverter_model() {
     table.slope = {slope, slope * 0.2};
     table.curvature = {curvature, curvature * 0.5};
     table.finger_curvature = {curvature * 0.02, curvature * 0.05};
-    arc.tables[kTableNames[t]] = table;
-
+    arc.fresh[kTableNames[t]] = table.fresh;
+    arc.terms[kTableNames[t]] = table;
   }
   model.arcs.push_back(arc);
   return model;
@@ -150,6 +154,48 @@ TEST(Library, DerivedTablesKeepTheirOwnGrid) {
   ASSERT_EQ(sigma.size(), 9u);
   EXPECT_NEAR(sigma[3 * 2 + 1], 0.001 + 0.0002 + 0.00001 + 0.000003, 1e-9);
   EXPECT_NEAR(sigma_values(library, "cell_rise")[3 * 2 + 1], 0.001 + 0.0002 + 0.00001, 1e-9);
+}
+
+// the kit's grid with constant terms, so that only the workload decides
+CellModel inverter_on_kit_grid() {
+  CellModel model = inverter_model();
+  KitGrid grid = kit_grid(read_liberty(kit_liberty_path("tt_025C_1v80")), kCell, "Y", "A");
+  ArcModel& arc = model.arcs[0];
+  arc.index1 = arc.term_index1 = grid.index1;
+  arc.index2 = arc.term_index2 = grid.index2;
+  auto spread = [&](Eigen::MatrixXd& term) {
+    term = Eigen::MatrixXd::Constant(grid.index1.size(), grid.index2.size(), term(0, 0));
+  };
+  for (auto& [name, table] : arc.terms) {
+    spread(table.fresh);
+    for (auto* terms : {&table.slope, &table.curvature, &table.finger_curvature})
+      for (auto& term : *terms) spread(term);
+    arc.fresh[name] = table.fresh;
+  }
+  return model;
+}
+
+TEST(Library, DeriveRefusesACornerJustPastMuMax) {
+  Corner corner = load_corner(source_dir() + "/corners/tt_025C_1v80_aged_df90.toml");
+  corner.cells = {kCell};
+  CellModel model = inverter_on_kit_grid();
+  std::vector<GroupShift> shifts = group_shifts(model, corner);
+  ASSERT_GT(shifts[0].figures.mean_v, shifts[1].figures.mean_v);
+  model.mu_max_v = shifts[0].figures.mean_v * (1 - 1e-9);
+
+  CharacteriseOptions options;
+  options.build_dir = scratch("mu_max");
+  options.cells_dir = source_dir() + "/cells";
+  options.deck_path = source_dir() + "/decks/arc.sp";
+  try {
+    derive_aged({model}, corner, options);
+    FAIL() << "a corner past mu_max was derived";
+  } catch (const std::runtime_error& error) {
+    std::string text = error.what();
+    EXPECT_NE(text.find(std::string(kCell) + ": group X0"), std::string::npos) << text;
+    EXPECT_NE(text.find("mu_max"), std::string::npos) << text;
+  }
+  EXPECT_FALSE(fs::exists(options.build_dir + "/cache/results.sqlite"));
 }
 
 TEST(Library, ShiftsAloneMatchTheCornersNetlistAndTable) {
@@ -346,18 +392,31 @@ TEST(Library, HeaderStatesTheWorkloadOfTheDf90Corner) {
 TEST(Library, ModelRoundTripAndGarbledModel) {
   std::string folder = scratch("model");
   CellModel model = inverter_model();
-  model.arcs[0].tables.at("cell_fall").cross = {{0, 1, Eigen::MatrixXd::Constant(2, 3, 1.25)}};
+  model.arcs[0].terms.at("cell_fall").cross = {{0, 1, Eigen::MatrixXd::Constant(2, 3, 1.25)}};
+
+  // a mean grid of three slews beside the term grid of two
+  ArcModel& arc = model.arcs[0];
+  arc.index1 = {0.01, 0.0316, 0.1};
+  for (auto& [name, fresh] : arc.fresh) {
+    Eigen::MatrixXd three(3, 3);
+    three << fresh.row(0), 0.5 * (fresh.row(0) + fresh.row(1)), fresh.row(1);
+    fresh = three;
+  }
   save_model(model, folder + "/cell.json");
   CellModel back = load_model(folder + "/cell.json");
   EXPECT_EQ(back.groups.size(), 2u);
   EXPECT_EQ(back.groups[0].devices.size(), 12u);
-  EXPECT_DOUBLE_EQ(back.arcs[0].tables.at("fall_transition").fresh(1, 2), 0.190);
-  EXPECT_DOUBLE_EQ(back.arcs[0].tables.at("cell_fall").slope[1](0, 0), 0.2 * 0.06);
-  ASSERT_EQ(back.arcs[0].tables.at("cell_fall").cross.size(), 1u);
-  EXPECT_EQ(back.arcs[0].tables.at("cell_fall").cross[0].second, 1u);
-  EXPECT_DOUBLE_EQ(back.arcs[0].tables.at("cell_fall").cross[0].curvature(1, 2), 1.25);
-  EXPECT_TRUE(back.arcs[0].tables.at("cell_rise").cross.empty());
-  EXPECT_DOUBLE_EQ(back.arcs[0].tables.at("cell_rise").finger_curvature[1](1, 1), 0.1 * 0.05);
+  EXPECT_DOUBLE_EQ(back.mu_max_v, 0.1);
+  ASSERT_EQ(back.arcs[0].index1.size(), 3u);
+  ASSERT_EQ(back.arcs[0].term_index1.size(), 2u);
+  EXPECT_DOUBLE_EQ(back.arcs[0].fresh.at("fall_transition")(2, 2), 0.190);
+  EXPECT_DOUBLE_EQ(back.arcs[0].terms.at("fall_transition").fresh(1, 2), 0.190);
+  EXPECT_DOUBLE_EQ(back.arcs[0].terms.at("cell_fall").slope[1](0, 0), 0.2 * 0.06);
+  ASSERT_EQ(back.arcs[0].terms.at("cell_fall").cross.size(), 1u);
+  EXPECT_EQ(back.arcs[0].terms.at("cell_fall").cross[0].second, 1u);
+  EXPECT_DOUBLE_EQ(back.arcs[0].terms.at("cell_fall").cross[0].curvature(1, 2), 1.25);
+  EXPECT_TRUE(back.arcs[0].terms.at("cell_rise").cross.empty());
+  EXPECT_DOUBLE_EQ(back.arcs[0].terms.at("cell_rise").finger_curvature[1](1, 1), 0.1 * 0.05);
 
   std::ofstream(folder + "/garbled.json") << "{\"cell\": \"x\", \"groups\": [";
   EXPECT_THROW(load_model(folder + "/garbled.json"), std::runtime_error);
@@ -373,6 +432,16 @@ TEST(Library, ModelRoundTripAndGarbledModel) {
   text.replace(text.find("\"finger_curvature\""), 18, "\"finger_curvatures\"");
   std::ofstream(folder + "/fingerless.json") << text;
   EXPECT_THROW(load_model(folder + "/fingerless.json"), std::runtime_error);
+
+  // a model without mu_max, or with terms off their grid, is refused
+  text = read_text(folder + "/cell.json");
+  text.replace(text.find("\"mu_max_v\""), 10, "\"mu_max\"");
+  std::ofstream(folder + "/unbounded.json") << text;
+  EXPECT_THROW(load_model(folder + "/unbounded.json"), std::runtime_error);
+  text = read_text(folder + "/cell.json");
+  text.replace(text.find("\"term_index_1\""), 14, "\"index_0\"");
+  std::ofstream(folder + "/gridless.json") << text;
+  EXPECT_THROW(load_model(folder + "/gridless.json"), std::runtime_error);
 }
 
 }  // namespace

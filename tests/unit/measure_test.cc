@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 
 #include "opwear/measure.h"
@@ -104,6 +105,29 @@ TEST(EdgeMeter, SlewDerateScalesTransition) {
   ramp(meter, 1.8, 40e-12, 60e-12, 0, 1.8, 1e-12);
   meter.finish();
   EXPECT_NEAR(meter.figures({0, 100e-12, true, true}).transition, 12e-12 / 0.6, 1e-15);
+}
+
+// Rise and fall thresholds all differ, so a meter that takes one edge's
+// threshold for the other's gives another delay or transition.
+TEST(EdgeMeter, UnequalRiseAndFallThresholds) {
+  EdgeMeter meter(1.8, {0.4, 0.6, 0.1, 0.9}, {0.55, 0.45, 0.3, 0.7}, 1.0);
+  auto level = [](double t, double start, double length, bool rising) {
+    double share = std::min(1.0, std::max(0.0, (t - start) / length));
+    return 1.8 * (rising ? share : 1 - share);
+  };
+  for (int k = 0; k <= 1000; ++k) {
+    double t = k * 1e-12;
+    double input = t < 500e-12 ? level(t, 10e-12, 10e-12, true) : level(t, 510e-12, 10e-12, false);
+    double output = t < 500e-12 ? level(t, 100e-12, 100e-12, true) : level(t, 600e-12, 100e-12, false);
+    meter.feed(t, input, output);
+  }
+  meter.finish();
+  EdgeFigures rise = meter.figures({0, 500e-12, true, true});
+  EdgeFigures fall = meter.figures({500e-12, 1001e-12, false, false});
+  EXPECT_NEAR(rise.delay, 160e-12 - 14e-12, 1e-15);
+  EXPECT_NEAR(rise.transition, 80e-12, 1e-15);
+  EXPECT_NEAR(fall.delay, 655e-12 - 514.5e-12, 1e-15);
+  EXPECT_NEAR(fall.transition, 40e-12, 1e-15);
 }
 
 TEST(Charge, TrapezoidOverWindow) {

@@ -1,6 +1,10 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
+#include <filesystem>
+#include <functional>
+#include <unistd.h>
 #include <stdexcept>
 #include <vector>
 
@@ -50,8 +54,8 @@ TEST(ActiveGroups, StencilOfTheWrongSizeFails) {
   EXPECT_THROW(active_groups(runs, 2, 0.02), std::out_of_range);
 }
 
-// A made-up cell response with a slope that bends in the slew, so that its
-// bilinear interpolation between the kit's slews differs from its value.
+// A made-up cell response with a slope that bends in the slew, and a cross
+// term, so that each term at a point is known by hand.
 double slope(double slew) { return 0.05 + 0.03 * slew * slew; }
 double cross(double slew) { return 0.2 * slew * slew; }
 
@@ -64,42 +68,128 @@ std::vector<double> figures(const CellSetup& cell, const RunSpec& run) {
   return std::vector<double>(kRunFigures, value);
 }
 
-TEST(MeasuredTables, AddedPointKeepsItsOwnSlopeAndReadsItsCrossTerm) {
+std::vector<CellSetup> inverter() {
   Corner corner = load_corner(support::source_dir() + "/corners/tt_025C_1v80.toml");
   LibertyGroup kit = read_liberty(kit_liberty_path("tt_025C_1v80"));
-  std::vector<CellSetup> cells = {prepare_cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_8", support::source_dir() + "/cells",
-                                               kit, corner, support::read_text(support::source_dir() + "/decks/arc.sp"))};
+  return {prepare_cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_8", support::source_dir() + "/cells", kit, corner,
+                       support::read_text(support::source_dir() + "/decks/arc.sp"))};
+}
+
+TEST(PointTerms, EveryTermByHand) {
+  std::vector<CellSetup> cells = inverter();
   const CellSetup& cell = cells[0];
   ASSERT_EQ(cell.groups.size(), 2u);
   ASSERT_EQ(cell.pairs.size(), 1u);
   detail::Planner planner{cells, "test", 0.02, {}, {}};
-
-  std::vector<double> x1 = cell.arcs[0].kit_grid.index1, x2 = cell.arcs[0].kit_grid.index2;
-  double added = std::sqrt(x1[4] * x1[5]);
-  x1.insert(x1.begin() + 5, added);
+  double slew = 0.3, load = 0.02;
   std::map<std::string, std::vector<double>> known;
-  for (double slew : x1)
-    for (double load : x2) {
-      bool on_kit = slew != added;
-      for (const auto& run : point_runs(cell, 0, slew, load, 0.02, std::vector<bool>(2, on_kit)))
-        known[planner.key(0, run)] = figures(cell, run);
-    }
+  for (const auto& run : point_runs(cell, 0, slew, load, 0.02, {true, true}))
+    known[planner.key(0, run)] = figures(cell, run);
 
-  auto tables = detail::measured_tables(planner, known, 0, 0, x1, x2, 0.02);
-  const TableModel& table = tables.at("cell_rise");
-  Table kit_cross(cell.arcs[0].kit_grid.index1, cell.arcs[0].kit_grid.index2);
-  kit_cross.values = Eigen::MatrixXd::Zero(kit_cross.index1.size(), kit_cross.index2.size());
-  for (std::size_t i = 0; i < kit_cross.index1.size(); ++i)
-    kit_cross.values.row(i).setConstant(cross(kit_cross.index1[i]));
-  for (std::size_t j = 0; j < x2.size(); ++j) {
-    EXPECT_NEAR(table.slope[0](5, j), slope(added), 1e-6);
-    EXPECT_NEAR(table.slope[0](4, j), slope(x1[4]), 1e-6);
-    EXPECT_NEAR(table.cross[0].curvature(5, j), kit_cross.interpolate(added, x2[j]), 1e-4);
-    EXPECT_NEAR(table.cross[0].curvature(6, j), cross(x1[6]), 1e-4);
-  }
-  // the interpolated slope would have differed
-  EXPECT_GT(std::fabs(0.5 * (slope(x1[4]) + slope(x1[6])) - slope(added)), 1e-3);
-  EXPECT_GT(std::fabs(kit_cross.interpolate(added, x2[0]) - cross(added)), 1e-3);
+  auto terms = detail::point_terms(planner, known, 0, 0, slew, load, 0.02);
+  const TableModel& table = terms.at("fall_transition");
+  EXPECT_NEAR(table.fresh(0, 0), 0.1, 1e-12);
+  EXPECT_NEAR(table.slope[0](0, 0), slope(slew), 1e-9);
+  EXPECT_NEAR(table.slope[1](0, 0), slope(slew), 1e-9);
+  EXPECT_NEAR(table.curvature[0](0, 0), 1.0, 1e-6);
+  // one of 12 fingers moved by h: (h / 12)^2 / 2 on either side
+  EXPECT_NEAR(table.finger_curvature[0](0, 0), 1.0 / 144, 1e-6);
+  EXPECT_NEAR(table.finger_curvature[1](0, 0), 1.0 / 64, 1e-6);
+  ASSERT_EQ(table.cross.size(), 1u);
+  EXPECT_NEAR(table.cross[0].curvature(0, 0), cross(slew), 1e-6);
+
+  // a run that is not known fails
+  known.erase(planner.key(0, fresh_point(0, slew, load)));
+  EXPECT_THROW(detail::point_terms(planner, known, 0, 0, slew, load, 0.02), std::runtime_error);
+}
+
+// Runs of made-up responses in place of ngspice: figures linear in the whole
+// shift of each group, with slopes given as functions of slew and load.
+struct Response {
+  std::function<double(double, double)> first;
+  std::function<double(double, double)> second;
+};
+
+std::vector<double> respond(const CellSetup& cell, const RunSpec& run, const Response& response) {
+  std::vector<double> shift(cell.groups.size(), 0);
+  for (int group : {run.group, run.partner})
+    if (group >= 0) shift[group] = run.single_finger ? run.shift_v / cell.groups[group].members.size() : run.shift_v;
+  double value = 0.1 + response.first(run.slew_ns, run.load_pf) * shift[0] +
+                 response.second(run.slew_ns, run.load_pf) * shift[1];
+  return std::vector<double>(kRunFigures, value);
+}
+
+GridLevel grids(const Response& response, int levels, std::size_t points, std::size_t& runs) {
+  std::vector<CellSetup> cells = inverter();
+  detail::Planner planner{cells, "test", 0.02, {}, {}};
+  Corner corner = load_corner(support::source_dir() + "/corners/tt_025C_1v80.toml");
+  CharacteriseOptions options;
+  options.term_levels = levels;
+  options.term_points = points;
+  std::string folder = testing::TempDir() + "/opwear_term_grid_" + std::to_string(::getpid());
+  std::filesystem::remove_all(folder);
+  Cache cache(folder + "/results.sqlite");
+  std::map<std::string, std::vector<double>> known;
+  runs = 0;
+  auto run = [&](detail::Planner& planned, std::map<std::string, std::vector<double>>& results) {
+    for (const auto& job : planned.jobs)
+      for (const auto& [key, spec] : job.runs) {
+        results[key] = respond(planned.cells[job.cell], spec, response);
+        ++runs;
+      }
+    planned.jobs.clear();
+    planned.job_of.clear();
+  };
+  return detail::term_grids(planner, corner, options, cache, known, run).at(0).at(0);
+}
+
+// a triangle of height 0.2 ns/V and half-width 0.03 ns about 0.2 ns, inside
+// the kit's slew interval [0.1225, 0.2823], on a slope of 0.05 ns/V
+double bump(double slew, double) { return 0.05 + 0.2 * std::max(0.0, 1 - std::fabs(slew - 0.2) / 0.03); }
+double still(double, double) { return 0; }
+// below the floor of 1e-3 ns/V, and changing sign from point to point
+double noise(double slew, double load) { return 9e-4 * std::sin(1e4 * slew * load + 7 * slew); }
+
+std::size_t inside(const std::vector<double>& axis, double low, double high) {
+  return std::count_if(axis.begin(), axis.end(), [&](double value) { return value > low && value < high; });
+}
+
+TEST(TermGrid, KinkSplitsItsIntervalAtEachLevel) {
+  std::vector<CellSetup> cells = inverter();
+  const KitGrid& kit = cells[0].arcs[0].kit_grid;
+  ASSERT_EQ(kit.index1.size(), 7u);
+  ASSERT_NEAR(kit.index1[3], 0.1225, 1e-4);
+  ASSERT_NEAR(kit.index1[4], 0.2823, 1e-4);
+  std::size_t runs = 0;
+
+  // one level splits the kink's interval once, two levels twice more at most
+  GridLevel one = grids({bump, still}, 1, 19, runs);
+  EXPECT_EQ(inside(one.index1, kit.index1[3], kit.index1[4]), 1u);
+  EXPECT_EQ(one.index1.size(), 8u);
+  GridLevel two = grids({bump, still}, 2, 19, runs);
+  std::size_t added = inside(two.index1, kit.index1[3], kit.index1[4]);
+  EXPECT_GE(added, 2u);
+  EXPECT_LE(added, 3u);
+  EXPECT_EQ(two.index1.size(), 7u + added);
+  EXPECT_LE(two.index2.size(), 19u);
+}
+
+TEST(TermGrid, PointLimitHoldsTheAxis) {
+  std::size_t runs = 0;
+  GridLevel capped = grids({bump, still}, 2, 8, runs);
+  EXPECT_EQ(capped.index1.size(), 8u);
+  EXPECT_EQ(capped.index2.size(), 8u);
+}
+
+TEST(TermGrid, NoiseOnAGroupThatMovesNoFigureDoesNotSplit) {
+  std::vector<CellSetup> cells = inverter();
+  const KitGrid& kit = cells[0].arcs[0].kit_grid;
+  std::size_t runs = 0;
+  GridLevel still_grid = grids({still, noise}, 2, 19, runs);
+  EXPECT_EQ(still_grid.index1, kit.index1);
+  EXPECT_EQ(still_grid.index2, kit.index2);
+  // the kit's 49 points and 36 midpoints, five runs each, and nothing more
+  EXPECT_EQ(runs, (49u + 36u) * 5u);
 }
 
 }  // namespace

@@ -1,0 +1,206 @@
+#include <algorithm>
+#include <cstdio>
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "opwear/plan.h"
+#include "opwear/table.h"
+
+namespace opwear::detail {
+
+using Known = std::map<std::string, std::vector<double>>;
+
+std::vector<GroupModel> group_models(const CellSetup& cell) {
+  std::vector<GroupModel> groups;
+  for (const auto& group : cell.groups) {
+    GroupModel item{group.name, {}, group.pmos, group.gate, group.width_um, group.length_um};
+    for (std::size_t member : group.members) item.devices.push_back(cell.subckt.devices[member].name);
+    groups.push_back(item);
+  }
+  return groups;
+}
+
+std::map<std::string, TableModel> point_terms(const Planner& planner, const Known& known, std::size_t c,
+                                              std::size_t a, double slew, double load, double h) {
+  const CellSetup& cell = planner.cells[c];
+  std::size_t groups = cell.groups.size();
+  std::vector<bool> active = planner.active(c, a, slew, load, known);
+  RunSpec run = fresh_point(a, slew, load);
+  const std::vector<double>& at_point = lookup(known, planner.key(c, run));
+  auto pair = [&](RunSpec shifted, std::size_t t) {
+    shifted.shift_v = h;
+    double plus = lookup(known, planner.key(c, shifted)).at(t);
+    shifted.shift_v = -h;
+    return std::make_pair(plus, lookup(known, planner.key(c, shifted)).at(t));
+  };
+  auto one = [](double value) { return Eigen::MatrixXd::Constant(1, 1, value); };
+
+  std::map<std::string, TableModel> tables;
+  for (std::size_t t = 0; t < kTableNames.size(); ++t) {
+    TableModel table;
+    double fresh = at_point.at(t);
+    table.fresh = one(fresh);
+    for (std::size_t g = 0; g < groups; ++g) {
+      RunSpec shifted = run;
+      shifted.group = static_cast<int>(g);
+      auto [plus, minus] = pair(shifted, t);
+      double curvature = (plus - 2 * fresh + minus) / (h * h);
+      table.slope.push_back(one((plus - minus) / (2 * h)));
+      table.curvature.push_back(one(curvature));
+
+      // a group that moves no figure has no pair term between its fingers
+      std::size_t fingers = cell.groups[g].members.size();
+      double finger = curvature / fingers;
+      if (fingers > 1 && active[g]) {
+        shifted.single_finger = true;
+        auto [one_plus, one_minus] = pair(shifted, t);
+        finger = (one_plus - 2 * fresh + one_minus) / (h * h);
+      }
+      table.finger_curvature.push_back(one(finger));
+    }
+
+    // both groups moved together: f(+,+) + f(-,-) - 2 f0 = h^2 (Hgg + Hhh + 2 Hgh)
+    for (const auto& [first, second] : cell.pairs) {
+      double mixed = 0;
+      if (!pair_held_off(cell, a, first, second) && active[first] && active[second]) {
+        RunSpec shifted = run;
+        shifted.group = static_cast<int>(first);
+        shifted.partner = static_cast<int>(second);
+        auto [plus, minus] = pair(shifted, t);
+        mixed = (plus + minus - 2 * fresh) / (2 * h * h) -
+                0.5 * (table.curvature[first](0, 0) + table.curvature[second](0, 0));
+      }
+      table.cross.push_back({first, second, one(mixed)});
+    }
+    tables[kTableNames[t]] = table;
+  }
+  return tables;
+}
+
+std::map<std::string, TableModel> grid_terms(const Planner& planner, const Known& known, std::size_t c, std::size_t a,
+                                             const std::vector<double>& x1, const std::vector<double>& x2, double h) {
+  auto sized = [&] { return Eigen::MatrixXd(x1.size(), x2.size()); };
+  std::map<std::string, TableModel> tables;
+  for (std::size_t i = 0; i < x1.size(); ++i)
+    for (std::size_t j = 0; j < x2.size(); ++j)
+      for (const auto& [name, point] : point_terms(planner, known, c, a, x1[i], x2[j], h)) {
+        TableModel& table = tables[name];
+        if (table.fresh.size() == 0) {
+          table.fresh = sized();
+          table.slope.assign(point.slope.size(), sized());
+          table.curvature.assign(point.curvature.size(), sized());
+          table.finger_curvature.assign(point.finger_curvature.size(), sized());
+          for (const auto& term : point.cross) table.cross.push_back({term.first, term.second, sized()});
+        }
+        table.fresh(i, j) = point.fresh(0, 0);
+        for (std::size_t g = 0; g < point.slope.size(); ++g) {
+          table.slope[g](i, j) = point.slope[g](0, 0);
+          table.curvature[g](i, j) = point.curvature[g](0, 0);
+          table.finger_curvature[g](i, j) = point.finger_curvature[g](0, 0);
+        }
+        for (std::size_t k = 0; k < point.cross.size(); ++k) table.cross[k].curvature(i, j) = point.cross[k].curvature(0, 0);
+      }
+  return tables;
+}
+
+std::vector<double> term_cell_excess(const Planner& planner, const Known& known, std::size_t c, std::size_t a,
+                                     const GridLevel& level, const std::vector<std::vector<GroupShift>>& spreads,
+                                     double h) {
+  std::vector<GroupModel> groups = group_models(planner.cells[c]);
+  const std::vector<double>& x1 = level.index1;
+  const std::vector<double>& x2 = level.index2;
+  std::map<std::string, TableModel> terms = grid_terms(planner, known, c, a, x1, x2, h);
+
+  // each table's largest sigma at each spread, and the groups that move a figure
+  std::vector<std::vector<double>> largest(spreads.size(), std::vector<double>(kTableNames.size(), 0));
+  std::vector<std::vector<std::vector<bool>>> active(x1.size());
+  for (std::size_t i = 0; i < x1.size(); ++i)
+    for (std::size_t j = 0; j < x2.size(); ++j) {
+      active[i].push_back(planner.active(c, a, x1[i], x2[j], known));
+      std::map<std::string, TableModel> at_point = point_terms(planner, known, c, a, x1[i], x2[j], h);
+      for (std::size_t s = 0; s < spreads.size(); ++s) {
+        std::vector<double> sigma = point_sigma(at_point, groups, spreads[s]);
+        for (std::size_t t = 0; t < sigma.size(); ++t) largest[s][t] = std::max(largest[s][t], sigma[t]);
+      }
+    }
+
+  std::vector<double> excess;
+  for (const GridCell& cell : level.tested) {
+    std::vector<bool> counted(groups.size(), false);
+    for (std::size_t i : {cell.first, cell.first + 1})
+      for (std::size_t j : {cell.second, cell.second + 1})
+        for (std::size_t g = 0; g < groups.size(); ++g)
+          if (active.at(i).at(j)[g]) counted[g] = true;
+    double slew = geometric_mid(x1[cell.first], x1[cell.first + 1]);
+    double load = geometric_mid(x2[cell.second], x2[cell.second + 1]);
+    std::map<std::string, TableModel> read;
+    for (const auto& name : kTableNames) read[name] = resample(terms.at(name), x1, x2, {slew}, {load});
+    excess.push_back(term_excess(point_terms(planner, known, c, a, slew, load, h), read, groups, spreads, counted,
+                                 largest));
+  }
+  return excess;
+}
+
+namespace {
+
+std::vector<std::pair<double, double>> level_points(const GridLevel& level, bool midpoints) {
+  std::vector<std::pair<double, double>> points;
+  for (double slew : level.index1)
+    for (double load : level.index2) points.push_back({slew, load});
+  if (midpoints)
+    for (const GridCell& cell : level.tested)
+      points.push_back({geometric_mid(level.index1[cell.first], level.index1[cell.first + 1]),
+                        geometric_mid(level.index2[cell.second], level.index2[cell.second + 1])});
+  return points;
+}
+
+}  // namespace
+
+std::vector<std::vector<GridLevel>> term_grids(Planner& planner, const Corner& corner,
+                                               const CharacteriseOptions& options, Cache& cache, Known& known,
+                                               const RunStep& run) {
+  const std::vector<CellSetup>& cells = planner.cells;
+  std::vector<std::vector<GridLevel>> grids(cells.size());
+  std::vector<std::vector<std::vector<GroupShift>>> spreads;
+  for (std::size_t c = 0; c < cells.size(); ++c) {
+    for (const auto& arc : cells[c].arcs) grids[c].push_back(whole_grid(arc.kit_grid.index1, arc.kit_grid.index2));
+    spreads.push_back(reference_spreads(group_models(cells[c]), corner, options.mu_max_v));
+  }
+
+  for (int level = 0;; ++level) {
+    bool last = level >= options.term_levels;
+
+    // S and H runs first, since the finger and cross runs follow from them
+    for (std::size_t c = 0; c < cells.size(); ++c)
+      for (std::size_t a = 0; a < cells[c].arcs.size(); ++a)
+        for (const auto& [slew, load] : level_points(grids[c][a], !last))
+          planner.add_point(c, a, slew, load, cache, known);
+    run(planner, known);
+    for (std::size_t c = 0; c < cells.size(); ++c)
+      for (std::size_t a = 0; a < cells[c].arcs.size(); ++a)
+        for (const auto& [slew, load] : level_points(grids[c][a], !last))
+          planner.add_terms(c, a, slew, load, cache, known);
+    run(planner, known);
+    if (last) break;
+
+    bool split = false;
+    for (std::size_t c = 0; c < cells.size(); ++c)
+      for (std::size_t a = 0; a < cells[c].arcs.size(); ++a) {
+        GridLevel& grid = grids[c][a];
+        std::vector<double> excess = term_cell_excess(planner, known, c, a, grid, spreads[c], options.step_v);
+        GridLevel next = split_level(grid, excess, options.term_points);
+        std::size_t past = std::count_if(excess.begin(), excess.end(), [](double value) { return value > 1; });
+        std::fprintf(stderr, "%s %s: term grid level %d, %zu of %zu tested cells past the rule, %zu x %zu points\n",
+                     cells[c].description.name.c_str(), cells[c].arcs[a].description.related_pin.c_str(), level, past,
+                     excess.size(), next.index1.size(), next.index2.size());
+        split |= next.index1.size() != grid.index1.size() || next.index2.size() != grid.index2.size();
+        grid = next;
+      }
+    if (!split) break;
+  }
+  return grids;
+}
+
+}  // namespace opwear::detail
