@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .liberty import bilinear
+from .liberty import TABLES, bilinear
 
 DELAYS = ("cell_rise", "cell_fall")
 
@@ -15,16 +15,30 @@ class ModelError(Exception):
 
 
 @dataclass
+class Terms:
+    fresh: np.ndarray
+    slope: list  # one matrix a group, ns/V
+    curvature: list  # whole group, ns/V^2
+    finger_curvature: list  # one finger alone, ns/V^2
+    cross: list  # (group, other group, matrix in ns/V^2)
+
+
+@dataclass
 class ModelArc:
     index1: np.ndarray
     index2: np.ndarray
-    finger_curvature: dict  # table: one matrix a group, ns/V^2
+    fresh: dict  # table: matrix on the mean grid, ns
+    term_index1: np.ndarray
+    term_index2: np.ndarray
+    terms: dict  # table: Terms on the term grid
 
 
 @dataclass
 class Model:
     path: Path
     groups: list  # device names of each group
+    names: list
+    mu_max_v: float
     arcs: dict  # (related pin, pin): ModelArc
 
 
@@ -48,6 +62,27 @@ def matrix(rows, what, shape=None):
     return np.array(rows, dtype=float)
 
 
+def per_group(entry, name, where, count, shape):
+    listed = entry[name]
+    if not isinstance(listed, list) or len(listed) != count:
+        raise ModelError(f"{where}: needs one {name} matrix a group")
+    return [matrix(values, f"{where} {name}", shape) for values in listed]
+
+
+def read_terms(entry, where, count, shape):
+    cross = []
+    for term in entry["cross"]:
+        pair = term["groups"]
+        if not isinstance(pair, list) or len(pair) != 2 or any(
+                isinstance(group, bool) or not isinstance(group, int) or not 0 <= group < count for group in pair) \
+                or pair[0] == pair[1]:
+            raise ModelError(f"{where}: cross term of groups {pair} does not name two groups of the model")
+        cross.append((pair[0], pair[1], matrix(term["curvature"], f"{where} cross curvature", shape)))
+    return Terms(matrix(entry["fresh"], f"{where} fresh", shape), per_group(entry, "slope", where, count, shape),
+                 per_group(entry, "curvature", where, count, shape),
+                 per_group(entry, "finger_curvature", where, count, shape), cross)
+
+
 def read_model(path, cell, kit_corner):
     try:
         with open(path, encoding="utf-8") as handle:
@@ -60,31 +95,38 @@ def read_model(path, cell, kit_corner):
         if data["cell"] != cell or data["kit_corner"] != kit_corner:
             raise ModelError(f"sensitivity model {path} is of {data['cell']} at {data['kit_corner']}, "
                              f"not of {cell} at {kit_corner}")
-        groups = []
+        mu_max_v = data["mu_max_v"]
+        if isinstance(mu_max_v, bool) or not isinstance(mu_max_v, (int, float)) or not math.isfinite(mu_max_v) \
+                or mu_max_v <= 0:
+            raise ModelError(f"sensitivity model {path}: mu_max_v must be a positive number")
+        groups, names = [], []
         for number, group in enumerate(data["groups"]):
             devices = group["devices"]
             if not isinstance(devices, list) or not devices or not all(isinstance(name, str) for name in devices):
                 raise ModelError(f"sensitivity model {path}: group {number} needs a list of devices")
+            if not isinstance(group["name"], str) or not group["name"]:
+                raise ModelError(f"sensitivity model {path}: group {number} needs a name")
             groups.append(list(devices))
+            names.append(group["name"])
         arcs = {}
         for entry in data["arcs"]:
             where = f"sensitivity model {path} {entry['related_pin']}->{entry['pin']}"
             index1 = axis(entry["index_1"], where + " index_1")
             index2 = axis(entry["index_2"], where + " index_2")
-            curvature = {}
-            for table in DELAYS:
-                terms = entry["tables"][table]["finger_curvature"]
-                if not isinstance(terms, list) or len(terms) != len(groups):
-                    raise ModelError(f"{where} {table}: needs one finger_curvature matrix a group")
-                curvature[table] = [matrix(term, f"{where} {table} finger_curvature",
-                                           (len(index1), len(index2))) for term in terms]
+            term_index1 = axis(entry["term_index_1"], where + " term_index_1")
+            term_index2 = axis(entry["term_index_2"], where + " term_index_2")
+            fresh, terms = {}, {}
+            for table in TABLES:
+                fresh[table] = matrix(entry["fresh"][table], f"{where} fresh {table}", (len(index1), len(index2)))
+                terms[table] = read_terms(entry["terms"][table], f"{where} {table}", len(groups),
+                                          (len(term_index1), len(term_index2)))
             key = (entry["related_pin"], entry["pin"])
             if key in arcs:
                 raise ModelError(f"{where}: arc repeated")
-            arcs[key] = ModelArc(index1, index2, curvature)
+            arcs[key] = ModelArc(index1, index2, fresh, term_index1, term_index2, terms)
     except (KeyError, TypeError, IndexError) as error:
         raise ModelError(f"sensitivity model {path}: missing or malformed entry {error}") from None
-    return Model(Path(path), groups, arcs)
+    return Model(Path(path), groups, names, float(mu_max_v), arcs)
 
 
 def check_groups(model, devices):
@@ -95,8 +137,12 @@ def check_groups(model, devices):
 
 
 def finger_curvature(model, arc, table, group, slew_ns, load_pf):
-    terms = model.arcs[arc]
-    return bilinear(terms.index1, terms.index2, terms.finger_curvature[table][group], slew_ns, load_pf)
+    entry = model.arcs[arc]
+    return term_value(entry, entry.terms[table].finger_curvature[group], slew_ns, load_pf)
+
+
+def term_value(entry, values, slew_ns, load_pf):
+    return bilinear(entry.term_index1, entry.term_index2, values, slew_ns, load_pf)
 
 
 # the mean of a quadratic in independent finger shifts differs from its value

@@ -38,11 +38,22 @@ def test_finger_curvature_is_read_bilinearly(slew, load, pmos, nmos):
         assert finger_curvature(read, ARC, "cell_rise", 1, slew, load) == pytest.approx(nmos, rel=1e-12)
 
 
+def test_terms_sit_on_their_own_grid():
+    read = model()
+    entry = read.arcs[ARC]
+    assert list(entry.term_index1) == [0.1, 0.3, 0.7]
+    assert list(entry.index1) == [0.1, 0.2, 0.4, 0.7]
+    assert entry.fresh["cell_rise"].shape == (4, 3)
+    assert entry.terms["cell_rise"].finger_curvature[0].shape == (3, 3)
+    assert read.names == ["X0", "X1"]
+    assert read.mu_max_v == 0.05
+
+
 def test_swapped_axes_read_another_value():
     read = model()
     assert finger_curvature(read, ARC, "cell_rise", 0, 0.6, 0.041) == pytest.approx(1.44)
-    transposed = read.arcs[ARC].finger_curvature["cell_rise"][0].T
-    read.arcs[ARC].finger_curvature["cell_rise"][0] = transposed
+    terms = read.arcs[ARC].terms["cell_rise"]
+    terms.finger_curvature[0] = terms.finger_curvature[0].T
     assert finger_curvature(read, ARC, "cell_rise", 0, 0.6, 0.041) != pytest.approx(1.44, rel=1e-3)
 
 
@@ -77,23 +88,46 @@ def edited(tmp_path, change):
     return path
 
 
+def terms(data, table="cell_rise"):
+    return data["arcs"][0]["terms"][table]
+
+
 def set_value(data, value):
-    data["arcs"][0]["tables"]["cell_rise"]["finger_curvature"][1][2][2] = value
+    terms(data)["finger_curvature"][1][2][2] = value
 
 
 @pytest.mark.parametrize("change", [
     lambda data: data.pop("groups"),
     lambda data: data.update(cell="other"),
     lambda data: data.update(kit_corner="ss_100C_1v60"),
-    lambda data: data["arcs"][0]["tables"].pop("cell_fall"),
-    lambda data: data["arcs"][0]["tables"]["cell_rise"]["finger_curvature"].pop(),
-    lambda data: data["arcs"][0]["tables"]["cell_rise"]["finger_curvature"][0].pop(),
-    lambda data: data["arcs"][0]["tables"]["cell_rise"]["finger_curvature"][0][1].pop(),
+    lambda data: data.pop("mu_max_v"),
+    lambda data: data.update(mu_max_v=0),
+    lambda data: data.update(mu_max_v="0.05"),
+    lambda data: data["arcs"][0].pop("terms"),
+    lambda data: data["arcs"][0]["terms"].pop("cell_fall"),
+    lambda data: data["arcs"][0]["terms"].pop("fall_transition"),
+    lambda data: data["arcs"][0]["fresh"].pop("rise_transition"),
+    lambda data: data["arcs"][0]["fresh"]["cell_rise"].pop(),
+    lambda data: terms(data)["finger_curvature"].pop(),
+    lambda data: terms(data)["finger_curvature"][0].pop(),
+    lambda data: terms(data)["finger_curvature"][0][1].pop(),
+    lambda data: terms(data)["slope"].pop(),
+    lambda data: terms(data)["curvature"][1].pop(),
+    lambda data: terms(data)["fresh"][0].pop(),
+    lambda data: terms(data).pop("cross"),
+    lambda data: terms(data)["cross"][0].update(groups=[0, 0]),
+    lambda data: terms(data)["cross"][0].update(groups=[0, 2]),
+    lambda data: terms(data)["cross"][0].update(groups=[True, 0]),
+    lambda data: terms(data)["cross"][0]["curvature"].pop(),
     lambda data: set_value(data, "0.9"),
     lambda data: set_value(data, True),
     lambda data: data["arcs"][0].update(index_1=[0.1, 0.7, 0.3]),
     lambda data: data["arcs"][0].update(index_2=[0.01]),
+    lambda data: data["arcs"][0].update(term_index_1=[0.1, 0.7, 0.3]),
+    lambda data: data["arcs"][0].update(term_index_2=[0.01, 0.05]),
+    lambda data: data["arcs"][0].pop("term_index_1"),
     lambda data: data["groups"][0].update(devices=[]),
+    lambda data: data["groups"][0].pop("name"),
     lambda data: data["arcs"].append(data["arcs"][0]),
 ])
 def test_garbled_model_fails(tmp_path, change):
@@ -107,7 +141,7 @@ def test_missing_or_unreadable_model_fails(tmp_path):
     (tmp_path / "cut.json").write_text(MODEL.read_text()[:200])
     with pytest.raises(ModelError):
         read_model(tmp_path / "cut.json", "hand_inv", "tt_025C_1v80")
-    (tmp_path / "nan.json").write_text(MODEL.read_text().replace("1.90]", "NaN]"))
+    (tmp_path / "nan.json").write_text(MODEL.read_text().replace("1.1, 1.9]", "1.1, NaN]"))
     with pytest.raises(ModelError, match="not a finite number"):
         read_model(tmp_path / "nan.json", "hand_inv", "tt_025C_1v80")
 
