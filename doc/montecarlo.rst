@@ -213,6 +213,59 @@ Every point also runs once with every finger of every instance at its mean shift
 
 The run of ``/usr/bin/python3 reference/montecarlo.py reference/montecarlo.toml --build build --jobs 3`` on the same libraries checks 24 delays. Every one has its Monte Carlo mean above the Liberty mean, by 0.58 to 5.31 ps with a standard error of 0.10 to 1.89 ps, and 17 of them lie more than two standard errors from zero. The explained term lies between −0.26 and +0.58 ps, which is −11% to 83% of the bias. Most of the bias is D(μ) less the Liberty mean, 0.10 to 2.57 ps (median 1.82 ps). These decks with every shift at zero lie 0.3 to 2.8 ps above the fresh library at the off-grid and largest-slew points of the three arcs (a script run once and not kept), so most of that part is a difference between these decks and the characteriser's, not an effect of the ageing. The Monte Carlo mean less D(μ) lies within two standard errors of the explained term at 23 of the 24 delays, so 200 samples can neither confirm nor reject a term of this size.
 
+Slope check
+-----------
+
+The written sigma rests on the slope of every figure to the shift of every group at the aged mean. The Monte Carlo keeps the shifts that every sample drew, so a least-squares fit of each figure on the group sums of those shifts gives a second estimate of each slope, which is compared with the slope that ``derive`` used at every checked point. The comparison is a finding. It gates nothing and never changes the verdict line of ``montecarlo.txt``.
+
+The draws are written before any simulation to ``build/montecarlo/samples/CORNER/CELL.csv``, one file for every corner and cell. The header names the devices of the kit subcircuit in netlist order. Each further row holds the shift of every finger in one sample (V, 17 significant digits, so the fit reads back exactly what was drawn), one row for each configured sample in sample order. The fit reads the file back, and a missing file, a header that does not name the devices, a wrong number of rows or a value that is not a finite number stops it.
+
+For every checked figure (ps) the fit solves for an intercept and one coefficient a group of the sensitivity model, on the sum of the shifts of the group's devices. The coefficient is the slope to the shift of one finger, and k_g times it is the slope of the whole group. Its standard error is taken from the residuals with n − 1 − G degrees of freedom, for n samples and G groups. The slope that ``derive`` used is
+
+  S_g + H_g · μ_g + Σ_h C_gh · μ_h
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - term
+     - source
+   * - S_g
+     - ``slope`` of the table in ``terms``, ns/V
+   * - H_g
+     - ``curvature`` of the table in ``terms``, the whole group shifted, ns/V²
+   * - C_gh
+     - the ``curvature`` of a ``cross`` entry that names g and h, ns/V². A pair adds C_gh · μ_h to the slope of g and C_gh · μ_g to that of h.
+   * - μ_g
+     - the mean shift ``mu_mv`` of the devices of g in the corner's shift table, which must agree within a group
+
+Every term is read bilinearly on ``term_index_1`` × ``term_index_2`` at the figure's slew and load, and the terms are then combined. A group whose μ exceeds the model's ``mu_max_v`` is named in the report, because the terms were judged up to that shift only.
+
+The fit gives the mean slope over the spread of the draws, not the slope at the mean. For a figure that is quadratic in the finger shifts, the expected fitted slope is the slope above plus ½ · k_g · F_g · κ3/κ2, where κ3/κ2 of one finger's shift is 6·N_c·η³ over 2·N_c·η² + σ0², which is at most 3η. A difference of a few standard errors at a strongly curved point therefore need not mean that ``derive`` is in error.
+
+``build/report/montecarlo_slopes.csv`` holds one row for every checked figure and group. The text report states the rule and gives for each corner the number of group slopes within 3 standard errors of the slope that ``derive`` used and the largest difference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - column
+     - value
+   * - ``corner``, ``cell``, ``arc``, ``table``, ``slew_ns``, ``load_pf``
+     - the checked figure
+   * - ``group``, ``fingers``
+     - the group name of the sensitivity model and k_g
+   * - ``derive_slope_ns_per_v``
+     - S_g + H_g · μ_g + Σ_h C_gh · μ_h
+   * - ``fitted_slope_ns_per_v``
+     - k_g times the fitted coefficient of the group sum
+   * - ``fitted_standard_error_ns_per_v``
+     - its standard error
+   * - ``difference_in_standard_errors``
+     - fitted less ``derive`` slope, over the standard error
+
+When the finding cannot be made, for example because a sample file is missing or garbled, the gate's reports are still written with their verdict line, the slope section of ``montecarlo.txt`` says that the finding was not run and why, no ``montecarlo_slopes.csv`` is left, and the check exits with 2.
+
 Command and outputs
 -------------------
 

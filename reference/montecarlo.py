@@ -14,6 +14,7 @@ from mc.figures import LEAST_SIGMA, LISTED, FigureError, assign_points, checked_
 from mc.liberty import TABLES
 from mc.runner import Cache, SimulationError, describe, simulate
 from mc.setup import InputError, load_config, prepare
+from mc.slopes import SlopeError, sample_path, slope_rows, write_samples
 
 STEP_LIMIT = 0.02
 
@@ -43,10 +44,17 @@ def fine_point(figures, cell, number):
                if figure.cell == cell and figure.point == number)
 
 
-def make_runs(config, environment, workloads, cells, figures, points, samples, step_scale, deck_folder):
+def save_draws(folder, corners, cells, draws):
+    for cell in cells:
+        devices = [device.name for device in cell.subckt.devices]
+        for corner, shifts in draws[cell.name].items():
+            write_samples(sample_path(folder, corners[corner].name, cell.name), devices, shifts)
+
+
+def make_runs(config, environment, cells, figures, points, draws, samples, step_scale, deck_folder):
     runs = []
     for cell in cells:
-        shifts = draw_shifts(config, cell, workloads)
+        shifts = draws[cell.name]
         for number, (arc, slew, load) in enumerate(points[cell.name]):
             corners = point_corners(figures, cell.name, number)
             means = [{table: arc.liberty[corner].tables[table].interpolate(slew, load) for table in TABLES}
@@ -152,9 +160,10 @@ def print_figures(figures, stream):
 
 
 def step_study(config, environment, workloads, cells, figures, points, build, jobs, samples, cache):
+    draws = {cell.name: draw_shifts(config, cell, workloads) for cell in cells}
     sigma = {}
     for scale in (1.0, 0.5):
-        runs = make_runs(config, environment, workloads, cells, figures, points, samples, scale,
+        runs = make_runs(config, environment, cells, figures, points, draws, samples, scale,
                          build / "montecarlo" / ("decks" if scale == 1.0 else "decks-half-step"))
         results, _ = simulate(runs, environment, build, jobs, cache)
         check_levels(runs, results, environment.voltage)
@@ -184,6 +193,7 @@ def main(argv=None):
         parser.error("--jobs must be 1 or more")
     started = time.monotonic()
     build = Path(options.build)
+    sample_folder = build / "montecarlo" / "samples"
     try:
         config = load_config(options.config, build)
         environment, corners, workloads, cells = prepare(config)
@@ -196,7 +206,9 @@ def main(argv=None):
                 raise InputError(f"--step-study needs 3 to {config.samples} samples")
             return step_study(config, environment, workloads, cells, figures, points, build, options.jobs,
                               options.step_study, cache)
-        runs = make_runs(config, environment, workloads, cells, figures, points, config.samples, 1.0,
+        draws = {cell.name: draw_shifts(config, cell, workloads) for cell in cells}
+        save_draws(sample_folder, corners, cells, draws)
+        runs = make_runs(config, environment, cells, figures, points, draws, config.samples, 1.0,
                          build / "montecarlo" / "decks")
         results, simulated = simulate(runs, environment, build, options.jobs, cache)
         check_levels(runs, results, environment.voltage)
@@ -205,6 +217,13 @@ def main(argv=None):
     except (InputError, FigureError, DeckError, SimulationError, OSError) as error:
         print(f"montecarlo: {error}", file=sys.stderr)
         return 2
+
+    # the slope finding gates nothing, but one that cannot be made fails the run
+    try:
+        slopes, slope_error = slope_rows(figures, matrix, cells, sample_folder, config.samples), None
+    except SlopeError as error:
+        slopes, slope_error = None, str(error)
+        print(f"montecarlo: slope check: {error}", file=sys.stderr)
 
     folder = build / "report"
     folder.mkdir(parents=True, exist_ok=True)
@@ -218,9 +237,12 @@ def main(argv=None):
                "left_out": [(corner.name, arc["cell"], arc["related_pin"]) for corner in corners
                             for arc in config.arcs if (arc["cell"], arc["related_pin"]) in corner.library.left_out]}
     report.write_csv(folder / "montecarlo.csv", rows)
-    verdict = report.write_text(folder / "montecarlo.txt", rows, summary)
+    report.write_slopes(folder / "montecarlo_slopes.csv", slopes)
+    verdict = report.write_text(folder / "montecarlo.txt", rows, summary, slopes, slope_error)
     report.write_plots(folder, rows)
     print(f"montecarlo: {verdict} ({time.monotonic() - started:.0f} s)")
+    if slope_error:
+        return 2
     return 0 if all(row["pass"] for row in rows) else 1
 
 

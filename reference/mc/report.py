@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .slopes import WITHIN
+
 ASSUMPTION = "N_ot and eta0 are stated assumptions of the project, not sky130 data."
 
 COLUMNS = ["corner", "cell", "arc", "edge", "table", "why_chosen", "slew_ns", "load_pf", "liberty_mean_ps",
@@ -10,6 +12,10 @@ COLUMNS = ["corner", "cell", "arc", "edge", "table", "why_chosen", "slew_ns", "l
            "simultaneous_high_ps", "interval95_low_ps", "interval95_high_ps", "sigma_pass", "mean_pass", "pass",
            "mean_bias_ps", "mean_standard_error_ps", "mean_shift_run_ps", "spread_bias_ps", "explained_bias_ps",
            "explained_share"]
+
+SLOPE_COLUMNS = ["corner", "cell", "arc", "table", "slew_ns", "load_pf", "group", "fingers",
+                 "derive_slope_ns_per_v", "fitted_slope_ns_per_v", "fitted_standard_error_ns_per_v",
+                 "difference_in_standard_errors"]
 
 
 def bias(row):
@@ -47,12 +53,52 @@ def write_csv(path, rows):
             writer.writerow(row_values(row))
 
 
+# a run without slopes leaves no earlier file behind
+def write_slopes(path, slopes):
+    path = Path(path)
+    if slopes is None:
+        path.unlink(missing_ok=True)
+        return
+    with open(path, "w", newline="", encoding="utf-8") as handle:
+        handle.write(f"# {ASSUMPTION}\n")
+        writer = csv.writer(handle)
+        writer.writerow(SLOPE_COLUMNS)
+        for slope in slopes:
+            figure = slope.figure
+            writer.writerow([figure.corner_name, figure.cell, figure.arc_name, figure.table, f"{figure.slew_ns:.6g}",
+                             f"{figure.load_pf:.6g}", slope.group, slope.fingers, f"{slope.derive:.6g}",
+                             f"{slope.fitted:.6g}", f"{slope.error:.4g}", f"{slope.difference:.3f}"])
+
+
+def slope_lines(slopes, error):
+    lines = ["group slopes against derive (finding, not gated): a least-squares fit of every figure on the group",
+             "sums of the drawn shifts, against S + H * mu + sum of C * mu of the other group at the aged mean,",
+             "whole group, ns/V"]
+    if slopes is None:
+        return lines + [f"  not run: {error or 'no slopes were fitted'}", ""]
+    lines.append(f"per corner: group slopes within {WITHIN:g} standard errors of derive's, and the largest difference")
+    for corner in dict.fromkeys(slope.figure.corner_name for slope in slopes):
+        chosen = [slope for slope in slopes if slope.figure.corner_name == corner]
+        within = sum(abs(slope.difference) <= WITHIN for slope in chosen)
+        worst = max(chosen, key=lambda slope: abs(slope.difference))
+        figure = worst.figure
+        lines.append(f"  {corner}: {within} of {len(chosen)}, {worst.difference:+.2f} standard errors "
+                     f"({figure.cell} {figure.arc_name} {figure.table} group {worst.group} at "
+                     f"{figure.slew_ns:.6g} ns, {figure.load_pf:.6g} pF: derive {worst.derive:.4g}, "
+                     f"fit {worst.fitted:.4g} ± {worst.error:.2g} ns/V)")
+        beyond = sorted({(slope.figure.cell, slope.group, slope.mean_v) for slope in chosen if slope.beyond})
+        for cell, group, mean in beyond:
+            lines.append(f"  {corner}: {cell} group {group} has a mean shift of {1e3 * mean:.1f} mV, beyond the "
+                         "mu_max_v of its sensitivity model")
+    return lines + [""]
+
+
 def spread(values):
     values = np.asarray(values)
     return f"median {np.median(values):.1f}%, least {values.min():.1f}%, greatest {values.max():.1f}%"
 
 
-def write_text(path, rows, summary):
+def write_text(path, rows, summary, slopes=None, slope_error=None):
     failing = [row for row in rows if not row["pass"]]
     simultaneous = [100 * (row["simultaneous"][1] - row["simultaneous"][0]) / 2 / row["sigma"] for row in rows]
     single = [100 * (row["interval95"][1] - row["interval95"][0]) / 2 / row["sigma"] for row in rows]
@@ -80,6 +126,7 @@ def write_text(path, rows, summary):
              ""]
     lines += corner_counts(rows)
     lines += bias_lines(rows)
+    lines += slope_lines(slopes, slope_error)
     for corner, cell, related_pin in summary.get("left_out", []):
         lines.append(f"left out of {corner} by its library, not checked: {cell} {related_pin}")
     if summary.get("left_out"):
