@@ -62,8 +62,8 @@ $(addprefix derive-,$(AGED)): derive-%: characterise
 	  --pending signoff/pending
 
 # its library stays out of build/lib, which signoff compares with doc/samples;
-# the run cache is shared, so it reuses the default corner's runs, apart from
-# points that its own sigma grid adds
+# the run cache is shared, and its mean shifts are the default corner's, so its
+# midpoint check runs nothing new
 derive-$(MONTE_CARLO_CORNER): characterise
 	@$(call stage,derive-$(MONTE_CARLO_CORNER))
 	mkdir -p $(BUILD)/montecarlo

@@ -59,7 +59,7 @@ For every table entry and every group g, the slope S_g and curvature H_g of the 
 
 The paper's delay model is the first-order expansion of Section II.C, eq. 6. The curvature term is kept because mean shifts reach tens of millivolts, where the slope alone leaves a second-order error in the mean.
 
-These runs are made at every point of the grid, the points that refinement adds included. The finger and cross terms below are simulated at the points of the kit's grid only, and read at an added point by bilinear interpolation, as a timing tool reads a table. Slopes and curvatures interpolated the same way, replayed on the stored runs of the last characterisation, took the aged cell_fall of clkinvkapwr_8 at the midpoint 1.10 ns and 3.65 fF from 1.86 ps to 2.22 ps off the direct run, past its bound of 2.05 ps. Near there the fresh delay is small against the shift terms (1.94 ps against 21.2 ps at 1.217 ns and 1.88 fF), so a small error in the slope is a large share of the aged value.
+These runs are made at every point of the term grid (below). The mean grid, on which the fresh tables are written, has runs of the unshifted cell only, and the aged mean reads the terms there off the term grid.
 
 A group is active at a point where its slope or curvature moves one of the four figures by more than 0.05 ps at 50 mV. The finger and cross runs of a point are made only for its active groups, because a group whose own shift moves no figure gives neither term. An inactive group is written with no pair term between its fingers (finger curvature H_g / k_g) and no cross term.
 
@@ -86,13 +86,11 @@ The mean is the paper's Section III.A, eq. 12, with the second-order terms added
 Sigma
 -----
 
-Each finger i draws its own shift x_i about its mean, and the table entry is taken as a quadratic in those shifts, with slope b_i and curvature at the aged mean. Fingers of one group share every net, so every finger of group g has the slope and the diagonal curvature of the group. The slope is simulated at the aged mean, because mean shifts of 40 to 50 mV lie beyond the ±20 mV stencil and the slope extrapolated there as S_g + H_g · μ_g + Σ_h H_gh · μ_h missed by 10 to 20% at slow input edges. ``derive`` runs every point of the sigma grid (below) on the corner's mean-shifted netlist, once as it is and once with the fingers of each group 20 mV up and 20 mV down, and takes the central differences:
+Each finger i draws its own shift x_i about its mean, and the table entry is taken as a quadratic in those shifts, with slope b_i and curvature at the aged mean. Fingers of one group share every net, so every finger of group g has the slope and the diagonal curvature of the group. The slope at the aged mean follows from the terms simulated about zero shift:
 
-  b_g = ( D(μ + h·e_g) − D(μ − h·e_g) ) / ( 2 · h · k_g )
+  b_g = ( S_g + H_g · μ_g + Σ_h H_gh · μ_h ) / k_g
 
-  H_g = ( D(μ + h·e_g) − 2 · D(μ) + D(μ − h·e_g) ) / h²
-
-The slope rule applies them to every group that is active at the point by the model's own S_g and H_g (Sensitivities). An inactive group takes S_g + H_g · μ_g + Σ_h H_gh · μ_h and the model's curvatures with no run, since its slope moves no figure by more than 0.05 ps at 50 mV. The forward step used before, ( D(μ + h·e_g) − D(μ) ) / h less H_g · h / 2 with the fresh curvature, left the error of the curvature between the fresh and the aged netlist in the slope, and the fresh curvature itself missed the spread where the first-order slope of a transition vanishes. At the least-sigma point of the inputiso0n_1 A to X fall_transition (0.186 ns, 0.5 fF), the X1 slope at the aged mean is 0.0003 ps/mV against 0.0070 ps/mV fresh, and with the fresh curvatures the written sigma was 0.0575 ps against a Monte Carlo sigma of 0.0764 ps. A least-squares fit of those 200 samples on their six shifts (a script run once and not kept) left 0.041 ps unexplained by the linear terms and 0.009 ps by the full quadratic, so most of the missing spread is second order. The whole-group curvature at the aged mean now replaces the model's H_g, and in a group of one finger also its F_g.
+with every term read off the term grid at the point. At the kit's grid points of the default aged corner this gave a sigma within 0.86% of slopes simulated at the aged mean (review run), so a workload needs no runs of its own. Between grid points a term is read bilinearly, which fails where a slope crosses zero inside a grid cell, and the term grid is refined for that.
 
   F_g is measured during characterisation by a pair of runs with one finger of the group shifted by ±20 mV
 
@@ -104,14 +102,17 @@ The shift of one finger is a Poisson sum of exponential impacts plus the normal 
 
 The first sum's first term is the paper's first-order variance of eq. 12 with the slope taken at the aged mean. The other terms carry the spread where the first-order slope vanishes (a transition whose slope changes sign over the grid) and the skew of the shift where the response bends over the spread of about 20 mV. For the 12 pMOS fingers of clkinvkapwr_8 the 66 pairs of one group dominate the second-order part. σ_D goes into the matching ``ocv_sigma_*`` table with ``sigma_type : "early_and_late"``. Pairs of groups in different stages are taken as independent here too.
 
-Sigma grid
-----------
+Term grid
+---------
 
-The written sigma is read through bilinear interpolation, and it is not bilinear where the slope of a group changes fast, least of all in the valleys of the transition sigma where the first-order slope changes sign. The ``ocv_sigma_*`` tables therefore have a grid of their own over the range of the mean tables. It starts from the kit's grid of the arc. ``derive`` runs every grid-cell midpoint of that grid with the slope runs and computes the sigma there. Where it differs from the bilinear reading of the kit grid's sigma by more than 3% of the larger of the two and by more than 2% of the largest sigma at the four corners of that grid cell, the midpoint splits its interval on both axes at the geometric middle. The floor is local, so a part of a table where the sigma is small is judged as strictly as the rest. Each interval is split once, and the sigma is then simulated at every point of the split grid, the midpoints of the edges included. The inside of a cell of the split grid is not tested by ``derive`` (384 cells an aged corner on the two built cells), and the Monte Carlo check reads the tables there at its off-grid and largest-slew points only.
+Every term of an arc (S_g, H_g, F_g and H_gh of all four tables, since one transient gives all four figures) is simulated on a term grid of its own, once per kit corner. The grid starts from the kit's grid of the arc. The geometric midpoint of every grid cell is simulated with all of its terms, and the sigma of each table is computed there twice: from the terms simulated at the midpoint, and from the terms read bilinearly off the cell's four corners. Where the two differ by more than 3% of the larger and by more than 2% of the table's largest sigma over the grid, both intervals of the cell are split at their geometric middles. Both sigmas are computed at two reference spreads that no workload exceeds: every group at zero shift with σ0 alone, and every group at μ_max with the σ of the occupied defects that give that mean (σ² = 2 · μ_max · η + σ0²), with N_ot, η0 and σ0 of the characterisation's corner file. A group that moves no figure at any of the four corners of a cell (Sensitivities) is left out of both sigmas of that cell, because its terms are numerical noise. The halves of a split cell are tested again, up to two levels, so a kit interval gains at most three points, and an axis holds at most 19 points. Where more intervals fail than an axis has room for, those with the largest excess are split.
 
-A sigma grid point that is not a point of the model's grid uses the model's curvatures and cross terms read there bilinearly, beside its own slopes and whole-group curvatures. Every tested midpoint goes to ``build/report/CORNER.sigma_midpoints.csv`` with the simulated and the interpolated sigma on the kit's grid, the error and the excess over the rule.
+μ_max is a stated parameter of the characterisation (100 mV by default, ``--mu-max``) against 46 mV for the most stressed group of the default corners. It is stored in the model, and ``derive`` refuses a corner whose mean shift of any group exceeds it, naming the cell and the group.
 
-Other grids were tried on the two built cells with the same sensitivity models and the same Monte Carlo check (Results, Sigma against the Monte Carlo). The split kit grid takes 4,483 runs an aged corner. A grid that splits every interval of the model's grid rather than the kit's (21 × 21 for clkinvkapwr_8) took 7,412 runs before the runs at the aged mean were added.
+Written sigma grid
+------------------
+
+A timing tool reads sigma bilinearly, and sigma is not bilinear across a valley even where every term is. ``derive`` therefore computes every ``ocv_sigma_*`` table on a grid of its own, with no simulation. It starts from the term grid, computes the sigma at every grid-cell midpoint from the terms read there, and compares it with the bilinear reading of the sigma at the cell's corners by the same rule of 3% and 2% of the table's largest sigma. A cell past the rule splits both of its intervals, and its halves are tested again, up to three levels. Each sigma table carries its own ``index_1`` and ``index_2`` over the range of the mean tables. Every tested midpoint goes to ``build/report/CORNER.sigma_midpoints.csv`` with its level, the computed sigma, the bilinear reading, the error and the excess over the rule.
 
 Mean occupancy
 --------------
@@ -171,7 +172,7 @@ Each arc starts from the kit's index grid of that cell (slews from ``index_1``, 
 
 An arc whose midpoint still misses the specification's 5% or 2 ps after that is left out of the written library and listed with its worst error in ``build/report/CORNER.left_out.txt``.
 
-Refinement judges the fresh tables only. ``derive`` therefore simulates every grid-cell midpoint of every arc again on the aged corner's mean-shifted netlists and compares the interpolated aged mean tables with those runs. An arc past 5% or 2 ps there is left out of that corner's library in the same way, and the worst midpoint of every arc goes to ``build/report/CORNER.midpoints.txt``. These runs and the runs of the sigma grid are cached like all others, and they are the only simulation that ``derive`` does. The mean tables keep the model's grid, and the aged mean at its points is the model's formula of Aged tables.
+Refinement judges the fresh tables only. ``derive`` therefore simulates every grid-cell midpoint of every arc's mean grid again on the aged corner's mean-shifted netlists and compares the interpolated aged mean tables with those runs. An arc past 5% or 2 ps there is left out of that corner's library in the same way, and the worst midpoint of every arc goes to ``build/report/CORNER.midpoints.txt``. These runs are cached like all others, and they are the only simulation that ``derive`` does. It prints how many it planned and how many it simulated. The mean tables keep the mean grid, and the aged mean at its points is the formula of Aged tables with the terms read off the term grid.
 
 Workers
 -------

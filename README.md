@@ -2,7 +2,7 @@
 
 Opwear writes aged, workload-aware Liberty corners with LVF sigma for the sky130_fd_sc_hd lpflow cells. It follows the charge-trapping method of "Understanding the Impact of Transistor-Level BTI Variability". Each transistor's threshold shift gets a mean and a variance from its own stress duty factor, and the shift enters the kit's transistor netlist as a DC source in series with the gate.
 
-Each cell is characterised once per kit corner in a libngspice session. The fresh delay and transition tables are stored together with the sensitivity S and curvature H of every table entry to the threshold of every device group. An aged corner is then derived from that stored model. Its only simulations run on the corner's mean-shifted netlists: every grid-cell midpoint, which checks the derived mean tables, and every point of the sigma grid with each group a step up and a step down, which gives the slope and curvature at the aged mean that the sigma needs. The sigma grid is the kit's grid with every interval split where its midpoint shows the sigma is not bilinear. The mean tables carry the shifted delays, and the `ocv_sigma_*` tables carry the spread that the shift variance gives, including the terms of second order in the per-finger shifts. The method and its conventions are described in the reference manual under `doc/`.
+Each cell is characterised once per kit corner in a libngspice session. The fresh delay and transition tables are stored on a mean grid, the kit's grid refined where a midpoint shows the fresh table is not bilinear. Every sensitivity term (the slope S and curvature H of each device group, the curvature of one finger alone and the cross curvature of two groups of one stage) is stored on a term grid of its own, the kit's grid split where the terms read bilinearly at a grid-cell midpoint give a sigma that differs from the sigma of the terms simulated there. An aged corner is then derived from that stored model with no simulation of its sigma. Its mean tables follow from the fresh tables and the terms read at the mean grid, and each `ocv_sigma_*` table gets a grid of its own, the term grid split again wherever the sigma computed at a midpoint is not bilinear. Its only runs are on the corner's mean-shifted netlists at every grid-cell midpoint of the mean grid, which check the derived mean tables. The `ocv_sigma_*` tables carry the spread that the shift variance gives, including the terms of second order in the per-finger shifts. The method and its conventions are described in the reference manual under `doc/`.
 
 ## Commands
 
@@ -15,18 +15,18 @@ Each cell is characterised once per kit corner in a libngspice session. The fres
 
 The `opwear` binary can also be called directly:
 
-    build/cmake/opwear characterise corners/tt_025C_1v80.toml [--jobs N] [--build build]
+    build/cmake/opwear characterise corners/tt_025C_1v80.toml [--jobs N] [--build build] [--mu-max MV]
     build/cmake/opwear derive build/models/tt_025C_1v80 corners/tt_025C_1v80_aged.toml [--jobs N] [--build build] [--pending signoff/pending]
     build/cmake/opwear shifts build/models/tt_025C_1v80 corners/tt_025C_1v80_aged.toml [--build build]
 
-`shifts` writes only the mean-shifted netlists and shift tables of an aged corner, with no simulation.
+`--mu-max` sets μ_max, the largest group mean shift that the term grid is judged for (100 mV by default). `derive` refuses a corner whose mean shift of any group exceeds the model's μ_max, and names the cell and group. With `--pending`, an arc that stands on the list as `sigma:CORNER:CELL:PIN` is left out of that corner, because its sigma misses the Monte Carlo check. `shifts` writes only the mean-shifted netlists and shift tables of an aged corner, with no simulation.
 
 The cost of a transient is measured by a benchmark, run from the repository root after `make lib`:
 
     cmake --build build/cmake --target opwear_bench_transient
     build/cmake/opwear_bench_transient [--reference] [--detail] [--processes N]
 
-It simulates the runs of fifteen points of each arc of both cells as the characteriser made them before, with the whole window at the fine step and every finger and cross term at every point, and as it makes them now, and prints the cost of each and their ratio. Nine points are the first, middle and last slew and load of the kit's grid, and six lie where refinement would add a slew. `--reference` adds a run at a fifth of the fine step over the whole window at every point and compares the slopes and curvatures of both settings with it, `--detail` lists every term more than 1% off, and `--processes` sets how many decks it also runs as separate batch ngspice processes. With `--pending`, an arc that stands on the list as `sigma:CORNER:CELL:PIN` is left out of that corner, because its sigma misses the Monte Carlo check.
+It simulates the runs of fifteen points of each arc of both cells as the characteriser made them before, with the whole window at the fine step and every finger and cross term at every point, and as it makes them now, and prints the cost of each and their ratio. Nine points are the first, middle and last slew and load of the kit's grid, and six lie where refinement would add a slew. `--reference` adds a run at a fifth of the fine step over the whole window at every point and compares the slopes and curvatures of both settings with it, `--detail` lists every term more than 1% off, and `--processes` sets how many decks it also runs as separate batch ngspice processes.
 
 ## Corner file
 
@@ -55,13 +55,14 @@ N_ot and η0 are stated assumptions of the project, not sky130 data. Every writt
 | path | contents |
 | --- | --- |
 | `build/lib/opwear_sky130_fd_sc_hd__CORNER.lib` | Liberty library of the corner, named apart from the kit's, with NLDM tables and `ocv_sigma_*` tables |
-| `build/models/tt_025C_1v80/CELL.json` | sensitivity model: fresh tables, S and H per device group, group sizes and grids |
+| `build/models/tt_025C_1v80/CELL.json` | sensitivity model: the fresh tables on the mean grid, every term on the term grid, group sizes and μ_max |
 | `build/models/CORNER/CELL.shifts.csv` | every device's polarity, W, L, stress duty factor, mean occupancy, N_c, η, μ and σ at an aged corner |
 | `build/netlists/CORNER/CELL.sp` | the kit's cell netlist, with a gate source at the mean shift in series with every gate at an aged corner |
 | `build/report/CORNER.left_out.txt` | arcs left out of the library because a midpoint misses the specification's 5% or 2 ps, one a line with its error (empty when none) |
-| `build/report/CORNER.sigma_midpoints.csv` | every grid-cell midpoint of the kit's grid at an aged corner with the sigma from the runs there, the sigma read bilinearly off the kit grid's sigma, the error and the excess over the rule that splits the interval |
+| `build/report/CORNER.sigma_midpoints.csv` | every midpoint that the written sigma grid of an aged corner tested, with its level, the sigma computed there, the bilinear reading of the sigma at its cell's corners, the error and the excess over the rule that splits the cell |
 | `build/report/CORNER.midpoints.txt` | the worst grid-cell midpoint of every arc of an aged corner against a direct run on its mean-shifted netlist |
 | `build/report/montecarlo.txt`, `montecarlo.csv` | the Monte Carlo sigma check: every checked figure with its written and Monte Carlo sigma and mean, both intervals and the verdict, and the mean-bias finding of every checked delay |
+| `build/report/montecarlo_slopes.csv` | the slope check: every group's slope at every checked figure, as `derive` used it and as the fit on the drawn shifts gives it with its standard error |
 | `build/report/montecarlo_sigma_ratio.png`, `montecarlo_mean_error.png` | histograms of written over Monte Carlo sigma and of the mean error over the checked figures |
 | `build/report/CORNER.midpoint_errors.csv` | every grid-cell midpoint of an aged corner with its direct run, table value and error |
 | `build/report/audit.txt`, `audit.csv` | the shift audit: the worst difference of every kind of item, every item past the bound, and the verdict; every compared item |
@@ -74,7 +75,7 @@ N_ot and η0 are stated assumptions of the project, not sky130 data. Every writt
 
 ## Monte Carlo sigma check
 
-`reference/montecarlo.py reference/montecarlo.toml` draws 200 samples of the exact per-finger shifts (a Poisson count of exponential impacts plus the σ0 term) at every written aged corner: the default aged corner, the same workload at σ0 = 1 mV (`tests/cases/corners/tt_025C_1v80_aged_sigma1mv.toml`), which shares its draws, and the DF 0.9 corner, which draws its own. It simulates them in batch ngspice and compares the spread with the written `ocv_sigma_*` tables. Every checked figure must lie inside its simultaneous 95% bootstrap interval, and every Monte Carlo mean within 5% or 2 ps of the Liberty mean. For every checked delay the report also gives the Monte Carlo mean less the Liberty mean and the part of it that half the finger curvature times the variance of each finger's shift explains, as a finding that gates nothing. It is written in Python with numpy and shares no code with the characteriser. The method is described in `doc/montecarlo.rst`.
+`reference/montecarlo.py reference/montecarlo.toml` draws 200 samples of the exact per-finger shifts (a Poisson count of exponential impacts plus the σ0 term) at every written aged corner: the default aged corner, the same workload at σ0 = 1 mV (`tests/cases/corners/tt_025C_1v80_aged_sigma1mv.toml`), which shares its draws, and the DF 0.9 corner, which draws its own. It simulates them in batch ngspice and compares the spread with the written `ocv_sigma_*` tables. Every checked figure must lie inside its simultaneous 95% bootstrap interval, and every Monte Carlo mean within 5% or 2 ps of the Liberty mean. For every checked delay the report also gives the Monte Carlo mean less the Liberty mean and the part of it that half the finger curvature times the variance of each finger's shift explains, as a finding that gates nothing. Every sample's drawn shifts are kept (`build/montecarlo/samples/CORNER/CELL.csv`), and each checked figure is fitted by least squares on the group sums of those shifts, which gives a second estimate of every group's slope at the aged mean. The report sets it beside the slope that `derive` used, as a finding. It is written in Python with numpy and shares no code with the characteriser. The method is described in `doc/montecarlo.rst`.
 
 ## Shift audit
 
