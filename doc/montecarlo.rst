@@ -222,7 +222,9 @@ The draws are written before any simulation to ``build/montecarlo/samples/CORNER
 
 For every checked figure (ps) the fit solves for an intercept and one coefficient a group of the sensitivity model, on the sum of the shifts of the group's devices. The coefficient is the slope to the shift of one finger, and k_g times it is the slope of the whole group. Its standard error is taken from the residuals with n − 1 − G degrees of freedom, for n samples and G groups. The slope that ``derive`` used is
 
-  S_g + H_g · μ_g + Σ_h C_gh · μ_h
+  S_g(λ) + H_g(λ) · ( μ_g − λ ) + Σ_h C_gh · ( μ_h − λ ),   with S_g(λ) = ( 1 − λ/μ_max ) · S_g(0) + λ/μ_max · S_g(μ_max)
+
+and H_g(λ) read the same way, where λ is the mean of the group means.
 
 .. list-table::
    :header-rows: 1
@@ -230,12 +232,12 @@ For every checked figure (ps) the fit solves for an intercept and one coefficien
 
    * - term
      - source
-   * - S_g
-     - ``slope`` of the table in ``terms``, ns/V
-   * - H_g
-     - ``curvature`` of the table in ``terms``, the whole group shifted, ns/V²
+   * - S_g(0), H_g(0)
+     - ``slope`` and ``curvature`` of the table in ``terms``, about zero shift, ns/V and ns/V²
+   * - S_g(μ_max), H_g(μ_max)
+     - ``slope`` and ``curvature`` of the table in ``stressed_terms``, every group at ``mu_max_v``
    * - C_gh
-     - the ``curvature`` of a ``cross`` entry that names g and h, ns/V². A pair adds C_gh · μ_h to the slope of g and C_gh · μ_g to that of h.
+     - the ``curvature`` of a ``cross`` entry in ``terms`` that names g and h, ns/V². A pair adds C_gh · ( μ_h − λ ) to the slope of g and C_gh · ( μ_g − λ ) to that of h.
    * - μ_g
      - the mean shift ``mu_mv`` of the devices of g in the corner's shift table, which must agree within a group
 

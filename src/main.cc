@@ -54,10 +54,10 @@ void derive_tables(std::vector<opwear::CellModel>& models, const opwear::Corner&
               << worst.points << '\n';
   }
   std::ofstream sigma(options.build_dir + "/report/" + corner.name + ".sigma_midpoints.csv");
-  sigma << "cell,arc,table,level,slew_ns,load_pf,computed_ps,bilinear_ps,error_pct,excess\n";
-  for (const auto& [point, excess, level] : check.sigma_points)
-    sigma << point.cell << ',' << point.arc << ',' << point.table << ',' << level << ',' << point.slew_ns << ','
-          << point.load_pf << ',' << point.simulated_ns * 1e3 << ',' << point.tabled_ns * 1e3 << ','
+  sigma << "cell,arc,table,level,place,slew_ns,load_pf,computed_ps,bilinear_ps,error_pct,excess\n";
+  for (const auto& [point, excess, level, place] : check.sigma_points)
+    sigma << point.cell << ',' << point.arc << ',' << point.table << ',' << level << ',' << place << ','
+          << point.slew_ns << ',' << point.load_pf << ',' << point.simulated_ns * 1e3 << ',' << point.tabled_ns * 1e3 << ','
           << (point.simulated_ns > 0 ? 100 * (point.tabled_ns - point.simulated_ns) / point.simulated_ns : 0.0)
           << ',' << excess << '\n';
   if (!sigma) throw std::runtime_error("cannot write the sigma midpoints of " + corner.name);

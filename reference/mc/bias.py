@@ -30,7 +30,8 @@ class ModelArc:
     fresh: dict  # table: matrix on the mean grid, ns
     term_index1: np.ndarray
     term_index2: np.ndarray
-    terms: dict  # table: Terms on the term grid
+    terms: dict  # table: Terms on the term grid, about zero shift
+    stressed: dict  # table: (slope, curvature) per group on the term grid, every group at mu_max
 
 
 @dataclass
@@ -115,15 +116,18 @@ def read_model(path, cell, kit_corner):
             index2 = axis(entry["index_2"], where + " index_2")
             term_index1 = axis(entry["term_index_1"], where + " term_index_1")
             term_index2 = axis(entry["term_index_2"], where + " term_index_2")
-            fresh, terms = {}, {}
+            fresh, terms, stressed = {}, {}, {}
+            shape = (len(term_index1), len(term_index2))
             for table in TABLES:
                 fresh[table] = matrix(entry["fresh"][table], f"{where} fresh {table}", (len(index1), len(index2)))
-                terms[table] = read_terms(entry["terms"][table], f"{where} {table}", len(groups),
-                                          (len(term_index1), len(term_index2)))
+                terms[table] = read_terms(entry["terms"][table], f"{where} {table}", len(groups), shape)
+                upper = entry["stressed_terms"][table]
+                stressed[table] = (per_group(upper, "slope", f"{where} stressed {table}", len(groups), shape),
+                                   per_group(upper, "curvature", f"{where} stressed {table}", len(groups), shape))
             key = (entry["related_pin"], entry["pin"])
             if key in arcs:
                 raise ModelError(f"{where}: arc repeated")
-            arcs[key] = ModelArc(index1, index2, fresh, term_index1, term_index2, terms)
+            arcs[key] = ModelArc(index1, index2, fresh, term_index1, term_index2, terms, stressed)
     except (KeyError, TypeError, IndexError) as error:
         raise ModelError(f"sensitivity model {path}: missing or malformed entry {error}") from None
     return Model(Path(path), groups, names, float(mu_max_v), arcs)

@@ -72,8 +72,8 @@ def write_slopes(path, slopes):
 
 def slope_lines(slopes, error):
     lines = ["group slopes against derive (finding, not gated): a least-squares fit of every figure on the group",
-             "sums of the drawn shifts, against S + H * mu + sum of C * mu of the other group at the aged mean,",
-             "whole group, ns/V"]
+             "sums of the drawn shifts, against the slope derive used at the aged mean, S(lambda) + H(lambda) *",
+             "(mu - lambda) + sum of C * (mu of the other group - lambda), whole group, ns/V"]
     if slopes is None:
         return lines + [f"  not run: {error or 'no slopes were fitted'}", ""]
     lines.append(f"per corner: group slopes within {WITHIN:g} standard errors of derive's, and the largest difference")

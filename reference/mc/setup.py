@@ -263,9 +263,11 @@ def position(axis, value):
     return (value - axis[k]) / (axis[k + 1] - axis[k])
 
 
-# the configured value names an interval of the index values of every
-# corner's tables; the geometric middle of that interval is checked, so a
-# point that one corner's sigma grid adds cannot sit beside it
+# The configured value names an interval of the index values of every
+# corner's mean tables, and the geometric middle of that interval is checked.
+# The sigma tables are left out, because their grids are split far finer and
+# would leave no interval of the mean tables wide enough; they are read at the
+# point wherever it falls in them.
 def interval_middle(axes, value, what):
     union = sorted({float(x) for axis in axes for x in axis})
     if len(union) < 2 or not (union[0] < value < union[-1]):
@@ -277,7 +279,7 @@ def interval_middle(axes, value, what):
 
 
 def off_grid_point(entry, liberty_arcs):
-    tables = [table for arc in liberty_arcs for kind in liberty.TABLES for table in (arc.tables[kind], arc.sigma[kind])]
+    tables = [arc.tables[kind] for arc in liberty_arcs for kind in liberty.TABLES]
     what = f"{entry['cell']} {entry['related_pin']}: the off-grid"
     point = dict(entry)
     point["slew_ns"] = interval_middle([table.index1 for table in tables], entry["slew_ns"], f"{what} slew")
@@ -287,7 +289,7 @@ def off_grid_point(entry, liberty_arcs):
 
 def check_off_grid(arc, corner_name, liberty_arc):
     for kind in liberty.TABLES:
-        for table in (liberty_arc.tables[kind], liberty_arc.sigma[kind]):
+        for table in (liberty_arc.tables[kind],):
             for axis, value, name in ((table.index1, arc["slew_ns"], "slew"), (table.index2, arc["load_pf"], "load")):
                 where = position(axis, value)
                 if where is None or not (OFF_GRID <= where <= 1 - OFF_GRID):

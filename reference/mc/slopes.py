@@ -106,20 +106,28 @@ def group_means(model, devices, mean_v):
     return means
 
 
-# slope of the whole group at the aged mean, ns/V, every term read on its own
+# Slope of the whole group at the aged mean, ns/V, every term read on its own.
+# S and H are read between zero shift and mu_max at lambda, the mean of the
+# group means, and the group's own and the cross terms carry the rest.
 def derive_slopes(model, arc, table, slew_ns, load_pf, means):
     entry = model.arcs[arc]
     terms = entry.terms[table]
+    upper_slope, upper_curvature = entry.stressed[table]
 
     def read(values):
         return term_value(entry, values, slew_ns, load_pf)
 
-    slopes = [read(terms.slope[group]) + read(terms.curvature[group]) * means[group]
-              for group in range(len(model.groups))]
+    level = sum(means) / len(means)
+    share = level / model.mu_max_v
+    slopes = []
+    for group in range(len(model.groups)):
+        slope = (1 - share) * read(terms.slope[group]) + share * read(upper_slope[group])
+        curvature = (1 - share) * read(terms.curvature[group]) + share * read(upper_curvature[group])
+        slopes.append(slope + curvature * (means[group] - level))
     for group, other, values in terms.cross:
         mixed = read(values)
-        slopes[group] += mixed * means[other]
-        slopes[other] += mixed * means[group]
+        slopes[group] += mixed * (means[other] - level)
+        slopes[other] += mixed * (means[group] - level)
     return slopes
 
 

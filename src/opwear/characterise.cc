@@ -190,6 +190,7 @@ std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOpti
       arc.term_index1 = term[c][a].index1;
       arc.term_index2 = term[c][a].index2;
       arc.terms = grid_terms(planner, known, c, a, arc.term_index1, arc.term_index2, h);
+      arc.stressed = grid_stressed(planner, known, c, a, arc.term_index1, arc.term_index2, h, options.mu_max_v);
 
       // input capacitance at the smallest load and the middle slew of the kit's grid
       const std::string& pin = setup.description.related_pin;

@@ -155,7 +155,8 @@ struct ArcModel {
   std::map<std::string, Eigen::MatrixXd> fresh;
   std::vector<double> term_index1;
   std::vector<double> term_index2;
-  std::map<std::string, TableModel> terms;
+  std::map<std::string, TableModel> terms;     // about zero shift
+  std::map<std::string, TableModel> stressed;  // S and H with every group at mu_max
   std::vector<RefinementMiss> misses;
   std::optional<AgedTables> aged;
 };
@@ -173,7 +174,7 @@ struct CellModel {
   std::string cell;
   std::string kit_corner;
   double step_v = 0;
-  double mu_max_v = 0;  // largest group mean shift that the terms were judged for
+  double mu_max_v = 0;  // the upper level of the terms, and the largest group mean shift they serve
   double area = 0;
   std::vector<GroupModel> groups;
   LevelTable levels;
@@ -192,7 +193,7 @@ struct CharacteriseOptions {
   std::string deck_path = "decks/arc.sp";
   double step_v = 0.02;
   int max_added_points = 4;
-  double mu_max_v = 0.1;
+  double mu_max_v = 0.05;
   int term_levels = 2;
   std::size_t term_points = 19;  // an axis
 };

@@ -64,18 +64,24 @@ std::vector<std::size_t> halves(std::size_t interval, const std::set<std::size_t
 
 }  // namespace
 
-GridLevel split_level(const GridLevel& level, const std::vector<double>& excess, std::size_t max_points) {
+GridLevel split_level(const GridLevel& level, const std::vector<CellExcess>& excess, std::size_t max_points) {
   if (excess.size() != level.tested.size()) throw std::invalid_argument("one excess a tested cell is needed");
   std::map<std::size_t, double> worst1, worst2;
   std::vector<GridCell> failing;
   for (std::size_t k = 0; k < excess.size(); ++k) {
-    if (!(excess[k] >= 0)) throw std::invalid_argument("an excess must be a number, not negative");
-    if (excess[k] <= 1) continue;
+    const CellExcess& cell_excess = excess[k];
+    for (double value : {cell_excess.centre, cell_excess.slew_edges, cell_excess.load_edges})
+      if (!(value >= 0)) throw std::invalid_argument("an excess must be a number, not negative");
+    // failing edges name the axis to split; a centre alone past the rule splits both
+    bool edges = cell_excess.slew_edges > 1 || cell_excess.load_edges > 1;
+    double first = edges ? cell_excess.slew_edges : cell_excess.centre;
+    double second = edges ? cell_excess.load_edges : cell_excess.centre;
+    if (first <= 1 && second <= 1) continue;
     const GridCell& cell = level.tested[k];
     if (cell.first + 1 >= level.index1.size() || cell.second + 1 >= level.index2.size())
       throw std::invalid_argument("a tested cell lies off the grid");
-    worst1[cell.first] = std::max(worst1[cell.first], excess[k]);
-    worst2[cell.second] = std::max(worst2[cell.second], excess[k]);
+    if (first > 1) worst1[cell.first] = std::max(worst1[cell.first], first);
+    if (second > 1) worst2[cell.second] = std::max(worst2[cell.second], second);
     failing.push_back(cell);
   }
   std::set<std::size_t> split1 = chosen(worst1, level.index1.size(), max_points);
@@ -90,6 +96,12 @@ GridLevel split_level(const GridLevel& level, const std::vector<double>& excess,
   }
   next.tested.assign(tested.begin(), tested.end());
   return next;
+}
+
+GridLevel split_level(const GridLevel& level, const std::vector<double>& excess, std::size_t max_points) {
+  std::vector<CellExcess> centres;
+  for (double value : excess) centres.push_back({value, 0, 0});
+  return split_level(level, centres, max_points);
 }
 
 TableModel resample(const TableModel& table, const std::vector<double>& from1, const std::vector<double>& from2,
@@ -110,36 +122,69 @@ TableModel resample(const TableModel& table, const std::vector<double>& from1, c
   return out;
 }
 
-std::map<std::string, TableModel> terms_at(const ArcModel& arc, double slew_ns, double load_pf) {
-  std::map<std::string, TableModel> out;
-  for (const auto& name : kTableNames)
-    out[name] = resample(arc.terms.at(name), arc.term_index1, arc.term_index2, {slew_ns}, {load_pf});
+PointTerms terms_at(const ArcModel& arc, double slew_ns, double load_pf) {
+  PointTerms out;
+  for (const auto& name : kTableNames) {
+    out.rest[name] = resample(arc.terms.at(name), arc.term_index1, arc.term_index2, {slew_ns}, {load_pf});
+    out.stressed[name] = resample(arc.stressed.at(name), arc.term_index1, arc.term_index2, {slew_ns}, {load_pf});
+  }
   return out;
 }
 
 TableModel counted_groups(const TableModel& table, const std::vector<bool>& counted) {
   if (counted.size() != table.slope.size() || counted.size() != table.curvature.size() ||
-      counted.size() != table.finger_curvature.size())
+      (!table.finger_curvature.empty() && counted.size() != table.finger_curvature.size()))
     throw std::invalid_argument("one count flag a group is needed");
   TableModel out = table;
   for (std::size_t g = 0; g < counted.size(); ++g)
     if (!counted[g]) {
       out.slope[g].setZero();
       out.curvature[g].setZero();
-      out.finger_curvature[g].setZero();
+      if (!out.finger_curvature.empty()) out.finger_curvature[g].setZero();
     }
   for (auto& term : out.cross)
     if (!counted.at(term.first) || !counted.at(term.second)) term.curvature.setZero();
   return out;
 }
 
-std::vector<double> point_sigma(const std::map<std::string, TableModel>& at_point,
-                                const std::vector<GroupModel>& groups, const std::vector<GroupShift>& shifts) {
+WorkloadTerms workload_terms(const TableModel& rest, const TableModel& stressed, const std::vector<GroupModel>& groups,
+                             const std::vector<GroupShift>& shifts, double mu_max_v) {
+  std::size_t count = groups.size();
+  if (rest.slope.size() != count || rest.curvature.size() != count || rest.finger_curvature.size() != count ||
+      stressed.slope.size() != count || stressed.curvature.size() != count || shifts.size() != count)
+    throw std::invalid_argument("groups, shifts and both levels of terms differ in count");
+  if (!(mu_max_v > 0)) throw std::invalid_argument("mu_max must be positive");
+  double lambda = 0;
+  for (const auto& shift : shifts) lambda += shift.figures.mean_v;
+  lambda /= static_cast<double>(count);
+  double u = lambda / mu_max_v;
+
+  WorkloadTerms out{rest, {}};
+  std::vector<Eigen::MatrixXd> curvature;
+  for (std::size_t g = 0; g < count; ++g) {
+    Eigen::MatrixXd slope = (1 - u) * rest.slope[g] + u * stressed.slope[g];
+    curvature.push_back((1 - u) * rest.curvature[g] + u * stressed.curvature[g]);
+    out.slopes.push_back(slope + curvature[g] * (shifts[g].figures.mean_v - lambda));
+    if (groups[g].devices.size() == 1) {
+      out.table.curvature[g] = curvature[g];
+      out.table.finger_curvature[g] = curvature[g];
+    }
+  }
+  for (const auto& term : rest.cross) {
+    out.slopes.at(term.first) += term.curvature * (shifts.at(term.second).figures.mean_v - lambda);
+    out.slopes.at(term.second) += term.curvature * (shifts.at(term.first).figures.mean_v - lambda);
+  }
+  return out;
+}
+
+std::vector<double> point_sigma(const PointTerms& at_point, const std::vector<GroupModel>& groups,
+                                const std::vector<GroupShift>& shifts, double mu_max_v) {
   std::vector<double> out;
   for (const auto& name : kTableNames) {
-    const TableModel& table = at_point.at(name);
-    if (table.fresh.rows() != 1 || table.fresh.cols() != 1) throw std::invalid_argument("terms of one point are needed");
-    out.push_back(age_table(table, {0}, {0}, groups, shifts).sigma.values(0, 0));
+    const TableModel& rest = at_point.rest.at(name);
+    if (rest.fresh.rows() != 1 || rest.fresh.cols() != 1) throw std::invalid_argument("terms of one point are needed");
+    WorkloadTerms terms = workload_terms(rest, at_point.stressed.at(name), groups, shifts, mu_max_v);
+    out.push_back(age_table(terms.table, {0}, {0}, groups, shifts, &terms.slopes).sigma.values(0, 0));
   }
   return out;
 }
@@ -168,19 +213,23 @@ std::vector<std::vector<GroupShift>> reference_spreads(const std::vector<GroupMo
   return spreads;
 }
 
-double term_excess(const std::map<std::string, TableModel>& midpoint, const std::map<std::string, TableModel>& read,
-                   const std::vector<GroupModel>& groups, const std::vector<std::vector<GroupShift>>& spreads,
+double term_excess(const PointTerms& midpoint, const PointTerms& read, const std::vector<GroupModel>& groups,
+                   const std::vector<std::vector<GroupShift>>& spreads, double mu_max_v,
                    const std::vector<bool>& counted, const std::vector<std::vector<double>>& largest) {
   if (largest.size() != spreads.size()) throw std::invalid_argument("one largest sigma a spread and table is needed");
-  std::map<std::string, TableModel> at_mid, at_read;
-  for (const auto& name : kTableNames) {
-    at_mid[name] = counted_groups(midpoint.at(name), counted);
-    at_read[name] = counted_groups(read.at(name), counted);
-  }
+  auto count = [&](const PointTerms& terms) {
+    PointTerms out;
+    for (const auto& name : kTableNames) {
+      out.rest[name] = counted_groups(terms.rest.at(name), counted);
+      out.stressed[name] = counted_groups(terms.stressed.at(name), counted);
+    }
+    return out;
+  };
+  PointTerms at_mid = count(midpoint), at_read = count(read);
   double excess = 0;
   for (std::size_t s = 0; s < spreads.size(); ++s) {
-    std::vector<double> simulated = point_sigma(at_mid, groups, spreads[s]);
-    std::vector<double> interpolated = point_sigma(at_read, groups, spreads[s]);
+    std::vector<double> simulated = point_sigma(at_mid, groups, spreads[s], mu_max_v);
+    std::vector<double> interpolated = point_sigma(at_read, groups, spreads[s], mu_max_v);
     if (largest[s].size() != kTableNames.size()) throw std::invalid_argument("one largest sigma a table is needed");
     for (std::size_t t = 0; t < kTableNames.size(); ++t)
       excess = std::max(excess, sigma_excess(simulated[t], interpolated[t], largest[s][t]));
@@ -204,7 +253,9 @@ AgedTables corner_tables(const CellModel& model, const ArcModel& arc, const std:
   auto sigma_at = [&](double slew, double load) -> const std::vector<double>& {
     auto found = known.find({slew, load});
     if (found == known.end())
-      found = known.emplace(std::make_pair(slew, load), point_sigma(terms_at(arc, slew, load), model.groups, shifts))
+      found = known
+                  .emplace(std::make_pair(slew, load),
+                           point_sigma(terms_at(arc, slew, load), model.groups, shifts, model.mu_max_v))
                   .first;
     return found->second;
   };
@@ -219,16 +270,24 @@ AgedTables corner_tables(const CellModel& model, const ArcModel& arc, const std:
     };
     for (int depth = 0; depth < kWrittenLevels && !level.tested.empty(); ++depth) {
       Table sigma = table_of(level);
-      double largest = sigma.values.maxCoeff();
-      std::vector<double> excess;
-      for (const GridCell& cell : level.tested) {
-        double slew = geometric_mid(level.index1[cell.first], level.index1[cell.first + 1]);
-        double load = geometric_mid(level.index2[cell.second], level.index2[cell.second + 1]);
+      double largest = 0;
+      auto judge = [&](double slew, double load, const char* place) {
         double computed = sigma_at(slew, load)[t];
         double read = sigma.interpolate(slew, load);
-        excess.push_back(sigma_excess(computed, read, largest));
+        double excess = sigma_excess(computed, read, largest);
         if (tested)
-          tested->push_back({{model.cell, arc_name, kTableNames[t], slew, load, computed, read}, excess.back(), depth});
+          tested->push_back({{model.cell, arc_name, kTableNames[t], slew, load, computed, read}, excess, depth, place});
+        return excess;
+      };
+      std::vector<CellExcess> excess;
+      for (const GridCell& cell : level.tested) {
+        double low1 = level.index1[cell.first], high1 = level.index1[cell.first + 1];
+        double low2 = level.index2[cell.second], high2 = level.index2[cell.second + 1];
+        double slew = geometric_mid(low1, high1), load = geometric_mid(low2, high2);
+        largest = sigma.values.block(cell.first, cell.second, 2, 2).maxCoeff();
+        excess.push_back({judge(slew, load, "centre"),
+                          std::max(judge(slew, low2, "slew edge"), judge(slew, high2, "slew edge")),
+                          std::max(judge(low1, load, "load edge"), judge(high1, load, "load edge"))});
       }
       level = split_level(level, excess, std::numeric_limits<std::size_t>::max());
     }

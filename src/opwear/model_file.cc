@@ -93,6 +93,12 @@ void save_model(const CellModel& model, const std::string& path) {
     item["term_index_1"] = arc.term_index1;
     item["term_index_2"] = arc.term_index2;
     for (const auto& [name, table] : arc.terms) item["terms"][name] = table_json(table);
+    for (const auto& [name, table] : arc.stressed) {
+      nlohmann::json& entry = item["stressed_terms"][name];
+      entry["fresh"] = matrix_json(table.fresh);
+      for (const auto& slope : table.slope) entry["slope"].push_back(matrix_json(slope));
+      for (const auto& curvature : table.curvature) entry["curvature"].push_back(matrix_json(curvature));
+    }
     for (const auto& miss : arc.misses)
       item["misses"].push_back({{"table", miss.table}, {"slew_ns", miss.slew_ns}, {"load_pf", miss.load_pf},
                                 {"simulated_ns", miss.simulated_ns}, {"interpolated_ns", miss.interpolated_ns}});
@@ -148,6 +154,15 @@ CellModel load_model(const std::string& path) {
         arc.fresh[name] = json_matrix(item.at("fresh").at(name), arc.index1.size(), arc.index2.size());
         arc.terms[name] = json_table(item.at("terms").at(name), name, model.groups.size(), arc.term_index1.size(),
                                      arc.term_index2.size());
+        const nlohmann::json& entry = item.at("stressed_terms").at(name);
+        TableModel& stressed = arc.stressed[name];
+        stressed.fresh = json_matrix(entry.at("fresh"), arc.term_index1.size(), arc.term_index2.size());
+        for (const auto& slope : entry.at("slope"))
+          stressed.slope.push_back(json_matrix(slope, arc.term_index1.size(), arc.term_index2.size()));
+        for (const auto& curvature : entry.at("curvature"))
+          stressed.curvature.push_back(json_matrix(curvature, arc.term_index1.size(), arc.term_index2.size()));
+        if (stressed.slope.size() != model.groups.size() || stressed.curvature.size() != model.groups.size())
+          throw std::runtime_error("stressed table " + name + " does not have one slope and curvature per group");
       }
       if (item.contains("misses"))
         for (const auto& miss : item.at("misses"))

@@ -64,17 +64,38 @@ std::map<std::string, TableModel> point_terms(const Planner& planner,
                                               std::size_t cell, std::size_t arc, double slew, double load,
                                               double step_v);
 
+// the runs of every group's S and H with every group at the given level
+void add_stressed(Planner& planner, std::size_t cell, std::size_t arc, double slew, double load, double level,
+                  Cache& cache, std::map<std::string, std::vector<double>>& known);
+
+// S and H of the four tables with every group at the given level, 1 x 1 each
+std::map<std::string, TableModel> stressed_terms(const Planner& planner,
+                                                 const std::map<std::string, std::vector<double>>& known,
+                                                 std::size_t cell, std::size_t arc, double slew, double load,
+                                                 double step_v, double level);
+
+// the terms of a point at both levels
+PointTerms both_levels(const Planner& planner, const std::map<std::string, std::vector<double>>& known,
+                       std::size_t cell, std::size_t arc, double slew, double load, double step_v, double level);
+
 // every term of an arc over a grid whose points are all simulated
 std::map<std::string, TableModel> grid_terms(const Planner& planner,
                                              const std::map<std::string, std::vector<double>>& known,
                                              std::size_t cell, std::size_t arc, const std::vector<double>& x1,
                                              const std::vector<double>& x2, double step_v);
 
+// the same at the upper level
+std::map<std::string, TableModel> grid_stressed(const Planner& planner,
+                                                const std::map<std::string, std::vector<double>>& known,
+                                                std::size_t cell, std::size_t arc, const std::vector<double>& x1,
+                                                const std::vector<double>& x2, double step_v, double level);
+
 // the term test of every tested cell of one arc's term grid, whose points and
 // tested midpoints are all simulated; spreads as reference_spreads gives them
 std::vector<double> term_cell_excess(const Planner& planner, const std::map<std::string, std::vector<double>>& known,
                                      std::size_t cell, std::size_t arc, const GridLevel& level,
-                                     const std::vector<std::vector<GroupShift>>& spreads, double step_v);
+                                     const std::vector<std::vector<GroupShift>>& spreads, double step_v,
+                                     double mu_max_v);
 
 // the term grid of every arc: the kit's grid, each tested cell's midpoint
 // simulated with every term and the cells past the rule split, up to

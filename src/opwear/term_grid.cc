@@ -1,5 +1,6 @@
 #include <algorithm>
 #include <cstdio>
+#include <functional>
 #include <map>
 #include <string>
 #include <utility>
@@ -79,13 +80,68 @@ std::map<std::string, TableModel> point_terms(const Planner& planner, const Know
   return tables;
 }
 
-std::map<std::string, TableModel> grid_terms(const Planner& planner, const Known& known, std::size_t c, std::size_t a,
-                                             const std::vector<double>& x1, const std::vector<double>& x2, double h) {
+namespace {
+
+RunSpec at_level(std::size_t a, double slew, double load, std::size_t groups, double level) {
+  RunSpec run = fresh_point(a, slew, load);
+  run.mean_shift.assign(groups, level);
+  return run;
+}
+
+}  // namespace
+
+void add_stressed(Planner& planner, std::size_t c, std::size_t a, double slew, double load, double level,
+                  Cache& cache, Known& known) {
+  std::size_t groups = planner.cells[c].groups.size();
+  RunSpec run = at_level(a, slew, load, groups, level);
+  planner.add(c, run, cache, known);
+  for (std::size_t g = 0; g < groups; ++g)
+    for (double sign : {1.0, -1.0}) {
+      RunSpec shifted = run;
+      shifted.group = static_cast<int>(g);
+      shifted.shift_v = sign * planner.step_v;
+      planner.add(c, shifted, cache, known);
+    }
+}
+
+std::map<std::string, TableModel> stressed_terms(const Planner& planner, const Known& known, std::size_t c,
+                                                 std::size_t a, double slew, double load, double h, double level) {
+  std::size_t groups = planner.cells[c].groups.size();
+  RunSpec run = at_level(a, slew, load, groups, level);
+  const std::vector<double>& at_point = lookup(known, planner.key(c, run));
+  auto one = [](double value) { return Eigen::MatrixXd::Constant(1, 1, value); };
+  std::map<std::string, TableModel> tables;
+  for (std::size_t t = 0; t < kTableNames.size(); ++t) {
+    TableModel table;
+    double centre = at_point.at(t);
+    table.fresh = one(centre);
+    for (std::size_t g = 0; g < groups; ++g) {
+      RunSpec shifted = run;
+      shifted.group = static_cast<int>(g);
+      shifted.shift_v = h;
+      double plus = lookup(known, planner.key(c, shifted)).at(t);
+      shifted.shift_v = -h;
+      double minus = lookup(known, planner.key(c, shifted)).at(t);
+      table.slope.push_back(one((plus - minus) / (2 * h)));
+      table.curvature.push_back(one((plus - 2 * centre + minus) / (h * h)));
+    }
+    tables[kTableNames[t]] = table;
+  }
+  return tables;
+}
+
+PointTerms both_levels(const Planner& planner, const Known& known, std::size_t c, std::size_t a, double slew,
+                       double load, double h, double level) {
+  return {point_terms(planner, known, c, a, slew, load, h), stressed_terms(planner, known, c, a, slew, load, h, level)};
+}
+
+std::map<std::string, TableModel> grid_of(const std::vector<double>& x1, const std::vector<double>& x2,
+                                          const std::function<std::map<std::string, TableModel>(double, double)>& at) {
   auto sized = [&] { return Eigen::MatrixXd(x1.size(), x2.size()); };
   std::map<std::string, TableModel> tables;
   for (std::size_t i = 0; i < x1.size(); ++i)
     for (std::size_t j = 0; j < x2.size(); ++j)
-      for (const auto& [name, point] : point_terms(planner, known, c, a, x1[i], x2[j], h)) {
+      for (const auto& [name, point] : at(x1[i], x2[j])) {
         TableModel& table = tables[name];
         if (table.fresh.size() == 0) {
           table.fresh = sized();
@@ -98,20 +154,34 @@ std::map<std::string, TableModel> grid_terms(const Planner& planner, const Known
         for (std::size_t g = 0; g < point.slope.size(); ++g) {
           table.slope[g](i, j) = point.slope[g](0, 0);
           table.curvature[g](i, j) = point.curvature[g](0, 0);
-          table.finger_curvature[g](i, j) = point.finger_curvature[g](0, 0);
         }
+        for (std::size_t g = 0; g < point.finger_curvature.size(); ++g)
+          table.finger_curvature[g](i, j) = point.finger_curvature[g](0, 0);
         for (std::size_t k = 0; k < point.cross.size(); ++k) table.cross[k].curvature(i, j) = point.cross[k].curvature(0, 0);
       }
   return tables;
 }
 
+std::map<std::string, TableModel> grid_terms(const Planner& planner, const Known& known, std::size_t c, std::size_t a,
+                                             const std::vector<double>& x1, const std::vector<double>& x2, double h) {
+  return grid_of(x1, x2, [&](double slew, double load) { return point_terms(planner, known, c, a, slew, load, h); });
+}
+
+std::map<std::string, TableModel> grid_stressed(const Planner& planner, const Known& known, std::size_t c,
+                                                std::size_t a, const std::vector<double>& x1,
+                                                const std::vector<double>& x2, double h, double level) {
+  return grid_of(x1, x2,
+                 [&](double slew, double load) { return stressed_terms(planner, known, c, a, slew, load, h, level); });
+}
+
 std::vector<double> term_cell_excess(const Planner& planner, const Known& known, std::size_t c, std::size_t a,
                                      const GridLevel& level, const std::vector<std::vector<GroupShift>>& spreads,
-                                     double h) {
+                                     double h, double mu_max_v) {
   std::vector<GroupModel> groups = group_models(planner.cells[c]);
   const std::vector<double>& x1 = level.index1;
   const std::vector<double>& x2 = level.index2;
-  std::map<std::string, TableModel> terms = grid_terms(planner, known, c, a, x1, x2, h);
+  std::map<std::string, TableModel> rest = grid_terms(planner, known, c, a, x1, x2, h);
+  std::map<std::string, TableModel> stressed = grid_stressed(planner, known, c, a, x1, x2, h, mu_max_v);
 
   // each table's largest sigma at each spread, and the groups that move a figure
   std::vector<std::vector<double>> largest(spreads.size(), std::vector<double>(kTableNames.size(), 0));
@@ -119,9 +189,9 @@ std::vector<double> term_cell_excess(const Planner& planner, const Known& known,
   for (std::size_t i = 0; i < x1.size(); ++i)
     for (std::size_t j = 0; j < x2.size(); ++j) {
       active[i].push_back(planner.active(c, a, x1[i], x2[j], known));
-      std::map<std::string, TableModel> at_point = point_terms(planner, known, c, a, x1[i], x2[j], h);
+      PointTerms at_point = both_levels(planner, known, c, a, x1[i], x2[j], h, mu_max_v);
       for (std::size_t s = 0; s < spreads.size(); ++s) {
-        std::vector<double> sigma = point_sigma(at_point, groups, spreads[s]);
+        std::vector<double> sigma = point_sigma(at_point, groups, spreads[s], mu_max_v);
         for (std::size_t t = 0; t < sigma.size(); ++t) largest[s][t] = std::max(largest[s][t], sigma[t]);
       }
     }
@@ -135,10 +205,13 @@ std::vector<double> term_cell_excess(const Planner& planner, const Known& known,
           if (active.at(i).at(j)[g]) counted[g] = true;
     double slew = geometric_mid(x1[cell.first], x1[cell.first + 1]);
     double load = geometric_mid(x2[cell.second], x2[cell.second + 1]);
-    std::map<std::string, TableModel> read;
-    for (const auto& name : kTableNames) read[name] = resample(terms.at(name), x1, x2, {slew}, {load});
-    excess.push_back(term_excess(point_terms(planner, known, c, a, slew, load, h), read, groups, spreads, counted,
-                                 largest));
+    PointTerms read;
+    for (const auto& name : kTableNames) {
+      read.rest[name] = resample(rest.at(name), x1, x2, {slew}, {load});
+      read.stressed[name] = resample(stressed.at(name), x1, x2, {slew}, {load});
+    }
+    excess.push_back(term_excess(both_levels(planner, known, c, a, slew, load, h, mu_max_v), read, groups, spreads,
+                                 mu_max_v, counted, largest));
   }
   return excess;
 }
@@ -175,8 +248,10 @@ std::vector<std::vector<GridLevel>> term_grids(Planner& planner, const Corner& c
     // S and H runs first, since the finger and cross runs follow from them
     for (std::size_t c = 0; c < cells.size(); ++c)
       for (std::size_t a = 0; a < cells[c].arcs.size(); ++a)
-        for (const auto& [slew, load] : level_points(grids[c][a], !last))
+        for (const auto& [slew, load] : level_points(grids[c][a], !last)) {
           planner.add_point(c, a, slew, load, cache, known);
+          add_stressed(planner, c, a, slew, load, options.mu_max_v, cache, known);
+        }
     run(planner, known);
     for (std::size_t c = 0; c < cells.size(); ++c)
       for (std::size_t a = 0; a < cells[c].arcs.size(); ++a)
@@ -189,7 +264,8 @@ std::vector<std::vector<GridLevel>> term_grids(Planner& planner, const Corner& c
     for (std::size_t c = 0; c < cells.size(); ++c)
       for (std::size_t a = 0; a < cells[c].arcs.size(); ++a) {
         GridLevel& grid = grids[c][a];
-        std::vector<double> excess = term_cell_excess(planner, known, c, a, grid, spreads[c], options.step_v);
+        std::vector<double> excess =
+            term_cell_excess(planner, known, c, a, grid, spreads[c], options.step_v, options.mu_max_v);
         GridLevel next = split_level(grid, excess, options.term_points);
         std::size_t past = std::count_if(excess.begin(), excess.end(), [](double value) { return value > 1; });
         std::fprintf(stderr, "%s %s: term grid level %d, %zu of %zu tested cells past the rule, %zu x %zu points\n",

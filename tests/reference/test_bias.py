@@ -141,7 +141,9 @@ def test_missing_or_unreadable_model_fails(tmp_path):
     (tmp_path / "cut.json").write_text(MODEL.read_text()[:200])
     with pytest.raises(ModelError):
         read_model(tmp_path / "cut.json", "hand_inv", "tt_025C_1v80")
-    (tmp_path / "nan.json").write_text(MODEL.read_text().replace("1.1, 1.9]", "1.1, NaN]"))
+    data = json.loads(MODEL.read_text())
+    data["arcs"][0]["terms"]["cell_rise"]["finger_curvature"][0][2][2] = float("nan")
+    (tmp_path / "nan.json").write_text(json.dumps(data))
     with pytest.raises(ModelError, match="not a finite number"):
         read_model(tmp_path / "nan.json", "hand_inv", "tt_025C_1v80")
 

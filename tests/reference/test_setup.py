@@ -39,8 +39,14 @@ def test_off_grid_point_must_sit_inside_a_grid_interval(slew, load, accepted):
 def test_off_grid_point_is_the_middle_of_its_interval_over_every_corner():
     other = liberty_arc()
     refined = Table(np.array([0.1, 0.2, 0.3, 0.7]), np.array([0.01, 0.02, 0.05]), np.ones((4, 3)))
-    other.sigma["rise_transition"] = refined
+    other.tables["rise_transition"] = refined
     entry = {"cell": "inv", "related_pin": "A", "slew_ns": 0.21, "load_pf": 0.04}
+
+    # a sigma table split finer moves nothing
+    sigma_only = liberty_arc()
+    sigma_only.sigma["rise_transition"] = refined
+    assert off_grid_point(entry, [liberty_arc(), sigma_only])["slew_ns"] == pytest.approx((0.1 * 0.3) ** 0.5)
+    check_off_grid({"cell": "inv", "related_pin": "A", "slew_ns": 0.2, "load_pf": 0.015}, "corner", sigma_only)
 
     # 0.2 ns, added at one corner, splits the slew interval of the other
     point = off_grid_point(entry, [liberty_arc(), other])

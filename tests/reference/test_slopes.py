@@ -100,16 +100,20 @@ def test_garbled_sample_file_fails(tmp_path, edit, message):
         read_samples(path, DEVICES, SAMPLES)
 
 
-# mu is 25 mV on the pMOS group X0 and 30 mV on the nMOS group X1
+# mu is 25 mV on the pMOS group X0 and 30 mV on the nMOS group X1, so lambda is
+# 27.5 mV and u = lambda / mu_max = 0.55; the terms at mu_max are those about
+# zero shift with S raised by 0.02 and H lowered by 1, so S(lambda) = S + 0.011
+# and H(lambda) = H - 0.55, and the slope is S(lambda) + H(lambda) (mu - lambda)
+# + C (mu of the other group - lambda)
 @pytest.mark.parametrize("slew, load, pmos, nmos", [
     # u = 0.25, v = 0.8 in the first interval of both axes, weights 0.15, 0.05, 0.6, 0.2 on
     # (0.1, 0.01), (0.3, 0.01), (0.1, 0.02), (0.3, 0.02)
     # S = 0.265 and 0.035, H = 0.58 and -0.125, C = 0.90
-    (0.15, 0.018, 0.265 + 0.58 * 0.025 + 0.90 * 0.030, 0.035 - 0.125 * 0.030 + 0.90 * 0.025),
+    (0.15, 0.018, 0.276 + 0.03 * -0.0025 + 0.90 * 0.0025, 0.046 - 0.675 * 0.0025 - 0.90 * 0.0025),
     # u = 0.75, v = 0.7 in the last interval of both axes, weights 0.075, 0.225, 0.175, 0.525 on
     # (0.3, 0.02), (0.7, 0.02), (0.3, 0.05), (0.7, 0.05)
     # S = 0.7315 and 0.12675, H = 2.5675 and -0.72, C = 3.175
-    (0.6, 0.041, 0.7315 + 2.5675 * 0.025 + 3.175 * 0.030, 0.12675 - 0.72 * 0.030 + 3.175 * 0.025),
+    (0.6, 0.041, 0.7425 + 2.0175 * -0.0025 + 3.175 * 0.0025, 0.13775 - 1.27 * 0.0025 - 3.175 * 0.0025),
 ])
 def test_derive_slope_matches_a_hand_calculation(slew, load, pmos, nmos):
     read = model()
@@ -133,9 +137,9 @@ def test_a_pair_term_adds_to_both_groups_in_either_order(tmp_path, pair):
                               "cell_rise", 0.6, 0.041, means)
     without = derive_slopes(model(edited(tmp_path, lambda terms: terms.update(cross=[]))), ARC, "cell_rise", 0.6,
                             0.041, means)
-    # C = 3.175 at this point, times the mean of the other group
-    assert with_pair[0] - without[0] == pytest.approx(3.175 * 0.030, rel=1e-12)
-    assert with_pair[1] - without[1] == pytest.approx(3.175 * 0.025, rel=1e-12)
+    # C = 3.175 at this point, times the mean of the other group less lambda, 27.5 mV
+    assert with_pair[0] - without[0] == pytest.approx(3.175 * 0.0025, rel=1e-9)
+    assert with_pair[1] - without[1] == pytest.approx(3.175 * -0.0025, rel=1e-9)
 
 
 def test_devices_of_a_group_with_different_means_fail():
@@ -177,7 +181,8 @@ def test_slopes_are_fitted_from_the_sample_file_and_reported(tmp_path):
     with open(tmp_path / "montecarlo_slopes.csv", newline="") as handle:
         read = list(csv.DictReader(line for line in handle if not line.startswith("#")))
     assert list(read[0]) == SLOPE_COLUMNS
-    assert float(read[0]["derive_slope_ns_per_v"]) == pytest.approx(0.3065, rel=1e-5)
+    # the first hand case of test_derive_slope_matches_a_hand_calculation
+    assert float(read[0]["derive_slope_ns_per_v"]) == pytest.approx(0.278175, rel=1e-5)
 
     gate = [gate_row(False)]
     verdict = write_text(tmp_path / "montecarlo.txt", gate, summary(), slopes)

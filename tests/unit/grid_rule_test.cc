@@ -13,13 +13,13 @@ namespace {
 TEST(SplitLevel, ExcessJustPastOneSplitsBothIntervals) {
   GridLevel level = whole_grid({0.01, 0.04, 0.16}, {1, 4, 16});
   ASSERT_EQ(level.tested.size(), 4u);
-  GridLevel kept = split_level(level, {1.0, 0.2, 0.3, 0.999}, 19);
+  GridLevel kept = split_level(level, std::vector<double>{1.0, 0.2, 0.3, 0.999}, 19);
   EXPECT_EQ(kept.index1.size(), 3u);
   EXPECT_EQ(kept.index2.size(), 3u);
   EXPECT_TRUE(kept.tested.empty());
 
   // cell (0, 1) past the rule: slew interval 0 and load interval 1 split
-  GridLevel split = split_level(level, {1.0, 1.001, 0.3, 0.5}, 19);
+  GridLevel split = split_level(level, std::vector<double>{1.0, 1.001, 0.3, 0.5}, 19);
   ASSERT_EQ(split.index1.size(), 4u);
   ASSERT_EQ(split.index2.size(), 4u);
   EXPECT_NEAR(split.index1[1], 0.02, 1e-15);
@@ -33,27 +33,49 @@ TEST(SplitLevel, ExcessJustPastOneSplitsBothIntervals) {
 TEST(SplitLevel, PointLimitKeepsTheWorstIntervalInEitherOrder) {
   GridLevel level = whole_grid({1, 2, 4}, {1, 2});
   // one point of room on the slew axis: the larger excess wins, whichever comes first
-  GridLevel first = split_level(level, {3.0, 2.0}, 4);
+  GridLevel first = split_level(level, std::vector<double>{3.0, 2.0}, 4);
   EXPECT_EQ(first.index1.size(), 4u);
   EXPECT_NEAR(first.index1[1], std::sqrt(2.0), 1e-12);
-  GridLevel second = split_level(level, {2.0, 3.0}, 4);
+  GridLevel second = split_level(level, std::vector<double>{2.0, 3.0}, 4);
   EXPECT_EQ(second.index1.size(), 4u);
   EXPECT_NEAR(second.index1[2], std::sqrt(8.0), 1e-12);
 
   // at the limit nothing splits on that axis; the load axis still has room
-  GridLevel full = split_level(level, {3.0, 2.0}, 3);
+  GridLevel full = split_level(level, std::vector<double>{3.0, 2.0}, 3);
   EXPECT_EQ(full.index1.size(), 3u);
   EXPECT_EQ(full.index2.size(), 3u);
-  GridLevel none = split_level(whole_grid({1, 2}, {1, 2}), {5.0}, 2);
+  GridLevel none = split_level(whole_grid({1, 2}, {1, 2}), std::vector<double>{5.0}, 2);
   EXPECT_EQ(none.index1.size(), 2u);
   EXPECT_TRUE(none.tested.empty());
 }
 
+TEST(SplitLevel, AnEdgeSplitsItsOwnAxis) {
+  GridLevel level = whole_grid({1, 2, 4}, {1, 2, 4});
+  // cell (1, 0): its edges at its two loads split slew interval 1 alone
+  GridLevel slew = split_level(level, {{0.5, 0, 0}, {0.5, 0, 0}, {0.2, 1.01, 0.9}, {0, 0, 0}}, 19);
+  EXPECT_EQ(slew.index1.size(), 4u);
+  EXPECT_EQ(slew.index2.size(), 3u);
+  EXPECT_EQ(slew.tested, (std::vector<GridCell>{{1, 0}, {2, 0}}));
+  // cell (0, 1): its edges at its two slews split load interval 1 alone
+  GridLevel load = split_level(level, {{0, 0, 0}, {0.2, 0.9, 1.01}, {0, 0, 0}, {0, 0, 0}}, 19);
+  EXPECT_EQ(load.index1.size(), 3u);
+  EXPECT_EQ(load.index2.size(), 4u);
+  EXPECT_EQ(load.tested, (std::vector<GridCell>{{0, 1}, {0, 2}}));
+  // a centre past the rule beside an edge past it splits the edge's axis, and both alone
+  GridLevel edge = split_level(level, {{0, 0, 0}, {3.0, 0.9, 1.01}, {0, 0, 0}, {0, 0, 0}}, 19);
+  EXPECT_EQ(edge.index1.size(), 3u);
+  EXPECT_EQ(edge.index2.size(), 4u);
+  GridLevel centre = split_level(level, {{0, 0, 0}, {1.01, 0.9, 0.9}, {0, 0, 0}, {0, 0, 0}}, 19);
+  EXPECT_EQ(centre.index1.size(), 4u);
+  EXPECT_EQ(centre.index2.size(), 4u);
+  EXPECT_THROW(split_level(level, {{0, -1, 0}, {0, 0, 0}, {0, 0, 0}, {0, 0, 0}}, 19), std::invalid_argument);
+}
+
 TEST(SplitLevel, GarbledExcessFails) {
   GridLevel level = whole_grid({1, 2, 4}, {1, 2});
-  EXPECT_THROW(split_level(level, {1.5}, 19), std::invalid_argument);
-  EXPECT_THROW(split_level(level, {std::nan(""), 0.5}, 19), std::invalid_argument);
-  EXPECT_THROW(split_level(level, {-0.5, 0.5}, 19), std::invalid_argument);
+  EXPECT_THROW(split_level(level, std::vector<double>{1.5}, 19), std::invalid_argument);
+  EXPECT_THROW(split_level(level, std::vector<double>{std::nan(""), 0.5}, 19), std::invalid_argument);
+  EXPECT_THROW(split_level(level, std::vector<double>{-0.5, 0.5}, 19), std::invalid_argument);
   EXPECT_THROW(whole_grid({1}, {1, 2}), std::invalid_argument);
 }
 
@@ -70,29 +92,34 @@ GroupShift shift(double mean_v, double sigma_v) {
   return out;
 }
 
-// 1 x 1 terms of one group with every table alike
-std::map<std::string, TableModel> one_group(double slope, double curvature) {
-  std::map<std::string, TableModel> out;
+// 1 x 1 terms of one group with every table alike, about zero shift and at mu_max
+PointTerms one_group(double slope, double curvature, double stressed_slope, double stressed_curvature) {
+  PointTerms out;
   for (const auto& name : kTableNames) {
     TableModel table;
     table.fresh = Eigen::MatrixXd::Constant(1, 1, 0.1);
     table.slope = {Eigen::MatrixXd::Constant(1, 1, slope)};
     table.curvature = {Eigen::MatrixXd::Constant(1, 1, curvature)};
     table.finger_curvature = {Eigen::MatrixXd::Constant(1, 1, curvature)};
-    out[name] = table;
+    out.rest[name] = table;
+    table.slope = {Eigen::MatrixXd::Constant(1, 1, stressed_slope)};
+    table.curvature = {Eigen::MatrixXd::Constant(1, 1, stressed_curvature)};
+    table.finger_curvature.clear();
+    out.stressed[name] = table;
   }
   return out;
 }
+PointTerms one_group(double slope, double curvature) { return one_group(slope, curvature, slope, curvature); }
 
 TEST(TermRule, RelativePartJustInsideAndPast) {
   // one finger, slope only: sigma is |S| sigma0, so 3% of the larger slope
   std::vector<GroupModel> groups = {group("X0", 1, true)};
   std::vector<std::vector<GroupShift>> spreads = {{shift(0, 0.01)}};
   std::vector<std::vector<double>> small(1, std::vector<double>(4, 1e-6));
-  EXPECT_LT(term_excess(one_group(1.0, 0), one_group(1.0309, 0), groups, spreads, {true}, small), 1);
-  EXPECT_GT(term_excess(one_group(1.0, 0), one_group(1.0310, 0), groups, spreads, {true}, small), 1);
-  EXPECT_LT(term_excess(one_group(1.0309, 0), one_group(1.0, 0), groups, spreads, {true}, small), 1);
-  EXPECT_GT(term_excess(one_group(1.0310, 0), one_group(1.0, 0), groups, spreads, {true}, small), 1);
+  EXPECT_LT(term_excess(one_group(1.0, 0), one_group(1.0309, 0), groups, spreads, 0.05, {true}, small), 1);
+  EXPECT_GT(term_excess(one_group(1.0, 0), one_group(1.0310, 0), groups, spreads, 0.05, {true}, small), 1);
+  EXPECT_LT(term_excess(one_group(1.0309, 0), one_group(1.0, 0), groups, spreads, 0.05, {true}, small), 1);
+  EXPECT_GT(term_excess(one_group(1.0310, 0), one_group(1.0, 0), groups, spreads, 0.05, {true}, small), 1);
 }
 
 TEST(TermRule, TableFloorJustInsideAndPast) {
@@ -100,22 +127,19 @@ TEST(TermRule, TableFloorJustInsideAndPast) {
   std::vector<GroupModel> groups = {group("X0", 1, true)};
   std::vector<std::vector<GroupShift>> spreads = {{shift(0, 0.01)}};
   std::vector<std::vector<double>> largest(1, std::vector<double>(4, 0.01));
-  EXPECT_LT(term_excess(one_group(0.01, 0), one_group(0.0299, 0), groups, spreads, {true}, largest), 1);
-  EXPECT_GT(term_excess(one_group(0.01, 0), one_group(0.0301, 0), groups, spreads, {true}, largest), 1);
+  EXPECT_LT(term_excess(one_group(0.01, 0), one_group(0.0299, 0), groups, spreads, 0.05, {true}, largest), 1);
+  EXPECT_GT(term_excess(one_group(0.01, 0), one_group(0.0301, 0), groups, spreads, 0.05, {true}, largest), 1);
 }
 
-TEST(TermRule, CurvatureCountsAtTheStressedSpreadOnly) {
-  // the same slope at zero shift; at 100 mV the slopes S + H mu are 0.9 and 1.0
+TEST(TermRule, StressedSpreadReadsTheUpperLevel) {
+  // the same terms about zero shift; at mu_max the slopes are 1.0 and 1.1
   std::vector<GroupModel> groups = {group("X0", 1, true)};
-  std::vector<std::vector<GroupShift>> rest = {{shift(0, 0.01)}};
-  std::vector<std::vector<GroupShift>> both = {{shift(0, 0.01)}, {shift(0.1, 0.02)}};
+  std::vector<GroupShift> rest = {shift(0, 0.01)}, stressed = {shift(0.05, 0.02)};
   std::vector<std::vector<double>> small(2, std::vector<double>(4, 1e-6));
-  auto midpoint = one_group(1.0, 0), read = one_group(1.0, 1.0);
-  for (auto& [name, table] : read) table.slope[0](0, 0) = 1.0 - 0.1 * 1.0 + 0.1 * 0.0;
-  for (auto& [name, table] : midpoint) table.slope[0](0, 0) = 0.9;
-  // midpoint: S 0.9, H 0 gives 0.9 at both; read: S 0.9, H 1 gives 0.9 and 1.0
-  EXPECT_LT(term_excess(midpoint, read, groups, {rest[0]}, {true}, {small[0]}), 0.01);
-  EXPECT_GT(term_excess(midpoint, read, groups, both, {true}, small), 1);
+  PointTerms midpoint = one_group(0.9, 0, 1.0, 0), read = one_group(0.9, 0, 1.1, 0);
+  EXPECT_EQ(term_excess(midpoint, read, groups, {rest}, 0.05, {true}, {small[0]}), 0);
+  EXPECT_GT(term_excess(midpoint, read, groups, {rest, stressed}, 0.05, {true}, small), 1);
+  EXPECT_GT(term_excess(read, midpoint, groups, {stressed}, 0.05, {true}, {small[1]}), 1);
 }
 
 TEST(TermRule, GroupsLeftOutOfTheTestDoNotSplit) {
@@ -124,17 +148,71 @@ TEST(TermRule, GroupsLeftOutOfTheTestDoNotSplit) {
   std::vector<std::vector<GroupShift>> spreads = {{shift(0, 0.01), shift(0, 0.01)}};
   std::vector<std::vector<double>> small(1, std::vector<double>(4, 1e-9));
   auto terms = [](double first, double second) {
-    auto out = one_group(first, 0);
-    for (auto& [name, table] : out) {
-      table.slope.push_back(Eigen::MatrixXd::Constant(1, 1, second));
-      table.curvature.push_back(Eigen::MatrixXd::Zero(1, 1));
-      table.finger_curvature.push_back(Eigen::MatrixXd::Zero(1, 1));
-    }
+    PointTerms out = one_group(first, 0);
+    for (auto* level : {&out.rest, &out.stressed})
+      for (auto& [name, table] : *level) {
+        table.slope.push_back(Eigen::MatrixXd::Constant(1, 1, second));
+        table.curvature.push_back(Eigen::MatrixXd::Zero(1, 1));
+        if (!table.finger_curvature.empty()) table.finger_curvature.push_back(Eigen::MatrixXd::Zero(1, 1));
+      }
     return out;
   };
-  EXPECT_GT(term_excess(terms(0, 4e-4), terms(0, -9e-4), groups, spreads, {true, true}, small), 1);
-  EXPECT_EQ(term_excess(terms(0, 4e-4), terms(0, -9e-4), groups, spreads, {true, false}, small), 0);
-  EXPECT_THROW(term_excess(terms(0, 0), terms(0, 0), groups, spreads, {true}, small), std::invalid_argument);
+  EXPECT_GT(term_excess(terms(0, 4e-4), terms(0, -9e-4), groups, spreads, 0.05, {true, true}, small), 1);
+  EXPECT_EQ(term_excess(terms(0, 4e-4), terms(0, -9e-4), groups, spreads, 0.05, {true, false}, small), 0);
+  EXPECT_THROW(term_excess(terms(0, 0), terms(0, 0), groups, spreads, 0.05, {true}, small), std::invalid_argument);
+}
+
+// two groups and one cross term, 1 x 1
+TableModel two_groups(double first, double second, double curvature, double cross) {
+  TableModel table;
+  table.fresh = Eigen::MatrixXd::Constant(1, 1, 0.1);
+  table.slope = {Eigen::MatrixXd::Constant(1, 1, first), Eigen::MatrixXd::Constant(1, 1, second)};
+  table.curvature = {Eigen::MatrixXd::Constant(1, 1, curvature), Eigen::MatrixXd::Constant(1, 1, 2 * curvature)};
+  table.finger_curvature = {Eigen::MatrixXd::Constant(1, 1, 0.5 * curvature),
+                            Eigen::MatrixXd::Constant(1, 1, 2 * curvature)};
+  table.cross = {{0, 1, Eigen::MatrixXd::Constant(1, 1, cross)}};
+  return table;
+}
+
+TEST(WorkloadTerms, SlopeBetweenTheLevelsByHand) {
+  // X0 of two fingers at 40 mV, X1 of one finger at 20 mV: lambda 30 mV, u 0.6
+  std::vector<GroupModel> groups = {group("X0", 2, true), group("X1", 1, false)};
+  std::vector<GroupShift> shifts = {shift(0.04, 0.01), shift(0.02, 0.01)};
+  TableModel rest = two_groups(1.0, 2.0, 10.0, 3.0), stressed = two_groups(0.5, 3.0, -10.0, 0);
+  stressed.finger_curvature.clear();
+  stressed.cross.clear();
+  WorkloadTerms terms = workload_terms(rest, stressed, groups, shifts, 0.05);
+  ASSERT_EQ(terms.slopes.size(), 2u);
+  // S 0.4 x 1 + 0.6 x 0.5 = 0.7, H 0.4 x 10 - 0.6 x 10 = -2, cross 3 x (20 - 30) mV
+  EXPECT_NEAR(terms.slopes[0](0, 0), 0.7 - 2 * 0.01 + 3 * -0.01, 1e-12);
+  // S 0.8 + 1.8 = 2.6, H 8 - 12 = -4, cross 3 x (40 - 30) mV
+  EXPECT_NEAR(terms.slopes[1](0, 0), 2.6 - 4 * -0.01 + 3 * 0.01, 1e-12);
+  // the group of two fingers keeps its zero-shift curvatures, the group of one takes H(lambda)
+  EXPECT_NEAR(terms.table.curvature[0](0, 0), 10.0, 1e-12);
+  EXPECT_NEAR(terms.table.finger_curvature[0](0, 0), 5.0, 1e-12);
+  EXPECT_NEAR(terms.table.curvature[1](0, 0), -4.0, 1e-12);
+  EXPECT_NEAR(terms.table.finger_curvature[1](0, 0), -4.0, 1e-12);
+
+  // the cross term names its groups the other way round
+  rest.cross = {{1, 0, Eigen::MatrixXd::Constant(1, 1, 3.0)}};
+  WorkloadTerms swapped = workload_terms(rest, stressed, groups, shifts, 0.05);
+  EXPECT_NEAR(swapped.slopes[0](0, 0), terms.slopes[0](0, 0), 1e-12);
+  EXPECT_NEAR(swapped.slopes[1](0, 0), terms.slopes[1](0, 0), 1e-12);
+}
+
+TEST(WorkloadTerms, EndsAreTheLevels) {
+  std::vector<GroupModel> groups = {group("X0", 2, true), group("X1", 1, false)};
+  TableModel rest = two_groups(1.0, 2.0, 10.0, 3.0), stressed = two_groups(0.5, 3.0, -10.0, 0);
+  // no shift: the zero-shift slopes
+  WorkloadTerms fresh = workload_terms(rest, stressed, groups, {shift(0, 0.01), shift(0, 0.01)}, 0.05);
+  EXPECT_NEAR(fresh.slopes[0](0, 0), 1.0, 1e-12);
+  EXPECT_NEAR(fresh.slopes[1](0, 0), 2.0, 1e-12);
+  // every group at mu_max: the upper level's slopes
+  WorkloadTerms full = workload_terms(rest, stressed, groups, {shift(0.05, 0.01), shift(0.05, 0.01)}, 0.05);
+  EXPECT_NEAR(full.slopes[0](0, 0), 0.5, 1e-12);
+  EXPECT_NEAR(full.slopes[1](0, 0), 3.0, 1e-12);
+  EXPECT_THROW(workload_terms(rest, stressed, groups, {shift(0, 0.01)}, 0.05), std::invalid_argument);
+  EXPECT_THROW(workload_terms(rest, stressed, groups, {shift(0, 0.01), shift(0, 0.01)}, 0), std::invalid_argument);
 }
 
 TEST(ReferenceSpreads, HandValues) {
@@ -193,14 +271,19 @@ TEST(TermGrid, TermReadOffTheGridInBothAxesAndInTheLastInterval) {
     table.curvature = {bilinear(arc.term_index1, arc.term_index2, 7, -3, 1, 0.25)};
     table.finger_curvature = {bilinear(arc.term_index1, arc.term_index2, 2, 1, -2, 3)};
     arc.terms[name] = table;
+    table.slope = {bilinear(arc.term_index1, arc.term_index2, 3, -1, 2, 0.5)};
+    arc.stressed[name] = table;
   }
   // -1 + 4 (0.2) + 0.5 (1.5) + 2 (0.2)(1.5) = 1.15, off the grid in both axes
   auto inside = terms_at(arc, 0.2, 1.5);
-  EXPECT_NEAR(inside.at("cell_fall").slope[0](0, 0), 1.15, 1e-12);
+  EXPECT_NEAR(inside.rest.at("cell_fall").slope[0](0, 0), 1.15, 1e-12);
+  // 3 - 0.2 + 2 (1.5) + 0.5 (0.2)(1.5) = 5.95 at the upper level
+  EXPECT_NEAR(inside.stressed.at("cell_fall").slope[0](0, 0), 5.95, 1e-12);
   // 7 - 3 (0.5) + 3 + 0.25 (0.5)(3) = 8.875, in the last interval of both
   auto last = terms_at(arc, 0.5, 3.0);
-  EXPECT_NEAR(last.at("rise_transition").curvature[0](0, 0), 8.875, 1e-12);
-  EXPECT_NEAR(last.at("rise_transition").finger_curvature[0](0, 0), 2 + 0.5 - 6 + 4.5, 1e-12);
+  EXPECT_NEAR(last.rest.at("rise_transition").curvature[0](0, 0), 8.875, 1e-12);
+  EXPECT_NEAR(last.rest.at("rise_transition").finger_curvature[0](0, 0), 2 + 0.5 - 6 + 4.5, 1e-12);
+  EXPECT_NEAR(last.stressed.at("rise_transition").slope[0](0, 0), 3 - 0.5 + 6 + 0.75, 1e-12);
 }
 
 // Two groups of one finger and sigma0 of 1 V: slope 1 of the first everywhere,
@@ -230,6 +313,7 @@ ArcModel chord_arc(double p) {
     table.curvature = table.finger_curvature = {Eigen::MatrixXd::Zero(2, 2), Eigen::MatrixXd::Zero(2, 2)};
     arc.fresh[name] = table.fresh;
     arc.terms[name] = table;
+    arc.stressed[name] = table;
   }
   return arc;
 }
@@ -237,6 +321,7 @@ ArcModel chord_arc(double p) {
 double written_excess(double p, std::size_t& slews) {
   CellModel model;
   model.cell = "chord";
+  model.mu_max_v = 0.05;
   model.groups = {group("X0", 1, true), group("X1", 1, false)};
   std::vector<SigmaMidpoint> tested;
   AgedTables tables = corner_tables(model, chord_arc(p), {shift(0, 1.0), shift(0, 1.0)}, &tested);
@@ -281,8 +366,8 @@ TEST(WrittenSigmaGrid, RelativePartJustInsideAndPast) {
   EXPECT_GT(slews, 2u);
 }
 
-TEST(WrittenSigmaGrid, TableFloorJustInsideAndPast) {
-  // near p = 31 the 2% of the table's largest sigma is the allowance, and the excess falls with p
+TEST(WrittenSigmaGrid, CellFloorJustInsideAndPast) {
+  // near p = 31 the 2% of the largest sigma at the cell's corners is the allowance, and the excess falls with p
   double p = threshold(30, 33);
   Chord hand = chord(p);
   ASSERT_LT(kSigmaRelative * std::max(hand.computed, hand.read), kSigmaFloor * hand.largest);
@@ -293,17 +378,37 @@ TEST(WrittenSigmaGrid, TableFloorJustInsideAndPast) {
   EXPECT_EQ(slews, 2u);
 }
 
+TEST(WrittenSigmaGrid, SigmaBentAlongTheLoadSplitsTheLoadAxisAlone) {
+  // the second slope runs over loads 1 to 2 as 5 (y - 1), so sigma is
+  // sqrt(1 + 25 (y - 1)^2) along every slew and linear along every load
+  ArcModel arc = chord_arc(0);
+  for (auto* level : {&arc.terms, &arc.stressed})
+    for (auto& [name, table] : *level) {
+      table.slope[1].setZero();
+      table.slope[1].col(1).setConstant(5);
+    }
+  CellModel model;
+  model.cell = "bent";
+  model.mu_max_v = 0.05;
+  model.groups = {group("X0", 1, true), group("X1", 1, false)};
+  AgedTables tables = corner_tables(model, arc, {shift(0, 1.0), shift(0, 1.0)});
+  EXPECT_EQ(tables.sigma.at("cell_fall").index1.size(), 2u);
+  EXPECT_GT(tables.sigma.at("cell_fall").index2.size(), 2u);
+}
+
 TEST(WrittenSigmaGrid, ThreeLevelsAtMost) {
   // a valley: the second group's slope runs from -1 to 1 on slews 1 to 4, so
   // sigma is |S|, and each level splits the interval that holds its zero (2.5)
   ArcModel arc = chord_arc(0);
-  for (auto& [name, table] : arc.terms) {
+  for (auto* level : {&arc.terms, &arc.stressed})
+  for (auto& [name, table] : *level) {
     table.slope[0].setZero();
     table.slope[1].row(0).setConstant(-1);
     table.slope[1].row(1).setConstant(1);
   }
   CellModel model;
   model.cell = "valley";
+  model.mu_max_v = 0.05;
   model.groups = {group("X0", 1, true), group("X1", 1, false)};
   std::vector<SigmaMidpoint> tested;
   AgedTables tables = corner_tables(model, arc, {shift(0, 1.0), shift(0, 1.0)}, &tested);

@@ -34,7 +34,7 @@ CellModel inverter_model() {
   model.cell = kCell;
   model.kit_corner = "tt_025C_1v80";
   model.step_v = 0.02;
-  model.mu_max_v = 0.1;
+  model.mu_max_v = 0.05;
   model.area = 16.2656;
   GroupModel pmos{"X0", {"X0", "X3", "X6", "X8", "X10", "X11", "X12", "X13", "X14", "X15", "X16", "X19"}, true, "A", 1.0, 0.15};
   GroupModel nmos{"X1", {"X1", "X2", "X4", "X5", "X7", "X9", "X17", "X18"}, false, "A", 0.42, 0.15};
@@ -64,6 +64,10 @@ CellModel inverter_model() {
     table.finger_curvature = {curvature * 0.02, curvature * 0.05};
     arc.fresh[kTableNames[t]] = table.fresh;
     arc.terms[kTableNames[t]] = table;
+    // a quadratic response seen from 50 mV, where S + H mu meets the slope
+    table.finger_curvature.clear();
+    for (std::size_t g = 0; g < 2; ++g) table.slope[g] += table.curvature[g] * 0.05;
+    arc.stressed[kTableNames[t]] = table;
   }
   model.arcs.push_back(arc);
   return model;
@@ -166,12 +170,13 @@ CellModel inverter_on_kit_grid() {
   auto spread = [&](Eigen::MatrixXd& term) {
     term = Eigen::MatrixXd::Constant(grid.index1.size(), grid.index2.size(), term(0, 0));
   };
-  for (auto& [name, table] : arc.terms) {
+  for (auto* level : {&arc.terms, &arc.stressed})
+  for (auto& [name, table] : *level) {
     spread(table.fresh);
     for (auto* terms : {&table.slope, &table.curvature, &table.finger_curvature})
       for (auto& term : *terms) spread(term);
-    arc.fresh[name] = table.fresh;
   }
+  for (auto& [name, table] : arc.terms) arc.fresh[name] = table.fresh;
   return model;
 }
 
@@ -406,7 +411,9 @@ TEST(Library, ModelRoundTripAndGarbledModel) {
   CellModel back = load_model(folder + "/cell.json");
   EXPECT_EQ(back.groups.size(), 2u);
   EXPECT_EQ(back.groups[0].devices.size(), 12u);
-  EXPECT_DOUBLE_EQ(back.mu_max_v, 0.1);
+  EXPECT_DOUBLE_EQ(back.mu_max_v, 0.05);
+  EXPECT_DOUBLE_EQ(back.arcs[0].stressed.at("cell_fall").slope[1](1, 2), 0.2 * 0.06 + 0.05 * 0.05);
+  EXPECT_TRUE(back.arcs[0].stressed.at("cell_fall").finger_curvature.empty());
   ASSERT_EQ(back.arcs[0].index1.size(), 3u);
   ASSERT_EQ(back.arcs[0].term_index1.size(), 2u);
   EXPECT_DOUBLE_EQ(back.arcs[0].fresh.at("fall_transition")(2, 2), 0.190);
@@ -442,6 +449,10 @@ TEST(Library, ModelRoundTripAndGarbledModel) {
   text.replace(text.find("\"term_index_1\""), 14, "\"index_0\"");
   std::ofstream(folder + "/gridless.json") << text;
   EXPECT_THROW(load_model(folder + "/gridless.json"), std::runtime_error);
+  text = read_text(folder + "/cell.json");
+  text.replace(text.find("\"stressed_terms\""), 16, "\"stress_terms\"");
+  std::ofstream(folder + "/levelless.json") << text;
+  EXPECT_THROW(load_model(folder + "/levelless.json"), std::runtime_error);
 }
 
 }  // namespace

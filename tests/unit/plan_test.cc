@@ -188,8 +188,8 @@ TEST(TermGrid, NoiseOnAGroupThatMovesNoFigureDoesNotSplit) {
   GridLevel still_grid = grids({still, noise}, 2, 19, runs);
   EXPECT_EQ(still_grid.index1, kit.index1);
   EXPECT_EQ(still_grid.index2, kit.index2);
-  // the kit's 49 points and 36 midpoints, five runs each, and nothing more
-  EXPECT_EQ(runs, (49u + 36u) * 5u);
+  // the kit's 49 points and 36 midpoints, five runs each at both levels, and nothing more
+  EXPECT_EQ(runs, (49u + 36u) * 5u * 2u);
 }
 
 }  // namespace
