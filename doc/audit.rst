@@ -98,4 +98,4 @@ Each fault is a patch in ``tests/faults/`` whose first lines say that it is a de
      - the default aged corner, by ``opwear shifts``
      - the shift audit, at the gate source of X0 of clkinvkapwr_8
 
-A CMake tree copied with the project still compiles the sources it was configured from, so the build step ``tests/faults/rebuild`` configures a fresh tree at ``build/fault`` inside the copy and builds only ``opwear``. Both trees lie two levels below the project's root, and ``CCACHE_BASEDIR`` and ``CCACHE_NOHASHDIR`` are set for both, so ccache serves every object that the patch does not touch. The build step deletes any ``build/fault`` that came with the copy, because a tree configured elsewhere stops CMake. ``opwear shifts`` writes the mean-shifted netlists and shift tables of a corner with no simulation, which is all that the audit reads. The factor-2 patch is planted twice because the sigma check at σ0 = 1 mV gates only the arcs that are not left out there. The derived σ0 = 1 mV corner shares its mean-shifted netlist with the default corner, because that does not depend on σ, so only the points that its own sigma grid adds need new transients (none in the clean build of the closing run, whose sigma grids are the same at every aged corner). The Monte Carlo finds its samples in its cache by deck hash unless a changed grid moves a least-sigma point.
+A CMake tree copied with the project still compiles the sources it was configured from, so the build step ``tests/faults/rebuild`` configures a fresh tree at ``build/fault`` inside the copy and builds only ``opwear``. Both trees lie two levels below the project's root, and ``CCACHE_BASEDIR`` and ``CCACHE_NOHASHDIR`` are set for both, so ccache serves every object that the patch does not touch. The build step deletes any ``build/fault`` that came with the copy, because a tree configured elsewhere stops CMake. ``opwear shifts`` writes the mean-shifted netlists and shift tables of a corner with no simulation, which is all that the audit reads. The factor-2 patch is planted twice because the sigma check at σ0 = 1 mV gates only the arcs that are not left out there. The derived σ0 = 1 mV corner shares its mean-shifted netlist with the default corner, because that does not depend on σ, so its midpoint check needs no new transient, and ``derive`` runs nothing else. The Monte Carlo finds its samples in its cache by deck hash unless a changed sigma table moves a least-sigma point.

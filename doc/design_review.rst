@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, rows 39 to 50 from the benchmark of the cost of a transient and two fresh reviews, one of its step control and one of the sensitivities on the kit's grid, rows 51 to 67 from the work on sigma at every aged corner and a fresh review of it, and rows 68 to 76 from the sigma grid of its own and a fresh review of it. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, rows 39 to 50 from the benchmark of the cost of a transient and two fresh reviews, one of its step control and one of the sensitivities on the kit's grid, rows 51 to 67 from the work on sigma at every aged corner and a fresh review of it, rows 68 to 76 from the sigma grid of its own and a fresh review of it, rows 77 to 81 from the review of the term grid, and rows 82 onward from building it, with the Monte Carlo of every written corner and a fresh review of the terms at two levels. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -251,7 +251,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - With every term of a point added by refinement read from the kit's grid by interpolation, the aged cell_fall of clkinvkapwr_8 at the midpoint 1.097 ns and 3.65 fF came out 2.22 ps (5.41%) off the direct run, past its bound, and the arc was left out. The slopes there bend between the kit's slews of 0.651 and 1.5 ns, and the fresh delay is small against the shift terms (1.94 ps against 21.2 ps at 1.217 ns and 1.88 fF). The fresh review also found a curvature interpolated with the wrong sign at 0.186 ns and 51.8 fF, which would have moved the sigma that derive corrects with it by about 24%.
      - high
      - Every grid point keeps its own slope and curvature runs, and only the finger and cross terms are read from the kit's grid.
-     - MeasuredTables.AddedPointKeepsItsOwnSlopeAndReadsItsCrossTerm and the aged midpoint check, whose worst clkinvkapwr_8 figure is back at the level of the earlier characterisation (Results).
+     - Superseded by row 77: the mean grid now reads every term off the term grid, and the aged midpoint check judges the result (worst clkinvkapwr_8 cell_fall 1.86 ps of the 2 ps allowed at the default aged corner, 1.73 ps at DF 0.9).
    * - 49
      - The held-off rule takes one side-input state an arc. The latch's SLEEP_B to Q arc has two (D at 0 and at 1), so the D pMOS or the D nMOS would be flagged off in the half where it conducts and its cross term with its series partner written as zero (about 0.02 ps, judged from the similar pair of inputiso0n_1).
      - low
@@ -275,13 +275,13 @@ The plan was reviewed against the specification by working concrete cases throug
    * - 53
      - The forward step at the aged mean was corrected with the fresh curvature, so the difference between the aged and the fresh curvature stayed in the slope. Where the slope of a transition nears zero that is a large share of the sigma, and central steps took the Monte Carlo count from 55 to 58 of 60.
      - high
-     - Central steps about the aged mean for every group whose model S or H moves a figure by more than 0.05 ps at 50 mV, the model's slope for the others.
+     - Central steps about the aged mean for every group whose model S or H moves a figure by more than 0.05 ps at 50 mV, the model's slope for the others. Superseded by rows 77 and 82: ``derive`` runs no slope runs, and the slope at the aged mean comes from terms at two levels.
      - SlopeRule.* and the Monte Carlo check.
    * - 54
      - The written sigma is not bilinear between grid points: inputiso0n_1 rise_transition at 1.5 ns and 6 fF written 0.684 ps at σ0 = 1 mV against 0.563 ps [0.467, 0.668], and clkinvkapwr_8 rise_transition at 0.35 ns and 20 fF written 0.0699 ps against 0.0579 ps [0.0477, 0.0677]. The sigma computed at the nearest midpoints from slopes simulated there lies inside both intervals (0.529 and 0.0617 ps).
      - high
      - The sigma tables have a grid of their own: the kit's grid with every interval split once where a midpoint breaks the rule of 3% of the larger sigma and 2% of the largest sigma at the grid cell's corners, and every point of that grid simulated (Method, Sigma grid). Both figures are inside the check of the closing run. The sigma inside the cells of the split grid is still past the rule in many transition cells (row 72).
-     - SigmaRule.*, SigmaGrid.*, ``build/report/CORNER.sigma_midpoints.csv`` and the Monte Carlo check.
+     - Superseded by rows 78 and 84. SigmaRule.*, SigmaGrid.*, ``build/report/CORNER.sigma_midpoints.csv`` and the Monte Carlo check.
    * - 55
      - Ranked by the error over its allowance as a ratio, the refinement put every point of clkinvkapwr_8 at its fastest slews and smallest loads, where its transition sigma is 2 to 30 fs, and none beside the misses above.
      - medium
@@ -295,7 +295,7 @@ The plan was reviewed against the specification by working concrete cases throug
    * - 57
      - The cells of the split sigma grid are not tested inside, since no run lies there (384 cells a corner).
      - low
-     - Not fixed. ``derive`` prints the count. The Monte Carlo reads the tables at its off-grid and largest-slew points, and row 72 gives what a grid twice as dense found inside the cells.
+     - Superseded by row 84: the written sigma grid is computed, not simulated, and tests the centre and edges of every cell it keeps up to three levels. The Monte Carlo reads the tables at its off-grid and largest-slew points, and row 72 gives what a grid twice as dense found inside the cells.
      - ``derive`` output and the Monte Carlo check.
    * - 58
      - The refined grid depends on the corner's sigma, so a corner of the same workload at another σ0 can need new runs, and a planted change of the variance can move the points.
@@ -351,7 +351,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - With the model's fresh curvatures the sigma at a least-sigma point where the first-order slope vanishes fell short: inputiso0n_1 A to X fall_transition at 0.186 ns and 0.5 fF written 0.0575 ps against 0.0764 ps [0.0594, 0.0980] at the default corner, and 0.0595 against 0.1027 at DF 0.9. A fit of the samples on their shifts left 0.041 ps to second-order terms.
      - high
      - Every sigma grid point also runs at the aged mean, and a group of one finger takes its curvature from the three runs (Method, Sigma). Both figures are inside.
-     - SlopeRule.CentralCurvatureByHand and the Monte Carlo check.
+     - The Monte Carlo check. The runs at the aged mean are gone (row 77); a group of one finger now takes its curvature between the two levels of terms (row 82), tested by WorkloadTerms.SlopeBetweenTheLevelsByHand.
    * - 69
      - Signed slopes at the midpoints of the grid edges read from their neighbours, in place of runs there, put the sigma up to 15 times low at least-sigma points of the written tables (clkinvkapwr_8 fall_transition at 0.023 ns and 0.97 fF written 0.0012 ps against 0.0176 ps), six misses of 90.
      - high
@@ -371,7 +371,7 @@ The plan was reviewed against the specification by working concrete cases throug
      - Inside the cells of the split sigma grid the transition sigma is often not bilinear. The sigma simulated at those cells' middles with a grid twice as dense breaks the 3% rule in 25 to 28 of 48 transition cells of clkinvkapwr_8 a corner. With the review's seeds the Monte Carlo finds clkinvkapwr_8 fall_transition at 0.80 ns and 272 fF written 0.393 ps against 0.099 ps [0.075, 0.126] at the default corner and 0.288 against 0.084 [0.068, 0.099] at DF 0.9, across a valley where the first-order slope changes sign, and the σ0 = 1 mV off-grid figure stays out (0.0713 against 0.0592 [0.0483, 0.0695]). Halving an interval cuts such an error by about 2, and the kit midpoints lie 12 to 28 times past their allowance.
      - high
      - Not fixed. clkinvkapwr_8 is left out of both written aged corners and stands on ``signoff/pending`` with these figures. A denser grid only at valleys is not possible in a table, and a second split everywhere would take about 2,300 more runs a corner for clkinvkapwr_8 alone.
-     - ``reference/montecarlo_review.toml``, run by hand, and ``signoff/pending``.
+     - ``reference/montecarlo_review.toml``, run by hand, and ``signoff/pending``. The point 0.8018 ns and 271.6 fF is a point of the term grid now (row 78); clkinvkapwr_8 stays out for row 87.
    * - 73
      - The written sigma tables no longer sit at the indices of the delay tables, which the architecture states, and a reader that takes the sigma template from the delay table would read them wrong.
      - medium
@@ -392,3 +392,68 @@ The plan was reviewed against the specification by working concrete cases throug
      - low
      - ``derive`` stops when a kit axis has fewer than two values or is not in the model's grid.
      - No test with such a grid, since every kit table of the six cells is 7 × 7.
+   * - 77
+     - ``derive`` simulated the slopes at the aged mean on a sigma grid of its own, 4,483 runs a corner against 4,123 to characterise, and a held-out workload took 8 min 51 s on 2 cores. The ring study would pay that for every stress time.
+     - high
+     - The terms are simulated once on a term grid in characterisation, and ``derive`` computes the mean and sigma tables from the model. Its only runs are the midpoint check of the mean tables, one run a midpoint (228 runs a corner on the two built cells), and it prints how many it planned and simulated.
+     - DeriveRuns.OnlyTheMidpointsOfTheMeanGrid, which fails on any other run, and the derive stage times of the 2-core CI run (Budget).
+   * - 78
+     - Stored terms read bilinearly between grid points miss where a slope crosses zero inside a cell (clkinvkapwr_8 fall_transition at 0.035 ns and 7.09 fF, 0.02605 ps against 0.00340 ps), and a timing tool's bilinear reading of sigma misses across a valley even where the terms hold (0.8018 ns and 271.6 fF, 0.3925 against 0.0988 ps).
+     - high
+     - Term grid split where the interpolated terms move the sigma at two reference spreads, up to two levels and 19 points an axis. Each ``ocv_sigma_*`` table gets a written grid of its own, split again by computation up to three levels (row 84).
+     - TermGrid.KinkSplitsItsIntervalAtEachLevel, TermRule.*, WrittenSigmaGrid.*, and the Monte Carlo check at its valley points. clkinvkapwr_8 still misses (row 87).
+   * - 79
+     - Finger and mixed runs chosen by a workload's sigma have no workload to go by in characterisation (every sigma is zero at σ0 = 0), and valleys move with μ (an output pMOS slope zero near 1.0 fF fresh, 0.78 fF at 14 mV, 0.55 fF at 31 mV). Without F_g the 12-finger group of clkinvkapwr_8 gets 0.002 ps against 0.036 ps.
+     - high
+     - Finger and cross runs at every term point for every group that moves a figure there, whatever the workload. The model states μ_max, and ``derive`` refuses a corner with a larger group mean shift, naming the cell and group.
+     - PointTerms.EveryTermByHand, MuMax.CornerJustPastFails and Library.DeriveRefusesACornerJustPastMuMax.
+   * - 80
+     - A split rule on a term's own size fires on numerical noise: an output pMOS curvature changed sign four times over nine loads at a 1 ps step, and the latch's D to Q arc with 10 of 16 groups static or off would run to 625 points.
+     - medium
+     - The split test is on the sigma the terms make at the two reference spreads, against 3% of the larger and 2% of the largest sigma at the cell's corners (row 87); a group that moves no figure at any corner of the cell is left out of it; at most 13 points an axis, the worst intervals first.
+     - TermRule.GroupsLeftOutOfTheTestDoNotSplit, TermGrid.NoiseOnAGroupThatMovesNoFigureDoesNotSplit, TermGrid.PointLimitHoldsTheAxis and SplitLevel.PointLimitKeepsTheWorstIntervalInEitherOrder.
+   * - 81
+     - The Liberty text placed the sigma tables at the delay tables' indices and the model held only D0, S and H.
+     - low
+     - Each sigma table carries its own indices, and the model holds every term on the term grid with μ_max.
+     - LibertyWriter.SigmaOnAGridOfItsOwn, Library.ModelRoundTripAndGarbledModel and the ``beside-kit`` stage.
+   * - 82
+     - Terms about zero shift, extrapolated to the aged mean as S + H · μ + Σ C · μ, miss the transition slopes: 74 of 90 Monte Carlo figures inside, all 16 misses transitions written 20 to 50% high. At inputiso0n_1 A to X rise_transition, 1.5 ns and 3.4 fF, default aged corner, the X1 slope is 15.9 ps/V about zero, 15.4 ps/V with X1 alone at its mean and 13.2 ps/V with every group at its mean; the expansion gives 16.1, and 15.75 with the cross terms of every pair, so the slope depends on the other groups' shifts far from quadratically over 0 to 40 mV.
+     - high
+     - A second level of S and H with every group at μ_max, read linearly between the levels at λ, the mean of the group means, and expanded about λ with the zero-shift cross terms. A group of one finger takes H(λ) as its curvature. At that point the dominant slopes come within −3.6% (default corner) and −7.3% (DF 0.9) against +19% and +14%, and the Monte Carlo puts every inputiso0n_1 figure inside at every corner.
+     - WorkloadTerms.*, TermRule.StressedSpreadReadsTheUpperLevel and the Monte Carlo check.
+   * - 83
+     - The upper level must lie near the working shifts: with the level at 60 mV the X1 slope above came out −6.4% and −8.9%, at 100 mV −10.7%, against −3.6% and −7.3% at 50 mV.
+     - medium
+     - μ_max, the upper level, defaults to 50 mV against 47.1 mV for the most stressed group of the default corners and 34.6 mV of the review workload. A corner past it is refused; ``--mu-max`` raises it at that cost.
+     - MuMax.CornerJustPastFails and ReferenceSpreads.HandValues.
+   * - 84
+     - The written sigma grid with a floor of 2% of the table's largest sigma, tested at cell centres only, let a 37% error through on the grid's edge: inputiso0n_1 SLEEP_B fall_transition at 1.5 ns and 14.4 fF computed 0.617 ps and read 0.849 ps from its neighbours, inside a floor of 0.29 ps (2% of 14.5 ps), against a Monte Carlo sigma of 0.600 ps [0.496, 0.705].
+     - high
+     - The written grid tests the middle of every edge of a cell besides its centre, and an edge past the rule splits its own axis. Its floor is 2% of the largest sigma at the cell's corners, since these points cost no run.
+     - SplitLevel.AnEdgeSplitsItsOwnAxis, WrittenSigmaGrid.SigmaBentAlongTheLoadSplitsTheLoadAxisAlone, WrittenSigmaGrid.CellFloorJustInsideAndPast and the Monte Carlo check.
+   * - 85
+     - The written sigma tables grow: up to 24 × 26 for inputiso0n_1 and 46 × 47 for clkinvkapwr_8 rise_transition, 5,524 sigma entries a corner with both cells against 455 before.
+     - low
+     - Not capped. OpenSTA reads every written library beside the kit's with no warning, and the aged samples grow from 433 to about 490 lines with clkinvkapwr_8 left out.
+     - The ``beside-kit`` and ``cell-path`` stages.
+   * - 86
+     - The Monte Carlo took its off-grid point from the union of every table's indices, and the finer written sigma grids left no interval of a mean table wide enough (inputiso0n_1 A at 0.196 ns stopped the check).
+     - medium
+     - The point is the geometric middle of the interval of the mean tables' indices that holds the configured value. The sigma tables are read at it wherever it falls in them.
+     - tests/reference/test_setup.py.
+   * - 87
+     - With the term rule's floor at 2% of the table's largest sigma, the terms were not bilinear inside cells whose centre passed: clkinvkapwr_8 rise_transition off grid at 0.348 ns and 19.2 fF was written 0.0953 ps against 0.0785 ps [0.0639, 0.0929], and the inputiso0n_1 terms, kept on the kit's 7 × 7 grid, read X2 4.6% high at 0.0626 ns and 0.87 fF, which put that DF 0.9 cell_rise 1.7% above its interval with the review's seeds (1.152 ps against [0.805, 1.134]).
+     - high
+     - The floor is 2% of the largest sigma at the cell's corners, and an axis holds at most 13 points, because without that limit every arc reached 19 points for about 21,600 more runs. Every built arc reaches 13 × 13. inputiso0n_1 is inside at every figure of both seeds. clkinvkapwr_8 still misses (row 89).
+     - TermGrid.PointLimitHoldsTheAxis, the Monte Carlo check and ``reference/montecarlo_review.toml``.
+   * - 88
+     - The term rule judges λ = 0 and λ = μ_max only. A workload between them reads a mix of the two levels, which can put a valley where neither level has one.
+     - medium
+     - Not fixed. The Monte Carlo of every written corner and of the review workload judges the mix.
+     - The Monte Carlo check.
+   * - 89
+     - clkinvkapwr_8 misses with 13 × 13 term points: rise_transition off grid at σ0 = 1 mV 0.0714 ps against 0.0592 ps [0.0483, 0.0695], and with the review's seeds fall_transition at 0.8018 ns and 271.6 fF 0.3697 ps against 0.0988 ps [0.0745, 0.1260] (default corner) and 0.2704 against 0.0839 [0.0681, 0.0988] (DF 0.9), across the valley of row 72, which lies between the term points that the limit keeps.
+     - high
+     - Not fixed. clkinvkapwr_8 is left out of both written aged corners and stands on ``signoff/pending`` with these figures. With 19 points an axis the Monte Carlo put it inside at all 90 figures of ``reference/montecarlo.toml``, at about 21,600 more runs than today, which the 60-minute CI cannot carry with the Monte Carlo at its present cost.
+     - ``signoff/pending`` and the Results page.

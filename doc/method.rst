@@ -86,11 +86,15 @@ The mean is the paper's Section III.A, eq. 12, with the second-order terms added
 Sigma
 -----
 
-Each finger i draws its own shift x_i about its mean, and the table entry is taken as a quadratic in those shifts, with slope b_i and curvature at the aged mean. Fingers of one group share every net, so every finger of group g has the slope and the diagonal curvature of the group. The slope at the aged mean follows from the terms simulated about zero shift:
+Each finger i draws its own shift x_i about its mean, and the table entry is taken as a quadratic in those shifts, with slope b_i and curvature at the aged mean. Fingers of one group share every net, so every finger of group g has the slope and the diagonal curvature of the group. Characterisation simulates S_g and H_g at two levels: about zero shift, and with every group at μ_max and each group ±20 mV from it. With λ the mean of the corner's group means and u = λ / μ_max, both are read between the levels,
 
-  b_g = ( S_g + H_g · μ_g + Σ_h H_gh · μ_h ) / k_g
+  S_g(λ) = ( 1 − u ) · S_g(0) + u · S_g(μ_max),   H_g(λ) likewise,
 
-with every term read off the term grid at the point. At the kit's grid points of the default aged corner this gave a sigma within 0.86% of slopes simulated at the aged mean (review run), so a workload needs no runs of its own. Between grid points a term is read bilinearly, which fails where a slope crosses zero inside a grid cell, and the term grid is refined for that.
+and the slope at the aged mean is
+
+  b_g = ( S_g(λ) + H_g(λ) · ( μ_g − λ ) + Σ_h H_gh · ( μ_h − λ ) ) / k_g
+
+with every term read off the term grid at the point and the cross terms of zero shift. A group of one finger takes H_g(λ) as its curvature. A group of several fingers keeps the zero-shift H_g and F_g, because its pair term below is their difference. The zero-shift expansion alone, S_g + H_g · μ_g + Σ_h H_gh · μ_h, put 16 of 90 Monte Carlo figures outside, all of them transitions written 20 to 50% high. At inputiso0n_1 A to X rise_transition, 1.5 ns and 3.4 fF, the slope of X1 is 15.9 ps/V about zero and 13.2 ps/V with every group at its default aged mean, which a second-order expansion about zero cannot reach even with the cross terms of every pair (15.75 ps/V). The two levels give 12.7 ps/V there. The aged mean keeps the expansion about zero of Aged tables, which the midpoint check of ``derive`` judges.
 
   F_g is measured during characterisation by a pair of runs with one finger of the group shifted by ±20 mV
 
@@ -105,14 +109,16 @@ The first sum's first term is the paper's first-order variance of eq. 12 with th
 Term grid
 ---------
 
-Every term of an arc (S_g, H_g, F_g and H_gh of all four tables, since one transient gives all four figures) is simulated on a term grid of its own, once per kit corner. The grid starts from the kit's grid of the arc. The geometric midpoint of every grid cell is simulated with all of its terms, and the sigma of each table is computed there twice: from the terms simulated at the midpoint, and from the terms read bilinearly off the cell's four corners. Where the two differ by more than 3% of the larger and by more than 2% of the table's largest sigma over the grid, both intervals of the cell are split at their geometric middles. Both sigmas are computed at two reference spreads that no workload exceeds: every group at zero shift with σ0 alone, and every group at μ_max with the σ of the occupied defects that give that mean (σ² = 2 · μ_max · η + σ0²), with N_ot, η0 and σ0 of the characterisation's corner file. A group that moves no figure at any of the four corners of a cell (Sensitivities) is left out of both sigmas of that cell, because its terms are numerical noise. The halves of a split cell are tested again, up to two levels, so a kit interval gains at most three points, and an axis holds at most 19 points. Where more intervals fail than an axis has room for, those with the largest excess are split.
+Every term of an arc (S_g, H_g, F_g and H_gh of all four tables at zero shift, and S_g and H_g at μ_max, since one transient gives all four figures) is simulated on a term grid of its own, once per kit corner. The grid starts from the kit's grid of the arc. The geometric midpoint of every grid cell is simulated with all of its terms, and the sigma of each table is computed there twice: from the terms simulated at the midpoint, and from the terms read bilinearly off the cell's four corners. Where the two differ by more than 3% of the larger and by more than 2% of the largest sigma at the cell's four corners, both intervals of the cell are split at their geometric middles. Both sigmas are computed at two reference spreads that no workload exceeds: every group at zero shift with σ0 alone and the zero-shift terms, and every group at μ_max with the σ of the occupied defects that give that mean (σ² = 2 · μ_max · η + σ0²) and the terms of that level, with N_ot, η0 and σ0 of the characterisation's corner file. A group that moves no figure at any of the four corners of a cell (Sensitivities) is left out of both sigmas of that cell, because its terms are numerical noise. The halves of a split cell are tested again, up to two levels, so a kit interval gains at most three points, and an axis holds at most 13 points. Where more intervals fail than an axis has room for, those with the largest excess are split, and an arc with no room left on either axis simulates no further midpoint.
 
-μ_max is a stated parameter of the characterisation (100 mV by default, ``--mu-max``) against 46 mV for the most stressed group of the default corners. It is stored in the model, and ``derive`` refuses a corner whose mean shift of any group exceeds it, naming the cell and the group.
+The floor is local because the Monte Carlo judges every figure against its own interval. With a floor of 2% of the table's largest sigma the term grid stayed at the kit's 7 × 7 points for inputiso0n_1, and a term read 4.6% high between them put the A to X cell_rise sigma at 0.0626 ns and 0.87 fF of the DF 0.9 corner 1.7% above its simultaneous interval (1.152 ps against 0.970 ps [0.805, 1.134], samples 20261221). The local floor splits far more cells, and the limit of 13 points an axis bounds the cost: every built arc reaches 13 × 13 points, and the figure comes inside (1.126 ps). Without the limit every arc reached 19 points an axis for about 21,600 more runs.
+
+μ_max is the upper level of the terms and a stated parameter of the characterisation (50 mV by default, ``--mu-max``), against 47.1 mV for the most stressed group of the default corners. The level must lie near the working shifts, because the terms are read linearly between the two levels: at the point above, the X1 slope came out 3.6% low with the level at 50 mV, 6.4% low at 60 mV and 10.7% low at 100 mV. μ_max is stored in the model, and ``derive`` refuses a corner whose mean shift of any group exceeds it, naming the cell and the group.
 
 Written sigma grid
 ------------------
 
-A timing tool reads sigma bilinearly, and sigma is not bilinear across a valley even where every term is. ``derive`` therefore computes every ``ocv_sigma_*`` table on a grid of its own, with no simulation. It starts from the term grid, computes the sigma at every grid-cell midpoint from the terms read there, and compares it with the bilinear reading of the sigma at the cell's corners by the same rule of 3% and 2% of the table's largest sigma. A cell past the rule splits both of its intervals, and its halves are tested again, up to three levels. Each sigma table carries its own ``index_1`` and ``index_2`` over the range of the mean tables. Every tested midpoint goes to ``build/report/CORNER.sigma_midpoints.csv`` with its level, the computed sigma, the bilinear reading, the error and the excess over the rule.
+A timing tool reads sigma bilinearly, and sigma is not bilinear across a valley even where every term is. ``derive`` therefore computes every ``ocv_sigma_*`` table on a grid of its own, with no simulation. It starts from the term grid and computes the sigma at the centre of every grid cell and at the middle of each of its edges from the terms read there. Each is compared with the bilinear reading of the table at the same place by the rule of 3% of the larger and 2% of the largest sigma at the cell's corners. An edge past the rule splits the interval along it, and a centre past the rule with no edge past it splits both intervals. The halves of a split cell are tested again, up to three levels. The floor is local, unlike the term grid's, because the Monte Carlo judges a small sigma as strictly as a large one and these points cost no run: with the table's largest sigma as the floor, inputiso0n_1 SLEEP_B fall_transition at 1.5 ns and 14.4 fF was read 0.849 ps from its neighbours where the terms give 0.617 ps and the Monte Carlo 0.600 ps. Each sigma table carries its own ``index_1`` and ``index_2`` over the range of the mean tables. Every tested point goes to ``build/report/CORNER.sigma_midpoints.csv`` with its level and place, the computed sigma, the bilinear reading, the error and the excess over the rule.
 
 Mean occupancy
 --------------

@@ -52,7 +52,7 @@ The list is made from the written Liberty files before any simulation and is pri
      - the grid point whose transition sigma over the mean of its neighbours along either axis is least (ties to the lower ``index_1`` and then ``index_2`` position)
      - transition of the edge
 
-The configured point of an arc names a grid interval on each axis. The point checked is the geometric middle of the interval that holds the configured value among the index values of every corner's tables of the arc, because the sigma grid of each corner can split an interval beside a fixed value. It must lie inside a grid interval of every table of the arc on both axes, at least a fifth of the interval from either end. The third row looks for the points where the first-order slope of a transition vanishes. Every corner adds 10 figures an arc, so three arcs at three corners with none left out give m = 90.
+The configured point of an arc names a grid interval on each axis. The point checked is the geometric middle of the interval that holds the configured value among the index values of every corner's mean tables of the arc. It must lie inside a grid interval of every mean table of the arc on both axes, at least a fifth of the interval from either end. The sigma tables are split far finer by ``derive`` and are read at the point wherever it falls in them, since a union with their indices left no interval of a mean table wide enough. The third row looks for the points where the first-order slope of a transition vanishes. Every corner adds 10 figures an arc, so three arcs at three corners with none left out give m = 90.
 
 An arc that a library leaves out is named there in a ``Left out:`` comment of the header, and has no figures at that corner, so that corner has no instance in the arc's decks. A configured arc that is missing from a library without such a comment stops the check, and so does a list with no figure left.
 

@@ -248,6 +248,42 @@ Each missing arc is left out of its corner and stands on ``signoff/pending`` wit
 
 The mean-bias finding of the check gives every Monte Carlo mean of a delay above the Liberty mean at the default corner, by 1.0 to 6.0 ps, mostly the difference between the check's own run with every finger at its mean shift and the Liberty mean. The part ½·Σ k_g·F_g·m2_g that the finger curvature explains is −0.5 to +0.6 ps, and the Monte Carlo mean less that run lies within two standard errors of it at 35 of the 36 delays of the three corners, so the curvature term can be neither confirmed nor rejected with 200 samples (Monte Carlo check, Mean bias).
 
+Sigma from the model alone
+--------------------------
+
+Since ``derive`` computes sigma from the stored terms with no run of its own, the models of three term rules were derived from one shared cache and checked with ``/usr/bin/python3 reference/montecarlo.py reference/montecarlo.toml --build B --jobs 6`` with an empty pending list (m = 90, every arc written), and the kept rule also with ``reference/montecarlo_review.toml`` (the review's seeds, m = 97).
+
+.. list-table::
+   :header-rows: 1
+
+   * - terms and term grid
+     - term points an arc (clkinvkapwr_8, inputiso0n_1 A, SLEEP_B)
+     - inside, seed 130
+     - inside, review's seeds
+   * - about zero shift only, floor 2% of the table's largest sigma (not kept)
+     - 12 × 13, 7 × 7, 7 × 7
+     - 74 of 90
+     - not run
+   * - at zero shift and at μ_max = 50 mV, the same floor (not kept)
+     - 12 × 12, 7 × 7, 7 × 7
+     - 84 of 90
+     - 90 of 97
+   * - at both levels, floor 2% of the largest sigma at the cell's corners, at most 13 points an axis (kept)
+     - 13 × 13 each
+     - 89 of 90
+     - 93 of 97
+
+With the zero-shift terms alone all 16 misses were transitions written 20 to 50% high, and the written sigma of inputiso0n_1 and clkinvkapwr_8 transitions differed from that of the earlier method, whose slopes were simulated at the aged mean, by up to +33% at common grid points, while every delay table agreed within 3%. Direct runs at inputiso0n_1 A to X rise_transition, 1.5 ns and 3.4 fF, located the cause (Method, Sigma). With the second level every inputiso0n_1 figure was inside with seed 130, and the remaining misses were clkinvkapwr_8 rise_transition off grid and at its least-sigma cell at all three corners. With the local floor the one miss with seed 130 is clkinvkapwr_8 rise_transition off grid at σ0 = 1 mV (0.0714 ps against 0.0592 ps [0.0483, 0.0695]), the figure that the earlier method missed as well. With the review's seeds the four misses are all clkinvkapwr_8 fall_transition: at 0.8018 ns and 271.6 fF, 0.3697 ps against 0.0988 ps [0.0745, 0.1260] (default) and 0.2704 against 0.0839 [0.0681, 0.0988] (DF 0.9), and at its least-sigma cell 0.988 ns and 378.4 fF, 0.2067 ps against [0.1322, 0.2062] and 0.1817 against [0.1141, 0.1783] at σ0 = 1 mV. clkinvkapwr_8 therefore stays out of both written aged corners. inputiso0n_1 is inside at every figure of both seeds, and its figure of the review at 0.0626 ns and 0.87 fF at DF 0.9, which the second row put 1.7% above its interval (1.152 ps against [0.805, 1.134]), is at 1.126 ps. A term grid of up to 19 points an axis with the local floor put all 90 figures of seed 130 inside, clkinvkapwr_8 included, at about 21,600 more runs of characterisation.
+
+The slope check of the kept model puts 113, 102 and 117 of the 140 group slopes of seed 130 within three standard errors of the slope that ``derive`` used, at the default, σ0 = 1 mV and DF 0.9 corners. The largest differences (8 to 11 standard errors) lie on minor groups of inputiso0n_1 SLEEP_B at 0.528 ns and 14.4 fF, where a slope of 0.006 to 0.06 ns/V moves the figure's sigma by well under 1%.
+
+Two findings of the review are explained by the slope check together with the drawn shifts that the check keeps.
+
+* Of the figures outside their per-figure 95% interval the written sigma lies above the Monte Carlo sigma at every one, 7 of 7 with seed 130 and 10 of 10 with the review's seeds. Apart from clkinvkapwr_8, they are inputiso0n_1 A to X cell_rise at the DF 0.9 corner, 12 to 16% high at all three checked points (off grid, largest slew, listed). There the slope of the dominant group X2 that ``derive`` used agrees with the fitted slope within 0.0%, 0.0% and 2.0%, so the slopes are not the cause. The drawn shifts of X2 at that corner have a sample deviation of 15.43 mV against the 16.99 mV of the model (seed 130), and every figure that X2 dominates shares that 10% deficit. The per-figure intervals of figures that one group dominates are therefore not independent, and a run of misses on one side comes from the draws of that group.
+* The review's inputiso0n_1 A to X cell_fall, 10 to 14% high at every checked point of its workload corner, is dominated by group X1. With the kept model at that corner (``reference/montecarlo_review_workload.toml``, samples 20261223) it is written 4.5% and 5.5% below the Monte Carlo sigma (3.545 ps against 3.712 ps off grid, 23.81 ps against 25.20 ps at the largest slew). The X1 slope that ``derive`` used lies 1.2% and 1.6% below the fitted one, and the drawn X1 shifts spread 3.7% wider than the model (20.11 mV against 19.39 mV), which together account for the difference. Both figures lie inside their intervals.
+
+The review workload corner derives in 0.9 s from a warm cache and its 228 midpoint runs take about 20 s on 2 workers. With the kept model 30 of its 32 figures are inside. The review's SLEEP_B fall_transition at 0.9386 ns and 6.37 fF is inside (0.1710 ps against 0.1528 ps [0.1294, 0.1755]), and its row is off ``signoff/pending``. clkinvkapwr_8 rise_transition at 0.3384 ns and 67.8 fF stays out (0.0377 ps against 0.0231 ps [0.0191, 0.0272]), beside its fall_transition at the least-sigma cell 0.988 ns and 378.4 fF (0.1325 ps against 0.0986 ps [0.0815, 0.1171]).
+
 Shift audit and planted faults
 ------------------------------
 

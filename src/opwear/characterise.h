@@ -195,7 +195,7 @@ struct CharacteriseOptions {
   int max_added_points = 4;
   double mu_max_v = 0.05;
   int term_levels = 2;
-  std::size_t term_points = 19;  // an axis
+  std::size_t term_points = 13;  // an axis
 };
 
 std::vector<CellModel> characterise(const Corner& corner, const CharacteriseOptions& options);

@@ -9,6 +9,7 @@
 #include "opwear/plan.h"
 #include "opwear/table.h"
 
+
 namespace opwear::detail {
 
 using Known = std::map<std::string, std::vector<double>>;
@@ -135,6 +136,8 @@ PointTerms both_levels(const Planner& planner, const Known& known, std::size_t c
   return {point_terms(planner, known, c, a, slew, load, h), stressed_terms(planner, known, c, a, slew, load, h, level)};
 }
 
+namespace {
+
 std::map<std::string, TableModel> grid_of(const std::vector<double>& x1, const std::vector<double>& x2,
                                           const std::function<std::map<std::string, TableModel>(double, double)>& at) {
   auto sized = [&] { return Eigen::MatrixXd(x1.size(), x2.size()); };
@@ -162,6 +165,8 @@ std::map<std::string, TableModel> grid_of(const std::vector<double>& x1, const s
   return tables;
 }
 
+}  // namespace
+
 std::map<std::string, TableModel> grid_terms(const Planner& planner, const Known& known, std::size_t c, std::size_t a,
                                              const std::vector<double>& x1, const std::vector<double>& x2, double h) {
   return grid_of(x1, x2, [&](double slew, double load) { return point_terms(planner, known, c, a, slew, load, h); });
@@ -183,26 +188,30 @@ std::vector<double> term_cell_excess(const Planner& planner, const Known& known,
   std::map<std::string, TableModel> rest = grid_terms(planner, known, c, a, x1, x2, h);
   std::map<std::string, TableModel> stressed = grid_stressed(planner, known, c, a, x1, x2, h, mu_max_v);
 
-  // each table's largest sigma at each spread, and the groups that move a figure
-  std::vector<std::vector<double>> largest(spreads.size(), std::vector<double>(kTableNames.size(), 0));
+  // sigma of every table at each spread, and the groups that move a figure, at every point
   std::vector<std::vector<std::vector<bool>>> active(x1.size());
+  std::vector<std::vector<std::vector<std::vector<double>>>> sigma(x1.size());  // [i][j][spread][table]
   for (std::size_t i = 0; i < x1.size(); ++i)
     for (std::size_t j = 0; j < x2.size(); ++j) {
       active[i].push_back(planner.active(c, a, x1[i], x2[j], known));
       PointTerms at_point = both_levels(planner, known, c, a, x1[i], x2[j], h, mu_max_v);
-      for (std::size_t s = 0; s < spreads.size(); ++s) {
-        std::vector<double> sigma = point_sigma(at_point, groups, spreads[s], mu_max_v);
-        for (std::size_t t = 0; t < sigma.size(); ++t) largest[s][t] = std::max(largest[s][t], sigma[t]);
-      }
+      sigma[i].emplace_back();
+      for (const auto& spread : spreads) sigma[i][j].push_back(point_sigma(at_point, groups, spread, mu_max_v));
     }
 
   std::vector<double> excess;
   for (const GridCell& cell : level.tested) {
+    // the floor is 2% of the largest sigma at the cell's corners
     std::vector<bool> counted(groups.size(), false);
+    std::vector<std::vector<double>> largest(spreads.size(), std::vector<double>(kTableNames.size(), 0));
     for (std::size_t i : {cell.first, cell.first + 1})
-      for (std::size_t j : {cell.second, cell.second + 1})
+      for (std::size_t j : {cell.second, cell.second + 1}) {
         for (std::size_t g = 0; g < groups.size(); ++g)
           if (active.at(i).at(j)[g]) counted[g] = true;
+        for (std::size_t s = 0; s < spreads.size(); ++s)
+          for (std::size_t t = 0; t < kTableNames.size(); ++t)
+            largest[s][t] = std::max(largest[s][t], sigma[i][j][s][t]);
+      }
     double slew = geometric_mid(x1[cell.first], x1[cell.first + 1]);
     double load = geometric_mid(x2[cell.second], x2[cell.second + 1]);
     PointTerms read;
@@ -217,6 +226,11 @@ std::vector<double> term_cell_excess(const Planner& planner, const Known& known,
 }
 
 namespace {
+
+// an axis with room for a point, so that testing the cells can split one
+bool room(const GridLevel& level, const CharacteriseOptions& options) {
+  return level.index1.size() < options.term_points || level.index2.size() < options.term_points;
+}
 
 std::vector<std::pair<double, double>> level_points(const GridLevel& level, bool midpoints) {
   std::vector<std::pair<double, double>> points;
@@ -248,14 +262,14 @@ std::vector<std::vector<GridLevel>> term_grids(Planner& planner, const Corner& c
     // S and H runs first, since the finger and cross runs follow from them
     for (std::size_t c = 0; c < cells.size(); ++c)
       for (std::size_t a = 0; a < cells[c].arcs.size(); ++a)
-        for (const auto& [slew, load] : level_points(grids[c][a], !last)) {
+        for (const auto& [slew, load] : level_points(grids[c][a], !last && room(grids[c][a], options))) {
           planner.add_point(c, a, slew, load, cache, known);
           add_stressed(planner, c, a, slew, load, options.mu_max_v, cache, known);
         }
     run(planner, known);
     for (std::size_t c = 0; c < cells.size(); ++c)
       for (std::size_t a = 0; a < cells[c].arcs.size(); ++a)
-        for (const auto& [slew, load] : level_points(grids[c][a], !last))
+        for (const auto& [slew, load] : level_points(grids[c][a], !last && room(grids[c][a], options)))
           planner.add_terms(c, a, slew, load, cache, known);
     run(planner, known);
     if (last) break;
@@ -264,6 +278,7 @@ std::vector<std::vector<GridLevel>> term_grids(Planner& planner, const Corner& c
     for (std::size_t c = 0; c < cells.size(); ++c)
       for (std::size_t a = 0; a < cells[c].arcs.size(); ++a) {
         GridLevel& grid = grids[c][a];
+        if (!room(grid, options)) continue;
         std::vector<double> excess =
             term_cell_excess(planner, known, c, a, grid, spreads[c], options.step_v, options.mu_max_v);
         GridLevel next = split_level(grid, excess, options.term_points);

@@ -179,6 +179,10 @@ TEST(TermGrid, PointLimitHoldsTheAxis) {
   GridLevel capped = grids({bump, still}, 2, 8, runs);
   EXPECT_EQ(capped.index1.size(), 8u);
   EXPECT_EQ(capped.index2.size(), 8u);
+  // with no room left the next level simulates no midpoint: the 64 points and
+  // the 35 kit midpoints that did not become points, twelve runs each (five
+  // about zero shift, five at mu_max, two with one finger of the moving group)
+  EXPECT_EQ(runs, (64u + 35u) * 12u);
 }
 
 TEST(TermGrid, NoiseOnAGroupThatMovesNoFigureDoesNotSplit) {

@@ -2,7 +2,7 @@
 
 Opwear writes aged, workload-aware Liberty corners with LVF sigma for the sky130_fd_sc_hd lpflow cells. It follows the charge-trapping method of "Understanding the Impact of Transistor-Level BTI Variability". Each transistor's threshold shift gets a mean and a variance from its own stress duty factor, and the shift enters the kit's transistor netlist as a DC source in series with the gate.
 
-Each cell is characterised once per kit corner in a libngspice session. The fresh delay and transition tables are stored on a mean grid, the kit's grid refined where a midpoint shows the fresh table is not bilinear. Every sensitivity term (the slope S and curvature H of each device group, the curvature of one finger alone and the cross curvature of two groups of one stage) is stored on a term grid of its own, the kit's grid split where the terms read bilinearly at a grid-cell midpoint give a sigma that differs from the sigma of the terms simulated there. An aged corner is then derived from that stored model with no simulation of its sigma. Its mean tables follow from the fresh tables and the terms read at the mean grid, and each `ocv_sigma_*` table gets a grid of its own, the term grid split again wherever the sigma computed at a midpoint is not bilinear. Its only runs are on the corner's mean-shifted netlists at every grid-cell midpoint of the mean grid, which check the derived mean tables. The `ocv_sigma_*` tables carry the spread that the shift variance gives, including the terms of second order in the per-finger shifts. The method and its conventions are described in the reference manual under `doc/`.
+Each cell is characterised once per kit corner in a libngspice session. The fresh delay and transition tables are stored on a mean grid, the kit's grid refined where a midpoint shows the fresh table is not bilinear. Every sensitivity term (the slope S and curvature H of each device group about zero shift and with every group at μ_max, the curvature of one finger alone and the cross curvature of two groups of one stage) is stored on a term grid of its own, the kit's grid split where the terms read bilinearly at a grid-cell midpoint give a sigma that differs from the sigma of the terms simulated there. An aged corner is then derived from that stored model with no simulation of its sigma. Its mean tables follow from the fresh tables and the terms read at the mean grid. The slope at the aged mean reads S and H between their two levels at the mean of the corner's group means, and each `ocv_sigma_*` table gets a grid of its own, the term grid split again wherever the sigma computed at the centre or an edge of a cell is not bilinear. Its only runs are on the corner's mean-shifted netlists at every grid-cell midpoint of the mean grid, which check the derived mean tables. The `ocv_sigma_*` tables carry the spread that the shift variance gives, including the terms of second order in the per-finger shifts. The method and its conventions are described in the reference manual under `doc/`.
 
 ## Commands
 
@@ -19,7 +19,7 @@ The `opwear` binary can also be called directly:
     build/cmake/opwear derive build/models/tt_025C_1v80 corners/tt_025C_1v80_aged.toml [--jobs N] [--build build] [--pending signoff/pending]
     build/cmake/opwear shifts build/models/tt_025C_1v80 corners/tt_025C_1v80_aged.toml [--build build]
 
-`--mu-max` sets μ_max, the largest group mean shift that the term grid is judged for (100 mV by default). `derive` refuses a corner whose mean shift of any group exceeds the model's μ_max, and names the cell and group. With `--pending`, an arc that stands on the list as `sigma:CORNER:CELL:PIN` is left out of that corner, because its sigma misses the Monte Carlo check. `shifts` writes only the mean-shifted netlists and shift tables of an aged corner, with no simulation.
+`--mu-max` sets μ_max, the upper level at which the terms are also simulated and the largest group mean shift that the model serves (50 mV by default). `derive` refuses a corner whose mean shift of any group exceeds the model's μ_max, and names the cell and group. With `--pending`, an arc that stands on the list as `sigma:CORNER:CELL:PIN` is left out of that corner, because its sigma misses the Monte Carlo check. `shifts` writes only the mean-shifted netlists and shift tables of an aged corner, with no simulation.
 
 The cost of a transient is measured by a benchmark, run from the repository root after `make lib`:
 
