@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, rows 39 to 50 from the benchmark of the cost of a transient and two fresh reviews, one of its step control and one of the sensitivities on the kit's grid, rows 51 to 67 from the work on sigma at every aged corner and a fresh review of it, rows 68 to 76 from the sigma grid of its own and a fresh review of it, rows 77 to 81 from the review of the term grid, and rows 82 onward from building it, with the Monte Carlo of every written corner and a fresh review of the terms at two levels. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, rows 39 to 50 from the benchmark of the cost of a transient and two fresh reviews, one of its step control and one of the sensitivities on the kit's grid, rows 51 to 67 from the work on sigma at every aged corner and a fresh review of it, rows 68 to 76 from the sigma grid of its own and a fresh review of it, rows 77 to 81 from the review of the term grid, rows 82 to 89 from building it with the Monte Carlo of every written corner, and rows 90 to 95 from a fresh review of the terms at two levels. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -400,7 +400,7 @@ The plan was reviewed against the specification by working concrete cases throug
    * - 78
      - Stored terms read bilinearly between grid points miss where a slope crosses zero inside a cell (clkinvkapwr_8 fall_transition at 0.035 ns and 7.09 fF, 0.02605 ps against 0.00340 ps), and a timing tool's bilinear reading of sigma misses across a valley even where the terms hold (0.8018 ns and 271.6 fF, 0.3925 against 0.0988 ps).
      - high
-     - Term grid split where the interpolated terms move the sigma at two reference spreads, up to two levels and 19 points an axis. Each ``ocv_sigma_*`` table gets a written grid of its own, split again by computation up to three levels (row 84).
+     - Term grid split where the interpolated terms move the sigma at two reference spreads, up to two levels and 13 points an axis (row 87). Each ``ocv_sigma_*`` table gets a written grid of its own, split again by computation up to three levels (row 84).
      - TermGrid.KinkSplitsItsIntervalAtEachLevel, TermRule.*, WrittenSigmaGrid.*, and the Monte Carlo check at its valley points. clkinvkapwr_8 still misses (row 87).
    * - 79
      - Finger and mixed runs chosen by a workload's sigma have no workload to go by in characterisation (every sigma is zero at σ0 = 0), and valleys move with μ (an output pMOS slope zero near 1.0 fF fresh, 0.78 fF at 14 mV, 0.55 fF at 31 mV). Without F_g the 12-finger group of clkinvkapwr_8 gets 0.002 ps against 0.036 ps.
@@ -420,10 +420,10 @@ The plan was reviewed against the specification by working concrete cases throug
    * - 82
      - Terms about zero shift, extrapolated to the aged mean as S + H · μ + Σ C · μ, miss the transition slopes: 74 of 90 Monte Carlo figures inside, all 16 misses transitions written 20 to 50% high. At inputiso0n_1 A to X rise_transition, 1.5 ns and 3.4 fF, default aged corner, the X1 slope is 15.9 ps/V about zero, 15.4 ps/V with X1 alone at its mean and 13.2 ps/V with every group at its mean; the expansion gives 16.1, and 15.75 with the cross terms of every pair, so the slope depends on the other groups' shifts far from quadratically over 0 to 40 mV.
      - high
-     - A second level of S and H with every group at μ_max, read linearly between the levels at λ, the mean of the group means, and expanded about λ with the zero-shift cross terms. A group of one finger takes H(λ) as its curvature. At that point the dominant slopes come within −3.6% (default corner) and −7.3% (DF 0.9) against +19% and +14%, and the Monte Carlo puts every inputiso0n_1 figure inside at every corner.
+     - A second level of S and H with every group at μ_max, read linearly between the levels at λ, the mean of the group means, and expanded about λ with the zero-shift cross terms. A group of one finger takes H(λ) as its curvature. At that point the X1 slope comes within −4.7% at the default corner and −11.2% at DF 0.9 (X2 −4.9%) against +19% and +14% (fresh review, with the pairs that characterisation makes), and the Monte Carlo puts every inputiso0n_1 figure inside at every written corner and at the review workload.
      - WorkloadTerms.*, TermRule.StressedSpreadReadsTheUpperLevel and the Monte Carlo check.
    * - 83
-     - The upper level must lie near the working shifts: with the level at 60 mV the X1 slope above came out −6.4% and −8.9%, at 100 mV −10.7%, against −3.6% and −7.3% at 50 mV.
+     - The upper level must lie near the working shifts: with the level at 60 mV the X1 slope above came out −7.5% (default) and −12.8% (DF 0.9), at 100 mV −11.8% and −14.4%, against −4.7% and −11.2% at 50 mV (fresh review).
      - medium
      - μ_max, the upper level, defaults to 50 mV against 47.1 mV for the most stressed group of the default corners and 34.6 mV of the review workload. A corner past it is refused; ``--mu-max`` raises it at that cost.
      - MuMax.CornerJustPastFails and ReferenceSpreads.HandValues.
@@ -433,9 +433,9 @@ The plan was reviewed against the specification by working concrete cases throug
      - The written grid tests the middle of every edge of a cell besides its centre, and an edge past the rule splits its own axis. Its floor is 2% of the largest sigma at the cell's corners, since these points cost no run.
      - SplitLevel.AnEdgeSplitsItsOwnAxis, WrittenSigmaGrid.SigmaBentAlongTheLoadSplitsTheLoadAxisAlone, WrittenSigmaGrid.CellFloorJustInsideAndPast and the Monte Carlo check.
    * - 85
-     - The written sigma tables grow: up to 24 × 26 for inputiso0n_1 and 46 × 47 for clkinvkapwr_8 rise_transition, 5,524 sigma entries a corner with both cells against 455 before.
+     - The written sigma tables grow: with the 13 × 13 term grids the delay sigma stays at 13 × 13, but the transition sigma reaches 47 × 46 for inputiso0n_1 at the default aged corner and 64 × 59 for clkinvkapwr_8 at the fresh corner, 12,531 sigma entries an aged corner with both cells against 455 before. The aged sample grows to 565 lines and 138 kB, the fresh one to 839 lines and 259 kB.
      - low
-     - Not capped. OpenSTA reads every written library beside the kit's with no warning, and the aged samples grow from 433 to about 490 lines with clkinvkapwr_8 left out.
+     - Not capped, because every split is a cell past the rule and the Monte Carlo reads these tables. OpenSTA reads every written library beside the kit's with no warning. A cap of points an axis, worst intervals first, would bound the size if a reader needs it.
      - The ``beside-kit`` and ``cell-path`` stages.
    * - 86
      - The Monte Carlo took its off-grid point from the union of every table's indices, and the finer written sigma grids left no interval of a mean table wide enough (inputiso0n_1 A at 0.196 ns stopped the check).
@@ -457,3 +457,33 @@ The plan was reviewed against the specification by working concrete cases throug
      - high
      - Not fixed. clkinvkapwr_8 is left out of both written aged corners and stands on ``signoff/pending`` with these figures. With 19 points an axis the Monte Carlo put it inside at all 90 figures of ``reference/montecarlo.toml``, at about 21,600 more runs than today, which the 60-minute CI cannot carry with the Monte Carlo at its present cost.
      - ``signoff/pending`` and the Results page.
+   * - 90
+     - The slopes of clkinvkapwr_8 transitions bend sharply between 25 and 50 mV, so no chord between the two levels follows them: at DF 0.9 rise_transition 0.1225 ns and 26.7 fF, S of X0 is −0.55, −1.22 and −5.56 ps/V at 0, 25 and 50 mV, and the sigma comes out +37.4% (the slopes simulated at the aged mean gave −4.6%). At the review workload rise_transition 0.0531 ns and 7.09 fF is +58.5% and fall_transition 0.988 ns and 378 fF +26.9%; at the default corner that fall_transition is +10.7% (fresh review).
+     - high
+     - Not fixed. clkinvkapwr_8 is left out of every written aged corner (row 89). A third level at 25 mV read piecewise brought the X0 slope above to +2.4% for another 1 + 2G runs a point. A cheaper guard would compare the expansions from both levels in ``derive`` and refuse, or list, a point where they disagree.
+     - The review's probe runs; the Monte Carlo misses of clkinvkapwr_8 on ``signoff/pending``.
+   * - 91
+     - At a light workload (the default corner with every mean and occupied-defect count scaled by 0.25, λ = 10 mV) the chord carries the bend of row 90 down to shifts where the expansion about zero alone is accurate: clkinvkapwr_8 rise_transition 0.0531 ns and 7.09 fF +28.6% against +0.6% about zero, fall_transition 0.988 ns and 378 fF +20.7% against −1.2%. inputiso0n_1 stays within −3.9% and +1.1% there.
+     - high
+     - Not fixed, and it bears on the ring study, which derives short stress times. Expanding about the nearer level alone gave +0.5%, −0.4% and +2.2% on those slopes but fails at row 90 (−19.8%), so three levels are the general remedy. The written libraries are not affected today, because clkinvkapwr_8 is left out.
+     - The review's probe runs.
+   * - 92
+     - The cross terms are read at zero shift, and in an unbalanced workload they carry the shift of a group far from λ: at DF 0.9 (X5 at 6.7 mV, λ = 32.3 mV) inputiso0n_1 A to X fall_transition at 0.2823 ns and 0.5 fF comes out −9.9% (zero expansion +7.9%), with C(X0, X5) −20.1 ps/V² at zero and +0.2 ps/V² at 50 mV. Cross terms of different stages (X1 and X5, −20.4 ps/V²) are not made at all, and once the expansion is about λ their product with μ_h − λ is no longer small.
+     - medium
+     - Not fixed. The cross runs at μ_max cost 8 runs a point for inputiso0n_1 and 2 for clkinvkapwr_8, and the stage rule must be stated again for the expansion about λ. The Monte Carlo holds every inputiso0n_1 figure inside at DF 0.9 with seed 130 and with the review's seeds.
+     - The review's probe runs and the Monte Carlo check at DF 0.9.
+   * - 93
+     - μ_max is the upper level, so raising it to admit a heavier workload moves the level and costs every corner accuracy: the DF 0.9 corner with N_ot = 215 µm⁻² puts X0 at 50.6 mV and is refused, and with the level at 60 or 100 mV the DF 0.9 sigma above came out −10.4% and −12.4%.
+     - medium
+     - Not fixed. The level and the limit could be kept apart, with a further level added only when μ_max lies above it. Today a corner past 50 mV is refused by name.
+     - MuMax.CornerJustPastFails and Library.DeriveRefusesACornerJustPastMuMax.
+   * - 94
+     - The level at μ_max adds 1 + 2G runs to every term point (13 on 21 a point for inputiso0n_1, +62%), and every point of that level needs a lattice-discovery run of its own per worker chunk. The six-cell characterisation was already projected at 50 to 64 minutes on 2 cores against its 24.
+     - high
+     - Not fixed here. The runs of a group that the arc holds off or that moves no figure could be left out at μ_max, or the level could run as extra instances in one transient. The two-cell stage times are in Budget.
+     - The 2-core CI stage times (Budget).
+   * - 95
+     - A group of several fingers keeps the zero-shift H and F: clkinvkapwr_8 fall_transition at 0.1225 ns and 26.7 fF of the review workload comes out −6.7% against −0.5% with both read at λ, and at the sigma minimum 0.429 ns and 100.5 fF of the default corner −5.3% against +0.9%, both inside the Monte Carlo interval there.
+     - low
+     - Not fixed. Two single-finger runs a group at μ_max would give F at that level and let H and F be read at λ together, 4 runs a point for clkinvkapwr_8.
+     - The review's probe runs.

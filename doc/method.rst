@@ -94,7 +94,7 @@ and the slope at the aged mean is
 
   b_g = ( S_g(λ) + H_g(λ) · ( μ_g − λ ) + Σ_h H_gh · ( μ_h − λ ) ) / k_g
 
-with every term read off the term grid at the point and the cross terms of zero shift. A group of one finger takes H_g(λ) as its curvature. A group of several fingers keeps the zero-shift H_g and F_g, because its pair term below is their difference. The zero-shift expansion alone, S_g + H_g · μ_g + Σ_h H_gh · μ_h, put 16 of 90 Monte Carlo figures outside, all of them transitions written 20 to 50% high. At inputiso0n_1 A to X rise_transition, 1.5 ns and 3.4 fF, the slope of X1 is 15.9 ps/V about zero and 13.2 ps/V with every group at its default aged mean, which a second-order expansion about zero cannot reach even with the cross terms of every pair (15.75 ps/V). The two levels give 12.7 ps/V there. The aged mean keeps the expansion about zero of Aged tables, which the midpoint check of ``derive`` judges.
+with every term read off the term grid at the point and the cross terms of zero shift. A group of one finger takes H_g(λ) as its curvature. A group of several fingers keeps the zero-shift H_g and F_g, because its pair term below is their difference. The zero-shift expansion alone, S_g + H_g · μ_g + Σ_h H_gh · μ_h, put 16 of 90 Monte Carlo figures outside, all of them transitions written 20 to 50% high. At inputiso0n_1 A to X rise_transition, 1.5 ns and 3.4 fF, the slope of X1 is 15.9 ps/V about zero and 13.2 ps/V with every group at its default aged mean, which a second-order expansion about zero cannot reach even with the cross terms of every pair (15.75 ps/V). With the cross terms that characterisation makes (pairs of one stage), the two levels put that slope 4.7% low at the default corner, and 11.2% and 4.9% low for X1 and X2 at the DF 0.9 corner (fresh review). The aged mean keeps the expansion about zero of Aged tables, which the midpoint check of ``derive`` judges.
 
   F_g is measured during characterisation by a pair of runs with one finger of the group shifted by ±20 mV
 
@@ -113,7 +113,7 @@ Every term of an arc (S_g, H_g, F_g and H_gh of all four tables at zero shift, a
 
 The floor is local because the Monte Carlo judges every figure against its own interval. With a floor of 2% of the table's largest sigma the term grid stayed at the kit's 7 × 7 points for inputiso0n_1, and a term read 4.6% high between them put the A to X cell_rise sigma at 0.0626 ns and 0.87 fF of the DF 0.9 corner 1.7% above its simultaneous interval (1.152 ps against 0.970 ps [0.805, 1.134], samples 20261221). The local floor splits far more cells, and the limit of 13 points an axis bounds the cost: every built arc reaches 13 × 13 points, and the figure comes inside (1.126 ps). Without the limit every arc reached 19 points an axis for about 21,600 more runs.
 
-μ_max is the upper level of the terms and a stated parameter of the characterisation (50 mV by default, ``--mu-max``), against 47.1 mV for the most stressed group of the default corners. The level must lie near the working shifts, because the terms are read linearly between the two levels: at the point above, the X1 slope came out 3.6% low with the level at 50 mV, 6.4% low at 60 mV and 10.7% low at 100 mV. μ_max is stored in the model, and ``derive`` refuses a corner whose mean shift of any group exceeds it, naming the cell and the group.
+μ_max is the upper level of the terms and a stated parameter of the characterisation (50 mV by default, ``--mu-max``), against 47.1 mV for the most stressed group of the default corners. The level must lie near the working shifts, because the terms are read linearly between the two levels: at the point above, the X1 slope of the default corner came out 4.7% low with the level at 50 mV, 7.5% low at 60 mV and 11.8% low at 100 mV (fresh review). The level is read linearly, so it does not follow a slope that bends between the levels: clkinvkapwr_8 transitions bend between 25 and 50 mV, and at light workloads the chord carries that bend down to shifts where the expansion about zero alone is accurate (Design review, rows 90 and 91). μ_max is stored in the model, and ``derive`` refuses a corner whose mean shift of any group exceeds it, naming the cell and the group.
 
 Written sigma grid
 ------------------

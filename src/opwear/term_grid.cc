@@ -24,6 +24,21 @@ std::vector<GroupModel> group_models(const CellSetup& cell) {
   return groups;
 }
 
+namespace {
+
+Eigen::MatrixXd one(double value) { return Eigen::MatrixXd::Constant(1, 1, value); }
+
+// figure t of a run with its shift a step h up and a step down
+std::pair<double, double> either_side(const Planner& planner, const Known& known, std::size_t c, RunSpec shifted,
+                                      std::size_t t, double h) {
+  shifted.shift_v = h;
+  double plus = lookup(known, planner.key(c, shifted)).at(t);
+  shifted.shift_v = -h;
+  return {plus, lookup(known, planner.key(c, shifted)).at(t)};
+}
+
+}  // namespace
+
 std::map<std::string, TableModel> point_terms(const Planner& planner, const Known& known, std::size_t c,
                                               std::size_t a, double slew, double load, double h) {
   const CellSetup& cell = planner.cells[c];
@@ -31,13 +46,7 @@ std::map<std::string, TableModel> point_terms(const Planner& planner, const Know
   std::vector<bool> active = planner.active(c, a, slew, load, known);
   RunSpec run = fresh_point(a, slew, load);
   const std::vector<double>& at_point = lookup(known, planner.key(c, run));
-  auto pair = [&](RunSpec shifted, std::size_t t) {
-    shifted.shift_v = h;
-    double plus = lookup(known, planner.key(c, shifted)).at(t);
-    shifted.shift_v = -h;
-    return std::make_pair(plus, lookup(known, planner.key(c, shifted)).at(t));
-  };
-  auto one = [](double value) { return Eigen::MatrixXd::Constant(1, 1, value); };
+  auto pair = [&](const RunSpec& shifted, std::size_t t) { return either_side(planner, known, c, shifted, t, h); };
 
   std::map<std::string, TableModel> tables;
   for (std::size_t t = 0; t < kTableNames.size(); ++t) {
@@ -110,7 +119,6 @@ std::map<std::string, TableModel> stressed_terms(const Planner& planner, const K
   std::size_t groups = planner.cells[c].groups.size();
   RunSpec run = at_level(a, slew, load, groups, level);
   const std::vector<double>& at_point = lookup(known, planner.key(c, run));
-  auto one = [](double value) { return Eigen::MatrixXd::Constant(1, 1, value); };
   std::map<std::string, TableModel> tables;
   for (std::size_t t = 0; t < kTableNames.size(); ++t) {
     TableModel table;
@@ -119,10 +127,7 @@ std::map<std::string, TableModel> stressed_terms(const Planner& planner, const K
     for (std::size_t g = 0; g < groups; ++g) {
       RunSpec shifted = run;
       shifted.group = static_cast<int>(g);
-      shifted.shift_v = h;
-      double plus = lookup(known, planner.key(c, shifted)).at(t);
-      shifted.shift_v = -h;
-      double minus = lookup(known, planner.key(c, shifted)).at(t);
+      auto [plus, minus] = either_side(planner, known, c, shifted, t, h);
       table.slope.push_back(one((plus - minus) / (2 * h)));
       table.curvature.push_back(one((plus - 2 * centre + minus) / (h * h)));
     }

@@ -4,6 +4,7 @@
 #include <limits>
 
 #include "opwear/derive.h"
+#include "support.h"
 
 namespace opwear {
 namespace {
@@ -70,14 +71,7 @@ TEST(SigmaGrid, AxisThatDoesNotRiseOrNoSuchIntervalFails) {
   EXPECT_THROW(split_intervals({0.1, 0.3}, {1}), std::invalid_argument);
 }
 
-// a + b x + c y + d x y, which bilinear interpolation reproduces in every cell
-Eigen::MatrixXd bilinear(const std::vector<double>& x, const std::vector<double>& y, double a, double b, double c,
-                         double d) {
-  Eigen::MatrixXd values(x.size(), y.size());
-  for (std::size_t i = 0; i < x.size(); ++i)
-    for (std::size_t j = 0; j < y.size(); ++j) values(i, j) = a + b * x[i] + c * y[j] + d * x[i] * y[j];
-  return values;
-}
+using support::bilinear;
 
 TEST(Resample, EveryTermOffGridAndInTheLastInterval) {
   std::vector<double> x = {0.1, 0.3, 0.7}, y = {1.0, 2.0, 4.0};

@@ -251,14 +251,7 @@ TEST(MuMax, CornerJustPastFails) {
   EXPECT_THROW(check_mu_max(model, {shift(0.05, 0.02)}), std::invalid_argument);
 }
 
-// a + b x + c y + d x y, which bilinear interpolation reproduces in every cell
-Eigen::MatrixXd bilinear(const std::vector<double>& x, const std::vector<double>& y, double a, double b, double c,
-                         double d) {
-  Eigen::MatrixXd values(x.size(), y.size());
-  for (std::size_t i = 0; i < x.size(); ++i)
-    for (std::size_t j = 0; j < y.size(); ++j) values(i, j) = a + b * x[i] + c * y[j] + d * x[i] * y[j];
-  return values;
-}
+using support::bilinear;
 
 TEST(TermGrid, TermReadOffTheGridInBothAxesAndInTheLastInterval) {
   ArcModel arc;

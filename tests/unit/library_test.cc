@@ -429,30 +429,18 @@ TEST(Library, ModelRoundTripAndGarbledModel) {
   EXPECT_THROW(load_model(folder + "/garbled.json"), std::runtime_error);
   EXPECT_THROW(load_model(folder + "/missing.json"), std::runtime_error);
 
-  std::string text = read_text(folder + "/cell.json");
-  text.replace(text.find("\"slope\""), 7, "\"slopes\"");
-  std::ofstream(folder + "/renamed.json") << text;
-  EXPECT_THROW(load_model(folder + "/renamed.json"), std::runtime_error);
-
-  // a model without the per-finger curvature is refused
-  text = read_text(folder + "/cell.json");
-  text.replace(text.find("\"finger_curvature\""), 18, "\"finger_curvatures\"");
-  std::ofstream(folder + "/fingerless.json") << text;
-  EXPECT_THROW(load_model(folder + "/fingerless.json"), std::runtime_error);
-
-  // a model without mu_max, or with terms off their grid, is refused
-  text = read_text(folder + "/cell.json");
-  text.replace(text.find("\"mu_max_v\""), 10, "\"mu_max\"");
-  std::ofstream(folder + "/unbounded.json") << text;
-  EXPECT_THROW(load_model(folder + "/unbounded.json"), std::runtime_error);
-  text = read_text(folder + "/cell.json");
-  text.replace(text.find("\"term_index_1\""), 14, "\"index_0\"");
-  std::ofstream(folder + "/gridless.json") << text;
-  EXPECT_THROW(load_model(folder + "/gridless.json"), std::runtime_error);
-  text = read_text(folder + "/cell.json");
-  text.replace(text.find("\"stressed_terms\""), 16, "\"stress_terms\"");
-  std::ofstream(folder + "/levelless.json") << text;
-  EXPECT_THROW(load_model(folder + "/levelless.json"), std::runtime_error);
+  // a key renamed in the written model is refused
+  auto renamed = [&](const std::string& key, const std::string& other, const std::string& name) {
+    std::string text = read_text(folder + "/cell.json");
+    text.replace(text.find(key), key.size(), other);
+    std::ofstream(folder + "/" + name + ".json") << text;
+    EXPECT_THROW(load_model(folder + "/" + name + ".json"), std::runtime_error) << key;
+  };
+  renamed("\"slope\"", "\"slopes\"", "renamed");
+  renamed("\"finger_curvature\"", "\"finger_curvatures\"", "fingerless");
+  renamed("\"mu_max_v\"", "\"mu_max\"", "unbounded");
+  renamed("\"term_index_1\"", "\"index_0\"", "gridless");
+  renamed("\"stressed_terms\"", "\"stress_terms\"", "levelless");
 }
 
 }  // namespace
