@@ -33,7 +33,7 @@ int main(int argc, char** argv) {
 
   long start = 0;
   for (int k = 0; k < runs; ++k) {
-    opwear::RunSpec run = fresh_point(0, 0.01, 0.0005 + 1e-6 * (k % 7));
+    opwear::RunSpec run = opwear::fresh_point(0, 0.01, 0.0005 + 1e-6 * (k % 7));
     opwear::run_point(session, cell, run);
     if (k == 9) start = resident_kib();
   }
