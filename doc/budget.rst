@@ -9,8 +9,9 @@ empty HOME for the two cells built so far, before the step control of Method
 (commit 54d18e7), with it (commit 393a45e), with the central slopes, the sigma
 refinement and the Monte Carlo at every aged corner (commit 751e466), and with
 the sigma grid of its own (commit 4855adc, clkinvkapwr_8 left out of every aged
-corner). The last column projects the six cells from the cost of each cell, as
-set out below.
+corner), and with the term grid, the terms at two levels and ``derive`` from the
+model alone (commit aaae501, clkinvkapwr_8 left out of every aged corner). The
+last column projects the six cells from the cost of each cell, as set out below.
 
 .. list-table::
    :header-rows: 1
@@ -21,6 +22,7 @@ set out below.
      - two cells, 393a45e
      - two cells, 751e466
      - two cells, 4855adc
+     - two cells, aaae501
      - six cells, projected
    * - packages and build
      - 3 min
@@ -28,6 +30,7 @@ set out below.
      - 328 s, 145 s in the 2-core run of commit ecf3e1f
      - 208 s
      - 195 s
+     - 166 s
      - the same
    * - unit and reference tests
      - 1 min
@@ -35,6 +38,7 @@ set out below.
      - 90 s and 40 s
      - 103 s and 49 s
      - 142 s and 53 s
+     - 102 s and 41 s
      - about the same
    * - fresh characterisation and sensitivities
      - 25 min
@@ -42,9 +46,11 @@ set out below.
      - 739 s, 435 s alone
      - 547 s
      - 511 s
+     - 1,412 s, 18,961 runs with the term grid at two levels
      - 25 to 32 min (below)
    * - latch constraints, three corners
      - 4 min
+     - not built
      - not built
      - not built
      - not built
@@ -56,6 +62,7 @@ set out below.
      - 188 s and 192 s
      - 500 s and 511 s (4,625 runs each), 4 s at σ0 = 1 mV
      - 449 s and 432 s (4,483 runs each), 2 s at σ0 = 1 mV
+     - 21 s and 22 s (228 midpoint runs each, no other run), 1 s at σ0 = 1 mV
      - about 80 min
    * - Monte Carlo, 200 samples
      - 13 min
@@ -63,9 +70,11 @@ set out below.
      - 620 s
      - 590 s for the 20 figures of clkinvkapwr_8 (1,206 transients)
      - 1,038 s for the 60 figures of inputiso0n_1 (2,010 transients)
+     - 524 s for the 60 figures of inputiso0n_1 (1,608 transients)
      - about 95 min
    * - ring references and STA
      - 3 min
+     - not built
      - not built
      - not built
      - not built
@@ -77,6 +86,7 @@ set out below.
      - 85 s
      - 115 s
      - 155 s
+     - 185 s
      - about the same
    * - whole ``make check``
      - 59 min
@@ -84,6 +94,7 @@ set out below.
      - 2,282 s (38 min)
      - 2,626 s (44 min)
      - 2,977 s (50 min)
+     - 2,466 s (41 min)
      - far over 60 min
 
 The run of commit 751e466 checks in its Monte Carlo only the arcs that are
@@ -103,6 +114,24 @@ both cells written would take about 63 minutes on 2 cores. Three more cores of
 the shared machine were busy with other runs during this run. The Monte Carlo
 step rule of commit 2238a82, which came after this run, took 23% less CPU time
 than the earlier one in a 3-worker run of the check (Monte Carlo check, Decks).
+
+The run of commit aaae501 writes inputiso0n_1 at every aged corner and leaves
+clkinvkapwr_8 out (design review rows 87 and 89). ``derive`` runs only the
+midpoint check of its mean tables, 228 runs a corner against 4,483, and took 21 s
+and 22 s against 449 s and 432 s. Characterisation took 2.8 times as long as at
+commit 4855adc, because every arc now has a 13 × 13 term grid with every term
+at both levels: 18,961 runs against 4,123. The planted faults took 148 s of the
+signoff stage against 44 s in the run of commit e2b569e, which had the same
+stages with 7 × 7 term grids for inputiso0n_1 (9,121 runs, characterisation 656 s,
+whole ``make check`` 1,692 s). The Monte Carlo held 1,608 transients against
+2,010, because more of its least-sigma figures now share a point. No other run
+shared cores 0 and 1 with either run.
+
+With clkinvkapwr_8 written the Monte Carlo would hold 90 figures, about 2,600
+transients, roughly 850 s at this run's rate, and the two-cell CI about
+47 minutes. A term grid of 19 points an axis, with which the Monte Carlo put
+clkinvkapwr_8 inside at all 90 figures with seed 130, takes about 30,700 runs
+against 18,961, roughly another 15 minutes on 2 cores, and would leave no margin.
 
 Projection
 ----------
@@ -187,6 +216,12 @@ corner, whose central slopes and sigma refinement cost 2.7 times the runs of the
 forward step, by the groups and grid points of each cell, and the Monte Carlo by
 the number of arcs at three corners. Neither fits, so the six-cell CI does not
 fit 60 minutes on 2 cores as the stages stand (design review row 50).
+
+The term grid of commit aaae501 changes the projection above: an arc of
+inputiso0n_1 now takes about 8,000 of the 18,961 runs, so the six-cell
+characterisation alone would take well over an hour on 2 cores,
+while each derived corner costs only its midpoint runs (about 3 minutes for six
+cells at today's rate).
 
 Levers still open, largest first: the midpoint slope runs of the sigma
 refinement (1,680 of the 4,625 runs of a corner), the Monte Carlo's fixed step

@@ -445,7 +445,7 @@ The plan was reviewed against the specification by working concrete cases throug
    * - 87
      - With the term rule's floor at 2% of the table's largest sigma, the terms were not bilinear inside cells whose centre passed: clkinvkapwr_8 rise_transition off grid at 0.348 ns and 19.2 fF was written 0.0953 ps against 0.0785 ps [0.0639, 0.0929], and the inputiso0n_1 terms, kept on the kit's 7 × 7 grid, read X2 4.6% high at 0.0626 ns and 0.87 fF, which put that DF 0.9 cell_rise 1.7% above its interval with the review's seeds (1.152 ps against [0.805, 1.134]).
      - high
-     - The floor is 2% of the largest sigma at the cell's corners, and an axis holds at most 13 points, because without that limit every arc reached 19 points for about 21,600 more runs. Every built arc reaches 13 × 13. inputiso0n_1 is inside at every figure of both seeds. clkinvkapwr_8 still misses (row 89).
+     - The floor is 2% of the largest sigma at the cell's corners, and an axis holds at most 13 points, because without that limit every arc reached 19 points, about 30,700 runs of characterisation against 18,961. Every built arc reaches 13 × 13. inputiso0n_1 is inside at every figure of both seeds. clkinvkapwr_8 still misses (row 89).
      - TermGrid.PointLimitHoldsTheAxis, the Monte Carlo check and ``reference/montecarlo_review.toml``.
    * - 88
      - The term rule judges λ = 0 and λ = μ_max only. A workload between them reads a mix of the two levels, which can put a valley where neither level has one.
@@ -455,7 +455,7 @@ The plan was reviewed against the specification by working concrete cases throug
    * - 89
      - clkinvkapwr_8 misses with 13 × 13 term points: rise_transition off grid at σ0 = 1 mV 0.0714 ps against 0.0592 ps [0.0483, 0.0695], and with the review's seeds fall_transition at 0.8018 ns and 271.6 fF 0.3697 ps against 0.0988 ps [0.0745, 0.1260] (default corner) and 0.2704 against 0.0839 [0.0681, 0.0988] (DF 0.9), across the valley of row 72, which lies between the term points that the limit keeps.
      - high
-     - Not fixed. clkinvkapwr_8 is left out of both written aged corners and stands on ``signoff/pending`` with these figures. With 19 points an axis the Monte Carlo put it inside at all 90 figures of ``reference/montecarlo.toml``, at about 21,600 more runs than today, which the 60-minute CI cannot carry with the Monte Carlo at its present cost.
+     - Not fixed. clkinvkapwr_8 is left out of both written aged corners and stands on ``signoff/pending`` with these figures. With 19 points an axis the Monte Carlo put it inside at all 90 figures of ``reference/montecarlo.toml``, at about 30,700 runs of characterisation against 18,961, roughly 15 more minutes on 2 cores, with the Monte Carlo of clkinvkapwr_8 adding about 5 more (Budget).
      - ``signoff/pending`` and the Results page.
    * - 90
      - The slopes of clkinvkapwr_8 transitions bend sharply between 25 and 50 mV, so no chord between the two levels follows them: at DF 0.9 rise_transition 0.1225 ns and 26.7 fF, S of X0 is −0.55, −1.22 and −5.56 ps/V at 0, 25 and 50 mV, and the sigma comes out +37.4% (the slopes simulated at the aged mean gave −4.6%). At the review workload rise_transition 0.0531 ns and 7.09 fF is +58.5% and fall_transition 0.988 ns and 378 fF +26.9%; at the default corner that fall_transition is +10.7% (fresh review).

@@ -111,7 +111,7 @@ Term grid
 
 Every term of an arc (S_g, H_g, F_g and H_gh of all four tables at zero shift, and S_g and H_g at μ_max, since one transient gives all four figures) is simulated on a term grid of its own, once per kit corner. The grid starts from the kit's grid of the arc. The geometric midpoint of every grid cell is simulated with all of its terms, and the sigma of each table is computed there twice: from the terms simulated at the midpoint, and from the terms read bilinearly off the cell's four corners. Where the two differ by more than 3% of the larger and by more than 2% of the largest sigma at the cell's four corners, both intervals of the cell are split at their geometric middles. Both sigmas are computed at two reference spreads that no workload exceeds: every group at zero shift with σ0 alone and the zero-shift terms, and every group at μ_max with the σ of the occupied defects that give that mean (σ² = 2 · μ_max · η + σ0²) and the terms of that level, with N_ot, η0 and σ0 of the characterisation's corner file. A group that moves no figure at any of the four corners of a cell (Sensitivities) is left out of both sigmas of that cell, because its terms are numerical noise. The halves of a split cell are tested again, up to two levels, so a kit interval gains at most three points, and an axis holds at most 13 points. Where more intervals fail than an axis has room for, those with the largest excess are split, and an arc with no room left on either axis simulates no further midpoint.
 
-The floor is local because the Monte Carlo judges every figure against its own interval. With a floor of 2% of the table's largest sigma the term grid stayed at the kit's 7 × 7 points for inputiso0n_1, and a term read 4.6% high between them put the A to X cell_rise sigma at 0.0626 ns and 0.87 fF of the DF 0.9 corner 1.7% above its simultaneous interval (1.152 ps against 0.970 ps [0.805, 1.134], samples 20261221). The local floor splits far more cells, and the limit of 13 points an axis bounds the cost: every built arc reaches 13 × 13 points, and the figure comes inside (1.126 ps). Without the limit every arc reached 19 points an axis for about 21,600 more runs.
+The floor is local because the Monte Carlo judges every figure against its own interval. With a floor of 2% of the table's largest sigma the term grid stayed at the kit's 7 × 7 points for inputiso0n_1, and a term read 4.6% high between them put the A to X cell_rise sigma at 0.0626 ns and 0.87 fF of the DF 0.9 corner 1.7% above its simultaneous interval (1.152 ps against 0.970 ps [0.805, 1.134], samples 20261221). The local floor splits far more cells, and the limit of 13 points an axis bounds the cost: every built arc reaches 13 × 13 points, and the figure comes inside (1.126 ps). Without the limit every arc reached 19 points an axis, about 30,700 runs of characterisation against 18,961.
 
 μ_max is the upper level of the terms and a stated parameter of the characterisation (50 mV by default, ``--mu-max``), against 47.1 mV for the most stressed group of the default corners. The level must lie near the working shifts, because the terms are read linearly between the two levels: at the point above, the X1 slope of the default corner came out 4.7% low with the level at 50 mV, 7.5% low at 60 mV and 11.8% low at 100 mV (fresh review). The level is read linearly, so it does not follow a slope that bends between the levels: clkinvkapwr_8 transitions bend between 25 and 50 mV, and at light workloads the chord carries that bend down to shifts where the expansion about zero alone is accurate (Design review, rows 90 and 91). μ_max is stored in the model, and ``derive`` refuses a corner whose mean shift of any group exceeds it, naming the cell and the group.
 

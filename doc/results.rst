@@ -273,9 +273,9 @@ Since ``derive`` computes sigma from the stored terms with no run of its own, th
      - 89 of 90
      - 93 of 97
 
-With the zero-shift terms alone all 16 misses were transitions written 20 to 50% high, and the written sigma of inputiso0n_1 and clkinvkapwr_8 transitions differed from that of the earlier method, whose slopes were simulated at the aged mean, by up to +33% at common grid points, while every delay table agreed within 3%. Direct runs at inputiso0n_1 A to X rise_transition, 1.5 ns and 3.4 fF, located the cause (Method, Sigma). With the second level every inputiso0n_1 figure was inside with seed 130, and the remaining misses were clkinvkapwr_8 rise_transition off grid and at its least-sigma cell at all three corners. With the local floor the one miss with seed 130 is clkinvkapwr_8 rise_transition off grid at σ0 = 1 mV (0.0714 ps against 0.0592 ps [0.0483, 0.0695]), the figure that the earlier method missed as well. With the review's seeds the four misses are all clkinvkapwr_8 fall_transition: at 0.8018 ns and 271.6 fF, 0.3697 ps against 0.0988 ps [0.0745, 0.1260] (default) and 0.2704 against 0.0839 [0.0681, 0.0988] (DF 0.9), and at its least-sigma cell 0.988 ns and 378.4 fF, 0.2067 ps against [0.1322, 0.2062] and 0.1817 against [0.1141, 0.1783] at σ0 = 1 mV. clkinvkapwr_8 therefore stays out of both written aged corners. inputiso0n_1 is inside at every figure of both seeds, and its figure of the review at 0.0626 ns and 0.87 fF at DF 0.9, which the second row put 1.7% above its interval (1.152 ps against [0.805, 1.134]), is at 1.126 ps. A term grid of up to 19 points an axis with the local floor put all 90 figures of seed 130 inside, clkinvkapwr_8 included, at about 21,600 more runs of characterisation.
+With the zero-shift terms alone all 16 misses were transitions written 20 to 50% high, and the written sigma of inputiso0n_1 and clkinvkapwr_8 transitions differed from that of the earlier method, whose slopes were simulated at the aged mean, by up to +33% at common grid points, while every delay table agreed within 3%. Direct runs at inputiso0n_1 A to X rise_transition, 1.5 ns and 3.4 fF, located the cause (Method, Sigma). With the second level every inputiso0n_1 figure was inside with seed 130, and the remaining misses were clkinvkapwr_8 rise_transition off grid and at its least-sigma cell at all three corners. With the local floor the one miss with seed 130 is clkinvkapwr_8 rise_transition off grid at σ0 = 1 mV (0.0714 ps against 0.0592 ps [0.0483, 0.0695]), the figure that the earlier method missed as well. With the review's seeds the four misses are all clkinvkapwr_8 fall_transition: at 0.8018 ns and 271.6 fF, 0.3697 ps against 0.0988 ps [0.0745, 0.1260] (default) and 0.2704 against 0.0839 [0.0681, 0.0988] (DF 0.9), and at its least-sigma cell 0.988 ns and 378.4 fF, 0.2067 ps against [0.1322, 0.2062] and 0.1817 against [0.1141, 0.1783] at σ0 = 1 mV. clkinvkapwr_8 therefore stays out of both written aged corners. inputiso0n_1 is inside at every figure of both seeds, and its figure of the review at 0.0626 ns and 0.87 fF at DF 0.9, which the second row put 1.7% above its interval (1.152 ps against [0.805, 1.134]), is at 1.126 ps. A term grid of up to 19 points an axis with the local floor put all 90 figures of seed 130 inside, clkinvkapwr_8 included, at about 30,700 runs of characterisation against the 18,961 of the kept grid (Budget).
 
-The slope check of the kept model puts 113, 102 and 117 of the 140 group slopes of seed 130 within three standard errors of the slope that ``derive`` used, at the default, σ0 = 1 mV and DF 0.9 corners. The largest differences (8 to 11 standard errors) lie on minor groups of inputiso0n_1 SLEEP_B at 0.528 ns and 14.4 fF, where a slope of 0.006 to 0.06 ns/V moves the figure's sigma by well under 1%.
+In ``make check``, with clkinvkapwr_8 left out, the kept model puts all 60 figures of inputiso0n_1 inside, written at 0.916 to 1.132 times the Monte Carlo sigma, and 59 of them inside their per-figure 95% intervals (2-core run of commit aaae501). The slope check of the kept model with every arc written puts 113, 102 and 117 of the 140 group slopes of seed 130 within three standard errors of the slope that ``derive`` used, at the default, σ0 = 1 mV and DF 0.9 corners. The largest differences (8 to 11 standard errors) lie on minor groups of inputiso0n_1 SLEEP_B at 0.528 ns and 14.4 fF, where a slope of 0.006 to 0.06 ns/V moves the figure's sigma by well under 1%.
 
 Two findings of the review are explained by the slope check together with the drawn shifts that the check keeps.
 
@@ -463,7 +463,11 @@ corners/tt_025C_1v80.toml --jobs 2`` at that commit) took 435 s. Commit 751e466
 adds the central slopes, the sigma refinement and the Monte Carlo at every aged
 corner, and shared the machine with a compile on two other cores. Commit 4855adc
 writes the sigma on a grid of its own and leaves clkinvkapwr_8 out of every aged
-corner, and shared the machine with a 3-worker Monte Carlo study.
+corner, and shared the machine with a 3-worker Monte Carlo study. Commit aaae501
+simulates every term on a term grid at zero shift and at μ_max, derives its aged
+corners from the model with only their midpoint check, and leaves clkinvkapwr_8
+out of every aged corner; it shared the machine with runs held to the other six
+cores.
 
 .. list-table::
    :header-rows: 1
@@ -473,61 +477,73 @@ corner, and shared the machine with a 3-worker Monte Carlo study.
      - 393a45e, 2 cores
      - 751e466, 2 cores
      - 4855adc, 2 cores
+     - aaae501, 2 cores
    * - build
      - 218 s
      - 328 s
      - 208 s
      - 195 s
+     - 166 s
    * - characterise, both cells
      - 2,036 s
      - 739 s (435 s alone)
      - 547 s
      - 511 s
+     - 1,412 s, 18,961 runs with the term grid at two levels
    * - derive with its midpoint check and slopes at the mean, DF 0.5 corner
      - 486 s
      - 188 s
      - 500 s, 4,625 runs with the sigma refinement
      - 449 s, 4,483 runs with the sigma grid
+     - 21 s, its 228 midpoint runs and no other
    * - the same, DF 0.9 corner
      - 504 s
      - 192 s
      - 511 s
      - 432 s
+     - 22 s
    * - unit tests
      - 117 s
      - 90 s
      - 103 s
      - 142 s
+     - 102 s
    * - reference tests
      - 50 s
      - 40 s
      - 49 s
      - 53 s
+     - 41 s
    * - Monte Carlo check
      - 852 s, 1,600 transients
      - 620 s, 1,600 transients
      - 590 s, 1,206 transients of clkinvkapwr_8 at two corners
      - 1,038 s, 2,010 transients of inputiso0n_1 at three corners
+     - 524 s, 1,608 transients of inputiso0n_1 at three corners
    * - shift audit and its case
      - 17 s
      - 11 s
      - 14 s
      - 13 s
+     - 12 s
    * - signoff, with the four faults
      - 81 s
      - 59 s
      - 79 s
      - 123 s
+     - 153 s
    * - beside the kit, path check, same library, report and the rest
      - 17 s
      - 15 s
      - 24 s
      - 19 s
+     - 11 s
    * - whole ``make check``
      - 4,378 s (73 min)
      - 2,282 s (38 min)
      - 2,626 s (44 min)
      - 2,977 s (50 min)
+     - 2,466 s (41 min)
 
 The first two runs ended with exit status 0, MONTECARLO PASS 30 of 30, AUDIT PASS
 686 of 686 and SIGNOFF OPEN on the pending rows only (rebuilt 3 of 3, logic 5 of
@@ -540,6 +556,10 @@ check would take about 1,670 s (Budget). The run of commit 4855adc ended with
 exit status 0, MONTECARLO PASS 60 of 60, AUDIT PASS 686 of 686 and SIGNOFF OPEN
 on the pending rows only (rebuilt 3 of 3, logic 4 of 4, reference 1 of 1, arcs
 56 of 56, faults 4 of 4).
+
+The run of commit aaae501 ended with exit status 0, MONTECARLO PASS 60 of 60,
+AUDIT PASS 686 of 686 and SIGNOFF OPEN on the pending rows only (rebuilt 3 of 3,
+logic 4 of 4, reference 1 of 1, arcs 56 of 56, faults 4 of 4).
 
 The memory bench (``opwear_bench_memory``, 1,000 transients of clkinvkapwr_8 in
 one session, commit abf0da5) held the resident size at 112,636 KiB from the
