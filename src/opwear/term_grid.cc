@@ -9,7 +9,6 @@
 #include "opwear/plan.h"
 #include "opwear/table.h"
 
-
 namespace opwear::detail {
 
 using Known = std::map<std::string, std::vector<double>>;
@@ -35,6 +34,12 @@ std::pair<double, double> either_side(const Planner& planner, const Known& known
   double plus = lookup(known, planner.key(c, shifted)).at(t);
   shifted.shift_v = -h;
   return {plus, lookup(known, planner.key(c, shifted)).at(t)};
+}
+
+RunSpec at_level(std::size_t a, double slew, double load, std::size_t groups, double level) {
+  RunSpec run = fresh_point(a, slew, load);
+  run.mean_shift.assign(groups, level);
+  return run;
 }
 
 }  // namespace
@@ -90,16 +95,6 @@ std::map<std::string, TableModel> point_terms(const Planner& planner, const Know
   return tables;
 }
 
-namespace {
-
-RunSpec at_level(std::size_t a, double slew, double load, std::size_t groups, double level) {
-  RunSpec run = fresh_point(a, slew, load);
-  run.mean_shift.assign(groups, level);
-  return run;
-}
-
-}  // namespace
-
 void add_stressed(Planner& planner, std::size_t c, std::size_t a, double slew, double load, double level,
                   Cache& cache, Known& known) {
   std::size_t groups = planner.cells[c].groups.size();
@@ -143,13 +138,15 @@ PointTerms both_levels(const Planner& planner, const Known& known, std::size_t c
 
 namespace {
 
-std::map<std::string, TableModel> grid_of(const std::vector<double>& x1, const std::vector<double>& x2,
-                                          const std::function<std::map<std::string, TableModel>(double, double)>& at) {
-  auto sized = [&] { return Eigen::MatrixXd(x1.size(), x2.size()); };
+// a grid of terms from the 1 x 1 terms of each of its n1 x n2 points
+std::map<std::string, TableModel> grid_of(
+    std::size_t n1, std::size_t n2,
+    const std::function<std::map<std::string, TableModel>(std::size_t, std::size_t)>& at) {
+  auto sized = [&] { return Eigen::MatrixXd(n1, n2); };
   std::map<std::string, TableModel> tables;
-  for (std::size_t i = 0; i < x1.size(); ++i)
-    for (std::size_t j = 0; j < x2.size(); ++j)
-      for (const auto& [name, point] : at(x1[i], x2[j])) {
+  for (std::size_t i = 0; i < n1; ++i)
+    for (std::size_t j = 0; j < n2; ++j)
+      for (const auto& [name, point] : at(i, j)) {
         TableModel& table = tables[name];
         if (table.fresh.size() == 0) {
           table.fresh = sized();
@@ -174,14 +171,16 @@ std::map<std::string, TableModel> grid_of(const std::vector<double>& x1, const s
 
 std::map<std::string, TableModel> grid_terms(const Planner& planner, const Known& known, std::size_t c, std::size_t a,
                                              const std::vector<double>& x1, const std::vector<double>& x2, double h) {
-  return grid_of(x1, x2, [&](double slew, double load) { return point_terms(planner, known, c, a, slew, load, h); });
+  return grid_of(x1.size(), x2.size(),
+                 [&](std::size_t i, std::size_t j) { return point_terms(planner, known, c, a, x1[i], x2[j], h); });
 }
 
 std::map<std::string, TableModel> grid_stressed(const Planner& planner, const Known& known, std::size_t c,
                                                 std::size_t a, const std::vector<double>& x1,
                                                 const std::vector<double>& x2, double h, double level) {
-  return grid_of(x1, x2,
-                 [&](double slew, double load) { return stressed_terms(planner, known, c, a, slew, load, h, level); });
+  return grid_of(x1.size(), x2.size(), [&](std::size_t i, std::size_t j) {
+    return stressed_terms(planner, known, c, a, x1[i], x2[j], h, level);
+  });
 }
 
 std::vector<double> term_cell_excess(const Planner& planner, const Known& known, std::size_t c, std::size_t a,
@@ -190,19 +189,20 @@ std::vector<double> term_cell_excess(const Planner& planner, const Known& known,
   std::vector<GroupModel> groups = group_models(planner.cells[c]);
   const std::vector<double>& x1 = level.index1;
   const std::vector<double>& x2 = level.index2;
-  std::map<std::string, TableModel> rest = grid_terms(planner, known, c, a, x1, x2, h);
-  std::map<std::string, TableModel> stressed = grid_stressed(planner, known, c, a, x1, x2, h, mu_max_v);
 
-  // sigma of every table at each spread, and the groups that move a figure, at every point
+  // the terms, sigma of every table at each spread, and the groups that move a figure, at every point
+  std::vector<std::vector<PointTerms>> points(x1.size());
   std::vector<std::vector<std::vector<bool>>> active(x1.size());
   std::vector<std::vector<std::vector<std::vector<double>>>> sigma(x1.size());  // [i][j][spread][table]
   for (std::size_t i = 0; i < x1.size(); ++i)
     for (std::size_t j = 0; j < x2.size(); ++j) {
       active[i].push_back(planner.active(c, a, x1[i], x2[j], known));
-      PointTerms at_point = both_levels(planner, known, c, a, x1[i], x2[j], h, mu_max_v);
+      const PointTerms& at_point = points[i].emplace_back(both_levels(planner, known, c, a, x1[i], x2[j], h, mu_max_v));
       sigma[i].emplace_back();
       for (const auto& spread : spreads) sigma[i][j].push_back(point_sigma(at_point, groups, spread, mu_max_v));
     }
+  auto rest = grid_of(x1.size(), x2.size(), [&](std::size_t i, std::size_t j) { return points[i][j].rest; });
+  auto stressed = grid_of(x1.size(), x2.size(), [&](std::size_t i, std::size_t j) { return points[i][j].stressed; });
 
   std::vector<double> excess;
   for (const GridCell& cell : level.tested) {
