@@ -94,7 +94,7 @@ int main(int argc, char** argv) {
   characterise->add_option("--jobs", options.jobs, "worker processes (default: nproc)")->check(CLI::PositiveNumber);
   characterise->add_option("--build", options.build_dir, "output folder");
   double mu_max_mv = options.mu_max_v * 1e3;
-  characterise->add_option("--mu-max", mu_max_mv, "largest group mean shift (mV) that the terms are judged for")
+  characterise->add_option("--mu-max", mu_max_mv, "upper level of the terms and largest group mean shift they serve (mV)")
       ->check(CLI::PositiveNumber);
 
   std::string model_dir;
