@@ -48,14 +48,14 @@ compile: configure
 	@$(call stage,build)
 	cmake --build $(CMAKE_TREE) -j$(JOBS)
 
+# an arc whose sigma misses the Monte Carlo stands on signoff/pending as
+# sigma:CORNER:CELL:PIN and is left out of that corner, the fresh one too
 characterise: compile
 	@$(call stage,characterise)
-	$(OPWEAR) characterise corners/$(FRESH).toml --jobs $(JOBS) --build $(BUILD)
+	$(OPWEAR) characterise corners/$(FRESH).toml --jobs $(JOBS) --build $(BUILD) --pending signoff/pending
 
 derive: $(addprefix derive-,$(AGED))
 
-# an arc whose sigma misses the Monte Carlo stands on signoff/pending as
-# sigma:CORNER:CELL:PIN and is left out of that corner
 $(addprefix derive-,$(AGED)): derive-%: characterise
 	@$(call stage,derive-$*)
 	$(OPWEAR) derive $(BUILD)/models/$(FRESH) corners/$*.toml --jobs $(JOBS) --build $(BUILD) \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, rows 39 to 50 from the benchmark of the cost of a transient and two fresh reviews, one of its step control and one of the sensitivities on the kit's grid, rows 51 to 67 from the work on sigma at every aged corner and a fresh review of it, rows 68 to 76 from the sigma grid of its own and a fresh review of it, rows 77 to 81 from the review of the term grid, rows 82 to 89 from building it with the Monte Carlo of every written corner, and rows 90 to 95 from a fresh review of the terms at two levels. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, rows 39 to 50 from the benchmark of the cost of a transient and two fresh reviews, one of its step control and one of the sensitivities on the kit's grid, rows 51 to 67 from the work on sigma at every aged corner and a fresh review of it, rows 68 to 76 from the sigma grid of its own and a fresh review of it, rows 77 to 81 from the review of the term grid, rows 82 to 89 from building it with the Monte Carlo of every written corner, rows 90 to 95 from a fresh review of the terms at two levels, and row 96 from the Monte Carlo of the fresh corner. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -487,3 +487,8 @@ The plan was reviewed against the specification by working concrete cases throug
      - low
      - Not fixed. Two single-finger runs a group at μ_max would give F at that level and let H and F be read at λ together, 4 runs a point for clkinvkapwr_8.
      - The review's probe runs.
+   * - 96
+     - Fresh clkinvkapwr_8 rise_transition at 0.3053 ns and 76.86 fF was written 0.0283 ps against a Monte Carlo 0.0170 ps, its terms turning sharply inside term-grid cells.
+     - high
+     - The fresh corner is checked and the arc left out.
+     - ``make check``, ``reference/montecarlo.toml``.

@@ -3,12 +3,12 @@ Monte Carlo check
 
 The written ``ocv_sigma_*`` tables rest on sensitivities and a first-order variance. The Monte Carlo check simulates the per-finger model itself and compares its spread with what the Liberty files say. It is written in Python with numpy and shares no code with the characteriser. The Liberty reader, the netlist reader, the gate sources and the measurements are its own.
 
-Every written aged corner is checked: the default aged corner (σ0 = 10 mV), the same workload with σ0 = 1 mV, where BTI dominates the spread, and the DF 0.9 corner. N_ot and η0 are stated assumptions of the project, not sky130 data, and every report of the check says so.
+Every written corner is checked: the default aged corner (σ0 = 10 mV), the same workload with σ0 = 1 mV, where BTI dominates the spread, the DF 0.9 corner and the fresh corner. N_ot and η0 are stated assumptions of the project, not sky130 data, and every report of the check says so.
 
 Draws
 -----
 
-Every transistor line of the kit subcircuit is one finger and draws its own shift. For a finger with N_c occupied defects and mean impact η from the corner's shift table, the BTI part is the sum of a Poisson(N_c) count of exponential impacts of mean η, drawn as a gamma variate of integer shape. A standard normal per finger is scaled by the σ0 of each corner and added.
+Every transistor line of the kit subcircuit is one finger and draws its own shift. For a finger with N_c occupied defects and mean impact η from the corner's shift table, the BTI part is the sum of a Poisson(N_c) count of exponential impacts of mean η, drawn as a gamma variate of integer shape. A standard normal per finger is scaled by the σ0 of each corner and added. A fresh corner (a corner file with no stress time) has no shift table and takes N_c = 0, so every shift is the σ0 term alone. The configuration gives shift tables for every aged corner and none for a fresh one, and the check stops otherwise.
 
 Corners of one workload have equal N_c and η on every device and differ only in σ0. They share the Poisson counts, the impacts and the normals of every sample. A corner of another workload draws its own from its own shift table. The configuration names the workload of each corner, and the check stops when two corners of one workload differ in N_c or η on any device, or when two workloads agree on every device of every cell.
 
@@ -24,6 +24,9 @@ Corners of one workload have equal N_c and η on every device and differ only in
      - configured seed, CRC-32 of the cell name
    * - ``df90``
      - tt_025C_1v80_aged_df90
+     - configured seed, CRC-32 of the cell name, CRC-32 of the workload name
+   * - ``fresh``
+     - tt_025C_1v80
      - configured seed, CRC-32 of the cell name, CRC-32 of the workload name
 
 The default workload keeps the seed rule of the earlier two-corner check, so its draws are those of that check. No draw depends on the order of the cells or of the corners.
@@ -52,7 +55,7 @@ The list is made from the written Liberty files before any simulation and is pri
      - the grid point whose transition sigma over the mean of its neighbours along either axis is least (ties to the lower ``index_1`` and then ``index_2`` position)
      - transition of the edge
 
-The configured point of an arc names a grid interval on each axis. The point checked is the geometric middle of the interval that holds the configured value among the index values of every corner's mean tables of the arc. It must lie inside a grid interval of every mean table of the arc on both axes, at least a fifth of the interval from either end. The sigma tables are split far finer by ``derive`` and are read at the point wherever it falls in them, since a union with their indices left no interval of a mean table wide enough. The third row looks for the points where the first-order slope of a transition vanishes. Every corner adds 10 figures an arc, so three arcs at three corners with none left out give m = 90.
+The configured point of an arc names a grid interval on each axis. The point checked is the geometric middle of the interval that holds the configured value among the index values of every corner's mean tables of the arc. It must lie inside a grid interval of every mean table of the arc on both axes, at least a fifth of the interval from either end. The sigma tables are split far finer by ``derive`` and are read at the point wherever it falls in them, since a union with their indices left no interval of a mean table wide enough. The third row looks for the points where the first-order slope of a transition vanishes. Every corner adds 10 figures an arc, so three arcs at four corners with none left out give m = 120.
 
 An arc that a library leaves out is named there in a ``Left out:`` comment of the header, and has no figures at that corner, so that corner has no instance in the arc's decks. A configured arc that is missing from a library without such a comment stops the check, and so does a list with no figure left.
 
@@ -275,9 +278,9 @@ Command and outputs
 
     /usr/bin/python3 reference/montecarlo.py reference/montecarlo.toml --build build --jobs N
 
-The configuration ``reference/montecarlo.toml`` gives the samples, the seeds, the folder of the sensitivity models, the bootstrap, the gate, the transient settings, the corners (name, workload, corner file, Liberty path, shift-table folder) and one off-grid point per arc. Paths that start with ``{build}`` are taken from ``--build``. With ``--step-study N`` the first N samples are run again at half the step and the change of every figure's sigma is printed. That run exits with 1 when the figure with the least sigma moves by 2% or more.
+The configuration ``reference/montecarlo.toml`` gives the samples, the seeds, the folder of the sensitivity models, the bootstrap, the gate, the transient settings, the corners (name, workload, corner file, Liberty path, and the shift-table folder of an aged corner) and one off-grid point per arc. Paths that start with ``{build}`` are taken from ``--build``. With ``--step-study N`` the first N samples are run again at half the step and the change of every figure's sigma is printed. That run exits with 1 when the figure with the least sigma moves by 2% or more.
 
-A configuration can also name single figures in ``[[listed]]`` tables (corner, cell, related pin, table, slew and load). Each is checked at its own point with the reason ``listed`` beside the figures of the list rule and counts in m. A listed figure of an arc that its corner leaves out is named in the output and not checked. ``reference/montecarlo_review.toml`` is the project configuration with the seeds of the review's Monte Carlo (samples 20261221, bootstrap 20261222) and the three figures that it found outside their intervals. It is run by hand and not by ``make check``::
+A configuration can also name single figures in ``[[listed]]`` tables (corner, cell, related pin, table, slew and load). Each is checked at its own point with the reason ``listed`` beside the figures of the list rule and counts in m. A listed figure of an arc that its corner leaves out is named in the output and not checked. ``reference/montecarlo.toml`` lists four fresh transition figures of clkinvkapwr_8 at which its written sigma missed the Monte Carlo (Results, Sigma against the Monte Carlo), and they are checked whenever a fresh library writes that arc. ``reference/montecarlo_review.toml`` is the project configuration with the seeds of the review's Monte Carlo (samples 20261221, bootstrap 20261222) and the three figures that it found outside their intervals. It is run by hand and not by ``make check``::
 
     /usr/bin/python3 reference/montecarlo.py reference/montecarlo_review.toml --build build --jobs N
 

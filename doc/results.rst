@@ -209,7 +209,7 @@ The Monte Carlo check (``reference/montecarlo.py reference/montecarlo.toml``, 20
 
 Both central rows were read from builds whose cache still held figures of older measuring code (design review row 51). The two misses of both were the σ0 = 1 mV figures clkinvkapwr_8 rise_transition off grid (0.0697 ps written against 0.0579 ps [0.0477, 0.0677]) and inputiso0n_1 A rise_transition at the largest slew and 6 fF (0.684 ps against 0.563 ps [0.467, 0.668]). The sigma computed at the nearest grid-cell midpoints from slopes simulated there lay inside both intervals, so both are misses of interpolation.
 
-The check covers every written aged corner, DF 0.9 included, and takes as its off-grid point the geometric middle of the grid interval that holds the configured value (Monte Carlo check). With every arc written it holds m = 90 figures. The sigma grids below were derived from the same sensitivity models from the shared cache with ``opwear derive`` and an empty pending list, and checked with ``/usr/bin/python3 reference/montecarlo.py reference/montecarlo.toml --build B --jobs 5`` in a build folder B of their own:
+The check covered every written aged corner, DF 0.9 included, and took as its off-grid point the geometric middle of the grid interval that holds the configured value (Monte Carlo check). With every arc written it held m = 90 figures. The sigma grids below were derived from the same sensitivity models from the shared cache with ``opwear derive`` and an empty pending list, and checked with ``/usr/bin/python3 reference/montecarlo.py reference/montecarlo.toml --build B --jobs 5`` in a build folder B of their own:
 
 .. list-table::
    :header-rows: 1
@@ -244,9 +244,42 @@ With the kept grid the written sigma lies between 0.816 and 1.118 times the Mont
 
 ``reference/montecarlo_review.toml`` checks the list rule with the review's seeds, the three figures of the review's Monte Carlo and two figures inside cells of the split grid at both written aged corners, m = 97. On the kept grid 95 are inside. The three review figures are inside (inputiso0n_1 A cell_rise at 0.0626 ns and 0.87 fF at DF 0.9, the narrowest, 1.122 ps written against 0.970 ps [0.805, 1.134]). clkinvkapwr_8 fall_transition at 0.80 ns and 272 fF misses at both corners, 0.393 ps written against 0.099 ps [0.075, 0.126] at the default corner and 0.288 against 0.084 [0.068, 0.099] at DF 0.9. The cell lies across a valley of the transition sigma where the first-order slope of the nMOS group changes sign, and its corners carry 0.3 to 0.6 ps.
 
-Each missing arc is left out of its corner and stands on ``signoff/pending`` with its figures, and clkinvkapwr_8, whose only arc misses, is out of both written aged corners whole. inputiso0n_1 is in both. ``make check`` then gates m = 60 figures, those of the two inputiso0n_1 arcs at the three corners (Run time).
+Each missing arc is left out of its corner and stands on ``signoff/pending`` with its figures, and clkinvkapwr_8, whose only arc misses, is out of both written aged corners whole. inputiso0n_1 is in both.
 
 The mean-bias finding of the check gives every Monte Carlo mean of a delay above the Liberty mean at the default corner, by 1.0 to 6.0 ps, mostly the difference between the check's own run with every finger at its mean shift and the Liberty mean. The part ½·Σ k_g·F_g·m2_g that the finger curvature explains is −0.5 to +0.6 ps, and the Monte Carlo mean less that run lies within two standard errors of it at 35 of the 36 delays of the three corners, so the curvature term can be neither confirmed nor rejected with 200 samples (Monte Carlo check, Mean bias).
+
+The fresh corner
+~~~~~~~~~~~~~~~~
+
+The fresh library's ``ocv_sigma_*`` tables hold the σ0 term alone (N_c = 0), and the check covers that corner as well. With clkinvkapwr_8 written there (``reference/montecarlo.toml``, seed 130, m = 94 with the four listed fresh figures of clkinvkapwr_8), 91 of the 94 figures were inside, every fresh figure of inputiso0n_1 among them. The three misses are transitions of clkinvkapwr_8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - slew, load
+     - written
+     - Monte Carlo [simultaneous interval]
+     - from terms simulated at the point
+   * - rise_transition
+     - 0.3053 ns, 76.86 fF
+     - 0.0283 ps
+     - 0.0170 ps [0.0139, 0.0201]
+     - 0.0153 ps
+   * - fall_transition
+     - 0.0213 ns, 1.485 fF
+     - 0.0028 ps
+     - 0.0061 ps [0.0049, 0.0073]
+     - 0.0057 ps
+   * - rise_transition
+     - 0.01326 ns, 0.571 fF
+     - 0.0020 ps
+     - 0.0038 ps [0.0031, 0.0045]
+     - 0.0034 ps
+
+The last column takes S, H and the one-finger curvature from runs at the point itself with a step of 0.1 ps, and every value lies inside its interval, so the misses come from reading the terms off the term grid. With the characteriser's 0.5 ps step on these 5 to 7 ps edges the last two come out 0.0066 and 0.0042 ps, above their intervals. The terms turn sharply inside single cells of the term grid. At rise_transition and 0.2823 ns the slope of the 12-finger pMOS group is +2.15 ps/V at 72.1 fF, −1.06 ps/V at 90.0 fF and +11.57 ps/V at 100.5 fF, the last two points 12% apart in load. clkinvkapwr_8 is therefore left out of the fresh library too, stands on ``signoff/pending`` with these figures, and is in no written library.
+
+``make check`` gates m = 80 figures, those of the two inputiso0n_1 arcs at the four corners (Run time). The four listed figures of clkinvkapwr_8 are printed as not checked while the arc is left out.
 
 Sigma from the model alone
 --------------------------
@@ -275,7 +308,7 @@ Since ``derive`` computes sigma from the stored terms with no run of its own, th
 
 With the zero-shift terms alone all 16 misses were transitions written 20 to 50% high, and the written sigma of inputiso0n_1 and clkinvkapwr_8 transitions differed from that of the earlier method, whose slopes were simulated at the aged mean, by up to +33% at common grid points, while every delay table agreed within 3%. Direct runs at inputiso0n_1 A to X rise_transition, 1.5 ns and 3.4 fF, located the cause (Method, Sigma). With the second level every inputiso0n_1 figure was inside with seed 130, and the remaining misses were clkinvkapwr_8 rise_transition off grid and at its least-sigma cell at all three corners. With the local floor the one miss with seed 130 is clkinvkapwr_8 rise_transition off grid at σ0 = 1 mV (0.0714 ps against 0.0592 ps [0.0483, 0.0695]), the figure that the earlier method missed as well. With the review's seeds the four misses are all clkinvkapwr_8 fall_transition: at 0.8018 ns and 271.6 fF, 0.3697 ps against 0.0988 ps [0.0745, 0.1260] (default) and 0.2704 against 0.0839 [0.0681, 0.0988] (DF 0.9), and at its least-sigma cell 0.988 ns and 378.4 fF, 0.2067 ps against [0.1322, 0.2062] and 0.1817 against [0.1141, 0.1783] at σ0 = 1 mV. clkinvkapwr_8 therefore stays out of both written aged corners. inputiso0n_1 is inside at every figure of both seeds, and its figure of the review at 0.0626 ns and 0.87 fF at DF 0.9, which the second row put 1.7% above its interval (1.152 ps against [0.805, 1.134]), is at 1.126 ps. A term grid of up to 19 points an axis with the local floor put all 90 figures of seed 130 inside, clkinvkapwr_8 included, at about 30,700 runs of characterisation against the 18,961 of the kept grid (Budget).
 
-In ``make check``, with clkinvkapwr_8 left out, the kept model puts all 60 figures of inputiso0n_1 inside, written at 0.916 to 1.132 times the Monte Carlo sigma, and 59 of them inside their per-figure 95% intervals (2-core run of commit aaae501). The slope check of the kept model with every arc written puts 113, 102 and 117 of the 140 group slopes of seed 130 within three standard errors of the slope that ``derive`` used, at the default, σ0 = 1 mV and DF 0.9 corners. The largest differences (8 to 11 standard errors) lie on minor groups of inputiso0n_1 SLEEP_B at 0.528 ns and 14.4 fF, where a slope of 0.006 to 0.06 ns/V moves the figure's sigma by well under 1%.
+In ``make check``, with clkinvkapwr_8 left out, the kept model puts all 80 figures of inputiso0n_1 at the four corners inside, written at 0.916 to 1.132 times the Monte Carlo sigma (0.925 to 1.028 at the fresh corner), and 79 of them inside their per-figure 95% intervals (``make check`` of the commit that added the fresh corner, 8 workers). The slope check of the kept model with every arc written puts 113, 102 and 117 of the 140 group slopes of seed 130 within three standard errors of the slope that ``derive`` used, at the default, σ0 = 1 mV and DF 0.9 corners. The largest differences (8 to 11 standard errors) lie on minor groups of inputiso0n_1 SLEEP_B at 0.528 ns and 14.4 fF, where a slope of 0.006 to 0.06 ns/V moves the figure's sigma by well under 1%.
 
 Two findings of the review are explained by the slope check together with the drawn shifts that the check keeps.
 

@@ -105,8 +105,9 @@ int main(int argc, char** argv) {
   derive->add_option("--jobs", options.jobs, "worker processes for the midpoint check (default: nproc)")
       ->check(CLI::PositiveNumber);
   std::string pending_path;
-  derive->add_option("--pending", pending_path, "list of unmet figures; an arc with a sigma:CORNER:CELL:PIN row is left out")
-      ->check(CLI::ExistingFile);
+  for (auto* command : {characterise, derive})
+    command->add_option("--pending", pending_path, "list of unmet figures; an arc with a sigma:CORNER:CELL:PIN row is left out")
+        ->check(CLI::ExistingFile);
 
   auto* shifts = app.add_subcommand("shifts", "mean-shifted netlists and shift tables of an aged corner, with no simulation");
   shifts->add_option("model_dir", model_dir, "sensitivity model folder")->required();
@@ -138,13 +139,13 @@ int main(int argc, char** argv) {
       models = opwear::load_models(model_dir, corner);
       command = "opwear derive " + file_name(model_dir) + " " + file_name(corner_path);
       if (corner.aged()) derive_tables(models, corner, options);
-      if (!pending_path.empty()) {
-        std::ifstream in(pending_path);
-        std::stringstream text;
-        text << in.rdbuf();
-        if (!in) throw std::runtime_error("cannot read " + pending_path);
-        sigma_misses = opwear::sigma_misses_of(text.str(), corner.name);
-      }
+    }
+    if (!pending_path.empty()) {
+      std::ifstream in(pending_path);
+      std::stringstream text;
+      text << in.rdbuf();
+      if (!in) throw std::runtime_error("cannot read " + pending_path);
+      sigma_misses = opwear::sigma_misses_of(text.str(), corner.name);
     }
     auto outputs = opwear::write_corner(models, corner, options.build_dir, options.cells_dir, command, sigma_misses);
     report(corner, outputs, options.build_dir);

@@ -70,11 +70,12 @@ def checked_figures(corners, cells, listed=()):
                     add(names[1], LEAST_SIGMA, sigma.index1[i], sigma.index2[j])
     for entry in listed:
         number = next(k for k, corner in enumerate(corners) if corner.name == entry["corner"])
-        cell = next(cell for cell in cells if cell.name == entry["cell"])
-        arc = next(arc for arc in cell.arcs if arc.related_pin == entry["related_pin"])
-        if arc.liberty[number] is None:
-            print(f"listed figure not checked, its arc is left out of {entry['corner']}: {cell.name} "
-                  f"{arc.related_pin} {entry['table']} at {entry['slew_ns']} ns and {entry['load_pf']} pF")
+        # an arc that every corner leaves out is not prepared at all
+        cell = next((cell for cell in cells if cell.name == entry["cell"]), None)
+        arc = next((arc for arc in cell.arcs if arc.related_pin == entry["related_pin"]), None) if cell else None
+        if arc is None or arc.liberty[number] is None:
+            print(f"listed figure not checked, its arc is left out of {entry['corner']}: {entry['cell']} "
+                  f"{entry['related_pin']} {entry['table']} at {entry['slew_ns']} ns and {entry['load_pf']} pF")
             continue
         edge = "rise" if "rise" in entry["table"] else "fall"
         figures.append(Figure(number, entry["corner"], cell.name, arc.related_pin, arc.pin, edge, entry["table"],

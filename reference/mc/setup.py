@@ -12,7 +12,7 @@ from . import liberty
 from .bias import ModelError, check_groups, read_model
 from .decks import SPICEINIT, measuring_digest
 from .liberty import LibertyError
-from .netlist import NetlistError, read_shifts, read_subckt
+from .netlist import NetlistError, Shift, read_shifts, read_subckt
 
 
 class InputError(Exception):
@@ -42,6 +42,7 @@ class Corner:
     sigma0_v: dict
     library: liberty.Library
     workload: str = ""
+    eta0_v_um2: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -168,14 +169,16 @@ def load_config(path, build):
     corner_entries = []
     for number, corner in enumerate(corners):
         where = f"corner {number + 1}"
-        table_keys(corner, where, ["name", "corner_file", "liberty", "shifts"], ["workload"])
+        table_keys(corner, where, ["name", "corner_file", "liberty"], ["workload", "shifts"])
         for key in ("name", "workload"):
             if key in corner and (not isinstance(corner[key], str) or not corner[key]):
                 raise InputError(f"{where} {key} must be a name")
+        # a fresh corner has no shift tables, its shifts are sigma0 alone
+        shifts = resolve(corner["shifts"], build, where + " shifts") if "shifts" in corner else None
         corner_entries.append({"name": corner["name"], "workload": corner.get("workload", ""),
                                "corner_file": resolve(corner["corner_file"], build, where + " corner_file"),
                                "liberty": resolve(corner["liberty"], build, where + " liberty"),
-                               "shifts": resolve(corner["shifts"], build, where + " shifts")})
+                               "shifts": shifts})
     names = [entry["name"] for entry in corner_entries]
     if len(set(names)) != len(names):
         raise InputError("the corners must have different names")
@@ -218,20 +221,37 @@ def load_config(path, build):
                   listed_entries)
 
 
+@dataclass
+class CornerFile:
+    kit_corner: str
+    sigma0_v: dict
+    eta0_v_um2: dict
+    aged: bool
+
+
 def read_corner_file(path):
     data = read_toml(path, "corner file")
     try:
         kit_corner = data["kit_corner"]
         sigma0 = {polarity: data["defects"][polarity]["sigma0_mv"] for polarity in ("nmos", "pmos")}
+        eta0 = {polarity: data["defects"][polarity]["eta0_mv_um2"] for polarity in ("nmos", "pmos")}
+        stress_time = data["stress"]["time_s"] if "stress" in data else 0
     except (KeyError, TypeError):
-        raise InputError(f"corner file {path}: needs kit_corner and [defects.nmos] and [defects.pmos] "
-                         "sigma0_mv") from None
+        raise InputError(f"corner file {path}: needs kit_corner, [defects.nmos] and [defects.pmos] with "
+                         "sigma0_mv and eta0_mv_um2, and stress.time_s where it has a [stress] table") from None
     if not isinstance(kit_corner, str) or "_" not in kit_corner:
         raise InputError(f"corner file {path}: kit_corner '{kit_corner}' is not a kit corner name")
-    for polarity, value in sigma0.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-            raise InputError(f"corner file {path}: defects.{polarity}.sigma0_mv must be a number >= 0")
-    return kit_corner, {polarity: value * 1e-3 for polarity, value in sigma0.items()}
+    for name, values, least in (("sigma0_mv", sigma0, 0), ("eta0_mv_um2", eta0, None)):
+        for polarity, value in values.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or (value < least if least is not None else value <= 0):
+                raise InputError(f"corner file {path}: defects.{polarity}.{name} must be a number "
+                                 f"{'>= 0' if least is not None else '> 0'}")
+    if isinstance(stress_time, bool) or not isinstance(stress_time, (int, float)) or not math.isfinite(stress_time) \
+            or stress_time < 0:
+        raise InputError(f"corner file {path}: stress.time_s must be a number >= 0")
+    return CornerFile(kit_corner, {polarity: value * 1e-3 for polarity, value in sigma0.items()},
+                      {polarity: value * 1e-3 for polarity, value in eta0.items()}, stress_time > 0)
 
 
 def kit_root():
@@ -305,14 +325,20 @@ def same(first, second):
 def prepare(config, identity=None):
     corners = []
     kit_corners = set()
-    for entry in config.corners:
-        kit_corner, sigma0 = read_corner_file(entry["corner_file"])
-        kit_corners.add(kit_corner)
+    corner_files = [read_corner_file(entry["corner_file"]) for entry in config.corners]
+    for entry, corner_file in zip(config.corners, corner_files):
+        if corner_file.aged != (entry["shifts"] is not None):
+            raise InputError(f"{entry['name']}: an aged corner needs its shift tables and a fresh corner takes "
+                             "none, but corner file " + str(entry["corner_file"]) +
+                             (" has a stress time" if corner_file.aged else " has none"))
+    for entry, corner_file in zip(config.corners, corner_files):
+        kit_corners.add(corner_file.kit_corner)
         try:
             library = liberty.read_library(entry["liberty"])
         except LibertyError as error:
             raise InputError(str(error)) from None
-        corners.append(Corner(entry["name"], kit_corner, sigma0, library, entry["workload"]))
+        corners.append(Corner(entry["name"], corner_file.kit_corner, corner_file.sigma0_v, library,
+                              entry["workload"], corner_file.eta0_v_um2))
     if len(kit_corners) != 1:
         raise InputError("every corner must use one kit corner, because the decks share the models")
     first = corners[0].library
@@ -359,9 +385,23 @@ def prepare(config, identity=None):
     return environment, corners, workloads, cells
 
 
+# at a fresh corner no defect is occupied, so every shift is sigma0 alone
+def fresh_shifts(corner, subckt):
+    shifts = []
+    for device in subckt.devices:
+        polarity = "pmos" if device.pmos else "nmos"
+        eta_v = corner.eta0_v_um2[polarity] / (device.width_um * device.length_um)
+        shifts.append(Shift(device.name, device.pmos, device.width_um, device.length_um, 0.0, eta_v, 0.0,
+                            corner.sigma0_v[polarity]))
+    return shifts
+
+
 def read_corner_shifts(corners, entries, subckt):
     tables = []
     for corner, entry in zip(corners, entries, strict=True):
+        if entry["shifts"] is None:
+            tables.append(fresh_shifts(corner, subckt))
+            continue
         try:
             tables.append(read_shifts(entry["shifts"] / f"{subckt.name}.shifts.csv", subckt))
         except NetlistError as error:

@@ -100,3 +100,14 @@ def test_listed_figure_of_a_left_out_arc_is_named(capsys):
     figures = checked_figures(corners, cells_with([written_arc(), None]), [listed("second")])
     assert len(figures) == 10
     assert "listed figure not checked, its arc is left out of second" in capsys.readouterr().out
+
+
+
+# an arc that every corner leaves out is not prepared, nor is a cell with no arc left
+@pytest.mark.parametrize("name", ["inv", "nand"])
+def test_listed_figure_of_an_arc_left_out_everywhere_is_named(capsys, name):
+    corners = [SimpleNamespace(name="first"), SimpleNamespace(name="second")]
+    other = SimpleNamespace(related_pin="B", pin="Y", slew_ns=0.2, load_pf=0.02, liberty=[written_arc(), None])
+    figures = checked_figures(corners, [SimpleNamespace(name=name, arcs=[other])], [listed("second")])
+    assert len(figures) == 10 and {figure.related_pin for figure in figures} == {"B"}
+    assert "listed figure not checked, its arc is left out of second: inv A" in capsys.readouterr().out

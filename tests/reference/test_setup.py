@@ -7,7 +7,8 @@ import montecarlo
 from mc.liberty import TABLES, Arc, Table
 from types import SimpleNamespace
 
-from mc.setup import InputError, check_off_grid, interval_middle, load_config, check_written_arcs, off_grid_point
+from mc.setup import (InputError, check_off_grid, check_written_arcs, interval_middle, load_config, off_grid_point,
+                      read_corner_file)
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "reference" / "montecarlo.toml"
@@ -70,10 +71,14 @@ def test_off_grid_value_on_or_outside_the_grid_fails(value):
 def test_project_configuration_reads():
     config = load_config(CONFIG, Path("build"))
     assert config.samples == 200
-    assert len(config.corners) == 3 and len(config.arcs) == 3
+    assert len(config.corners) == 4 and len(config.arcs) == 3
     assert str(config.corners[0]["liberty"]).startswith("build/lib/")
-    assert [corner["workload"] for corner in config.corners] == ["", "", "df90"]
+    assert [corner["workload"] for corner in config.corners] == ["", "", "df90", "fresh"]
+    assert config.corners[3]["shifts"] is None
     assert config.sensitivities == Path("build/models/tt_025C_1v80")
+    assert [(entry["corner"], entry["table"], entry["slew_ns"]) for entry in config.listed] == [
+        ("tt_025C_1v80", "rise_transition", 0.3053), ("tt_025C_1v80", "fall_transition", 0.0213),
+        ("tt_025C_1v80", "rise_transition", 0.01326), ("tt_025C_1v80", "fall_transition", 0.01326)]
 
 
 @pytest.mark.parametrize("edit", [
@@ -119,7 +124,6 @@ def test_review_configuration_lists_its_seven_figures():
         ("tt_025C_1v80_aged", "A", "fall_transition"), ("tt_025C_1v80_aged", "A", "rise_transition"),
         ("tt_025C_1v80_aged_df90", "A", "fall_transition"), ("tt_025C_1v80_aged_df90", "A", "rise_transition")]
     assert {entry["cell"] for entry in config.listed[3:]} == {"sky130_fd_sc_hd__lpflow_clkinvkapwr_8"}
-    assert load_config(CONFIG, Path("build")).listed == []
 
 
 @pytest.mark.parametrize("edit", [
@@ -166,3 +170,47 @@ def test_an_arc_or_a_cell_may_be_missing_only_where_it_is_left_out():
     extra = corner_of("aged", list(configured) + [("and", "C")], set())
     with pytest.raises(InputError, match="not listed as left out"):
         check_written_arcs([extra], configured)
+
+
+FRESH = ROOT / "corners" / "tt_025C_1v80.toml"
+AGED = ROOT / "corners" / "tt_025C_1v80_aged.toml"
+
+
+def test_corner_files_read_as_fresh_or_aged():
+    fresh = read_corner_file(FRESH)
+    assert not fresh.aged and fresh.kit_corner == "tt_025C_1v80"
+    assert fresh.sigma0_v == {"nmos": pytest.approx(10e-3), "pmos": pytest.approx(10e-3)}
+    assert fresh.eta0_v_um2 == {"nmos": pytest.approx(0.25e-3), "pmos": pytest.approx(0.25e-3)}
+    assert read_corner_file(AGED).aged
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("eta0_mv_um2 = 0.25", "eta0_mv_um2 = 0.0", 1),
+    lambda text: text.replace("eta0_mv_um2 = 0.25", "", 1),
+    lambda text: text.replace("sigma0_mv = 10.0", "sigma0_mv = -1.0", 1),
+    lambda text: text + "\n[stress]\ntemperature_c = 25\n",
+    lambda text: text + "\n[stress]\ntime_s = -1\n",
+])
+def test_garbled_corner_file_fails(tmp_path, edit):
+    path = tmp_path / "corner.toml"
+    text = FRESH.read_text()
+    assert edit(text) != text
+    path.write_text(edit(text))
+    with pytest.raises(InputError):
+        read_corner_file(path)
+
+
+# a fresh corner given shift tables, or an aged one given none, stops the check
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace('corner_file = "corners/tt_025C_1v80.toml"',
+                              'corner_file = "corners/tt_025C_1v80.toml"\nshifts = "{build}/models/tt_025C_1v80"'),
+    lambda text: text.replace('shifts = "{build}/models/tt_025C_1v80_aged"\n', ""),
+])
+def test_shift_tables_must_match_the_corner_file(tmp_path, monkeypatch, capsys, edit):
+    monkeypatch.chdir(ROOT)
+    path = tmp_path / "montecarlo.toml"
+    text = CONFIG.read_text()
+    assert edit(text) != text
+    path.write_text(edit(text))
+    assert montecarlo.main([str(path), "--build", str(tmp_path / "build")]) == 2
+    assert "an aged corner needs its shift tables and a fresh corner takes none" in capsys.readouterr().err

@@ -166,3 +166,21 @@ def test_a_chunk_never_mixes_sets_of_instances():
         assert sum(len(chunk) for chunk in chunks) == len(runs)
         for chunk in chunks:
             assert len({tuple(run.corners) for run in chunk}) == 1
+
+
+def test_a_fresh_corner_draws_sigma0_alone():
+    corner = SimpleNamespace(name="fresh", workload="fresh", sigma0_v={"nmos": 4e-3, "pmos": 6e-3},
+                             eta0_v_um2={"nmos": 0.25e-3, "pmos": 0.5e-3})
+    shifts = read_corner_shifts([corner], [{"shifts": None}], SUBCKT)[0]
+    by_name = {shift.device: shift for shift in shifts}
+    # eta0 over W L by hand: 0.25 mV um2 / (0.42 um 0.15 um), 0.5 mV um2 / (1 um 0.15 um)
+    assert by_name["X1"].eta_v == pytest.approx(3.96825e-3, rel=1e-5)
+    assert by_name["X2"].eta_v == pytest.approx(3.33333e-3, rel=1e-5)
+    assert [(shift.n_c, shift.mu_v) for shift in shifts] == [(0.0, 0.0)] * len(shifts)
+    assert by_name["X1"].sigma_v == 4e-3 and by_name["X2"].sigma_v == 6e-3
+
+    bti, normal = draw_parts(generator(130, CELL, "fresh"), [shift.n_c for shift in shifts],
+                             [shift.eta_v for shift in shifts], 50)
+    assert not bti.any()
+    sigma0 = [shift.sigma_v for shift in shifts]
+    assert np.array_equal(corner_shifts(bti, normal, sigma0), normal * np.array(sigma0))

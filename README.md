@@ -15,11 +15,11 @@ Each cell is characterised once per kit corner in a libngspice session. The fres
 
 The `opwear` binary can also be called directly:
 
-    build/cmake/opwear characterise corners/tt_025C_1v80.toml [--jobs N] [--build build] [--mu-max MV]
+    build/cmake/opwear characterise corners/tt_025C_1v80.toml [--jobs N] [--build build] [--mu-max MV] [--pending signoff/pending]
     build/cmake/opwear derive build/models/tt_025C_1v80 corners/tt_025C_1v80_aged.toml [--jobs N] [--build build] [--pending signoff/pending]
     build/cmake/opwear shifts build/models/tt_025C_1v80 corners/tt_025C_1v80_aged.toml [--build build]
 
-`--mu-max` sets μ_max, the upper level at which the terms are also simulated and the largest group mean shift that the model serves (50 mV by default). `derive` refuses a corner whose mean shift of any group exceeds the model's μ_max, and names the cell and group. With `--pending`, an arc that stands on the list as `sigma:CORNER:CELL:PIN` is left out of that corner, because its sigma misses the Monte Carlo check. `shifts` writes only the mean-shifted netlists and shift tables of an aged corner, with no simulation.
+`--mu-max` sets μ_max, the upper level at which the terms are also simulated and the largest group mean shift that the model serves (50 mV by default). `derive` refuses a corner whose mean shift of any group exceeds the model's μ_max, and names the cell and group. With `--pending`, either command leaves out of its corner an arc that stands on the list as `sigma:CORNER:CELL:PIN`, because its sigma misses the Monte Carlo check. `shifts` writes only the mean-shifted netlists and shift tables of an aged corner, with no simulation.
 
 The cost of a transient is measured by a benchmark, run from the repository root after `make lib`:
 
@@ -75,7 +75,7 @@ N_ot and η0 are stated assumptions of the project, not sky130 data. Every writt
 
 ## Monte Carlo sigma check
 
-`reference/montecarlo.py reference/montecarlo.toml` draws 200 samples of the exact per-finger shifts (a Poisson count of exponential impacts plus the σ0 term) at every written aged corner: the default aged corner, the same workload at σ0 = 1 mV (`tests/cases/corners/tt_025C_1v80_aged_sigma1mv.toml`), which shares its draws, and the DF 0.9 corner, which draws its own. It simulates them in batch ngspice and compares the spread with the written `ocv_sigma_*` tables. Every checked figure must lie inside its simultaneous 95% bootstrap interval, and every Monte Carlo mean within 5% or 2 ps of the Liberty mean. For every checked delay the report also gives the Monte Carlo mean less the Liberty mean and the part of it that half the finger curvature times the variance of each finger's shift explains, as a finding that gates nothing. Every sample's drawn shifts are kept (`build/montecarlo/samples/CORNER/CELL.csv`), and each checked figure is fitted by least squares on the group sums of those shifts, which gives a second estimate of every group's slope at the aged mean. The report sets it beside the slope that `derive` used, as a finding. It is written in Python with numpy and shares no code with the characteriser. The method is described in `doc/montecarlo.rst`.
+`reference/montecarlo.py reference/montecarlo.toml` draws 200 samples of the exact per-finger shifts (a Poisson count of exponential impacts plus the σ0 term) at every written corner: the default aged corner, the same workload at σ0 = 1 mV (`tests/cases/corners/tt_025C_1v80_aged_sigma1mv.toml`), which shares its draws, the DF 0.9 corner, which draws its own, and the fresh corner, whose shifts are the σ0 term alone. It simulates them in batch ngspice and compares the spread with the written `ocv_sigma_*` tables. Every checked figure must lie inside its simultaneous 95% bootstrap interval, and every Monte Carlo mean within 5% or 2 ps of the Liberty mean. For every checked delay the report also gives the Monte Carlo mean less the Liberty mean and the part of it that half the finger curvature times the variance of each finger's shift explains, as a finding that gates nothing. Every sample's drawn shifts are kept (`build/montecarlo/samples/CORNER/CELL.csv`), and each checked figure is fitted by least squares on the group sums of those shifts, which gives a second estimate of every group's slope at the aged mean. The report sets it beside the slope that `derive` used, as a finding. It is written in Python with numpy and shares no code with the characteriser. The method is described in `doc/montecarlo.rst`.
 
 ## Shift audit
 
