@@ -115,6 +115,15 @@ def test_fine_fraction_may_equal_the_edge_fraction(tmp_path):
 REVIEW = ROOT / "reference" / "montecarlo_review.toml"
 
 
+# a copy of a project file with one edit that must change it
+def edited(tmp_path, source, edit):
+    text = source.read_text()
+    assert edit(text) != text
+    path = tmp_path / source.name
+    path.write_text(edit(text))
+    return path
+
+
 def test_review_configuration_lists_its_seven_figures():
     config = load_config(REVIEW, Path("build"))
     assert (config.seed, config.bootstrap_seed) == (20261221, 20261222)
@@ -134,12 +143,8 @@ def test_review_configuration_lists_its_seven_figures():
     lambda text: text.replace("load_pf = 0.00087", "load_pf = 0.00087\nsigma = 1"),
 ])
 def test_garbled_listed_figure_fails(tmp_path, edit):
-    path = tmp_path / "review.toml"
-    text = REVIEW.read_text()
-    assert edit(text) != text
-    path.write_text(edit(text))
     with pytest.raises(InputError):
-        load_config(path, Path("build"))
+        load_config(edited(tmp_path, REVIEW, edit), Path("build"))
 
 
 def test_missing_liberty_stops_the_check_with_status_2(tmp_path, monkeypatch):
@@ -192,12 +197,8 @@ def test_corner_files_read_as_fresh_or_aged():
     lambda text: text + "\n[stress]\ntime_s = -1\n",
 ])
 def test_garbled_corner_file_fails(tmp_path, edit):
-    path = tmp_path / "corner.toml"
-    text = FRESH.read_text()
-    assert edit(text) != text
-    path.write_text(edit(text))
     with pytest.raises(InputError):
-        read_corner_file(path)
+        read_corner_file(edited(tmp_path, FRESH, edit))
 
 
 # a fresh corner given shift tables, or an aged one given none, stops the check
@@ -208,9 +209,6 @@ def test_garbled_corner_file_fails(tmp_path, edit):
 ])
 def test_shift_tables_must_match_the_corner_file(tmp_path, monkeypatch, capsys, edit):
     monkeypatch.chdir(ROOT)
-    path = tmp_path / "montecarlo.toml"
-    text = CONFIG.read_text()
-    assert edit(text) != text
-    path.write_text(edit(text))
+    path = edited(tmp_path, CONFIG, edit)
     assert montecarlo.main([str(path), "--build", str(tmp_path / "build")]) == 2
     assert "an aged corner needs its shift tables and a fresh corner takes none" in capsys.readouterr().err
