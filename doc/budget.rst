@@ -10,8 +10,9 @@ empty HOME for the two cells built so far, before the step control of Method
 refinement and the Monte Carlo at every aged corner (commit 751e466), and with
 the sigma grid of its own (commit 4855adc, clkinvkapwr_8 left out of every aged
 corner), and with the term grid, the terms at two levels and ``derive`` from the
-model alone (commit aaae501, clkinvkapwr_8 left out of every aged corner). The
-last column projects the six cells from the cost of each cell, as set out below.
+model alone (commit aaae501, clkinvkapwr_8 left out of every aged corner), and
+with the Monte Carlo of the fresh corner (commit 99a7edf, clkinvkapwr_8 left out
+of every corner). The last column projects the six cells from the cost of each cell, as set out below.
 
 .. list-table::
    :header-rows: 1
@@ -23,6 +24,7 @@ last column projects the six cells from the cost of each cell, as set out below.
      - two cells, 751e466
      - two cells, 4855adc
      - two cells, aaae501
+     - two cells, 99a7edf
      - six cells, projected
    * - packages and build
      - 3 min
@@ -31,6 +33,7 @@ last column projects the six cells from the cost of each cell, as set out below.
      - 208 s
      - 195 s
      - 166 s
+     - 217 s
      - the same
    * - unit and reference tests
      - 1 min
@@ -39,6 +42,7 @@ last column projects the six cells from the cost of each cell, as set out below.
      - 103 s and 49 s
      - 142 s and 53 s
      - 102 s and 41 s
+     - 113 s and 48 s
      - about the same
    * - fresh characterisation and sensitivities
      - 25 min
@@ -47,9 +51,11 @@ last column projects the six cells from the cost of each cell, as set out below.
      - 547 s
      - 511 s
      - 1,412 s, 18,961 runs with the term grid at two levels
+     - 1,823 s, the same 18,961 runs
      - 25 to 32 min (below)
    * - latch constraints, three corners
      - 4 min
+     - not built
      - not built
      - not built
      - not built
@@ -63,6 +69,7 @@ last column projects the six cells from the cost of each cell, as set out below.
      - 500 s and 511 s (4,625 runs each), 4 s at σ0 = 1 mV
      - 449 s and 432 s (4,483 runs each), 2 s at σ0 = 1 mV
      - 21 s and 22 s (228 midpoint runs each, no other run), 1 s at σ0 = 1 mV
+     - 31 s and 28 s (228 midpoint runs each), 2 s at σ0 = 1 mV
      - about 80 min
    * - Monte Carlo, 200 samples
      - 13 min
@@ -71,9 +78,11 @@ last column projects the six cells from the cost of each cell, as set out below.
      - 590 s for the 20 figures of clkinvkapwr_8 (1,206 transients)
      - 1,038 s for the 60 figures of inputiso0n_1 (2,010 transients)
      - 524 s for the 60 figures of inputiso0n_1 (1,608 transients)
+     - 842 s for the 80 figures of inputiso0n_1 at four corners (1,809 transients)
      - about 95 min
    * - ring references and STA
      - 3 min
+     - not built
      - not built
      - not built
      - not built
@@ -87,6 +96,7 @@ last column projects the six cells from the cost of each cell, as set out below.
      - 115 s
      - 155 s
      - 185 s
+     - 251 s
      - about the same
    * - whole ``make check``
      - 59 min
@@ -95,6 +105,7 @@ last column projects the six cells from the cost of each cell, as set out below.
      - 2,626 s (44 min)
      - 2,977 s (50 min)
      - 2,466 s (41 min)
+     - 3,353 s (56 min)
      - far over 60 min
 
 The run of commit 751e466 checks in its Monte Carlo only the arcs that are
@@ -127,7 +138,14 @@ whole ``make check`` 1,692 s). The Monte Carlo held 1,608 transients against
 2,010, because more of its least-sigma figures now share a point. No other run
 shared cores 0 and 1 with either run.
 
-With clkinvkapwr_8 written the Monte Carlo would hold 90 figures, about 2,600
+The run of commit 99a7edf adds the fresh corner to the Monte Carlo, 20 figures
+of inputiso0n_1 that take 201 transients more, since most of them share the
+decks of the aged corners. It ran on a slower machine than the run of commit
+aaae501: the same 18,961 characterisation runs took 1,823 s against 1,412 s, and
+1,286 s in the final CI of commit 0d8ed2c, which wrote the same model. The
+whole ``make check`` took 3,353 s, 4 minutes inside the limit.
+
+With clkinvkapwr_8 written at the aged corners the Monte Carlo would hold 90 figures, about 2,600
 transients, roughly 850 s at this run's rate, and the two-cell CI about
 47 minutes. A term grid of 19 points an axis, with which the Monte Carlo put
 clkinvkapwr_8 inside at all 90 figures with seed 130, takes about 30,700 runs

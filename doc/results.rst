@@ -17,30 +17,31 @@ Accuracy
    * - figure
      - value
      - limit
-   * - median error of delays and slews against the kit's tables, fresh corner (1,132 entries)
-     - 14.8%
+   * - median error of delays and slews against the kit's tables, fresh corner (648 entries, inputiso0n_1 alone)
+     - 16.4%
      - 25% (plain netlists)
-   * - worst delay or slew of ``signoff`` against a direct run, tt_025C_1v80 (24 items)
-     - 1.8% (6.7 ps), clkinvkapwr_8 fall slew between grid points
+   * - worst delay or slew of ``signoff`` against a direct run, tt_025C_1v80 (16 items, clkinvkapwr_8 left out there)
+     - 0.9% (0.78 ps), inputiso0n_1 rise delay of SLEEP_B to X between grid points, at 87.8 ps and 1.06 fF
      - 5% or 2 ps
    * - the same, tt_025C_1v80_aged (16 items, clkinvkapwr_8 left out there)
-     - 0.8% (0.51 ps), inputiso0n_1 fall slew of A to X at 0.651 ns and 8.9 fF
+     - 1.0% (0.29 ps), inputiso0n_1 fall slew of SLEEP_B to X at 0.651 ns and 0.81 fF
      - 5% or 2 ps
-   * - the same, tt_025C_1v80_aged_df90 (24 items)
-     - 1.8% (1.3 ps), clkinvkapwr_8 rise slew between grid points
+   * - the same, tt_025C_1v80_aged_df90 (16 items, clkinvkapwr_8 left out there)
+     - 1.5% (2.2 ps), inputiso0n_1 rise delay of SLEEP_B to X between grid points, at 0.202 ns and 6.2 fF
      - 5% or 2 ps
-   * - worst of all grid-cell midpoints of the aged tables against direct runs on the mean-shifted netlists, tt_025C_1v80_aged (912 figures)
-     - 1.86 ps (5.5%), clkinvkapwr_8 cell_fall at 1.35 ns and 3.7 fF
+   * - worst of all grid-cell midpoints of the aged tables against direct runs on the mean-shifted netlists, tt_025C_1v80_aged (912 figures, clkinvkapwr_8 checked by ``derive`` though left out of the library)
+     - 1.95 ps (5.8%), clkinvkapwr_8 cell_fall at 1.35 ns and 3.7 fF
      - 5% or 2 ps
    * - the same, tt_025C_1v80_aged_df90 (912 figures)
-     - 1.73 ps (10.6%), clkinvkapwr_8 cell_fall at 1.35 ns and 3.7 fF
+     - 1.80 ps (11.1%), clkinvkapwr_8 cell_fall at 1.35 ns and 3.7 fF
      - 5% or 2 ps
    * - driver delay with lumped pin capacitance against the pin, every input of both cells (Capacitance.DriverSeesTheWrittenCapacitance)
      - 3.0% (5.4 ps), clkinvkapwr_8 A rising
      - 5%, own bound
 
 The worst ``signoff`` errors are taken from the ``table_ps`` and ``ngspice_ps``
-fields of its arcs items. The midpoint figures are the project's own check in
+fields of its arcs items, and every figure of this table except the driver test
+comes from the clean-clone 2-core ``.ci/run`` of commit 99a7edf. The midpoint figures are the project's own check in
 ``derive``, and both of their worst cases sit at the smallest loads and a slow
 input edge, where the delay is short and the 2 ps floor applies.
 
@@ -371,7 +372,7 @@ Each fault's fresh CMake tree took about 5 s to configure and build with 21 of 2
 Error histograms
 ----------------
 
-``reference/report.py`` writes ``fresh_vs_kit.png``, ``aged_vs_direct.png`` and ``audit_differences.png`` with ``report.txt`` to ``build/report/``. From the clean-clone ``.ci/run`` of commit 64c4f54 on 6 cores:
+``reference/report.py`` writes ``fresh_vs_kit.png``, ``aged_vs_direct.png`` and ``audit_differences.png`` with ``report.txt`` to ``build/report/``. From the clean-clone ``.ci/run`` of commit 99a7edf on 2 cores:
 
 .. list-table::
    :header-rows: 1
@@ -381,26 +382,26 @@ Error histograms
      - figures
      - median of the error
      - worst
-   * - fresh corner against the kit's tables (``models/reference.tt_025C_1v80.csv`` of signoff)
-     - 1,132
-     - 14.8%
-     - −222% (−42.2 ps), clkinvkapwr_8 cell_fall at the largest slew and least load, where the table holds −23.2 ps against the kit's +19.0 ps
-   * - signoff arcs items, DF 0.5 corner
+   * - fresh corner against the kit's tables (``models/reference.tt_025C_1v80.csv`` of signoff, inputiso0n_1 alone)
+     - 648
+     - 16.4%
+     - −43.1% (−98.2 ps), inputiso0n_1 A to X cell_rise at the largest slew and least load, 129.9 ps against the kit's 228.1 ps
+   * - signoff arcs items, DF 0.5 corner (clkinvkapwr_8 left out there)
      - 16
-     - 0.43%
-     - −0.99% (−0.28 ps), inputiso0n_1 SLEEP_B fall slew
-   * - signoff arcs items, DF 0.9 corner
-     - 24
-     - 0.47%
-     - −1.84% (−1.32 ps), clkinvkapwr_8 rise slew between grid points
+     - 0.42%
+     - −1.03% (−0.29 ps), inputiso0n_1 SLEEP_B fall slew
+   * - signoff arcs items, DF 0.9 corner (clkinvkapwr_8 left out there)
+     - 16
+     - 0.41%
+     - −1.45% (−2.25 ps), inputiso0n_1 SLEEP_B rise delay between grid points
    * - midpoint check, DF 0.5 corner
      - 912
      - 0.49%
      - +8.9% (+0.45 ps), clkinvkapwr_8 fall_transition at 0.0152 ns and 0.97 fF, inside 2 ps
    * - midpoint check, DF 0.9 corner
      - 912
-     - 0.52%
-     - −10.6% (−1.73 ps), clkinvkapwr_8 cell_fall at 1.35 ns and 3.65 fF, inside 2 ps
+     - 0.51%
+     - −11.1% (−1.80 ps), clkinvkapwr_8 cell_fall at 1.35 ns and 3.65 fF, inside 2 ps
    * - shift audit, difference over the bound
      - 686
      - 0.0004
@@ -500,7 +501,9 @@ corner, and shared the machine with a 3-worker Monte Carlo study. Commit aaae501
 simulates every term on a term grid at zero shift and at μ_max, derives its aged
 corners from the model with only their midpoint check, and leaves clkinvkapwr_8
 out of every aged corner; it shared the machine with runs held to the other six
-cores.
+cores. Commit 99a7edf adds the fresh corner to the Monte Carlo and leaves
+clkinvkapwr_8 out of every corner. It ran alone, on a machine on which the same
+18,961 characterisation runs took 29% longer than at commit aaae501.
 
 .. list-table::
    :header-rows: 1
@@ -511,72 +514,84 @@ cores.
      - 751e466, 2 cores
      - 4855adc, 2 cores
      - aaae501, 2 cores
+     - 99a7edf, 2 cores
    * - build
      - 218 s
      - 328 s
      - 208 s
      - 195 s
      - 166 s
+     - 215 s
    * - characterise, both cells
      - 2,036 s
      - 739 s (435 s alone)
      - 547 s
      - 511 s
      - 1,412 s, 18,961 runs with the term grid at two levels
+     - 1,823 s, the same runs on a slower machine
    * - derive with its midpoint check and slopes at the mean, DF 0.5 corner
      - 486 s
      - 188 s
      - 500 s, 4,625 runs with the sigma refinement
      - 449 s, 4,483 runs with the sigma grid
      - 21 s, its 228 midpoint runs and no other
+     - 31 s
    * - the same, DF 0.9 corner
      - 504 s
      - 192 s
      - 511 s
      - 432 s
      - 22 s
+     - 28 s
    * - unit tests
      - 117 s
      - 90 s
      - 103 s
      - 142 s
      - 102 s
+     - 113 s
    * - reference tests
      - 50 s
      - 40 s
      - 49 s
      - 53 s
      - 41 s
+     - 48 s
    * - Monte Carlo check
      - 852 s, 1,600 transients
      - 620 s, 1,600 transients
      - 590 s, 1,206 transients of clkinvkapwr_8 at two corners
      - 1,038 s, 2,010 transients of inputiso0n_1 at three corners
      - 524 s, 1,608 transients of inputiso0n_1 at three corners
+     - 842 s, 1,809 transients of inputiso0n_1 at four corners
    * - shift audit and its case
      - 17 s
      - 11 s
      - 14 s
      - 13 s
      - 12 s
+     - 13 s
    * - signoff, with the four faults
      - 81 s
      - 59 s
      - 79 s
      - 123 s
      - 153 s
+     - 219 s
    * - beside the kit, path check, same library, report and the rest
      - 17 s
      - 15 s
      - 24 s
      - 19 s
      - 11 s
+     - 19 s
    * - whole ``make check``
      - 4,378 s (73 min)
      - 2,282 s (38 min)
      - 2,626 s (44 min)
      - 2,977 s (50 min)
      - 2,466 s (41 min)
+     - 3,353 s (56 min)
 
 The first two runs ended with exit status 0, MONTECARLO PASS 30 of 30, AUDIT PASS
 686 of 686 and SIGNOFF OPEN on the pending rows only (rebuilt 3 of 3, logic 5 of
