@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, rows 39 to 50 from the benchmark of the cost of a transient and two fresh reviews, one of its step control and one of the sensitivities on the kit's grid, rows 51 to 67 from the work on sigma at every aged corner and a fresh review of it, rows 68 to 76 from the sigma grid of its own and a fresh review of it, rows 77 to 81 from the review of the term grid, rows 82 to 89 from building it with the Monte Carlo of every written corner, rows 90 to 95 from a fresh review of the terms at two levels, and row 96 from the Monte Carlo of the fresh corner. A part that is not built yet stands on ``signoff/pending`` under the key given.
+The plan was reviewed against the specification by working concrete cases through it. Each row is a case that failed, with its fix and the test or run that covers it. Rows 13 to 19 come from the review of later changes, rows 20 to 28 from a Monte Carlo of the written sigma, the measured remedies and a fresh review of them, rows 29 to 35 from a fresh review of the shift audit and the planted faults, rows 36 to 38 from reading the written libraries beside the kit's as a timing engineer would, rows 39 to 50 from the benchmark of the cost of a transient and two fresh reviews, one of its step control and one of the sensitivities on the kit's grid, rows 51 to 67 from the work on sigma at every aged corner and a fresh review of it, rows 68 to 76 from the sigma grid of its own and a fresh review of it, rows 77 to 81 from the review of the term grid, rows 82 to 89 from building it with the Monte Carlo of every written corner, rows 90 to 95 from a fresh review of the terms at two levels, row 96 from the Monte Carlo of the fresh corner, and row 97 from reading the documents as a user would. A part that is not built yet stands on ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -492,3 +492,8 @@ The plan was reviewed against the specification by working concrete cases throug
      - high
      - The fresh corner is checked and the arc left out.
      - ``make check``, ``reference/montecarlo.toml``.
+   * - 97
+     - The README called σ0 process mismatch, so the ``ocv_sigma`` tables read as the kit's process spread, which they do not hold.
+     - medium
+     - σ0 is stated as an assumption in the README, method and every header.
+     - ``signoff`` rebuilt check of ``doc/samples``.

@@ -38,7 +38,7 @@ For a device of width W and length L in micrometres, with N_ot, η0 and σ0 of i
      - σ² = 2 · N_c · η² + σ0²
      - Section III.A, eq. 10
 
-N_ot and η0 are stated assumptions of the project, not sky130 data. A fresh corner has N_c = 0, so its sigma is the σ0 mismatch term alone.
+N_ot, η0 and σ0 are stated assumptions of the project, not sky130 data. σ0 is one value a polarity for every finger, not the kit's mismatch model. A fresh corner has N_c = 0, so its sigma is the σ0 term alone.
 
 Gate sources
 ------------

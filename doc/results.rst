@@ -6,7 +6,7 @@ The figures below come from ``make lib``, the Monte Carlo check and
 read from ``build/signoff/opwear/report.json``, ``build/report/*.midpoints.txt``,
 ``build/report/montecarlo.txt`` and the sensitivity models. The corners are the fresh tt_025C_1v80 corner
 and the two aged corners of ten years with every input at DF 0.5 and at DF 0.9.
-N_ot and η0 are stated assumptions of the project, not sky130 data.
+N_ot, η0 and σ0 are stated assumptions of the project, not sky130 data.
 
 Accuracy
 --------
@@ -147,7 +147,11 @@ Characterisation
      - 6 single devices
      - 7
 
-No arc is left out at any corner. Twelve refinement midpoints of the
+clkinvkapwr_8 is left out of both aged corners because its sigma misses the
+Monte Carlo check (Sigma against the Monte Carlo). A design therefore times it
+there with the kit's fresh model and zero sigma. It is left out of the fresh
+library for the same reason, so the kit's model stands in there as well. No arc
+is left out for the accuracy of its mean tables. Twelve refinement midpoints of the
 clkinvkapwr_8 arc stay above half of 5% or 2 ps after four added points per
 axis, and all of them lie within the bound itself.
 

@@ -104,10 +104,10 @@ std::vector<std::string> header_comment(const Corner& corner, const std::string&
       lines.push_back("Duty factors (share of the stress time held low) of " + cell + ":" + pin_duties(corner, cell));
     lines.push_back("Internal duty factors follow from these through each cell's logic, as the shift tables list.");
   } else {
-    lines.push_back("Fresh corner, with no BTI stress; the ocv_sigma tables hold the sigma0 mismatch term alone.");
+    lines.push_back("Fresh corner, with no BTI stress; the ocv_sigma tables hold the sigma0 term alone.");
   }
   lines.push_back("nmos: " + defects(corner.nmos) + "; pmos: " + defects(corner.pmos) + ".");
-  lines.push_back("N_ot and eta0 are stated assumptions, not sky130 data.");
+  lines.push_back("N_ot, eta0 and sigma0 are stated assumptions, not sky130 data.");
   lines.push_back("Trap time constants in decades of seconds: log10 tau_e,relax uniform on [" +
                   format(traps.emission_relax_low) + ", " + format(traps.emission_relax_high) +
                   "], log10 tau_c,relax uniform on [" + format(traps.capture_relax_low) + ", " +

@@ -41,14 +41,16 @@ A corner file is TOML. A fresh corner has no `[stress]` table. See `corners/tt_0
 | `[stress.duty.CELL] PIN = DF` | | fraction of the stress time during which the pin is held low, for every input pin of the cell |
 | `[defects.nmos]`, `[defects.pmos]` `n_ot_per_um2` | µm⁻² | areal defect density N_ot |
 | `eta0_mv_um2` | mV·µm² | η0, the mean impact of one occupied defect is η0 / (W·L) |
-| `sigma0_mv` | mV | σ0, process mismatch of the threshold |
+| `sigma0_mv` | mV | σ0, the spread of the threshold that every finger carries besides BTI |
 | `[traps] emission_relax_decades` | log10 s | bounds of the log-uniform τ_e,relax |
 | `capture_relax_decades` | log10 s | bounds of the log-uniform τ_c,relax |
 | `capture_stress_ratio` | | ratio r of τ_c,stress to τ_e,relax (0.1) |
 | `emission_stress_ratio` | | ratio r of τ_e,stress to τ_e,relax (100) |
 | `half_width_decades` | decades | half-width w of the uniform scatter of the two stress constants about their means |
 
-N_ot and η0 are stated assumptions of the project, not sky130 data. Every written Liberty file says so in its header comment, which also states the corner's whole workload. The libraries are named `opwear_sky130_fd_sc_hd__CORNER`, apart from the kit's, so a design can read both, and the cells keep the kit's names. The default corners use N_ot = 200 µm⁻² and η0 = 0.25 mV·µm² for both polarities, with σ0 = 10 mV.
+σ0 is a stated assumption of the project, one value a polarity for every finger, not the kit's mismatch model, so the `ocv_sigma` tables do not hold the kit's process mismatch.
+
+N_ot and η0 are stated assumptions of the project, not sky130 data, as σ0 is. Every written Liberty file says so of all three in its header comment, which also states the corner's whole workload. The libraries are named `opwear_sky130_fd_sc_hd__CORNER`, apart from the kit's, so a design can read both, and the cells keep the kit's names. The default corners use N_ot = 200 µm⁻² and η0 = 0.25 mV·µm² for both polarities, with σ0 = 10 mV.
 
 ## Outputs
 
