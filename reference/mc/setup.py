@@ -117,6 +117,12 @@ def positive(value, where, integer=False):
     return value
 
 
+def not_negative(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise InputError(f"{where} must be a number >= 0, not {value!r}")
+    return value
+
+
 def resolve(text, build, where):
     if not isinstance(text, str) or not text:
         raise InputError(f"{where} must be a path")
@@ -241,15 +247,10 @@ def read_corner_file(path):
                          "sigma0_mv and eta0_mv_um2, and stress.time_s where it has a [stress] table") from None
     if not isinstance(kit_corner, str) or "_" not in kit_corner:
         raise InputError(f"corner file {path}: kit_corner '{kit_corner}' is not a kit corner name")
-    for name, values, least in (("sigma0_mv", sigma0, 0), ("eta0_mv_um2", eta0, None)):
-        for polarity, value in values.items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                    or (value < least if least is not None else value <= 0):
-                raise InputError(f"corner file {path}: defects.{polarity}.{name} must be a number "
-                                 f"{'>= 0' if least is not None else '> 0'}")
-    if isinstance(stress_time, bool) or not isinstance(stress_time, (int, float)) or not math.isfinite(stress_time) \
-            or stress_time < 0:
-        raise InputError(f"corner file {path}: stress.time_s must be a number >= 0")
+    for polarity in ("nmos", "pmos"):
+        not_negative(sigma0[polarity], f"corner file {path}: defects.{polarity}.sigma0_mv")
+        positive(eta0[polarity], f"corner file {path}: defects.{polarity}.eta0_mv_um2")
+    not_negative(stress_time, f"corner file {path}: stress.time_s")
     return CornerFile(kit_corner, {polarity: value * 1e-3 for polarity, value in sigma0.items()},
                       {polarity: value * 1e-3 for polarity, value in eta0.items()}, stress_time > 0)
 

@@ -189,10 +189,18 @@ def test_corner_files_read_as_fresh_or_aged():
     assert read_corner_file(AGED).aged
 
 
+def test_a_corner_file_at_the_limits_reads(tmp_path):
+    path = tmp_path / "corner.toml"
+    path.write_text(FRESH.read_text().replace("sigma0_mv = 10.0", "sigma0_mv = 0.0") +
+                    "\n[stress]\ntime_s = 0\ntemperature_c = 25\n")
+    corner = read_corner_file(path)
+    assert corner.sigma0_v["nmos"] == 0 and not corner.aged
+
+
 @pytest.mark.parametrize("edit", [
     lambda text: text.replace("eta0_mv_um2 = 0.25", "eta0_mv_um2 = 0.0", 1),
     lambda text: text.replace("eta0_mv_um2 = 0.25", "", 1),
-    lambda text: text.replace("sigma0_mv = 10.0", "sigma0_mv = -1.0", 1),
+    lambda text: text.replace("sigma0_mv = 10.0", "sigma0_mv = -0.001", 1),
     lambda text: text + "\n[stress]\ntemperature_c = 25\n",
     lambda text: text + "\n[stress]\ntime_s = -1\n",
 ])
