@@ -256,7 +256,7 @@ The mean-bias finding of the check gives every Monte Carlo mean of a delay above
 The fresh corner
 ~~~~~~~~~~~~~~~~
 
-The fresh library's ``ocv_sigma_*`` tables hold the σ0 term alone (N_c = 0), and the check covers that corner as well. With clkinvkapwr_8 written there (``reference/montecarlo.toml``, seed 130, m = 94 with the four listed fresh figures of clkinvkapwr_8), 91 of the 94 figures were inside, every fresh figure of inputiso0n_1 among them. The three misses are transitions of clkinvkapwr_8:
+The fresh library's ``ocv_sigma_*`` tables hold the σ0 term alone (N_c = 0), and the check covers that corner as well. With clkinvkapwr_8 written there (``reference/montecarlo.toml``, seed 130, m = 94 with the four listed fresh figures of clkinvkapwr_8, on the model that ``make lib`` writes, unchanged since commit 0d8ed2c), 91 of the 94 figures were inside, every fresh figure of inputiso0n_1 among them. The three misses are transitions of clkinvkapwr_8:
 
 .. list-table::
    :header-rows: 1
@@ -282,7 +282,7 @@ The fresh library's ``ocv_sigma_*`` tables hold the σ0 term alone (N_c = 0), an
      - 0.0038 ps [0.0031, 0.0045]
      - 0.0034 ps
 
-The last column takes S, H and the one-finger curvature from runs at the point itself with a step of 0.1 ps, and every value lies inside its interval, so the misses come from reading the terms off the term grid. With the characteriser's 0.5 ps step on these 5 to 7 ps edges the last two come out 0.0066 and 0.0042 ps, above their intervals. The terms turn sharply inside single cells of the term grid. At rise_transition and 0.2823 ns the slope of the 12-finger pMOS group is +2.15 ps/V at 72.1 fF, −1.06 ps/V at 90.0 fF and +11.57 ps/V at 100.5 fF, the last two points 12% apart in load. clkinvkapwr_8 is therefore left out of the fresh library too, stands on ``signoff/pending`` with these figures, and is in no written library.
+The last column takes S, H, the one-finger curvature and the cross term from runs at the point itself, with a fine step of 0.1 ps in place of 0.5 ps at the last two points (the first, a 112 ps edge, takes a hundredth of its edge either way). Every value lies inside its interval, so the misses come from reading the terms off the term grid. With the characteriser's 0.5 ps step on the 5 to 7 ps edges of the last two they come out 0.0066 and 0.0042 ps, above their intervals. The terms turn sharply inside single cells of the term grid. At rise_transition and 0.2823 ns the slope of the 12-finger pMOS group is +2.15 ps/V at 72.1 fF, −1.06 ps/V at 90.0 fF and +11.57 ps/V at 100.5 fF, the last two points 12% apart in load. clkinvkapwr_8 is therefore left out of the fresh library too, stands on ``signoff/pending`` with these figures, and is in no written library.
 
 ``make check`` gates m = 80 figures, those of the two inputiso0n_1 arcs at the four corners (Run time). The four listed figures of clkinvkapwr_8 are printed as not checked while the arc is left out.
 
